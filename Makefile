@@ -1,0 +1,72 @@
+# maprf build. `make` (or `make rtl`) synthesises the input registers, rtl/rf_ctrl.sv, to the
+# kit's sg13g2 standard cells and writes, under build/rtl/ (generated, never committed):
+#   rf_ctrl.sp   SPICE for ngspice: rf_ctrl_ctl (the 15 control and address registers) and
+#                rf_ctrl_data with DW = 1 (the simulated column's data register), supplies last
+#   rf_ctrl.v    gate-level Verilog of the whole rf_ctrl, DW = 16, for the logic's flow
+#   *.json, *.log, *.stat.txt   Yosys netlists, logs and cell statistics
+# Needs yosys (with read_slang built in), python3 and the kit under $PDK_ROOT.
+
+YOSYS   ?= yosys
+PYTHON  ?= python3
+KIT     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY := $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+KITSPICE := $(KIT)/spice/sg13g2_stdcell.spice
+DW      ?= 16
+
+RTL_SRC := rtl/rf_ctrl.sv scripts/synth_ctrl.tcl
+SYNTH   = TMPDIR=/tmp SYNTH_LIBERTY=$(LIBERTY) $(YOSYS) -q -l $@.log -c scripts/synth_ctrl.tcl
+
+.PHONY: all rtl clean-rtl tools-synth
+all: rtl
+rtl: build/rtl/rf_ctrl.sp build/rtl/rf_ctrl.v
+
+# A clear stop when a tool or the kit is missing (order-only: it never forces a rebuild).
+tools-synth:
+	@command -v $(YOSYS) >/dev/null 2>&1 || { echo "make: '$(YOSYS)' not found: install Yosys (0.40 or later, read_slang built in) or set YOSYS=" >&2; exit 1; }
+	@$(YOSYS) -q -p 'help read_slang' >/dev/null 2>&1 || { echo "make: '$(YOSYS)' has no read_slang: a Yosys with the slang frontend built in is needed" >&2; exit 1; }
+	@command -v $(PYTHON) >/dev/null 2>&1 || { echo "make: '$(PYTHON)' not found: install Python 3 or set PYTHON=" >&2; exit 1; }
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set (the IHP SG13G2 kit's parent folder)" >&2; exit 1; }
+	@test -f "$(LIBERTY)" || { echo "make: the kit's Liberty file is missing: $(LIBERTY)" >&2; exit 1; }
+	@test -f "$(KITSPICE)" || { echo "make: the kit's standard-cell SPICE is missing: $(KITSPICE)" >&2; exit 1; }
+
+build/rtl:
+	mkdir -p $@
+
+build/rtl/rf_ctrl_ctl.json: $(RTL_SRC) | tools-synth build/rtl
+	SYNTH_TOP=rf_ctrl_ctl SYNTH_JSON=$@ $(SYNTH)
+
+build/rtl/rf_ctrl_data_dw1.json: $(RTL_SRC) | tools-synth build/rtl
+	SYNTH_TOP=rf_ctrl_data SYNTH_DW=1 SYNTH_JSON=$@ $(SYNTH)
+
+build/rtl/rf_ctrl.sp: build/rtl/rf_ctrl_ctl.json build/rtl/rf_ctrl_data_dw1.json scripts/json2spice.py | tools-synth
+	$(PYTHON) scripts/json2spice.py --kit $(KITSPICE) --out $@ \
+	    --note "$(shell $(YOSYS) -V 2>/dev/null); rf_ctrl_ctl as in rtl/rf_ctrl.sv, rf_ctrl_data with DW = 1 (one column data bit)" \
+	    build/rtl/rf_ctrl_ctl.json build/rtl/rf_ctrl_data_dw1.json
+
+build/rtl/rf_ctrl.v: $(RTL_SRC) | tools-synth build/rtl
+	SYNTH_TOP=rf_ctrl SYNTH_DW=$(DW) SYNTH_VERILOG=$@ $(SYNTH)
+
+clean-rtl:
+	rm -rf build/rtl
+
+# --- benches, demo, tests and the whole check ------------------------------------------------
+# `make benches` rewrites the generated slice benches (rw, read, power, leak) from
+# benches/gen_benches.py; they are committed, and `make test` checks they are current.
+# `make demo` runs the write-read bench at the typical corner and prints its errors, then the read
+# bench for the access time. `make test` runs the project's own tests (tests/run_tests.py).
+# `make check` is what CI runs: .ci/run.
+.PHONY: benches demo test check sweeps
+
+benches:
+	$(PYTHON) benches/gen_benches.py
+
+demo: rtl
+	@command -v signoff >/dev/null 2>&1 || { echo "make: signoff not found (the project's sign-off command)" >&2; exit 1; }
+	signoff sim signoff/maprf.toml rw --corner tt | grep -E '^row |errors=|reads='
+	signoff sim signoff/maprf.toml read --corner tt | grep -E '^row (access|swing)'
+
+test: rtl
+	$(PYTHON) tests/run_tests.py
+
+check:
+	bash .ci/run

@@ -1,0 +1,188 @@
+* maprf_slice: the simulation top of maprf (never listed in signoff: benches .include it).
+*
+* One full column (the last, column 15, farthest from the wordline drivers) and the critical
+* row (row 15, farthest from the sense amplifiers), with everything that acts on them: the 16
+* registers of that column (rf_ctrl_ctl and one bit of rf_ctrl_data, synthesised to kit cells),
+* the register clock buffer, rf_timing, three rf_dec, 48 rf_wldrv, the core rf_colcore (16 cells
+* and port A's rf_sense), port B's rf_sense, the column's rf_wrdrv and rf_bias.
+* The other 15 columns are loads: on row 15 as 15 real rf_cell with idle bitlines (VDDL), on the
+* other rows as kit cparasitic gate and wire loads; the shared nets carry 15 times the pin
+* capacitance of one column's receivers (F4), from tests/cases/pincap.sp.
+*
+* Supplies: VDDC feeds what repeats for each column (core, port B's sense path, write driver, the
+* data register), VDDP the shared parts (registers' clock buffer, control and address registers,
+* timing chain, decoders, wordline drivers and so the wordlines of all 16 columns), VDDB rf_bias,
+* VDDL the 15 load cells of row 15 (not counted in power: the column's own cells stand for them).
+*
+* Pin capacitances used for the loads of the 15 other columns (tests/cases/pincap.sp, tt):
+*   rf_sense SAC 9.2 fF, rf_sense VBP 9.7 fF (two clamp gates), rf_cell RWLA 0.41 fF,
+*   rf_cell WWL 0.88 fF (tests/cases/pincap_core.sp); rf_wrdrv WEN 1.58 fF
+*   (tests/cases/pincap_periph.sp); sg13g2_dfrbp_1 CLK with wire, 15 registers: 62 fF
+*   (tests/cases/ctrl.sp).
+* Wire: 0.2 fF/um (metal 2/3 estimate); column pitch about 4 um, row pitch about 2.5 um.
+
+.subckt maprf_slice CLK RST_N WE WA0 WA1 WA2 WA3 WD REA RAA0 RAA1 RAA2 RAA3 REB RAB0 RAB1 RAB2
++ RAB3 IBIAS RDA RDB VDDC VDDP VDDB VDDL VSS
+
+* --- input registers --------------------------------------------------------------------------
+* the registers' own clock buffer (F10: the timing chain has another); it drives 31 register
+* clock pins in the macro: the 16 here and 15 more data registers as load, plus ~80 um of wire
+XCKB CKR CLK VDDP VSS sg13g2_buf_8
+XCCK CKR VSS cparasitic c=62f
+* rf_ctrl_ctl (generated from rtl/rf_ctrl.sv into build/rtl/rf_ctrl.sp): 15 registers on VDDP
+XCTL CKR RST_N WE WA0 WA1 WA2 WA3 REA RAA0 RAA1 RAA2 RAA3 REB RAB0 RAB1 RAB2 RAB3 WE_Q WA_Q0
++ WA_Q1 WA_Q2 WA_Q3 REA_Q RAA_Q0 RAA_Q1 RAA_Q2 RAA_Q3 REB_Q RAB_Q0 RAB_Q1 RAB_Q2 RAB_Q3 VDDP VSS
++ rf_ctrl_ctl
+* rf_ctrl_data with one bit: this column's data register, on VDDC
+XDAT CKR RST_N WD WD_Q VDDC VSS rf_ctrl_data
+
+* --- timing chain ------------------------------------------------------------------------------
+XTIM CLK WE_Q REA_Q REB_Q PW PRA PRB SACA SACB VDDP VSS rf_timing
+* pulse lines along 16 rows (~40 um) and SAC lines across 16 columns (~64 um) with 15 more
+* rf_sense SAC pins (F4)
+XCPW PW VSS cparasitic c=8f
+XCPA PRA VSS cparasitic c=8f
+XCPB PRB VSS cparasitic c=8f
+XCSA SACA VSS cparasitic c=151f
+XCSB SACB VSS cparasitic c=151f
+
+* --- decoders and wordline drivers -------------------------------------------------------------
+XDW WA_Q0 WA_Q1 WA_Q2 WA_Q3 SELW0 SELW1 SELW2 SELW3 SELW4 SELW5 SELW6 SELW7 SELW8 SELW9 SELW10
++ SELW11 SELW12 SELW13 SELW14 SELW15 VDDP VSS rf_dec
+XDA RAA_Q0 RAA_Q1 RAA_Q2 RAA_Q3 SELA0 SELA1 SELA2 SELA3 SELA4 SELA5 SELA6 SELA7 SELA8 SELA9 SELA10
++ SELA11 SELA12 SELA13 SELA14 SELA15 VDDP VSS rf_dec
+XDB RAB_Q0 RAB_Q1 RAB_Q2 RAB_Q3 SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10
++ SELB11 SELB12 SELB13 SELB14 SELB15 VDDP VSS rf_dec
+* 48 wordline drivers: P SEL WL (write port on PW, read ports on PRA and PRB)
+XDW0 PW SELW0 WWL0 VDDP VSS rf_wldrv
+XDW1 PW SELW1 WWL1 VDDP VSS rf_wldrv
+XDW2 PW SELW2 WWL2 VDDP VSS rf_wldrv
+XDW3 PW SELW3 WWL3 VDDP VSS rf_wldrv
+XDW4 PW SELW4 WWL4 VDDP VSS rf_wldrv
+XDW5 PW SELW5 WWL5 VDDP VSS rf_wldrv
+XDW6 PW SELW6 WWL6 VDDP VSS rf_wldrv
+XDW7 PW SELW7 WWL7 VDDP VSS rf_wldrv
+XDW8 PW SELW8 WWL8 VDDP VSS rf_wldrv
+XDW9 PW SELW9 WWL9 VDDP VSS rf_wldrv
+XDW10 PW SELW10 WWL10 VDDP VSS rf_wldrv
+XDW11 PW SELW11 WWL11 VDDP VSS rf_wldrv
+XDW12 PW SELW12 WWL12 VDDP VSS rf_wldrv
+XDW13 PW SELW13 WWL13 VDDP VSS rf_wldrv
+XDW14 PW SELW14 WWL14 VDDP VSS rf_wldrv
+XDW15 PW SELW15 WWL15 VDDP VSS rf_wldrv
+XDA0 PRA SELA0 RWLA0 VDDP VSS rf_wldrv
+XDA1 PRA SELA1 RWLA1 VDDP VSS rf_wldrv
+XDA2 PRA SELA2 RWLA2 VDDP VSS rf_wldrv
+XDA3 PRA SELA3 RWLA3 VDDP VSS rf_wldrv
+XDA4 PRA SELA4 RWLA4 VDDP VSS rf_wldrv
+XDA5 PRA SELA5 RWLA5 VDDP VSS rf_wldrv
+XDA6 PRA SELA6 RWLA6 VDDP VSS rf_wldrv
+XDA7 PRA SELA7 RWLA7 VDDP VSS rf_wldrv
+XDA8 PRA SELA8 RWLA8 VDDP VSS rf_wldrv
+XDA9 PRA SELA9 RWLA9 VDDP VSS rf_wldrv
+XDA10 PRA SELA10 RWLA10 VDDP VSS rf_wldrv
+XDA11 PRA SELA11 RWLA11 VDDP VSS rf_wldrv
+XDA12 PRA SELA12 RWLA12 VDDP VSS rf_wldrv
+XDA13 PRA SELA13 RWLA13 VDDP VSS rf_wldrv
+XDA14 PRA SELA14 RWLA14 VDDP VSS rf_wldrv
+XDA15 PRA SELA15 RWLA15 VDDP VSS rf_wldrv
+XDB0 PRB SELB0 RWLB0 VDDP VSS rf_wldrv
+XDB1 PRB SELB1 RWLB1 VDDP VSS rf_wldrv
+XDB2 PRB SELB2 RWLB2 VDDP VSS rf_wldrv
+XDB3 PRB SELB3 RWLB3 VDDP VSS rf_wldrv
+XDB4 PRB SELB4 RWLB4 VDDP VSS rf_wldrv
+XDB5 PRB SELB5 RWLB5 VDDP VSS rf_wldrv
+XDB6 PRB SELB6 RWLB6 VDDP VSS rf_wldrv
+XDB7 PRB SELB7 RWLB7 VDDP VSS rf_wldrv
+XDB8 PRB SELB8 RWLB8 VDDP VSS rf_wldrv
+XDB9 PRB SELB9 RWLB9 VDDP VSS rf_wldrv
+XDB10 PRB SELB10 RWLB10 VDDP VSS rf_wldrv
+XDB11 PRB SELB11 RWLB11 VDDP VSS rf_wldrv
+XDB12 PRB SELB12 RWLB12 VDDP VSS rf_wldrv
+XDB13 PRB SELB13 RWLB13 VDDP VSS rf_wldrv
+XDB14 PRB SELB14 RWLB14 VDDP VSS rf_wldrv
+XDB15 PRB SELB15 RWLB15 VDDP VSS rf_wldrv
+
+* --- the column ---------------------------------------------------------------------------------
+XCORE WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWLA0 RWLA1 RWLA2 RWLA3 RWLA4 RWLA5 RWLA6 RWLA7 RWLA8 RWLA9 RWLA10 RWLA11 RWLA12 RWLA13 RWLA14
++ RWLA15 RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13
++ RWLB14 RWLB15 WBL WBLB RBLB RBLBB SACA VBP RDA VDDC VSS rf_colcore
+XSB RBLB RBLBB SACB VBP RDB VDDC VSS rf_sense
+XWD WD_Q WE_Q WBL WBLB VDDC VSS rf_wrdrv
+* WEN (the registered WE) runs across 16 columns with 15 more write-driver inputs (F4)
+XCWE WE_Q VSS cparasitic c=36f
+
+* --- clamp bias ---------------------------------------------------------------------------------
+XBIAS IBIAS VBP VDDB VSS rf_bias
+* VBP runs to 64 clamp gates: 60 more than the two rf_sense here (F4), plus ~100 um of wire
+XCVB VBP VSS cparasitic c=311f
+
+* --- the other 15 columns as wordline loads -----------------------------------------------------
+* rows 0 to 14: each wordline carries 15 more cells' pass gates (pin capacitance times 15)
+* and ~65 um of wire across 16 columns
+XCLWWL0 WWL0 VSS cparasitic c=26f
+XCLWWL1 WWL1 VSS cparasitic c=26f
+XCLWWL2 WWL2 VSS cparasitic c=26f
+XCLWWL3 WWL3 VSS cparasitic c=26f
+XCLWWL4 WWL4 VSS cparasitic c=26f
+XCLWWL5 WWL5 VSS cparasitic c=26f
+XCLWWL6 WWL6 VSS cparasitic c=26f
+XCLWWL7 WWL7 VSS cparasitic c=26f
+XCLWWL8 WWL8 VSS cparasitic c=26f
+XCLWWL9 WWL9 VSS cparasitic c=26f
+XCLWWL10 WWL10 VSS cparasitic c=26f
+XCLWWL11 WWL11 VSS cparasitic c=26f
+XCLWWL12 WWL12 VSS cparasitic c=26f
+XCLWWL13 WWL13 VSS cparasitic c=26f
+XCLWWL14 WWL14 VSS cparasitic c=26f
+XCLRWLA0 RWLA0 VSS cparasitic c=19f
+XCLRWLA1 RWLA1 VSS cparasitic c=19f
+XCLRWLA2 RWLA2 VSS cparasitic c=19f
+XCLRWLA3 RWLA3 VSS cparasitic c=19f
+XCLRWLA4 RWLA4 VSS cparasitic c=19f
+XCLRWLA5 RWLA5 VSS cparasitic c=19f
+XCLRWLA6 RWLA6 VSS cparasitic c=19f
+XCLRWLA7 RWLA7 VSS cparasitic c=19f
+XCLRWLA8 RWLA8 VSS cparasitic c=19f
+XCLRWLA9 RWLA9 VSS cparasitic c=19f
+XCLRWLA10 RWLA10 VSS cparasitic c=19f
+XCLRWLA11 RWLA11 VSS cparasitic c=19f
+XCLRWLA12 RWLA12 VSS cparasitic c=19f
+XCLRWLA13 RWLA13 VSS cparasitic c=19f
+XCLRWLA14 RWLA14 VSS cparasitic c=19f
+XCLRWLB0 RWLB0 VSS cparasitic c=19f
+XCLRWLB1 RWLB1 VSS cparasitic c=19f
+XCLRWLB2 RWLB2 VSS cparasitic c=19f
+XCLRWLB3 RWLB3 VSS cparasitic c=19f
+XCLRWLB4 RWLB4 VSS cparasitic c=19f
+XCLRWLB5 RWLB5 VSS cparasitic c=19f
+XCLRWLB6 RWLB6 VSS cparasitic c=19f
+XCLRWLB7 RWLB7 VSS cparasitic c=19f
+XCLRWLB8 RWLB8 VSS cparasitic c=19f
+XCLRWLB9 RWLB9 VSS cparasitic c=19f
+XCLRWLB10 RWLB10 VSS cparasitic c=19f
+XCLRWLB11 RWLB11 VSS cparasitic c=19f
+XCLRWLB12 RWLB12 VSS cparasitic c=19f
+XCLRWLB13 RWLB13 VSS cparasitic c=19f
+XCLRWLB14 RWLB14 VSS cparasitic c=19f
+* row 15: the 15 other columns as real cells with idle bitlines on VDDL, plus the wire
+XCLWWL15 WWL15 VSS cparasitic c=13f
+XCLRWLA15 RWLA15 VSS cparasitic c=13f
+XCLRWLB15 RWLB15 VSS cparasitic c=13f
+XL0 WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS rf_cell
+XL1 WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS rf_cell
+XL2 WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS rf_cell
+XL3 WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS rf_cell
+XL4 WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS rf_cell
+XL5 WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS rf_cell
+XL6 WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS rf_cell
+XL7 WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS rf_cell
+XL8 WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS rf_cell
+XL9 WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS rf_cell
+XL10 WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS rf_cell
+XL11 WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS rf_cell
+XL12 WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS rf_cell
+XL13 WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS rf_cell
+XL14 WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS rf_cell
+.ends maprf_slice

@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+"""The project's own tests (README: `make test`). They stand beside `signoff run`, which judges
+the specification's rows; these check what the project itself keeps true:
+
+- the committed slice benches are what benches/gen_benches.py writes now;
+- maprf_slice holds at most 1,700 devices and exactly 16 registers (design review, F9);
+- each planted fault's patch applies to the sources as they are (so signoff can plant it).
+
+Each test prints PASS or FAIL with its reason; the last line is 'N passed, N failed'.
+"""
+
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tests"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import devcount  # noqa: E402
+import gen_benches  # noqa: E402
+
+MAX_SLICE_DEVICES = 1700
+
+
+def test_benches_current():
+    with tempfile.TemporaryDirectory() as tmp:
+        for name, make in (("rw", gen_benches.rw_deck), ("read", gen_benches.read_deck),
+                           ("power", gen_benches.power_deck), ("leak", gen_benches.leak_deck)):
+            fresh = Path(tmp) / f"{name}.sp"
+            make().write(fresh)
+            committed = ROOT / "benches" / f"{name}.sp"
+            if not committed.exists():
+                return f"benches/{name}.sp is missing"
+            if committed.read_text() != fresh.read_text():
+                return f"benches/{name}.sp differs from what gen_benches.py writes: run make benches"
+    return None
+
+
+def test_slice_devices():
+    paths = sorted((ROOT / "circuits").glob("*.sp")) + [ROOT / "build/rtl/rf_ctrl.sp", devcount.KIT_CELLS]
+    for p in paths:
+        if not p.exists():
+            return f"{p} is missing (run make first)"
+    table = devcount.subckts(paths)
+    by_block = devcount.count(table, "maprf_slice")
+    total = sum(by_block.values())
+    regs = sum(1 for _, c in table["rf_ctrl_ctl"] + table["rf_ctrl_data"] if c.startswith("sg13g2_dfrbp"))
+    print(f"  maprf_slice: {total} devices, {regs} registers")
+    if total > MAX_SLICE_DEVICES:
+        return f"maprf_slice has {total} devices, more than {MAX_SLICE_DEVICES}"
+    if regs != 16:
+        return f"the slice's registers number {regs}, not 16"
+    return None
+
+
+def test_fault_patches_apply():
+    patches = sorted((ROOT / "tests/faults").glob("*.patch"))
+    if not patches:
+        return "no planted fault patch in tests/faults"
+    for p in patches:
+        head = p.read_text().splitlines()[:3]
+        if not any("deliberate test bug" in line.lower() for line in head):
+            return f"{p.name}: its first lines do not say it is a deliberate test bug"
+        r = subprocess.run(["patch", "-p1", "--dry-run", "--silent", "-i", str(p)], cwd=ROOT,
+                           capture_output=True, text=True)
+        if r.returncode != 0:
+            return f"{p.name} does not apply: {r.stdout.strip()} {r.stderr.strip()}"
+    return None
+
+
+def main():
+    tests = [test_benches_current, test_slice_devices, test_fault_patches_apply]
+    passed = failed = 0
+    for t in tests:
+        try:
+            why = t()
+        except Exception as e:  # a test that cannot run fails
+            why = f"could not run: {e!r}"
+        if why is None:
+            print(f"PASS {t.__name__}")
+            passed += 1
+        else:
+            print(f"FAIL {t.__name__}: {why}")
+            failed += 1
+    print(f"{passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,49 @@
+# maprf design notes
+
+Each design failure met while building maprf: what failed, the cause, the fix. Figures are from
+schematic simulations (signoff sim at the corner named), unless a note says otherwise.
+
+## Issue 2: the whole macro, first cut on transistors
+
+### Read bitline swing too large (rf_sense)
+- What failed: the bitline differential during a read was 78 mV at tt (limit 60, plan 40), in the
+  mc bench.
+- Cause: 1 um clamps and a 0.5 um equalizer gave too little differential conductance for the
+  cell current.
+- Fix: clamps to 3 um and the equalizer to 0.7 um: 36 mV at tt and 41 mV at ff_hot (mc bench).
+
+### Sense decision slow at ss_cold (rf_sense)
+- What failed: SAC rising to |SO-SOB| > VDD/2 took 532 to 564 ps at ss_cold, up to 748 ps over
+  40 mismatch samples.
+- Cause: the amplifier's latch draws its supply from the bitline through the input switches; the
+  bitline sags under the amplifier's own current, so at 1.08 V and -20 C (Vtn + |Vtp| near 1 V)
+  its pairs barely turn on. Wider pairs made it worse (616 ps) through their capacitance.
+- Fix: 3 um clamps to keep the bitline up, minimum-size balance devices to cut the charge kicked in
+  when S falls.
+
+### RD slow after the decision (rf_sense)
+- What failed: up to 440 ps from the decision to RD at ss_cold.
+- Cause: a weak SR latch and RD driver, and set/reset NAND gates switching late on the slowly
+  rising winning output.
+- Fix: NAND gates with strong NMOS (a low switching point), a stronger latch NAND on the side that
+  drives RD, and a 2.4/1.6 um RD inverter; SAC to RD went from 980 to 852 ps at ss_cold under the
+  measured SAC load.
+
+### Read SNM below plan at fs_hot (rf_cell)
+- What failed: with the pull-down at 4x each read pass device (0.6 um), rsnm was 140 mV at fs_hot
+  (plan 150, limit 120).
+- Cause: at fs_hot the strong NMOS read pass devices, both ports on, lift the stored 0 further.
+- Fix: pull-down 0.75 um (5x): rsnm 156 mV at fs_hot.
+
+### mc bench fired SAC late (benches/mc.sp)
+- What failed: SAC came 146 ps after the wordline instead of at the earliest of its window, 100 ps.
+- Cause: a fixed PWL offset did not make up for the different loads of SAC and the wordline.
+- Fix: the bench trims each port's SAC delay from a short first run (alterparam, then reset).
+
+### Register test deck stopped on a time step (tests/cases/ctrl.sp)
+- What failed: the first version (tran 2p) stopped at tt with 'timestep too small' at a clock
+  edge, on the drivers' supply branch.
+- Cause: not found; an ngspice step-control failure at the clock breakpoint with method=gear and a
+  2 ps maximum step; uic did not help.
+- Fix: tran 5p. It ran at all five corners; its checker counted every sample of the aborted run as
+  wrong, so the failure could not pass silently.
