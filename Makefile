@@ -55,7 +55,7 @@ clean-rtl:
 # `make demo` runs the write-read bench at the typical corner and prints its errors, then the read
 # bench for the access time. `make test` runs the project's own tests (tests/run_tests.py).
 # `make check` is what CI runs: .ci/run.
-.PHONY: benches demo test check sweeps
+.PHONY: benches demo blocks test check
 
 benches:
 	$(PYTHON) benches/gen_benches.py
@@ -64,6 +64,12 @@ demo: rtl
 	@command -v signoff >/dev/null 2>&1 || { echo "make: signoff not found (the project's sign-off command)" >&2; exit 1; }
 	signoff sim signoff/maprf.toml rw --corner tt | grep -E '^row |errors=|reads='
 	signoff sim signoff/maprf.toml read --corner tt | grep -E '^row (access|swing)'
+
+# the block decks of tests/cases at the typical corner: pin capacitances for the slice's loads
+# (F4), the periphery's stage timing and the registers' clock to output
+blocks: rtl
+	@command -v signoff >/dev/null 2>&1 || { echo "make: signoff not found (the project's sign-off command)" >&2; exit 1; }
+	signoff sim signoff/maprf.toml pincap_core pincap_periph periph ctrl --corner tt
 
 test: rtl
 	$(PYTHON) tests/run_tests.py

@@ -335,7 +335,8 @@ def read_deck():
     d.frame()
     errs, nreads = d.check_reads()
     d.sum_param("errors", errs)
-    acc, swing, margin, lag, lagmax = [], [], [], [], []
+    acc, swing, margin, lag = [], [], [], []
+    stages = {"rwl": [], "sac": [], "dec": []}
     wl = {"a": "xs.rwla", "b": "xs.rwlb"}
     for n, port, row, exp, k, scored in d.scored_reads():
         if not scored:
@@ -367,11 +368,19 @@ def read_deck():
         d.add(f".meas tran lag{port}{n} param='(tsr{port}{n}-twl{port}{n})*1e12'")
         lag.append(f"lag{port}{n}")
         d.saves.add(f"v({wl[port]}{row})")
+        # stage times from the falling CLK edge at the pin (for the review's read-path table)
+        d.add(f".meas tran tck{port}{n} when v(clk)={{vdd/2}} fall=1 td={tf - 1.0:.3f}n")
+        for st, tm in (("rwl", "twl"), ("sac", "tsr"), ("dec", "tdc")):
+            d.add(f".meas tran st{st}{port}{n} param='({tm}{port}{n}-tck{port}{n})*1e12'")
+            stages[st].append(f"st{st}{port}{n}")
     d.sum_param("access_ns", acc, fn="max")
     d.sum_param("swing_mv", swing, fn="max")
     d.sum_param("margin_ps", margin, fn="min")
     d.sum_param("sac_lag_ps", lag, fn="min")
     d.sum_param("sac_lag_max_ps", lag, fn="max")
+    # the slowest read's stages: far-column RWL at 50%, SAC at 50%, decision (|SO-SOB| = VDD/2)
+    for st, terms in stages.items():
+        d.sum_param(f"t_{st}_ps", terms, fn="max")
     # clamp current of one bitline (F1): port B's clamp on RBLB (the bitline of the Q side),
     # averaged over the pure read of Q = 0 (the last cycle), where the cell draws its current
     n_last = len(d.ops) - 1
@@ -405,11 +414,14 @@ def leak_deck():
     t1, t2 = t_end - 10.0, t_end
     for s in ("vddc", "vddp", "vddb"):
         d.add(f".meas tran i{s} avg i(v{s}) from={t1:.3f}n to={t2:.3f}n")
-    d.add(f".meas tran iibias avg i(iref) from={t1:.3f}n to={t2:.3f}n")
-    d.add(".meas tran iref_ua param='abs(iibias)*1e6'")
+    # the current drawn out of IBIAS: the reference source plus its 1 MOhm
+    d.add(f".meas tran vibias avg v(ibias) from={t1:.3f}n to={t2:.3f}n")
+    d.add(".meas tran iibias param='iclamp+vibias/1e6'")
+    d.add(".meas tran iref_ua param='iibias*1e6'")
+    d.saves.add("v(ibias)")
     # supply current drawn is negative in ngspice's sign; the reference current is drawn out
     # of IBIAS through rf_bias from VDDB and is taken off (F6)
-    d.add(".meas tran leakage_pa_per_bit param='(-(16*ivddc+ivddp+ivddb)-abs(iibias))/256*1e12'")
+    d.add(".meas tran leakage_pa_per_bit param='(-(16*ivddc+ivddp+ivddb)-iibias)/256*1e12'")
     return d
 
 

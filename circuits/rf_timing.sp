@@ -105,8 +105,8 @@ XMSAP2 SA1 VDD VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.336p as=0.336p pd=2.96u 
 * delay moves less over the corners than the short-channel wordline path: lag 136 ps at
 * ff_hot, 163 tt, 190 sf_cold, 210 fs_hot, 217 ss_cold into 85 fF (L = 0.35 um gave 265 ps at
 * ss_cold, L = 0.25 um 105 ps at ff_hot). Its width sets the load on the replica NAND.
-XMSAN3 SA2 SA1 VSS VSS sg13_lv_nmos w=0.6u l=0.32u ad=0.168p as=0.168p pd=1.76u ps=1.76u
-XMSAP3 SA2 SA1 VDD VDD sg13_lv_pmos w=1.2u l=0.32u ad=0.336p as=0.336p pd=2.96u ps=2.96u
+XMSAN3 SA2 SA1 VSS VSS sg13_lv_nmos w=0.6u l=0.26u ad=0.168p as=0.168p pd=1.76u ps=1.76u
+XMSAP3 SA2 SA1 VDD VDD sg13_lv_pmos w=1.2u l=0.26u ad=0.336p as=0.336p pd=2.96u ps=2.96u
 * Pre-driver 1.5/3.0 um and driver 5.0/12.0 um into ~85 fF (16 SAC pins and 60 um of
 * wire): fan-out ~3.5 and ~2.5, so SAC's edge is about as steep as the wordline's.
 XMSAN4 SA3 SA2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.42p as=0.42p pd=3.56u ps=3.56u
@@ -134,8 +134,8 @@ XMSBP2 SB1 VDD VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.336p as=0.336p pd=2.96u 
 * delay moves less over the corners than the short-channel wordline path: lag 136 ps at
 * ff_hot, 163 tt, 190 sf_cold, 210 fs_hot, 217 ss_cold into 85 fF (L = 0.35 um gave 265 ps at
 * ss_cold, L = 0.25 um 105 ps at ff_hot). Its width sets the load on the replica NAND.
-XMSBN3 SB2 SB1 VSS VSS sg13_lv_nmos w=0.6u l=0.32u ad=0.168p as=0.168p pd=1.76u ps=1.76u
-XMSBP3 SB2 SB1 VDD VDD sg13_lv_pmos w=1.2u l=0.32u ad=0.336p as=0.336p pd=2.96u ps=2.96u
+XMSBN3 SB2 SB1 VSS VSS sg13_lv_nmos w=0.6u l=0.26u ad=0.168p as=0.168p pd=1.76u ps=1.76u
+XMSBP3 SB2 SB1 VDD VDD sg13_lv_pmos w=1.2u l=0.26u ad=0.336p as=0.336p pd=2.96u ps=2.96u
 * Pre-driver 1.5/3.0 um and driver 5.0/12.0 um into ~85 fF (16 SAC pins and 60 um of
 * wire): fan-out ~3.5 and ~2.5, so SAC's edge is about as steep as the wordline's.
 XMSBN4 SB3 SB2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.42p as=0.42p pd=3.56u ps=3.56u

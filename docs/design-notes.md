@@ -47,3 +47,36 @@ schematic simulations (signoff sim at the corner named), unless a note says othe
   2 ps maximum step; uic did not help.
 - Fix: tran 5p. It ran at all five corners; its checker counted every sample of the aborted run as
   wrong, so the failure could not pass silently.
+
+### Written row's write wordline fell after its read wordline rose (rf_timing, rf_wldrv)
+- What failed: in the periphery block test (tests/cases/periph.sp) at tt, the written row's WWL
+  fell 68 ps after the same row's RWL rose; a read of the row written in the same cycle would have
+  seen the write still open.
+- Cause: PW closed through a 1.5 um NMOS driven by a weak inverted clock (2/4 um), and rf_wldrv's
+  0.6 um NAND PMOS and 1.6 um inverter NMOS were slow: a four-stage close path lost to the
+  five-stage read-open path.
+- Fix: inverted clock 3/6 um, PW's clock NMOS 4 um (its other NMOS cut to 1 um), rf_wldrv NAND
+  PMOS 1.2 um and inverter NMOS 2.2 um: WWL now falls 71 to 207 ps before RWL rises over the
+  five corners.
+
+### Write wordline fall over budget at ss_cold (rf_timing, rf_wldrv)
+- What failed: WWL fell 405 ps after the falling edge at ss_cold (budget 400 ps).
+- Cause: the same slow close path.
+- Fix: the same sizes; 366 ps at ss_cold in the block test.
+
+### SAC lag out of its window at the slice's load (rf_timing)
+- What failed: raising the SAC driver for the slice's SAC load pushed the lag behind the far
+  wordline to 265 ps at ss_cold (window 100 to 250 ps).
+- Cause: the delay inverter was loaded by the larger pre-driver.
+- Fix: delay inverter 0.6/1.2 um at L = 0.32 um: 136 to 217 ps over the corners at an 85 fF SAC
+  load in the block test.
+
+### Periphery block test too slow to iterate (tests/cases/periph.sp)
+- What failed: the block test took 4.5 minutes a corner.
+- Cause: `.tran 2p` caps ngspice's largest step at 2 ps.
+- Fix: `.tran 10p`, with real drivers only on rows 0 and 15: about 50 s.
+
+### Leak bench measured no reference current (benches/gen_benches.py)
+- What failed: leak at ff_hot stopped: the measure of i(iref) found no vector.
+- Cause: ngspice keeps no branch current for a current source.
+- Fix: the current out of IBIAS is taken as iclamp plus v(IBIAS) over the 1 MOhm in parallel.
