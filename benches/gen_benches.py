@@ -200,7 +200,9 @@ class Deck:
             if prev is None or prev == exp:
                 sys.exit(f"{self.title}: cycle {n} port {port}: scored read not preceded by the opposite value")
             s = 1 if exp else -1
-            self.add(f".meas tran d{port}{n} find par('v({sa}.so)-v({sa}.sob)') when v({sac})={{vdd/2}} fall={k}")
+            # SAC's fall after this cycle's falling CLK edge (a search from a time, not an edge
+            # count: supply-ramp glitches would shift a count)
+            self.add(f".meas tran d{port}{n} find par('v({sa}.so)-v({sa}.sob)') when v({sac})={{vdd/2}} fall=1 td={self.t(n) + PERIOD / 2:.3f}n")
             self.add(f".meas tran q{port}{n} find v({q}) at={self.t(n + 1) + 1.0:.3f}n")
             qbad = f"(q{port}{n} < vdd/2)" if exp else f"(q{port}{n} > vdd/2)"
             self.add(f".meas tran e{port}{n} param='max(({s}*d{port}{n} < vdd/2), {qbad})'")
@@ -235,34 +237,22 @@ class Deck:
 
     def wsel_margin(self):
         """F11: for each write whose address changed, PW opening less the slowest SEL edge
-        (the new row's select rising, the old row's falling)."""
-        rises = {r: 0 for r in range(ROWS)}
-        falls = {r: 0 for r in range(ROWS)}
-        # the write decoder decodes the registered WA every cycle, whether WE is set or not
+        (the new row's select rising, the old row's falling), each the first edge after the
+        cycle's rising CLK edge."""
+        # the write decoder decodes the registered WA every cycle, whether WE is set or not;
+        # after reset the registered address is 0
         cur = 0
-        pw = 0
         margins = []
-        wa_seq = []
-        last = 0
-        for op in self.ops:
-            if op.write:
-                last = op.write[0]
-            wa_seq.append(last)
         for n, op in enumerate(self.ops):
-            new = wa_seq[n]
-            changed = new != cur
-            if changed:
-                rises[new] += 1
-                falls[cur] += 1
-            if op.write:
-                pw += 1
-                if changed:
-                    self.add(f".meas tran tpw{n} when v(xs.pw)={{vdd/2}} rise={pw}")
-                    self.add(f".meas tran tsr{n} when v(xs.selw{new})={{vdd/2}} rise={rises[new]}")
-                    self.add(f".meas tran tsf{n} when v(xs.selw{cur})={{vdd/2}} fall={falls[cur]}")
-                    self.add(f".meas tran m{n} param='(tpw{n}-max(tsr{n},tsf{n}))*1e12'")
-                    margins.append(f"m{n}")
-                    self.saves.update({"v(xs.pw)", f"v(xs.selw{new})", f"v(xs.selw{cur})"})
+            new = op.write[0] if op.write else cur
+            if op.write and new != cur:
+                tn = f"{self.t(n):.3f}n"
+                self.add(f".meas tran tpw{n} when v(xs.pw)={{vdd/2}} rise=1 td={tn}")
+                self.add(f".meas tran tsr{n} when v(xs.selw{new})={{vdd/2}} rise=1 td={tn}")
+                self.add(f".meas tran tsf{n} when v(xs.selw{cur})={{vdd/2}} fall=1 td={tn}")
+                self.add(f".meas tran m{n} param='(tpw{n}-max(tsr{n},tsf{n}))*1e12'")
+                margins.append(f"m{n}")
+                self.saves.update({"v(xs.pw)", f"v(xs.selw{new})", f"v(xs.selw{cur})"})
             cur = new
         return margins
 
@@ -359,12 +349,12 @@ def read_deck():
         d.saves.update({f"v({b1})", f"v({b2})", f"v({rd})", "v(clk)"})
         # decision to the end of the sense pulse (F8)
         d.add(f".meas tran tdc{port}{n} when par('abs(v({sa}.so)-v({sa}.sob))')={{vdd/2}} rise=1 td={tf:.3f}n")
-        d.add(f".meas tran tsf{port}{n} when v({sac})={{vdd/2}} fall={k}")
+        d.add(f".meas tran tsf{port}{n} when v({sac})={{vdd/2}} fall=1 td={tf:.3f}n")
         d.add(f".meas tran mg{port}{n} param='(tsf{port}{n}-tdc{port}{n})*1e12'")
         margin.append(f"mg{port}{n}")
         # SAC lag behind the far-column wordline of the row read (F12)
         d.add(f".meas tran twl{port}{n} when v({wl[port]}{row})={{vdd/2}} rise=1 td={tf:.3f}n")
-        d.add(f".meas tran tsr{port}{n} when v({sac})={{vdd/2}} rise={k}")
+        d.add(f".meas tran tsr{port}{n} when v({sac})={{vdd/2}} rise=1 td={tf:.3f}n")
         d.add(f".meas tran lag{port}{n} param='(tsr{port}{n}-twl{port}{n})*1e12'")
         lag.append(f"lag{port}{n}")
         d.saves.add(f"v({wl[port]}{row})")

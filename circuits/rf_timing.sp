@@ -9,8 +9,8 @@
 *   PRA, PRB  read pulses, each to 16 read-wordline drivers' P pins plus ~40 um of wire:
 *             PR = NOR(CLK, delayed inverse of CLK, inverted RE); starts at the falling edge,
 *             lasts the chain delay, and is cut at the next rising edge anyway (F10)
-*   SACA, SACB  sense enables, each to 16 rf_sense SAC pins plus ~60 um of wire (~85 fF as
-*             maprf_slice loads them; the lag stays in its window from 52 to 120 fF):
+*   SACA, SACB  sense enables, each to 16 rf_sense SAC pins plus ~60 um of wire (~160 fF as
+*             maprf_slice loads them, tests/cases/pincap_core.sp):
 *             a replica of rf_wldrv's NAND2 (select tied high) on the port's pulse, then a
 *             long-channel delay inverter and a two-inverter driver; SAC rises 0.10 to 0.25 ns
 *             after the far-column RWL at 50% at every corner (F12) and falls with the pulse.
@@ -101,14 +101,16 @@ XMSAN1 SA1 PRA SA0 VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.224p as=0.224p pd=2.16u 
 XMSAN2 SA0 VDD VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.224p as=0.224p pd=2.16u ps=2.16u
 XMSAP1 SA1 PRA VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.336p as=0.336p pd=2.96u ps=2.96u
 XMSAP2 SA1 VDD VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.336p as=0.336p pd=2.96u ps=2.96u
-* Delay inverter 0.6/1.2 um, L = 0.32 um: most of the SAC lag, from a longer channel whose
-* delay moves less over the corners than the short-channel wordline path: lag 136 ps at
-* ff_hot, 163 tt, 190 sf_cold, 210 fs_hot, 217 ss_cold into 85 fF (L = 0.35 um gave 265 ps at
-* ss_cold, L = 0.25 um 105 ps at ff_hot). Its width sets the load on the replica NAND.
+* Delay inverter 0.6/1.2 um, L = 0.26 um: most of the SAC lag, from a longer channel whose
+* delay moves less over the corners than the short-channel wordline path. In the slice (SAC
+* load ~160 fF, read bench): lag 128 ps at ff_hot, 160 tt, 185 sf_cold, 208 fs_hot, 223
+* ss_cold; L = 0.32 um gave 258 ps at ss_cold there. Its width sets the load on the NAND.
 XMSAN3 SA2 SA1 VSS VSS sg13_lv_nmos w=0.6u l=0.26u ad=0.168p as=0.168p pd=1.76u ps=1.76u
 XMSAP3 SA2 SA1 VDD VDD sg13_lv_pmos w=1.2u l=0.26u ad=0.336p as=0.336p pd=2.96u ps=2.96u
-* Pre-driver 1.5/3.0 um and driver 5.0/12.0 um into ~85 fF (16 SAC pins and 60 um of
-* wire): fan-out ~3.5 and ~2.5, so SAC's edge is about as steep as the wordline's.
+* Pre-driver 1.5/3.0 um and driver 5.0/12.0 um into ~160 fF (16 SAC pins of 9.2 fF and 64 um
+* of wire): small enough not to load the delay inverter (2.5/5 and 9/20 um made the lag
+* longer, 322 ps at ss_cold, as the pre-driver slowed the delay inverter more than the driver
+* sped SAC).
 XMSAN4 SA3 SA2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.42p as=0.42p pd=3.56u ps=3.56u
 XMSAP4 SA3 SA2 VDD VDD sg13_lv_pmos w=3u l=0.13u ad=0.84p as=0.84p pd=6.56u ps=6.56u
 XMSAN5 SACA SA3 VSS VSS sg13_lv_nmos w=5u l=0.13u ad=1.4p as=1.4p pd=10.56u ps=10.56u
@@ -130,14 +132,16 @@ XMSBN1 SB1 PRB SB0 VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.224p as=0.224p pd=2.16u 
 XMSBN2 SB0 VDD VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.224p as=0.224p pd=2.16u ps=2.16u
 XMSBP1 SB1 PRB VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.336p as=0.336p pd=2.96u ps=2.96u
 XMSBP2 SB1 VDD VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.336p as=0.336p pd=2.96u ps=2.96u
-* Delay inverter 0.6/1.2 um, L = 0.32 um: most of the SAC lag, from a longer channel whose
-* delay moves less over the corners than the short-channel wordline path: lag 136 ps at
-* ff_hot, 163 tt, 190 sf_cold, 210 fs_hot, 217 ss_cold into 85 fF (L = 0.35 um gave 265 ps at
-* ss_cold, L = 0.25 um 105 ps at ff_hot). Its width sets the load on the replica NAND.
+* Delay inverter 0.6/1.2 um, L = 0.26 um: most of the SAC lag, from a longer channel whose
+* delay moves less over the corners than the short-channel wordline path. In the slice (SAC
+* load ~160 fF, read bench): lag 128 ps at ff_hot, 160 tt, 185 sf_cold, 208 fs_hot, 223
+* ss_cold; L = 0.32 um gave 258 ps at ss_cold there. Its width sets the load on the NAND.
 XMSBN3 SB2 SB1 VSS VSS sg13_lv_nmos w=0.6u l=0.26u ad=0.168p as=0.168p pd=1.76u ps=1.76u
 XMSBP3 SB2 SB1 VDD VDD sg13_lv_pmos w=1.2u l=0.26u ad=0.336p as=0.336p pd=2.96u ps=2.96u
-* Pre-driver 1.5/3.0 um and driver 5.0/12.0 um into ~85 fF (16 SAC pins and 60 um of
-* wire): fan-out ~3.5 and ~2.5, so SAC's edge is about as steep as the wordline's.
+* Pre-driver 1.5/3.0 um and driver 5.0/12.0 um into ~160 fF (16 SAC pins of 9.2 fF and 64 um
+* of wire): small enough not to load the delay inverter (2.5/5 and 9/20 um made the lag
+* longer, 322 ps at ss_cold, as the pre-driver slowed the delay inverter more than the driver
+* sped SAC).
 XMSBN4 SB3 SB2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.42p as=0.42p pd=3.56u ps=3.56u
 XMSBP4 SB3 SB2 VDD VDD sg13_lv_pmos w=3u l=0.13u ad=0.84p as=0.84p pd=6.56u ps=6.56u
 XMSBN5 SACB SB3 VSS VSS sg13_lv_nmos w=5u l=0.13u ad=1.4p as=1.4p pd=10.56u ps=10.56u

@@ -13,7 +13,7 @@
 * Figures are taken in c3 (edge 15 ns, falling edge 17.5 ns, next rising edge 20 ns).
 * Loads: each wordline cparasitic {cwl} (16 cells' pass gates and ~65 um of wire); each
 * pulse line 8 fF of wire on top of its 16 P pins; SACA/SACB {csac} (as maprf_slice loads
-* them: 80 fF for 15 columns' SAC pins and 60 um of wire, plus its own rf_sense); WEN the
+* them: 15 columns' SAC pins of 9.2 fF and 64 um of wire, plus its own rf_sense); WEN the
 * WEN pins of the 15 other write drivers ({cwen}); WBL/WBLB {cbl} each. A
 * stand-in cell (bench only, until helper A's rf_cell is at hand: pull-up 0.15 um, pull-down
 * 0.6 um, write pass devices 0.3 um) hangs on row 15's write wordline and the bitlines, so the
@@ -36,7 +36,7 @@
 *   wbl_margin_ps   PW opening less that bitline's fall; wr_flip_ps: the stand-in cell's
 *                   node crossing VDD/2 after WWL; wblb_low_mv: the low bitline's peak while
 *                   the cell fights it; idle_pulse_mv: largest PW/PRA/SACA excursion in c4
-.param cwl=22f csac=85f cbl=14f cwen={15*1.51f} csel=3.9f cpl={14*4.0f+8f}
+.param cwl=22f csac=160f cbl=14f cwen={15*1.51f} csel=3.9f cpl={14*4.0f+8f}
 
 VDD vdd 0 pwl(0 0 0.5n {vdd})
 VCK cks 0 pulse(0 {vdd} 5n 50p 50p 2.45n 5n)

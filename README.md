@@ -55,7 +55,23 @@ signoff/corners.toml: tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ff_hot (1.32 V
 (1.08 V, -20 C), fs_hot (1.08 V, 100 C). Each figure names its run: `signoff sim
 signoff/maprf.toml BENCH --corner ...` on 2026-12-22 (the README's commit), unless a line says CI.
 
-RESULTS_TABLE
+| row (limit) | figure | corners | run |
+|---|---|---|---|
+| function_tt: write-read pattern at tt, wrong bits (0) | 0 wrong of 92 scored reads | tt | rw, 47 cycles, both read ports |
+| function_corners: the same at every corner (0; extracted column) | 0 wrong at each corner (92 reads each) | all five | rw, schematic: the column is not drawn yet |
+| access: falling CLK to RD at its load (<= 2.2 ns, worst corner; extracted) | 1.471 ns at ss_cold; 0.866 tt, 0.605 ff_hot, 1.099 sf_cold, 1.114 fs_hot | all five | read, schematic |
+| swing: read bitline differential (<= 60 mV; extracted) | 43.5 mV at ff_hot; 24.6 to 39.0 elsewhere | all five | read, schematic |
+| mismatch_read: 40 samples read 0 and 1 on both ports (0 wrong) | 0 wrong reads; decision 532 to 732 ps after SAC | ss_cold, 40 samples | mc, schematic |
+| rsnm: read SNM, both read ports on (>= 120 mV) | 156 mV at fs_hot; 179 ff_hot, 224 tt, 240 ss_cold, 244 sf_cold | all five | rsnm, schematic |
+| power: all ports, random data, 200 MHz (<= 3.5 mW) | 1.751 mW (16 x 75.5 uW a column, 0.519 mW shared, 24.6 uW bias) | tt | power, schematic |
+| access_typ, stretch (<= 1.6 ns at tt; extracted) | 0.866 ns | tt | read, schematic |
+| leakage, stretch (<= 850 pA a bit) | 27,044 pA a bit: missed (reference 22.48 uA apart) | ff_hot | leak, schematic |
+| model_access (<= 15%) | not built (third issue) | | |
+| logic bench, reset, flow slack and routing | not built (third issue) | | |
+
+Read-path figures of the design review (read bench): SAC 128 to 223 ps after the far-column
+wordline (window 100 to 250), decision to the end of SAC at least 1,023 ps; full list in
+docs/review.md.
 
 ## Commands
 

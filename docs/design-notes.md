@@ -80,3 +80,24 @@ schematic simulations (signoff sim at the corner named), unless a note says othe
 - What failed: leak at ff_hot stopped: the measure of i(iref) found no vector.
 - Cause: ngspice keeps no branch current for a current source.
 - Fix: the current out of IBIAS is taken as iclamp plus v(IBIAS) over the 1 MOhm in parallel.
+
+### SAC lag out of its window at ss_cold in the slice (rf_timing)
+- What failed: in the read bench on maprf_slice (2026-12-22), SAC rose 258 ps after the
+  far-column RWL at 50% at ss_cold (window 100 to 250 ps, F12); 154 ps at ff_hot.
+- Cause: the slice loads SACA and SACB with 16 measured SAC pins of 9.2 fF plus wire, about
+  160 fF, where the block test had assumed 85 fF.
+- First fix tried, and why it failed: a larger pre-driver and driver (2.5/5 and 9/20 um) made
+  the lag longer, 322 ps at ss_cold: the larger pre-driver loads the long-channel delay
+  inverter, which sets most of the lag. Wider delay inverters (0.9/1.8 um) gave 293 ps,
+  L = 0.29 um 299 ps (each with the larger driver).
+- Fix: the first driver sizes kept, the delay inverter's channel shortened from 0.32 to 0.26 um:
+  lag 128 ps at ff_hot, 160 tt, 185 sf_cold, 208 fs_hot, 223 ss_cold (read bench on the slice).
+
+### wsel_margin_ps read 10 ns at tt (benches/gen_benches.py)
+- What failed: rw at tt printed wsel_margin_ps = 10,288 ps, where the other corners gave 574 to
+  828 ps.
+- Cause: the measures found the k-th edge of each select line counted from time 0; at tt the
+  write decoder's outputs crossed VDD/2 during the supply ramp, so every count pointed at an
+  earlier edge and each margin spanned two cycles.
+- Fix: each edge is the first after the cycle's rising CLK edge (td), for PW, the select lines
+  and SAC alike. A short rw of 7 cycles then gave 604 ps at tt and 574 ps at ss_cold.
