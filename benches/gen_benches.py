@@ -301,11 +301,8 @@ class Deck:
         return t_end
 
     def write(self, path):
-        body = self.lines + [""] + sorted(self.meas_lines_saves()) + self.meas + [".end", ""]
-        Path(path).write_text("\n".join(body))
-
-    def meas_lines_saves(self):
-        return [f".save {s}" for s in self.saves]
+        saves = sorted(f".save {s}" for s in self.saves)
+        Path(path).write_text("\n".join(self.lines + [""] + saves + self.meas + [".end", ""]))
 
 
 def rw_deck():
@@ -384,7 +381,7 @@ def read_deck():
 def power_deck():
     d = Deck("power: all three ports every cycle, seeded random addresses and data, 200 MHz",
              power_sequence())
-    t_end = d.frame()
+    d.frame()
     n = len(d.ops)
     # average over the last 10 cycles (the first two settle the latches and the array)
     t1, t2 = d.t(2), d.t(n)

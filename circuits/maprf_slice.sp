@@ -7,14 +7,14 @@
 * and port A's rf_sense), port B's rf_sense, the column's rf_wrdrv and rf_bias.
 * The other 15 columns are loads: on row 15 as 15 real rf_cell with idle bitlines (VDDL), on the
 * other rows as kit cparasitic gate and wire loads; the shared nets carry 15 times the pin
-* capacitance of one column's receivers (F4), from tests/cases/pincap.sp.
+* capacitance of one column's receivers (F4), measured by the decks named below.
 *
 * Supplies: VDDC feeds what repeats for each column (core, port B's sense path, write driver, the
 * data register), VDDP the shared parts (registers' clock buffer, control and address registers,
 * timing chain, decoders, wordline drivers and so the wordlines of all 16 columns), VDDB rf_bias,
 * VDDL the 15 load cells of row 15 (not counted in power: the column's own cells stand for them).
 *
-* Pin capacitances used for the loads of the 15 other columns (tests/cases/pincap.sp, tt):
+* Pin capacitances used for the loads of the 15 other columns (charge over swing, tt):
 *   rf_sense SAC 9.2 fF, rf_sense VBP 9.7 fF (two clamp gates), rf_cell RWLA 0.41 fF,
 *   rf_cell WWL 0.88 fF (tests/cases/pincap_core.sp); rf_wrdrv WEN 1.58 fF
 *   (tests/cases/pincap_periph.sp); sg13g2_dfrbp_1 CLK with wire, 15 registers: 62 fF
@@ -43,6 +43,7 @@ XTIM CLK WE_Q REA_Q REB_Q PW PRA PRB SACA SACB VDDP VSS rf_timing
 XCPW PW VSS cparasitic c=8f
 XCPA PRA VSS cparasitic c=8f
 XCPB PRB VSS cparasitic c=8f
+* SACA, SACB: 15 x 9.2 fF + 64 um x 0.2 fF/um = 151 fF
 XCSA SACA VSS cparasitic c=151f
 XCSB SACB VSS cparasitic c=151f
 
@@ -111,16 +112,19 @@ XCORE WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 
 XSB RBLB RBLBB SACB VBP RDB VDDC VSS rf_sense
 XWD WD_Q WE_Q WBL WBLB VDDC VSS rf_wrdrv
 * WEN (the registered WE) runs across 16 columns with 15 more write-driver inputs (F4)
+* 15 x 1.58 fF + 60 um of wire = 36 fF
 XCWE WE_Q VSS cparasitic c=36f
 
 * --- clamp bias ---------------------------------------------------------------------------------
 XBIAS IBIAS VBP VDDB VSS rf_bias
 * VBP runs to 64 clamp gates: 60 more than the two rf_sense here (F4), plus ~100 um of wire
+* 30 rf_sense x 9.7 fF + 100 um x 0.2 fF/um = 311 fF
 XCVB VBP VSS cparasitic c=311f
 
 * --- the other 15 columns as wordline loads -----------------------------------------------------
 * rows 0 to 14: each wordline carries 15 more cells' pass gates (pin capacitance times 15)
-* and ~65 um of wire across 16 columns
+* and ~65 um of wire across 16 columns: WWL 15 x 0.88 fF + 13 fF = 26 fF, RWLA/RWLB
+* 15 x 0.41 fF + 13 fF = 19 fF
 XCLWWL0 WWL0 VSS cparasitic c=26f
 XCLWWL1 WWL1 VSS cparasitic c=26f
 XCLWWL2 WWL2 VSS cparasitic c=26f
