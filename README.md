@@ -53,7 +53,8 @@ All figures are from transistor-level simulation of the **schematic** (hand-writ
 junction areas and estimated wire loads; no layout is drawn yet), at the corners of
 signoff/corners.toml: tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ff_hot (1.32 V, 100 C), sf_cold
 (1.08 V, -20 C), fs_hot (1.08 V, 100 C). Each figure names its run: `signoff sim
-signoff/maprf.toml BENCH --corner ...` on 2026-12-22 (the README's commit), unless a line says CI.
+signoff/maprf.toml BENCH --corner ...` on 2026-12-22 (the README's commit); CI's whole run on a
+clean clone gave the same row figures (docs/review.md, section CI).
 
 | row (limit) | figure | corners | run |
 |---|---|---|---|

@@ -22,10 +22,10 @@ line names another run. Corners: tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ff_
 | F5 mismatch missed the worst read | mc: one rf_cell with both read ports on, each port with its own loaded bitlines and rf_sense, both values on both ports | 40 samples at ss_cold: 0 errors, decision 532 to 732 ps after SAC, swing 25 to 31 mV |
 | F6 leakage measured the bias | leak: (16 I(VDDC) + I(VDDP) + I(VDDB) - I(IBIAS)) / 256 in standby after the checkerboard is written and the clock stopped low, from a transient; iref_ua apart | ff_hot: 27,044 pA a bit (stretch row 850 pA: missed, printed); iref 22.48 uA. VDDP (48 wordline drivers, 3 decoders, timing, 15 registers) 2.50 uA, VDDC 0.277 uA a column. The review expected about 2 nA a bit; the wordline drivers' wide PMOS dominate |
 | F7 the worst corner was assumed | `make sweeps` (read and rw at ss 1.08 V 100 C and ff 1.32 V -20 C) | not built yet (signoff/pending: sweeps). Read on the five corners: slowest access at ss_cold (1.47 ns), then fs_hot (1.11) and sf_cold (1.10) |
-| F8 the read pulse could end before the decision | read prints margin_ps (decision to SAC falling) | margin 1023 tt, 1054 ss_cold, 1056 ff_hot, 1034 sf_cold, 1372 fs_hot ps, against SAC pulses of about 1.2 to 1.6 ns (rf_timing block test): at least 60% of the pulse left |
+| F8 the read pulse could end before the decision | read prints margin_ps (decision to SAC falling) | margin 1023 tt, 1054 ss_cold, 1056 ff_hot, 1034 sf_cold, 1372 fs_hot ps, against SAC pulses of 1.18 to 1.64 ns in the rf_timing block test (tests/cases/periph.sp, at 85 fF of SAC load): about 70% of the pulse or more left |
 | F9 CI time | tests/devcount.py (make test): maprf_slice devices; rw time per corner below; rw 47 cycles (see case 1) | 1,617 devices (limit 1,700), 16 registers; rw per corner below |
 | F10 the read path ate the access budget | read prints access_ns, and the stage delays (below) | access 0.866 tt, 1.471 ss_cold, 0.605 ff_hot, 1.099 sf_cold, 1.114 fs_hot ns (limit 2.2, plan 1.7); far RWL at 50% 510 ps after the falling edge at ss_cold (budget 750) |
-| F11 the write window was too short | rw prints wsel_margin_ps (PW opening less the slowest SEL edge, new row's rising and old row's falling); tests/cases/ctrl.sp prints clock to Q | wsel_margin_ps 574 ss_cold, 639 ff_hot, 591 sf_cold, 828 fs_hot (full rw); 604 tt from a 7-cycle cut of rw (the full rw's tt figure was a measuring fault, docs/design-notes.md; CI's run gives it anew); clock pin to register Q 540 ps at ss_cold (budget 650; ctrl deck, 16 registers and 15 more clock pins) |
+| F11 the write window was too short | rw prints wsel_margin_ps (PW opening less the slowest SEL edge, new row's rising and old row's falling); tests/cases/ctrl.sp prints clock to Q | wsel_margin_ps (CI's rw, whole) 604 tt, 574 ss_cold, 639 ff_hot, 578 sf_cold, 828 fs_hot; clock pin to register Q 540 ps at ss_cold (budget 650; ctrl deck, 16 registers and 15 more clock pins) |
 | F12 the sense amplifier could fire before the cell current | read prints sac_lag_ps (SAC at 50% less the far-column RWL at 50%); mc fires SAC 0.10 ns after RWL | 160 tt, 223 ss_cold, 128 ff_hot, 185 sf_cold, 208 fs_hot ps (window 100 to 250); mc: 96 to 104 ps |
 
 ## Second review of the plan (issue 4)
@@ -65,19 +65,19 @@ At ss_cold: 510, 733, 1191 and 1471 ps.
 
 ## rw: time per corner and figures
 
-rw, 47 cycles (247 ns of transient), 92 scored reads, on the schematic; run in parallel on 5 of
-8 cores, 2026-12-22, with the read bench and others sharing the machine:
+rw, 47 cycles (247 ns of transient), 92 scored reads, on the schematic, in CI's whole run on a
+clean clone (2026-12-22, 8 cores shared by every bench of the run):
 
 | corner | errors | wsel_margin_ps | ngspice time |
 |---|---|---|---|
-| tt | 0 | 604 (7-cycle cut; see F11) | 1,090 s |
-| ss_cold | 0 | 574 | 1,033 s |
-| ff_hot | 0 | 639 | 1,098 s |
-| sf_cold | 0 | 591 | 1,025 s |
-| fs_hot | 0 | 828 | 1,020 s |
+| tt | 0 | 604 | 1,182 s |
+| ss_cold | 0 | 574 | 1,189 s |
+| ff_hot | 0 | 639 | 1,234 s |
+| sf_cold | 0 | 578 | 1,147 s |
+| fs_hot | 0 | 828 | 1,138 s |
 
-About 18 minutes a corner on one core, inside F9's 20 minutes, for 47 cycles where the plan
-counted 33. CI's whole run and its time are below.
+About 20 minutes a corner on one core, at F9's 20 minutes, for 47 cycles where the plan
+counted 33.
 
 ## Device count
 
@@ -87,4 +87,12 @@ B) 38, rf_ctrl_data 34, rf_wrdrv 16, the registers' clock buffer 4, rf_bias 1.
 
 ## CI
 
-CI_RESULT
+`.ci/run` on a clean clone of the commit before this line, with CI=true, an empty HOME and no
+standard input (2026-12-22, 8 cores): green, 39 minutes. `signoff run signoff/maprf.toml`:
+SIGNOFF OPEN; spec 7 of 13 items passed in 1,234 s, the 6 open all listed (model, logic and flow
+rows with no bench yet); lock passed; faults 3 of 3 caught in 1,146 s (read_pass_as_pulldown on
+rsnm, sense_switch_on_sac on mismatch_read, write_row8_on_row0_select on function_tt); make test
+3 passed, 0 failed. Figures of that run: function_tt 0, function_corners 0, access 1.471 ns,
+swing 43.5 mV, mismatch_read 0, rsnm 156.3 mV, power 1.751 mW, access_typ 0.866 ns, leakage
+27,044 pA a bit (stretch, missed). The 45-minute plan holds; the 30-minute aim does not: the
+fault on function_tt reruns rw at tt after the spec check.
