@@ -166,9 +166,8 @@ class Deck:
 
     def scored_reads(self):
         """Walk the sequence with a model of the array; yield (cycle, port, row, expected bit,
-        pulse index on that port's SAC, scored)."""
+        scored)."""
         mem = {}
-        count = {"a": 0, "b": 0}
         for n, op in enumerate(self.ops):
             if op.write:
                 mem[op.write[0]] = op.write[1]
@@ -176,12 +175,11 @@ class Deck:
                 rd = getattr(op, port)
                 if rd is None:
                     continue
-                count[port] += 1
                 row, scored = rd
                 exp = mem.get(row)
                 if scored and exp is None:
                     sys.exit(f"{self.title}: cycle {n} reads row {row} before it was written")
-                yield n, port, row, exp, count[port], scored
+                yield n, port, row, exp, scored
 
     def check_reads(self):
         """Per scored read: the sense outputs split past VDD/2 the right way before SAC falls,
@@ -189,7 +187,7 @@ class Deck:
         errs = []
         last = {"a": None, "b": None}
         nreads = 0
-        for n, port, row, exp, k, scored in self.scored_reads():
+        for n, port, row, exp, scored in self.scored_reads():
             sa = SA_A if port == "a" else SA_B
             sac = f"xs.sac{port}"
             q = f"q{port}"
@@ -325,7 +323,7 @@ def read_deck():
     acc, swing, margin, lag = [], [], [], []
     stages = {"rwl": [], "sac": [], "dec": []}
     wl = {"a": "xs.rwla", "b": "xs.rwlb"}
-    for n, port, row, exp, k, scored in d.scored_reads():
+    for n, port, row, exp, scored in d.scored_reads():
         if not scored:
             continue
         sa = SA_A if port == "a" else SA_B
