@@ -87,8 +87,9 @@ B) 38, rf_ctrl_data 34, rf_wrdrv 16, the registers' clock buffer 4, rf_bias 1.
 
 ## CI
 
-`.ci/run` on a clean clone of the commit before this line, with CI=true, an empty HOME and no
-standard input (2026-12-22, 8 cores): green, 39 minutes. `signoff run signoff/maprf.toml`:
+`.ci/run` on a clean clone of commit 5d6e2ed, with CI=true, an empty HOME and no standard input
+(2026-12-22, 8 cores): green, 39 minutes. The commits after it change documents and the bench
+writer's code only; every generated deck stayed the same (make test compares them). `signoff run signoff/maprf.toml`:
 SIGNOFF OPEN; spec 7 of 13 items passed in 1,234 s, the 6 open all listed (model, logic and flow
 rows with no bench yet); lock passed; faults 3 of 3 caught in 1,146 s (read_pass_as_pulldown on
 rsnm, sense_switch_on_sac on mismatch_read, write_row8_on_row0_select on function_tt); make test
