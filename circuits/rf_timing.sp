@@ -85,66 +85,44 @@ XMPWP1 PW1 CK1 VDD VDD sg13_lv_pmos w=9u l=0.13u ad=2.52p as=2.52p pd=18.56u ps=
 XMPWP2 PW2 WEB PW1 VDD sg13_lv_pmos w=9u l=0.13u ad=2.52p as=2.52p pd=18.56u ps=18.56u
 XMPWP3 PW DWB PW2 VDD sg13_lv_pmos w=9u l=0.13u ad=2.52p as=2.52p pd=18.56u ps=18.56u
 
-* Read pulse PRA = NOR3(CK2, DR, REAB): the read-critical rising edge goes through three
-* PMOS of 12.0 um in series (CK2 nearest the output: it moves last) into ~76 fF (16 P pins of 4 fF,
-* the SAC replica NAND and 40 um of wire); NMOS 2.0 um each end the pulse on DR or on CK2.
-XMPRAN1 PRA CK2 VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.56p as=0.56p pd=4.56u ps=4.56u
-XMPRAN2 PRA DR VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.56p as=0.56p pd=4.56u ps=4.56u
-XMPRAN3 PRA REAB VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.56p as=0.56p pd=4.56u ps=4.56u
-XMPRAP1 PRA1 REAB VDD VDD sg13_lv_pmos w=12u l=0.13u ad=3.36p as=3.36p pd=24.56u ps=24.56u
-XMPRAP2 PRA2 DR PRA1 VDD sg13_lv_pmos w=12u l=0.13u ad=3.36p as=3.36p pd=24.56u ps=24.56u
-XMPRAP3 PRA CK2 PRA2 VDD sg13_lv_pmos w=12u l=0.13u ad=3.36p as=3.36p pd=24.56u ps=24.56u
-
-* SACA path. Replica of rf_wldrv's NAND2 (0.8/1.2 um, second input tied high), so PRA
-* sees one more P pin and the NAND's edge tracks the wordline drivers'.
-XMSAN1 SA1 PRA SA0 VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.224p as=0.224p pd=2.16u ps=2.16u
-XMSAN2 SA0 VDD VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.224p as=0.224p pd=2.16u ps=2.16u
-XMSAP1 SA1 PRA VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.336p as=0.336p pd=2.96u ps=2.96u
-XMSAP2 SA1 VDD VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.336p as=0.336p pd=2.96u ps=2.96u
-* Delay inverter 0.6/1.2 um, L = 0.26 um: most of the SAC lag, from a longer channel whose
-* delay moves less over the corners than the short-channel wordline path. In the slice (SAC
-* load ~160 fF, read bench): lag 128 ps at ff_hot, 160 tt, 185 sf_cold, 208 fs_hot, 223
-* ss_cold; L = 0.32 um gave 258 ps at ss_cold there. Its width sets the load on the NAND.
-XMSAN3 SA2 SA1 VSS VSS sg13_lv_nmos w=0.6u l=0.26u ad=0.168p as=0.168p pd=1.76u ps=1.76u
-XMSAP3 SA2 SA1 VDD VDD sg13_lv_pmos w=1.2u l=0.26u ad=0.336p as=0.336p pd=2.96u ps=2.96u
-* Pre-driver 1.5/3.0 um and driver 5.0/12.0 um into ~160 fF (16 SAC pins of 9.2 fF and 64 um
-* of wire): small enough not to load the delay inverter (2.5/5 and 9/20 um made the lag
-* longer, 322 ps at ss_cold, as the pre-driver slowed the delay inverter more than the driver
-* sped SAC).
-XMSAN4 SA3 SA2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.42p as=0.42p pd=3.56u ps=3.56u
-XMSAP4 SA3 SA2 VDD VDD sg13_lv_pmos w=3u l=0.13u ad=0.84p as=0.84p pd=6.56u ps=6.56u
-XMSAN5 SACA SA3 VSS VSS sg13_lv_nmos w=5u l=0.13u ad=1.4p as=1.4p pd=10.56u ps=10.56u
-XMSAP5 SACA SA3 VDD VDD sg13_lv_pmos w=12u l=0.13u ad=3.36p as=3.36p pd=24.56u ps=24.56u
-
-* Read pulse PRB = NOR3(CK2, DR, REBB): the read-critical rising edge goes through three
-* PMOS of 12.0 um in series (CK2 nearest the output: it moves last) into ~76 fF (16 P pins of 4 fF,
-* the SAC replica NAND and 40 um of wire); NMOS 2.0 um each end the pulse on DR or on CK2.
-XMPRBN1 PRB CK2 VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.56p as=0.56p pd=4.56u ps=4.56u
-XMPRBN2 PRB DR VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.56p as=0.56p pd=4.56u ps=4.56u
-XMPRBN3 PRB REBB VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.56p as=0.56p pd=4.56u ps=4.56u
-XMPRBP1 PRB1 REBB VDD VDD sg13_lv_pmos w=12u l=0.13u ad=3.36p as=3.36p pd=24.56u ps=24.56u
-XMPRBP2 PRB2 DR PRB1 VDD sg13_lv_pmos w=12u l=0.13u ad=3.36p as=3.36p pd=24.56u ps=24.56u
-XMPRBP3 PRB CK2 PRB2 VDD sg13_lv_pmos w=12u l=0.13u ad=3.36p as=3.36p pd=24.56u ps=24.56u
-
-* SACB path. Replica of rf_wldrv's NAND2 (0.8/1.2 um, second input tied high), so PRB
-* sees one more P pin and the NAND's edge tracks the wordline drivers'.
-XMSBN1 SB1 PRB SB0 VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.224p as=0.224p pd=2.16u ps=2.16u
-XMSBN2 SB0 VDD VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.224p as=0.224p pd=2.16u ps=2.16u
-XMSBP1 SB1 PRB VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.336p as=0.336p pd=2.96u ps=2.96u
-XMSBP2 SB1 VDD VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.336p as=0.336p pd=2.96u ps=2.96u
-* Delay inverter 0.6/1.2 um, L = 0.26 um: most of the SAC lag, from a longer channel whose
-* delay moves less over the corners than the short-channel wordline path. In the slice (SAC
-* load ~160 fF, read bench): lag 128 ps at ff_hot, 160 tt, 185 sf_cold, 208 fs_hot, 223
-* ss_cold; L = 0.32 um gave 258 ps at ss_cold there. Its width sets the load on the NAND.
-XMSBN3 SB2 SB1 VSS VSS sg13_lv_nmos w=0.6u l=0.26u ad=0.168p as=0.168p pd=1.76u ps=1.76u
-XMSBP3 SB2 SB1 VDD VDD sg13_lv_pmos w=1.2u l=0.26u ad=0.336p as=0.336p pd=2.96u ps=2.96u
-* Pre-driver 1.5/3.0 um and driver 5.0/12.0 um into ~160 fF (16 SAC pins of 9.2 fF and 64 um
-* of wire): small enough not to load the delay inverter (2.5/5 and 9/20 um made the lag
-* longer, 322 ps at ss_cold, as the pre-driver slowed the delay inverter more than the driver
-* sped SAC).
-XMSBN4 SB3 SB2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.42p as=0.42p pd=3.56u ps=3.56u
-XMSBP4 SB3 SB2 VDD VDD sg13_lv_pmos w=3u l=0.13u ad=0.84p as=0.84p pd=6.56u ps=6.56u
-XMSBN5 SACB SB3 VSS VSS sg13_lv_nmos w=5u l=0.13u ad=1.4p as=1.4p pd=10.56u ps=10.56u
-XMSBP5 SACB SB3 VDD VDD sg13_lv_pmos w=12u l=0.13u ad=3.36p as=3.36p pd=24.56u ps=24.56u
+* The two read ports: rf_timing_read (below) makes each port's read pulse and its SAC.
+XRA CK2 DR REAB PRA SACA VDD VSS rf_timing_read
+XRB CK2 DR REBB PRB SACB VDD VSS rf_timing_read
 
 .ends rf_timing
+
+* rf_timing_read: one read port's pulse and sense enable, inside rf_timing (used twice, for A
+* and B). Ports: CK2 (CLK buffered) DR (CK1 delayed) REXB (the port's inverted registered
+* enable) PR (read pulse to 16 rf_wldrv P pins) SAC (to 16 rf_sense SAC pins) VDD VSS.
+.subckt rf_timing_read CK2 DR REXB PR SAC VDD VSS
+* Read pulse PR = NOR3(CK2, DR, REXB): the read-critical rising edge goes through three
+* PMOS of 12.0 um in series (CK2 nearest the output: it moves last) into ~76 fF (16 P pins of 4 fF,
+* the SAC replica NAND and 40 um of wire); NMOS 2.0 um each end the pulse on DR or on CK2.
+XMPRN1 PR CK2 VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.56p as=0.56p pd=4.56u ps=4.56u
+XMPRN2 PR DR VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.56p as=0.56p pd=4.56u ps=4.56u
+XMPRN3 PR REXB VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.56p as=0.56p pd=4.56u ps=4.56u
+XMPRP1 PR1 REXB VDD VDD sg13_lv_pmos w=12u l=0.13u ad=3.36p as=3.36p pd=24.56u ps=24.56u
+XMPRP2 PR2 DR PR1 VDD sg13_lv_pmos w=12u l=0.13u ad=3.36p as=3.36p pd=24.56u ps=24.56u
+XMPRP3 PR CK2 PR2 VDD sg13_lv_pmos w=12u l=0.13u ad=3.36p as=3.36p pd=24.56u ps=24.56u
+
+* SAC path. Replica of rf_wldrv's NAND2 (0.8/1.2 um, second input tied high), so PR
+* sees one more P pin and the NAND's edge tracks the wordline drivers'.
+XMSN1 S1 PR S0 VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.224p as=0.224p pd=2.16u ps=2.16u
+XMSN2 S0 VDD VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.224p as=0.224p pd=2.16u ps=2.16u
+XMSP1 S1 PR VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.336p as=0.336p pd=2.96u ps=2.96u
+XMSP2 S1 VDD VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.336p as=0.336p pd=2.96u ps=2.96u
+* Delay inverter 0.6/1.2 um, L = 0.26 um: most of the SAC lag, from a longer channel whose
+* delay moves less over the corners than the short-channel wordline path. In the slice (SAC
+* load ~160 fF, read bench): lag 128 ps at ff_hot, 160 tt, 185 sf_cold, 208 fs_hot, 223
+* ss_cold; L = 0.32 um gave 258 ps at ss_cold there. Its width sets the load on the NAND.
+XMSN3 S2 S1 VSS VSS sg13_lv_nmos w=0.6u l=0.26u ad=0.168p as=0.168p pd=1.76u ps=1.76u
+XMSP3 S2 S1 VDD VDD sg13_lv_pmos w=1.2u l=0.26u ad=0.336p as=0.336p pd=2.96u ps=2.96u
+* Pre-driver 1.5/3.0 um and driver 5.0/12.0 um into ~160 fF (16 SAC pins of 9.2 fF and 64 um
+* of wire): small enough not to load the delay inverter (2.5/5 and 9/20 um made the lag
+* longer, 322 ps at ss_cold, as the pre-driver slowed the delay inverter more than the driver
+* sped SAC).
+XMSN4 S3 S2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.42p as=0.42p pd=3.56u ps=3.56u
+XMSP4 S3 S2 VDD VDD sg13_lv_pmos w=3u l=0.13u ad=0.84p as=0.84p pd=6.56u ps=6.56u
+XMSN5 SAC S3 VSS VSS sg13_lv_nmos w=5u l=0.13u ad=1.4p as=1.4p pd=10.56u ps=10.56u
+XMSP5 SAC S3 VDD VDD sg13_lv_pmos w=12u l=0.13u ad=3.36p as=3.36p pd=24.56u ps=24.56u
+.ends rf_timing_read

@@ -3,7 +3,7 @@
 *   P   the port's pulse (PW for the write port, PRA or PRB for a read port), active high
 *   SEL the row select from that port's rf_dec, active high, settled before P rises
 *   WL  the wordline: 16 cells' pass gates (2 per cell per port) plus about 65 um of wire,
-*       about 22 fF in all (helper A's cell sets the real figure)
+*       about 22 fF in all (the slice loads rows 0 to 14 with 15 x 0.41 fF + 13 fF of wire)
 * WL = P and SEL: a NAND2 then one inverter. Two stages only: the read path from the CLK
 * pin to the far-column RWL must be <= 0.75 ns at the worst corner (F10).
 * The sizes are parameters so that the integrator can rescale for the measured load:

@@ -15,7 +15,7 @@
 * pulse line 8 fF of wire on top of its 16 P pins; SACA/SACB {csac} (as maprf_slice loads
 * them: 15 columns' SAC pins of 9.2 fF and 64 um of wire, plus its own rf_sense); WEN the
 * WEN pins of the 15 other write drivers ({cwen}); WBL/WBLB {cbl} each. A
-* stand-in cell (bench only, until helper A's rf_cell is at hand: pull-up 0.15 um, pull-down
+* stand-in cell (bench only, in place of rf_cell: pull-up 0.15 um, pull-down
 * 0.6 um, write pass devices 0.3 um) hangs on row 15's write wordline and the bitlines, so the
 * deck sees a write flip a cell.
 * Rows 0 and 15 of each port have their rf_wldrv; the other 14 rows are loads: each select
