@@ -87,16 +87,13 @@ B) 38, rf_ctrl_data 34, rf_wrdrv 16, the registers' clock buffer 4, rf_bias 1.
 
 ## CI
 
-`.ci/run` on a clean clone of commit 5d6e2ed, with CI=true, an empty HOME and no standard input
-(2026-12-22, 8 cores): green, 39 minutes. The commits after it change documents, the bench
-writer's code (every generated deck stayed the same; make test compares them), and rf_timing's
-netlist form: its two copies of the read-port pulse and SAC path became one subcircuit,
-rf_timing_read, with the same devices; the read bench at tt then gave the same figures to the
-digit (access 0.866336 ns, SAC lag 160.142 ps). CI was not rerun whole after that. `signoff run signoff/maprf.toml`:
-SIGNOFF OPEN; spec 7 of 13 items passed in 1,234 s, the 6 open all listed (model, logic and flow
-rows with no bench yet); lock passed; faults 3 of 3 caught in 1,146 s (read_pass_as_pulldown on
-rsnm, sense_switch_on_sac on mismatch_read, write_row8_on_row0_select on function_tt); make test
-3 passed, 0 failed. Figures of that run: function_tt 0, function_corners 0, access 1.471 ns,
-swing 43.5 mV, mismatch_read 0, rsnm 156.3 mV, power 1.751 mW, access_typ 0.866 ns, leakage
-27,044 pA a bit (stretch, missed). The 45-minute plan holds; the 30-minute aim does not: the
-fault on function_tt reruns rw at tt after the spec check.
+`.ci/run` on a clean clone of commit 9f49847, with CI=true, an empty HOME and no standard input
+(2026-12-22, 8 cores): green, 36 minutes. `signoff run signoff/maprf.toml`: SIGNOFF OPEN; spec
+7 of 13 items passed in 1,128 s, the 6 open all listed (model, logic and flow rows with no bench
+yet); lock passed; faults 3 of 3 caught in 1,077 s (read_pass_as_pulldown on rsnm,
+sense_switch_on_sac on mismatch_read, write_row8_on_row0_select on function_tt); make test 3
+passed, 0 failed. Figures of that run: function_tt 0, function_corners 0, access 1.471 ns, swing
+43.5 mV, mismatch_read 0, rsnm 156.3 mV, power 1.751 mW, access_typ 0.866 ns, leakage 27,044 pA a
+bit (stretch, missed). An earlier whole run on commit 5d6e2ed, before rf_timing's two read-port
+copies became one subcircuit, gave the same figures in 39 minutes. The 45-minute plan holds;
+the 30-minute aim does not: the fault on function_tt reruns rw at tt after the spec check.
