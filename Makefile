@@ -17,7 +17,7 @@ RTL_SRC := rtl/rf_ctrl.sv scripts/synth_ctrl.tcl
 SYNTH   = TMPDIR=/tmp SYNTH_LIBERTY=$(LIBERTY) $(YOSYS) -q -l $@.log -c scripts/synth_ctrl.tcl
 
 .PHONY: all rtl clean-rtl tools-synth
-all: rtl
+all: rtl layout
 rtl: build/rtl/rf_ctrl.sp build/rtl/rf_ctrl.v
 
 # A clear stop when a tool or the kit is missing (order-only: it never forces a rebuild).
@@ -76,3 +76,31 @@ test: rtl
 
 check:
 	bash .ci/run
+
+# `make sweeps` (design review F7, not in CI): read and rw at ss, 1.08 V, 100 C and at ff, 1.32 V,
+# -20 C on the column as signoff/maprf.toml gives it (extracted once it has its layout), two cores;
+# scripts/sweeps.py writes docs/sweeps.md with the figures, failures and runs that did not finish.
+# About 45 minutes.
+.PHONY: sweeps
+sweeps: rtl
+	@command -v signoff >/dev/null 2>&1 || { echo "make: signoff not found (the project's sign-off command)" >&2; exit 1; }
+	$(PYTHON) scripts/sweeps.py
+
+# --- layout ------------------------------------------------------------------------------------
+# `make layout` draws the read column rf_colcore (layout/rf_colcore.py, one klayout.db script) and
+# writes build/layout/rf_colcore.gds (generated, never committed). Needs KLayout and the kit.
+KLAYOUT ?= klayout
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+.PHONY: layout tools-layout
+
+tools-layout:
+	@command -v $(KLAYOUT) >/dev/null 2>&1 || { echo "make: '$(KLAYOUT)' not found: install KLayout (tested with 0.30) or set KLAYOUT=" >&2; exit 1; }
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set (the IHP SG13G2 kit's parent folder)" >&2; exit 1; }
+	@test -d "$(KLAYOUT_PATH)/tech" || { echo "make: the kit's KLayout technology is missing: $(KLAYOUT_PATH)/tech" >&2; exit 1; }
+
+layout: build/layout/rf_colcore.gds
+
+build/layout/rf_colcore.gds: layout/rf_colcore.py | tools-layout
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/rf_colcore.py
+	@test -s $@ || { echo "make: layout/rf_colcore.py wrote no $@" >&2; exit 1; }

@@ -6,9 +6,9 @@
 * A's rf_sense (clamps, equalizer, sense amplifier, latch, RD driver) at the foot. Port A's bitlines
 * RBLA (Q side) and RBLAB (QB side) stay inside; port B's RBLB and RBLBB leave the core for the
 * rf_sense outside it. Write bitlines WBL (Q side) and WBLB come from rf_wrdrv.
-* Until the core is drawn, each bitline carries its estimated wire: 16 rows x 2.5 um = 40 um at
-* about 0.2 fF/um = 8 fF, as the kit's cparasitic (it follows the capacitor corner). The drawn
-* layout replaces these with extraction.
+* The core is drawn (layout/rf_colcore.py): its bitline and wordline wires come from the
+* extraction of that layout, so this schematic carries no estimated wire loads (the slice and the
+* benches simulate the extracted column; signoff/maprf.toml gives rf_colcore its layout).
 
 .subckt rf_colcore WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 
 + RWLA0 RWLA1 RWLA2 RWLA3 RWLA4 RWLA5 RWLA6 RWLA7 RWLA8 RWLA9 RWLA10 RWLA11 RWLA12 RWLA13 RWLA14 RWLA15 
@@ -33,11 +33,4 @@ XR14 WWL14 WBL WBLB RWLA14 RBLA RBLAB RWLB14 RBLB RBLBB VDD VSS rf_cell
 XR15 WWL15 WBL WBLB RWLA15 RBLA RBLAB RWLB15 RBLB RBLBB VDD VSS rf_cell
 * port A's sense path at the foot (rf_sense: RBL RBLB SAC VBP RD VDD VSS)
 XSA RBLA RBLAB SACA VBP RDA VDD VSS rf_sense
-* estimated bitline wire, 40 um each (removed when the core is drawn and extracted)
-XCW_RBLA RBLA VSS cparasitic c=8f
-XCW_RBLAB RBLAB VSS cparasitic c=8f
-XCW_RBLB RBLB VSS cparasitic c=8f
-XCW_RBLBB RBLBB VSS cparasitic c=8f
-XCW_WBL WBL VSS cparasitic c=8f
-XCW_WBLB WBLB VSS cparasitic c=8f
 .ends rf_colcore

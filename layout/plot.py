@@ -1,0 +1,49 @@
+# Draws docs/rf_colcore_layout.png from the column's GDS (run `make layout` first), from the root:
+#
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
+#
+# Left: the whole column (the tie rows and 16 rows above, port A's sense path at the foot). Right, top:
+# the tie row below row 0 and rows 0 and 1, 3.5 times larger; below it, the sense path's clamps, input
+# switches, cross-coupled pairs and balance devices, twice as large. The enlarged parts leave out
+# Metal3 and Metal4 (wordlines, channel tracks, supply straps). The kit's layer colours; no text.
+
+import os
+import pya
+
+GDS = "build/layout/rf_colcore.gds"
+PNG = "docs/rf_colcore_layout.png"
+LYP = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
+
+ly = pya.Layout()
+ly.read(GDS)
+col = ly.cell("rf_colcore")
+sheet = ly.create_cell("sheet")
+sheet.insert(pya.DCellInstArray(col.cell_index(), pya.DTrans()))
+
+
+def enlarged(name, box, mag, at):
+    """A window of the column, without Metal3 and Metal4 (they hide the devices), scaled by mag."""
+    part = ly.create_cell(name)
+    window = pya.Region(pya.DBox(*box).to_itype(ly.dbu))
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        if info.datatype in (2, 25) or info.layer in (30, 49, 50, 63, 189):
+            continue
+        part.shapes(li).insert(pya.Region(col.begin_shapes_rec(li)) & window)
+    sheet.insert(pya.DCellInstArray(part.cell_index(), pya.DCplxTrans(mag, 0.0, False, pya.DVector(*at))))
+
+
+enlarged("cells", (-0.4, -1.0, 7.6, 3.2), 3.5, (11.0, 11.0))       # tie row, rows 0 and 1
+enlarged("sense", (-0.4, -13.2, 7.6, -1.0), 2.0, (14.0, 0.0))      # clamps to the NMOS pair
+view = pya.LayoutView()
+view.set_config("text-visible", "false")
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+index = view.create_layout(False)
+view.cellview(index).layout().assign(ly)
+view.load_layer_props(LYP)
+view.select_cell(view.cellview(index).layout().cell("sheet").cell_index(), index)
+view.max_hier()
+view.zoom_box(pya.DBox(-1.0, -30.5, 42.0, 27.5))
+view.save_image(PNG, 600, 810)
+print(f"wrote {PNG}")

@@ -1,0 +1,652 @@
+# maprf rf_colcore layout: one read column of the register file on IHP SG13G2 (sg13_lv devices).
+#
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/rf_colcore.py
+#
+# run from the project's root (`make layout` does), writes build/layout/rf_colcore.gds (never
+# committed). Schematic: circuits/rf_colcore.sp (16 rf_cell of circuits/rf_cell.sp, port A's rf_sense
+# of circuits/rf_sense.sp at the foot).
+#
+# Plan (um, origin at the column's lower left corner; one column is CW wide):
+# - rf_cell is drawn once, CW x CH, and placed 16 times; odd rows are mirrored about their lower
+#   edge, so each row shares its lower contacts (RBLA, VSS, VDD) with one neighbour and its upper
+#   contacts (RBLB, WBL) with the other. Row 0 sits at the foot, next to port A's sense path.
+# - In each cell the Q half (WBL, RBLA, RBLB) is drawn on the left and the QB half on the right, mirror
+#   images about the column's centre line but for the two cross-coupling contacts in the middle.
+#   Per half, from the edge inwards: the read wordline contacts, the read pass pair (one diffusion:
+#   RBLA - RWLA - Q - RWLB - RBLB), the pull-down and write pass device (one diffusion:
+#   VSS - pull-down - Q - WWL - WBL), the pull-up PMOS in the NWell stripe on the centre line.
+# - Metal1: device wiring. Metal2: bitlines and supplies, vertical, through every row (they connect
+#   by abutment). Metal3: the three wordlines of each row, horizontal, from edge to edge of the cell
+#   so that 16 columns side by side join them.
+# - Port A's rf_sense below the array, within the column's pitch: rows of devices on a lane grid
+#   (draw_sense), clamps and equalizer, input switches and cross-coupled PMOS, balance devices,
+#   cross-coupled NMOS, then three rows of logic (set/reset NANDs and SAC delay, SR latch and the
+#   NOR for S, RD driver). Matched pairs sit on lanes k and -k, mirror images about the centre line
+#   between RBLA (left) and RBLAB (right); SO's and SOB's wires are laid out to load both alike.
+#   Metal2 vertical per lane, Metal3 horizontal in channels between the rows (SACA and VBP across
+#   the whole width), Metal1 supply rails on taps across the width, Metal4 supply straps.
+# - Wells and substrate are tied in a tie row above row 15, in one below row 0 (both with Metal3
+#   supply rails across the width) and under every supply rail of the sense path (latch-up rules
+#   LU.a and LU.b: at most 20 um to a tie). The sense path's NWells reach 0.35 um past the column's
+#   sides, where the next column's NWells of the same rows merge with them.
+# No PCell is used: every device is drawn from its layers with the kit's rule values, so that rows
+# share their diffusion contacts and the sense path's devices share theirs.
+
+import os
+import klayout.db as db
+
+OUT = "build/layout/rf_colcore.gds"
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0),
+    "Metal1.pin": (8, 2), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2), "Metal4.pin": (50, 2),
+    "Metal1.text": (8, 25), "Metal2.text": (10, 25), "Metal3.text": (30, 25), "Metal4.text": (50, 25),
+    "prBoundary": (189, 4),
+}
+
+ly = db.Layout()
+ly.dbu = 0.001
+
+
+def layer(name):
+    return ly.layer(*LAYERS[name])
+
+
+def box(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer(name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def label(cell, metal, text, x, y):
+    """A port or probed net: its name on the metal's text layer and a small pin shape under it."""
+    cell.shapes(layer(metal + ".text")).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+    box(cell, metal + ".pin", x - 0.05, y - 0.05, x + 0.05, y + 0.05)
+
+
+# --- rule values (um), from the kit's DRC deck ------------------------------------------------------
+CNT = 0.16      # Cnt.a contact size
+VIA = 0.19      # V1.a / V2.a / V3.a via size
+
+# --- rf_cell ---------------------------------------------------------------------------------------
+# Cell pitch: x (the column's) and y (a row's). 7.20: per half five Metal2 tracks at 0.41 um, the
+# read wordline stacks, the 0.75 um pull-down and the NWell's 0.31 um spacings, and the cross-coupling
+# contacts between the pull-ups; the sense path's 17 lanes of 0.41 um fit in it. 1.60: the three
+# Metal3 wordlines at 0.41 um, with room for the write wordline's gate above the storage contacts.
+CW, CH = 7.20, 1.60
+XC = CW / 2                 # the column's centre line
+YQ = 0.80                   # storage node contacts
+GLO = (0.45, 0.58)          # lower gates: RWLA, pull-down and pull-up (QB on the left half)
+GHI_R = (1.02, 1.15)        # upper gate of the read pair: RWLB
+GHI_W = (1.15, 1.28)        # upper gate of the write side: WWL
+TRK = {"RWLA": 0.39, "WWL": 0.80, "RWLB": 1.21}   # Metal3 wordline tracks (0.2 wide, 0.21 apart)
+XS2 = 0.75                  # read pass diffusion (0.3 contact pads, 0.15 channel)
+XS1 = (1.395, 2.145)        # pull-down diffusion (0.75); write pass part (0.3) on its right side
+XWP = (1.845, 2.145)
+XP = 2.92                   # pull-up PMOS (0.3 contact pads, 0.15 channel)
+XWL = 0.25                  # read wordline contact stacks
+XWW = 2.45                  # write wordline contact stack
+# Metal2 tracks, left half (the right half mirrors them)
+M2X = {"RBLA": 0.75, "RBLB": 1.16, "VSS": 1.58, "WBL": 1.995, "VDD": XP}
+MIRROR_NAME = {"RBLA": "RBLAB", "RBLB": "RBLBB", "WBL": "WBLB", "VSS": "VSS", "VDD": "VDD"}
+
+
+def mx(x):
+    return CW - x
+
+
+def both(cell, name, x1, y1, x2, y2):
+    """A shape of the Q half and its mirror image in the QB half."""
+    box(cell, name, x1, y1, x2, y2)
+    box(cell, name, mx(x1), y1, mx(x2), y2)
+
+
+def contact(cell, x, y, both_halves=True):
+    f = both if both_halves else box
+    f(cell, "Cont", x - CNT / 2, y - CNT / 2, x + CNT / 2, y + CNT / 2)
+
+
+def via(cell, name, x, y, both_halves=True):
+    f = both if both_halves else box
+    f(cell, name, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+
+def draw_cell():
+    c = ly.create_cell("rf_cell")
+    # read pass pair: RBLA pad (lower edge) - RWLA - Q pad - RWLB - RBLB pad (upper edge)
+    for yc in (0.0, YQ, CH):
+        both(c, "Activ", XS2 - 0.15, yc - 0.15, XS2 + 0.15, yc + 0.15)
+        contact(c, XS2, yc)
+    both(c, "Activ", XS2 - 0.075, 0.15, XS2 + 0.075, CH - 0.15)
+    for g in (GLO, GHI_R):
+        yc = (g[0] + g[1]) / 2
+        both(c, "GatPoly", XWL - 0.15, g[0], XS2 + 0.075 + 0.18, g[1])        # gate and end cap
+        both(c, "GatPoly", XWL - 0.15, yc - 0.15, XWL + 0.15, yc + 0.15)      # contact pad
+        contact(c, XWL, yc)
+        both(c, "Metal1", XWL - 0.14, yc - 0.165, XWL + 0.14, yc + 0.165)
+        via(c, "Via1", XWL, yc)
+    # read wordline stacks: Metal2 pads to the cell edge (they join the next column's), Via2 to Metal3
+    for name, yc in (("RWLA", (GLO[0] + GLO[1]) / 2), ("RWLB", (GHI_R[0] + GHI_R[1]) / 2)):
+        t = TRK[name]
+        lo, hi = min(yc, t) - 0.125, max(yc, t) + 0.125
+        both(c, "Metal2", 0.0, lo, XWL + 0.19, hi)
+        via(c, "Via2", XWL, t)
+    # bitline contacts of the read pair
+    both(c, "Metal1", XS2 - 0.13, -0.175, XS2 + 0.13, 0.175)                 # RBLA, shared below
+    via(c, "Via1", M2X["RBLA"], 0.0)
+    both(c, "Metal1", XS2 - 0.13, CH - 0.13, M2X["RBLB"] + 0.145, CH + 0.13)  # RBLB, shared above
+    via(c, "Via1", M2X["RBLB"], CH)
+
+    # pull-down (0.75) and write pass (0.3): VSS pad (lower edge) - pull-down - Q - WWL - WBL pad
+    both(c, "Activ", XS1[0], -0.15, XS1[1], YQ + 0.15)
+    both(c, "Activ", XWP[0], YQ + 0.15, XWP[1], CH + 0.15)
+    for xc in (1.58, 1.96):
+        contact(c, xc, 0.0)
+        contact(c, xc, YQ)
+    xw = (XWP[0] + XWP[1]) / 2
+    contact(c, xw, CH)
+    both(c, "Metal1", 1.45, -0.145, 2.09, 0.145)                             # VSS, shared below
+    via(c, "Via1", M2X["VSS"], 0.0)
+    both(c, "Metal1", xw - 0.13, CH - 0.175, xw + 0.13, CH + 0.175)          # WBL, shared above
+    via(c, "Via1", M2X["WBL"], CH)
+    # write wordline: gate on the narrow part, contact stack to Metal3 beside it
+    yw = (GHI_W[0] + GHI_W[1]) / 2
+    both(c, "GatPoly", XWP[0] - 0.18, GHI_W[0], XWW, GHI_W[1])
+    both(c, "GatPoly", XWW - 0.15, yw - 0.15, XWW + 0.15, yw + 0.15)
+    contact(c, XWW, yw)
+    both(c, "Metal1", XWW - 0.15, yw - 0.155, XWW + 0.15, yw + 0.155)
+    via(c, "Via1", XWW, yw)
+    both(c, "Metal2", XWW - 0.105, TRK["WWL"] - 0.15, XWW + 0.105, yw + 0.145)
+    via(c, "Via2", XWW, TRK["WWL"])
+
+    # pull-up PMOS: VDD pad (lower edge) - gate - Q pad, in the NWell stripe
+    for yc in (0.0, YQ):
+        both(c, "Activ", XP - 0.15, yc - 0.15, XP + 0.15, yc + 0.15)
+        contact(c, XP, yc)
+    both(c, "Activ", XP - 0.075, 0.15, XP + 0.075, YQ - 0.15)
+    both(c, "pSD", XP - 0.375, -0.33, XP + 0.375, YQ + 0.33)
+    box(c, "NWell", XS1[1] + 0.31, -0.5, mx(XS1[1] + 0.31), CH + 0.5)
+    both(c, "Metal1", XP - 0.13, -0.175, XP + 0.13, 0.175)                   # VDD, shared below
+    via(c, "Via1", M2X["VDD"], 0.0)
+
+    # inverter gates: one poly line through pull-down and pull-up of each half.
+    # Q half's gate (QB) ends in a contact above its line, on the QB wire; QB half's gate (Q) ends in a
+    # contact below its line, on the Q wire, which passes under the QB wire.
+    xlp, xrp = XP + 0.45, mx(XP) - 0.40
+    box(c, "GatPoly", XS1[0] - 0.18, GLO[0], xlp + 0.065, GLO[1])
+    box(c, "GatPoly", xlp - 0.15, GLO[0], xlp + 0.15, YQ + 0.15)
+    contact(c, xlp, YQ, both_halves=False)
+    box(c, "GatPoly", xrp - 0.065, GLO[0], mx(XS1[0] - 0.18), GLO[1])
+    yrp = 0.445
+    box(c, "GatPoly", xrp - 0.15, yrp - 0.15, xrp + 0.15, yrp + 0.15)
+    contact(c, xrp, yrp, both_halves=False)
+    # Q wire: read pair, pull-down, pull-up contacts, then down and under the QB wire to the QB half's gate
+    box(c, "Metal1", XS2 - 0.13, YQ - 0.08, XP + 0.13, YQ + 0.08)
+    box(c, "Metal1", XP - 0.08, 0.355, XP + 0.08, YQ + 0.08)
+    box(c, "Metal1", XP - 0.08, 0.355, xrp + 0.13, 0.535)
+    # QB wire: its mirror, on to the Q half's gate contact
+    box(c, "Metal1", xlp - 0.13, YQ - 0.08, mx(XS2 - 0.13), YQ + 0.08)
+
+    # Metal2 bitlines and supplies, Metal3 wordlines, through the whole cell
+    for name, x in M2X.items():
+        both(c, "Metal2", x - 0.1, 0.0, x + 0.1, CH)
+    for name, y in TRK.items():
+        box(c, "Metal3", 0.0, y - 0.1, CW, y + 0.1)
+    box(c, "prBoundary", 0.0, 0.0, CW, CH)
+    return c
+
+
+# --- tie row: substrate and NWell ties at both ends of the array ------------------------------------
+TH = 1.00
+
+
+def draw_tie():
+    """Above row 15 (and mirrored below row 0): a P+ tap under each VSS track, an N+ tap in the NWell
+    stripe between the VDD tracks; the Metal2 tracks run through."""
+    c = ly.create_cell("rf_tie")
+    yt = 0.60
+    both(c, "Activ", XS1[0], yt - 0.15, XS1[1], yt + 0.15)
+    both(c, "pSD", XS1[0] - 0.03, yt - 0.18, XS1[1] + 0.03, yt + 0.18)
+    for xc in (1.58, 1.96):
+        contact(c, xc, yt)
+    both(c, "Metal1", 1.45, yt - 0.145, 2.09, yt + 0.145)
+    via(c, "Via1", M2X["VSS"], yt)
+    box(c, "NWell", XS1[1] + 0.31, 0.0, mx(XS1[1] + 0.31), TH)
+    box(c, "Activ", 3.25, yt - 0.15, mx(3.25), yt + 0.15)
+    for xc in (3.40, 3.80):
+        contact(c, xc, yt, both_halves=False)
+    box(c, "Metal1", XP - 0.13, yt - 0.145, mx(XP - 0.13), yt + 0.145)
+    via(c, "Via1", M2X["VDD"], yt)
+    for name, x in M2X.items():
+        both(c, "Metal2", x - 0.1, 0.0, x + 0.1, TH)
+    # supply rails across the column (they join the next column's): VSS joins the two halves' ties
+    box(c, "Metal3", 0.0, 0.15, CW, 0.45)
+    via(c, "Via2", M2X["VSS"], 0.30)
+    box(c, "Metal3", 0.0, 0.66, CW, 0.96)
+    via(c, "Via2", M2X["VDD"], 0.81)
+    box(c, "prBoundary", 0.0, 0.0, CW, TH)
+    return c
+
+
+# --- port A's rf_sense: devices in rows on a lane grid -------------------------------------------
+# Lanes: vertical tracks at LP pitch, symmetric about the centre line (lane k at XC + k*LP, k = -8..8).
+# Every contact column and every gate sits on a lane; its Metal2 wire, where it needs one, runs on that
+# lane, so two nets meet only in Metal3 channels between the rows. Matched pairs sit on lanes k and -k.
+LP = 0.41
+
+
+def X(k):
+    return XC + LP * k
+
+
+class Sense:
+    """Drawing state for the sense path: the cell, and the Metal2 lane use (to catch a clash early)."""
+
+    def __init__(self, cell):
+        self.c = cell
+        self.lanes = {}          # lane -> [(y1, y2, net)]
+
+    # ---- wires -------------------------------------------------------------------------------
+    def m2(self, net, k, y1, y2):
+        """Metal2 on lane k between two via centres (0.145 beyond each for the vias' end caps)."""
+        lo, hi = min(y1, y2) - 0.145, max(y1, y2) + 0.145
+        if hi - lo < 0.72:                                  # M2.d minimum area
+            mid = (lo + hi) / 2
+            lo, hi = mid - 0.36, mid + 0.36
+        for a, b, n in self.lanes.get(k, []):
+            if n != net and lo < b + 0.21 and a < hi + 0.21:
+                raise RuntimeError(f"lane {k}: {net} [{lo:.3f}, {hi:.3f}] meets {n} [{a:.3f}, {b:.3f}]")
+        self.lanes.setdefault(k, []).append((lo, hi, net))
+        box(self.c, "Metal2", X(k) - 0.1, lo, X(k) + 0.1, hi)
+
+    def m2h(self, net, y, k1, k2):
+        """A short Metal2 jog between lanes k1 and k2 at y (under no other Metal2)."""
+        box(self.c, "Metal2", X(min(k1, k2)) - 0.1, y - 0.1, X(max(k1, k2)) + 0.1, y + 0.1)
+        for k in range(min(k1, k2), max(k1, k2) + 1):
+            self.lanes.setdefault(k, []).append((y - 0.1, y + 0.1, net))
+
+    def m3(self, y, x1, x2):
+        lo, hi = min(x1, x2) - 0.145, max(x1, x2) + 0.145
+        if hi - lo < 0.72:
+            mid = (lo + hi) / 2
+            lo, hi = mid - 0.36, mid + 0.36
+        box(self.c, "Metal3", lo, y - 0.1, hi, y + 0.1)
+
+    def v1(self, x, y):
+        box(self.c, "Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        box(self.c, "Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+
+    def v2(self, x, y):
+        box(self.c, "Via2", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+    def v3(self, x, y):
+        box(self.c, "Via3", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        box(self.c, "Metal3", x - 0.36, y - 0.1, x + 0.36, y + 0.1)
+
+    def net(self, name, y, stubs):
+        """A Metal3 track at y and Metal2 lane stubs [(lane, y of the via at the device)]."""
+        xs = [X(k) for k, _ in stubs]
+        self.m3(y, min(xs), max(xs))
+        for k, yd in stubs:
+            self.v2(X(k), y)
+            if yd is not None:
+                self.m2(name, k, yd, y)
+                self.v1(X(k), yd)
+
+    # ---- devices -----------------------------------------------------------------------------
+    def chain(self, kind, k0, y, nets, widths, l=0.13, align="top", pads="below"):
+        """One diffusion: contact columns on lanes k0, k0+2, ... and gates between them.
+        nets alternate contact, gate, contact, ...; widths holds each gate's W. The Activ is aligned
+        on y (its top or bottom edge). Gate contact pads sit beyond the other edge ("below" or
+        "above"), or nowhere (None: the caller joins the gates). Returns {lane: (net, y1, y2)} for
+        the contact columns' Metal1 and {lane: (net, y of the pad)} for the gates."""
+        c = self.c
+        sgn = -1 if align == "top" else 1
+        ncol = (len(nets) + 1) // 2
+
+        def band(h):
+            return (y - h, y) if align == "top" else (y, y + h)
+
+        def gate_band(w):
+            if w >= 0.3:
+                return band(w)
+            a, b = band(0.3)
+            return (a + (0.3 - w) / 2, b - (0.3 - w) / 2)
+
+        hcol = [max([widths[i] for i in (j - 1, j) if 0 <= i < len(widths)] + [0.3]) for j in range(ncol)]
+        hmax = max(hcol)
+        edge_lo, edge_hi = band(hmax)
+        cols, gates = {}, {}
+        for j in range(ncol):
+            k = k0 + 2 * j
+            a, b = band(hcol[j])
+            box(c, "Activ", X(k) - 0.15, a, X(k) + 0.15, b)
+            n = max(1, int((hcol[j] - 0.30) / 0.34 + 1e-6) + 1)
+            span = CNT + (n - 1) * 0.34
+            y0 = (a + b) / 2 - span / 2
+            for i in range(n):
+                box(c, "Cont", X(k) - 0.08, y0 + i * 0.34, X(k) + 0.08, y0 + i * 0.34 + CNT)
+            s1, s2 = y0 - 0.05, y0 + span + 0.05
+            if s2 - s1 < 0.43:
+                m = (s1 + s2) / 2
+                s1, s2 = m - 0.215, m + 0.215
+            box(c, "Metal1", X(k) - 0.105, s1, X(k) + 0.105, s2)
+            cols[k] = (nets[2 * j], s1, s2)
+        for i, w in enumerate(widths):
+            k = k0 + 2 * i + 1
+            a, b = gate_band(w)
+            box(c, "Activ", X(k - 1), a, X(k + 1), b)
+            p1, p2 = a - 0.18, b + 0.18
+            yp = None
+            if pads == "below":
+                yp = edge_lo - 0.22
+                p1 = yp
+            elif pads == "above":
+                yp = edge_hi + 0.22
+                p2 = yp
+            box(c, "GatPoly", X(k) - l / 2, p1, X(k) + l / 2, p2)
+            if yp is not None:
+                self.gate_pad(X(k), yp)
+            gates[k] = (nets[2 * i + 1], yp)
+        if kind == "p":
+            box(c, "pSD", X(k0) - 0.33, edge_lo - 0.3, X(k0 + 2 * (ncol - 1)) + 0.33, edge_hi + 0.3)
+        return cols, gates
+
+    def gate_pad(self, x, y):
+        box(self.c, "GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        box(self.c, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        box(self.c, "Metal1", x - 0.12, y - 0.19, x + 0.12, y + 0.19)
+
+    def rail(self, net, y):
+        """A Metal1 supply rail across the column, on a tap: N+ in the NWell for VDD, P+ for VSS."""
+        c = self.c
+        box(c, "Metal1", 0.0, y - 0.15, CW, y + 0.15)
+        box(c, "Activ", 0.15, y - 0.15, CW - 0.15, y + 0.15)
+        xk = 0.35
+        while xk + 0.16 <= CW - 0.22:
+            box(c, "Cont", xk, y - 0.08, xk + 0.16, y + 0.08)
+            xk += 0.5
+        if net == "VSS":
+            box(c, "pSD", 0.0, y - 0.18, CW, y + 0.18)
+
+    def strap(self, k, y1, y2):
+        box(self.c, "Metal1", X(k) - 0.105, min(y1, y2), X(k) + 0.105, max(y1, y2))
+
+    def logic(self, yg, pchains, nchains, gates):
+        """A row of logic gates: PMOS above, NMOS below, one poly line per input through both, its
+        contact in the gap at yg. pchains/nchains: (k0, nets, widths[, l]); gates: {lane: l}."""
+        out = {}
+        for k0, nets, widths, *l in pchains:
+            cols, _ = self.chain("p", k0, yg + 0.36, nets, widths, l[0] if l else 0.13, "bottom", None)
+            out.update({("p", k): v for k, v in cols.items()})
+        for k0, nets, widths, *l in nchains:
+            cols, _ = self.chain("n", k0, yg - 0.36, nets, widths, l[0] if l else 0.13, "top", None)
+            out.update({("n", k): v for k, v in cols.items()})
+        xs = [X(k0) for k0, *_ in pchains] + [X(k0 + len(n) - 1) for k0, n, *_ in pchains]
+        if xs:
+            box(self.c, "pSD", min(xs) - 0.33, yg + 0.06, max(xs) + 0.33, yg + 0.36 + 0.3 +
+                max(max(w) for _, _, w, *_ in pchains))
+        for k, l in gates.items():
+            box(self.c, "GatPoly", X(k) - l / 2, yg - 0.36, X(k) + l / 2, yg + 0.36)
+            self.gate_pad(X(k), yg)
+        return out
+
+
+def draw_sense():
+    c = ly.create_cell("rf_sense_a")
+    s = Sense(c)
+    y = 0.0
+    # VDD rail on an N+ tap at the top; the NWell of the two PMOS rows below reaches up to it
+    yr_top = -0.45
+    s.rail("VDD", yr_top)
+    # ---- row 1: clamps (2 x 1.5 um each) and equalizer, PMOS ----
+    y1 = yr_top - 0.65
+    c1, g1 = {}, {}
+    for k0, nets in ((-8, ["RBL", "VBP", "VDD", "VBP", "RBL"]), (4, ["RBLB", "VBP", "VDD", "VBP", "RBLB"])):
+        a, b = s.chain("p", k0, y1, nets, [1.5, 1.5])
+        c1.update(a); g1.update(b)
+    a, b = s.chain("p", -1, y1, ["RBL", "VSS", "RBLB"], [0.7])
+    c1.update(a); g1.update(b)
+    for k in (-6, 6):
+        s.strap(k, c1[k][2], yr_top)
+    # channel 1: VBP (port, full width), VSS (equalizer gate), RBL | RBLB
+    yp1 = g1[-7][1]
+    t = [yp1 - 0.55, yp1 - 1.05, yp1 - 1.55]
+    s.m3(t[0], 0.0, CW)                                  # VBP
+    for k in (-7, -5, 5, 7):
+        s.m2("VBP", k, yp1, t[0]); s.v1(X(k), yp1); s.v2(X(k), t[0])
+    s.m3(t[1], 0.0, CW)                                  # VSS
+    s.m2("VSS", 0, g1[0][1], t[1]); s.v1(X(0), g1[0][1]); s.v2(X(0), t[1])
+    # ---- row 2: input switches (1.5) and cross-coupled PMOS (1.0) ----
+    y2 = t[2] - 0.55
+    c2, g2 = {}, {}
+    a, b = s.chain("p", -8, y2, ["RBL", "S", "A", "SOB", "SO"], [1.5, 1.0])
+    c2.update(a); g2.update(b)
+    a, b = s.chain("p", 4, y2, ["SOB", "SO", "AB", "S", "RBLB"], [1.0, 1.5])
+    c2.update(a); g2.update(b)
+    ym = lambda k, cc: (cc[k][1] + cc[k][2]) / 2
+    # bitlines: lane -8 / 8 from the column above through row 1 to row 2; row 1's other contacts by track
+    for sign, name in ((-1, "RBL"), (1, "RBLB")):
+        kk = 8 * sign
+        s.m2(name, kk, 0.0, ym(kk, c2))
+        s.v1(X(kk), ym(kk, c1)); s.v1(X(kk), ym(kk, c2)); s.v2(X(kk), t[2])
+        s.m3(t[2], X(kk), X(sign))
+        for k in (4 * sign, sign):
+            s.m2(name, k, ym(k, c1), t[2]); s.v1(X(k), ym(k, c1)); s.v2(X(k), t[2])
+    box(c, "NWell", -0.35, y2 - 1.5 - 0.31, CW + 0.35, 0.0)
+    # ---- channel 2: SOB, S, SO (S between them: equal coupling); row 3 below: balance devices (0.15), NMOS ----
+    yp2 = g2[-7][1]
+    t2 = {"SOB": yp2 - 0.55, "S": yp2 - 1.05, "SO": yp2 - 1.55}
+    y3 = min(t2.values()) - 0.75
+    c3, g3 = {}, {}
+    for k0, nets in ((-8, ["VSS", "S", "SO"]), (-1, ["SO", "S", "SOB"]), (6, ["SOB", "S", "VSS"])):
+        a, b = s.chain("n", k0, y3, nets, [0.15], align="bottom", pads="above")
+        c3.update(a); g3.update(b)
+    yp3 = g3[0][1]
+    # VSS rail between rows 3 and 4, row 4 below: the cross-coupled NMOS pair (1.0)
+    yr34 = y3 - 0.075 - 0.55
+    s.rail("VSS", yr34)
+    for k in (-8, 8):
+        s.strap(k, c3[k][1], yr34)
+    y4 = yr34 - 0.55
+    c4, g4 = s.chain("n", -2, y4, ["SO", "SOB", "VSS", "SO", "SOB"], [1.0, 1.0], align="top", pads="below")
+    s.strap(0, c4[0][2], yr34)
+    # channel 2 wiring
+    s.net("S", t2["S"], [(-7, yp2), (-7, yp3), (0, yp3), (7, yp2), (7, yp3)])
+    s.net("SO", t2["SO"], [(-4, ym(-4, c2)), (5, yp2), (-6, ym(-6, c3)), (-1, ym(-1, c3))])
+    s.net("SOB", t2["SOB"], [(4, ym(4, c2)), (-5, yp2), (6, ym(6, c3)), (1, ym(1, c3))])
+    # ---- channel 4 (below row 4): SOB, SACA (port, full width), SO: SO and SOB on to the latch ----
+    yp4 = g4[-1][1]
+    t4 = {"SOB": yp4 - 0.55, "SAC": yp4 - 1.05, "SO": yp4 - 1.55}
+    # SO and SOB come down lanes -2 and 2 from channel 2, through rows 3 and 4
+    s.m2("SO", -2, t2["SO"], t4["SO"]); s.v2(X(-2), t2["SO"]); s.v1(X(-2), ym(-2, c4))
+    s.m2("SOB", 2, t2["SOB"], t4["SOB"]); s.v2(X(2), t2["SOB"]); s.v1(X(2), ym(2, c4))
+    s.v2(X(-2), t4["SO"]); s.v2(X(2), t4["SOB"])
+    # ---- logic row 1: set NAND (left), SAC delay inverters (centre), reset NAND (right) ----
+    def rails_of(yg, wp, wn):
+        return yg + 0.36 + wp + 0.49, yg - 0.36 - wn - 0.50
+
+    yv1 = min(t4.values()) - 0.55
+    yg1 = yv1 - 0.36 - 1.0 - 0.49
+    L1 = s.logic(yg1,
+                 [(-8, ["VDD", "SO", "SETN", "SAC", "VDD"], [0.5, 0.5]),
+                  (-2, ["SACB1", "SAC", "VDD", "SACB1", "SACD"], [0.3, 0.3], 0.3),
+                  (4, ["VDD", "SAC", "RSTN", "SOB", "VDD"], [0.5, 0.5])],
+                 [(-8, ["SETN", "SO", "GS", "SAC", "VSS"], [1.0, 1.0]),
+                  (-2, ["SACB1", "SAC", "VSS", "SACB1", "SACD"], [0.15, 0.15], 0.3),
+                  (4, ["VSS", "SAC", "GR", "SOB", "RSTN"], [1.0, 1.0])],
+                 {-7: 0.13, -5: 0.13, -1: 0.3, 1: 0.3, 5: 0.13, 7: 0.13})
+    yv1, yvs1 = rails_of(yg1, 1.0, 1.0)
+    s.rail("VDD", yv1)
+    s.rail("VSS", yvs1)
+    box(c, "NWell", -0.35, yg1, CW + 0.35, yv1 + 0.45)
+    mid = lambda L, side, k: (L[(side, k)][1] + L[(side, k)][2]) / 2
+    for k in (-8, -4, 0, 4, 8):
+        s.strap(k, L1[("p", k)][2], yv1)
+    for k in (-4, 0, 4):
+        s.strap(k, L1[("n", k)][1], yvs1)
+    # inputs from channel 4
+    s.net("SO", t4["SO"], [(-2, None), (1, yp4), (-7, yg1)])
+    s.net("SOB", t4["SOB"], [(2, None), (-1, yp4), (7, yg1)])
+    s.m3(t4["SAC"], 0.0, CW)
+    for k in (-5, -1, 5):
+        s.m2("SAC", k, t4["SAC"], yg1); s.v2(X(k), t4["SAC"]); s.v1(X(k), yg1)
+    # outputs: SETN (P lane -6, N lane -8), RSTN (P 6, N 8), SACB1 (lane -2, to the gate on lane 1),
+    # SACD (lane 2)
+    t5 = {"SETN": yvs1 - 0.55, "QL": yvs1 - 1.05, "QLB": yvs1 - 1.55, "SAC": yvs1 - 2.05}
+    for sg, name in ((-1, "SETN"), (1, "RSTN")):
+        yn = mid(L1, "n", 8 * sg)
+        s.v1(X(6 * sg), mid(L1, "p", 6 * sg))
+        s.m2(name, 6 * sg, mid(L1, "p", 6 * sg), yn)
+        s.m2h(name, yn, 6 * sg, 8 * sg)
+        s.v1(X(8 * sg), yn)
+        s.m2(name, 8 * sg, yn, t5["SETN"])
+    for k in (-2, 2):
+        s.strap(k, L1[("n", k)][2], L1[("p", k)][1])
+    yn = mid(L1, "n", -2)
+    s.v1(X(1), yg1)
+    s.m2("SACB1", 1, yg1, yn)
+    s.m2h("SACB1", yn, -2, 1)
+    s.v1(X(-2), yn)
+    s.m2("SACB1", -2, yn, yn)
+    # ---- logic row 2: QL NAND (left), NOR for S (centre), QLB NAND (right) ----
+    yv2 = t5["SAC"] - 0.55
+    yg2 = yv2 - 0.36 - 1.0 - 0.49
+    L2 = s.logic(yg2,
+                 [(-8, ["VDD", "SETN", "QL", "QLB", "VDD"], [0.5, 0.5]),
+                  (-2, ["VDD", "SAC", "SX", "SACD", "S"], [0.5, 0.5]),
+                  (4, ["VDD", "QL", "QLB", "RSTN", "VDD"], [1.0, 1.0])],
+                 [(-8, ["QL", "SETN", "LA", "QLB", "VSS"], [0.5, 0.5]),
+                  (-2, ["VSS", "SAC", "S", "SACD", "VSS"], [0.8, 0.3]),
+                  (4, ["VSS", "QL", "LB", "RSTN", "QLB"], [1.0, 1.0])],
+                 {-7: 0.13, -5: 0.13, -1: 0.13, 1: 0.13, 5: 0.13, 7: 0.13})
+    yv2, yvs2 = rails_of(yg2, 1.0, 1.0)
+    s.rail("VDD", yv2)
+    s.rail("VSS", yvs2)
+    box(c, "NWell", -0.35, yg2, CW + 0.35, yv2 + 0.45)
+    for k in (-8, -4, -2, 4, 8):
+        s.strap(k, L2[("p", k)][2], yv2)
+    for k in (-4, -2, 2, 4):
+        s.strap(k, L2[("n", k)][1], yvs2)
+    # channel 5
+    s.net("SETN", t5["SETN"], [(-8, None), (-7, yg2)])
+    s.net("RSTN", t5["SETN"], [(8, None), (7, yg2)])
+    s.v2(X(-8), t5["SETN"]); s.v2(X(8), t5["SETN"])
+    # SACD: lane 2 from row 1 down to the NOR's gate on lane 1 (track shared with SAC, apart in x)
+    s.net("SACD", t5["SAC"], [(2, mid(L1, "n", 2)), (1, yg2)])
+    # SAC: lane -3 from channel 4 through row 1 to the NOR's gate on lane -1
+    s.m2("SAC", -3, t4["SAC"], t5["SAC"]); s.v2(X(-3), t4["SAC"])
+    s.net("SAC", t5["SAC"], [(-3, None), (-1, yg2)])
+    # QL: P lane -6 up to channel 5 and down to N lane -8; QLB: P lane 6 up, down to N lane 8
+    for sg, name, gk in ((-1, "QL", 5), (1, "QLB", -5)):
+        yp = mid(L2, "p", 6 * sg)
+        yn = mid(L2, "n", 8 * sg)
+        s.v1(X(6 * sg), yp)
+        s.m2(name, 6 * sg, t5[name], yn)
+        s.m2h(name, yn, 6 * sg, 8 * sg)
+        s.v1(X(8 * sg), yn)
+        s.m2(name, 8 * sg, yn, yn)
+        s.net(name, t5[name], [(6 * sg, None), (gk, yg2)])
+    # S: lane 4 from channel 2 down to row 2 (two lanes from SOB's lane 2, as SO's lane -2 has none
+    # beside it), then to the NOR's outputs (P lane 2, N lane 0)
+    yp = mid(L2, "p", 2)
+    yn = mid(L2, "n", 0)
+    s.m2("S", 4, t2["S"], yp); s.v2(X(4), t2["S"])
+    s.m2h("S", yp, 2, 4)
+    s.v1(X(2), yp)
+    s.m2("S", 2, yp, yn)
+    s.m2h("S", yn, 0, 2)
+    s.v1(X(0), yn)
+    s.m2("S", 0, yn, yn)
+    # ---- logic row 3: RD driver (2 fingers: 1.2 + 1.2 PMOS, 0.8 + 0.8 NMOS) ----
+    t6 = yvs2 - 0.55
+    yv3 = t6 - 0.55
+    yg3 = yv3 - 0.36 - 1.2 - 0.49
+    L3 = s.logic(yg3, [(4, ["VDD", "QLB", "RD", "QLB", "VDD"], [1.2, 1.2])],
+                 [(4, ["VSS", "QLB", "RD", "QLB", "VSS"], [0.8, 0.8])], {5: 0.13, 7: 0.13})
+    yv3, yvs3 = rails_of(yg3, 1.2, 0.8)
+    s.rail("VDD", yv3)
+    s.rail("VSS", yvs3)
+    box(c, "NWell", -0.35, yg3, CW + 0.35, yv3 + 0.45)
+    for k in (4, 8):
+        s.strap(k, L3[("p", k)][2], yv3)
+        s.strap(k, L3[("n", k)][1], yvs3)
+    s.strap(6, L3[("n", 6)][2], L3[("p", 6)][1])
+    s.m2("QLB", 8, mid(L2, "n", 8), t6)
+    s.net("QLB", t6, [(8, None), (5, yg3), (7, yg3)])
+    ybot = yvs3 - 0.5
+    s.v1(X(6), mid(L3, "n", 6))
+    s.m2("RD", 6, mid(L3, "n", 6), ybot + 0.145)
+    # ---- supplies: Metal4 straps, VDD on lane 0, VSS on lanes -6 and 6, to every rail (VSS's from lane -6) and to the tie row's
+    # Metal3 rails above (at y 0.19 and 0.70 in this cell's frame) ----
+    box(c, "Metal4", X(0) - 0.15, ybot, X(0) + 0.15, TH)
+    for k in (-6, 6):                  # VSS twice, mirror images, so SO and SOB see the same
+        box(c, "Metal4", X(k) - 0.15, ybot, X(k) + 0.15, TH)
+        s.v3(X(k), TH - 0.30)
+        s.v3(X(k), t[1])
+    s.v3(X(0), TH - 0.81)
+    for name, k, ys in (("VDD", 0, (yr_top, yv1, yv2, yv3)), ("VSS", -6, (yr34, yvs1, yvs2, yvs3))):
+        for yy in ys:
+            s.v1(X(k), yy)
+            s.m2(name, k, yy, yy)
+            s.v2(X(k), yy)
+            s.v3(X(k), yy)
+    # the bitlines come down from the column's tracks (x 0.75 and 6.45) to lanes -8 and 8
+    for sg in (-1, 1):
+        xa = XC + sg * (XC - M2X["RBLA"])
+        box(c, "Metal2", min(xa, X(8 * sg)) - 0.1, -0.25, max(xa, X(8 * sg)) + 0.1, -0.05)
+        box(c, "Metal2", xa - 0.1, -0.25, xa + 0.1, 0.0)
+    box(c, "prBoundary", 0.0, ybot, CW, 0.0)
+    PORTS = {"RBL": (X(-8), -0.6, "Metal2"), "RBLB": (X(8), -0.6, "Metal2"),
+             "SAC": (0.3, t4["SAC"], "Metal3"), "VBP": (0.3, t[0], "Metal3"),
+             "RD": (X(6), ybot + 0.1, "Metal2"), "VDD": (X(0), ybot + 0.3, "Metal4"),
+             "VSS": (X(-6), ybot + 0.3, "Metal4")}
+    return c, s, locals()
+
+
+def place(parent, child, x, y, mirror=False):
+    """An instance of child at (x, y), mirrored about its own x axis if asked."""
+    parent.insert(db.DCellInstArray(child.cell_index(), db.DCplxTrans(1.0, 0.0, mirror, db.DVector(x, y))))
+
+
+def row_y(r, name):
+    """The y of row r's Metal3 wordline name (odd rows are mirrored)."""
+    return r * CH + TRK[name] if r % 2 == 0 else (r + 1) * CH - TRK[name]
+
+
+cell = draw_cell()
+tie = draw_tie()
+sense, _, SV = draw_sense()
+
+top = ly.create_cell("rf_colcore")
+ys = -TH                                   # the sense path's top edge
+place(top, sense, 0.0, ys)
+place(top, tie, 0.0, 0.0, mirror=True)     # ties below row 0
+for r in range(16):
+    place(top, cell, 0.0, (r + (r % 2)) * CH, mirror=bool(r % 2))
+place(top, tie, 0.0, 16 * CH)              # ties above row 15
+
+# ports, labelled on metal in the top cell (wordlines at the left edge, the column's bitlines at its
+# top, the sense path's signals and supplies at the foot)
+for r in range(16):
+    for name in ("WWL", "RWLA", "RWLB"):
+        label(top, "Metal3", f"{name}{r}", 0.1, row_y(r, name))
+ytop = 16 * CH + TH - 0.2
+for name in ("WBL", "RBLB"):
+    label(top, "Metal2", name, M2X[name], ytop)
+    label(top, "Metal2", MIRROR_NAME[name], mx(M2X[name]), ytop)
+P = SV["PORTS"]
+label(top, "Metal3", "SACA", P["SAC"][0], ys + P["SAC"][1])
+label(top, "Metal3", "VBP", P["VBP"][0], ys + P["VBP"][1])
+label(top, "Metal2", "RDA", P["RD"][0], ys + P["RD"][1])
+label(top, "Metal4", "VDD", P["VDD"][0], ys + P["VDD"][1])
+label(top, "Metal4", "VSS", P["VSS"][0], ys + P["VSS"][1])
+# inner nets that the benches probe: port A's bitlines and the sense amplifier's outputs
+label(top, "Metal2", "RBLA", M2X["RBLA"], 8 * CH)
+label(top, "Metal2", "RBLAB", mx(M2X["RBLA"]), 8 * CH)
+label(top, "Metal3", "XSA/SO", X(0), ys + SV["t2"]["SO"])
+label(top, "Metal3", "XSA/SOB", X(0), ys + SV["t2"]["SOB"])
+
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+ly.write(OUT)
+print(f"rf_colcore: {CW:.2f} x {top.dbbox().height():.2f} um (cell {CW:.2f} x {CH:.2f} um) -> {OUT}")
