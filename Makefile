@@ -78,11 +78,11 @@ check:
 	bash .ci/run
 
 # `make sweeps` (design review F7, not in CI): read and rw at ss, 1.08 V, 100 C and at ff, 1.32 V,
-# -20 C on the column as signoff/maprf.toml gives it (extracted once it has its layout), two cores;
-# scripts/sweeps.py writes docs/sweeps.md with the figures, failures and runs that did not finish.
-# About 45 minutes.
+# -20 C on the column as signoff/maprf.toml gives it (extracted once it names the drawn layout),
+# two cores; scripts/sweeps.py writes docs/sweeps.md with the figures, failures and runs that did
+# not finish, and says whether the column ran extracted. About 45 minutes.
 .PHONY: sweeps
-sweeps: rtl
+sweeps: rtl layout
 	@command -v signoff >/dev/null 2>&1 || { echo "make: signoff not found (the project's sign-off command)" >&2; exit 1; }
 	$(PYTHON) scripts/sweeps.py
 
