@@ -9,6 +9,11 @@ runs alongside, so every scored read is checked against what was written before 
 Run `python3 benches/gen_benches.py` (or `make benches`); the decks are committed, and each says
 that it was generated here.
 
+Start: supplies ramp in 1 ns, reset is released at 7.5 ns, and the first cycle's rising edge is at
+T0 = 40 ns: rf_bias's level shift charges VBP from below, within 3 mV of its value 50 ns after the
+ramp at the slowest corner (fs_hot), so the first scored read (cycle 1, ~47 ns) sees the settled
+clamp bias (design review R1; the first cut's diode settled in a few ns, T0 was 10 ns).
+
 Timing of one cycle n (5 ns, 200 MHz): CLK rises at t(n) = T0 + 5n ns; the inputs of cycle n
 change at the falling edge before it (t(n) - 2.5 ns), so they meet setup and hold with 2.5 ns
 either side; the write happens while CLK is high, the reads while it is low; the read data are
@@ -20,7 +25,7 @@ import sys
 from pathlib import Path
 
 PERIOD = 5.0          # ns
-T0 = 10.0             # first rising edge after reset, ns
+T0 = 40.0             # first rising edge, ns: the clamp bias settles after the supply ramp (R1)
 EDGE = 0.05           # ns, PWL edges
 ROWS = 16
 COLUMN = 15           # the simulated column is the last one, farthest from the wordline drivers
@@ -76,17 +81,35 @@ def rw_sequence():
 
 
 def read_sequence():
-    """A few cycles on the critical cell (row 15, last column): both ports, both values,
-    pure reads and reads of the row written in the same cycle."""
+    """The critical cell (row 15, last column) at both values, in every way a port can read it
+    (design review R5): both ports on the row (the least cell current each), one port alone, and
+    the two ports on different rows (one pass device on the cell: the most current, the largest
+    swing). Rows 0 and 8 hold the opposite value and give each port the opposite read before each
+    scored read (F3). Cycle 13 writes row 0 with the value opposite to row 8's while port B reads
+    row 8: a write that also lands on row 8 (row 0's partner in address bit A3, as from a wordline
+    driver on the wrong select) makes that read wrong, so the read bench sees it (R3).
+    """
     c = CRIT_ROW
     return [
-        Op(write=(c, 0), a=(c, False), b=(c, False)),   # warm-up: latches to 0
-        Op(write=(c, 1), a=(c, True), b=(c, True)),     # write-through read of 1
-        Op(write=(0, 0), a=(0, True), b=(0, True)),     # opposite value from the near row
-        Op(a=(c, True), b=(c, True)),                   # pure read of 1
-        Op(write=(c, 0), a=(c, True), b=(c, True)),     # write-through read of 0
-        Op(write=(0, 1), a=(0, True), b=(0, True)),     # opposite value
-        Op(a=(c, True), b=(c, True)),                   # pure read of 0
+        Op(write=(c, 0), a=(c, False), b=(c, False)),   # 0 warm-up: latches to 0
+        Op(write=(c, 1), a=(c, True), b=(c, True)),     # 1 both ports, write-through read of 1
+        Op(write=(8, 0), a=(8, True), b=(8, True)),     # 2 opposite value from row 8
+        Op(a=(c, True), b=(c, True)),                   # 3 both ports, pure read of 1
+        Op(write=(c, 0), a=(c, True), b=(c, True)),     # 4 both ports, write-through read of 0
+        Op(write=(0, 1), a=(0, True), b=(0, True)),     # 5 opposite value from row 0
+        Op(a=(c, True), b=(c, True)),                   # 6 both ports, pure read of 0
+        Op(write=(8, 1), a=(8, True)),                  # 7 row 8 to 1; A alone on it
+        Op(a=(c, True), b=(0, True)),                   # 8 A on the cell (0), B on row 0
+        Op(b=(c, True)),                                # 9 B alone on the cell (0)
+        Op(a=(0, True), b=(8, True)),                   # 10 A on row 0, B on row 8 (1)
+        Op(a=(c, True)),                                # 11 A alone on the cell (0)
+        Op(a=(0, True), b=(c, True)),                   # 12 B on the cell (0), A on row 0
+        Op(write=(0, 0), a=(0, True), b=(8, True)),     # 13 row 0 to 0; B reads row 8 (still 1)
+        Op(write=(c, 1), a=(c, True), b=(0, True)),     # 14 A on the cell (write-through 1), B on row 0
+        Op(b=(c, True)),                                # 15 B alone on the cell (1)
+        Op(a=(0, True), b=(0, True)),                   # 16 both on row 0 (0)
+        Op(a=(c, True)),                                # 17 A alone on the cell (1)
+        Op(a=(0, True), b=(c, True)),                   # 18 B on the cell (1), A on row 0
     ]
 
 
@@ -182,14 +205,16 @@ class Deck:
                 yield n, port, row, exp, scored
 
     def check_reads(self):
-        """Per scored read: the sense outputs split past VDD/2 the right way before SAC falls,
-        and the load flip-flop holds the expected bit after the next rising edge (F2, F3)."""
+        """Per scored read: the sense outputs split past VDD/2 the right way before the read row's
+        wordline falls through VDD/2 (design review R6: once it falls the cell current stops and
+        the equalizer flattens the bitlines, so a later split is the amplifier's offset, not the
+        cell), and the load flip-flop holds the expected bit after the next rising edge (F2, F3)."""
         errs = []
         last = {"a": None, "b": None}
         nreads = 0
         for n, port, row, exp, scored in self.scored_reads():
             sa = SA_A if port == "a" else SA_B
-            sac = f"xs.sac{port}"
+            rwl = f"xs.rwl{port}{row}"
             q = f"q{port}"
             prev = last[port]
             last[port] = exp
@@ -198,15 +223,15 @@ class Deck:
             if prev is None or prev == exp:
                 sys.exit(f"{self.title}: cycle {n} port {port}: scored read not preceded by the opposite value")
             s = 1 if exp else -1
-            # SAC's fall after this cycle's falling CLK edge (a search from a time, not an edge
-            # count: supply-ramp glitches would shift a count)
-            self.add(f".meas tran d{port}{n} find par('v({sa}.so)-v({sa}.sob)') when v({sac})={{vdd/2}} fall=1 td={self.t(n) + PERIOD / 2:.3f}n")
+            # the read row's wordline falling after this cycle's falling CLK edge (a search from a
+            # time, not an edge count: supply-ramp glitches would shift a count)
+            self.add(f".meas tran d{port}{n} find par('v({sa}.so)-v({sa}.sob)') when v({rwl})={{vdd/2}} fall=1 td={self.t(n) + PERIOD / 2:.3f}n")
             self.add(f".meas tran q{port}{n} find v({q}) at={self.t(n + 1) + 1.0:.3f}n")
             qbad = f"(q{port}{n} < vdd/2)" if exp else f"(q{port}{n} > vdd/2)"
             self.add(f".meas tran e{port}{n} param='max(({s}*d{port}{n} < vdd/2), {qbad})'")
             errs.append(f"e{port}{n}")
             nreads += 1
-            self.saves.update({f"v({sa}.so)", f"v({sa}.sob)", f"v({sac})", f"v({q})"})
+            self.saves.update({f"v({sa}.so)", f"v({sa}.sob)", f"v({rwl})", f"v({q})"})
         return errs, nreads
 
     def sum_param(self, name, terms, fn="+"):
@@ -266,12 +291,14 @@ class Deck:
         L.append("* VDDB (rf_bias), VDDL (row 15's load cells); VIO feeds the bench's own drivers and loads.")
         L.append(".include $ROOT/build/rtl/rf_ctrl.sp")
         L.append(".include $ROOT/circuits/maprf_slice.sp")
+        L.append(".include $ROOT/benches/ibias_sink.inc")
         L.append("")
         for s in ("vddc", "vddp", "vddb", "vddl", "vio"):
             L.append(f"V{s} {s} 0 PWL(0 0 1n {{vdd}})")
-        L.append("* clamp reference: the chip's reference draws iclamp out of IBIAS (F1)")
-        L.append("IREF ibias 0 {iclamp}")
-        L.append("RREF ibias 0 1meg")
+        L.append("* clamp reference: the chip's reference draws iclamp out of IBIAS (F1) through an NMOS")
+        L.append("* mirror whose diode is fed with {iclamp} (design review R1); VMIB reads the sink's current")
+        L.append("VMIB ibias ibs 0")
+        L.append("XSINK ibs vio 0 ibias_sink")
         L.append("* CLK at 200 MHz, 50 ps edges, through a kit buffer; the pin is clk")
         if clk_stop is None:
             L.append("VCLK clk_in 0 PULSE(0 {vdd} 0 50p 50p 2.45n 5n)")
@@ -315,7 +342,7 @@ def rw_deck():
 
 
 def read_deck():
-    d = Deck("read: access, bitline swing, decision margin, SAC lag, clamp current (critical cell)",
+    d = Deck("read: access, bitline swing, decision margin, SAC lag, clamp and bias currents (critical cell)",
              read_sequence())
     d.frame()
     errs, nreads = d.check_reads()
@@ -342,10 +369,11 @@ def read_deck():
         d.add(f".meas tran swm{port}{n} param='sw{port}{n}*1e3'")
         swing.append(f"swm{port}{n}")
         d.saves.update({f"v({b1})", f"v({b2})", f"v({rd})", "v(clk)"})
-        # decision to the end of the sense pulse (F8)
+        # decision to the end of the cell current: the read row's wordline falling through VDD/2
+        # (F8, design review R6; SAC falls 130 to 220 ps later, after the bitlines have flattened)
         d.add(f".meas tran tdc{port}{n} when par('abs(v({sa}.so)-v({sa}.sob))')={{vdd/2}} rise=1 td={tf:.3f}n")
-        d.add(f".meas tran tsf{port}{n} when v({sac})={{vdd/2}} fall=1 td={tf:.3f}n")
-        d.add(f".meas tran mg{port}{n} param='(tsf{port}{n}-tdc{port}{n})*1e12'")
+        d.add(f".meas tran twf{port}{n} when v({wl[port]}{row})={{vdd/2}} fall=1 td={tf:.3f}n")
+        d.add(f".meas tran mg{port}{n} param='(twf{port}{n}-tdc{port}{n})*1e12'")
         margin.append(f"mg{port}{n}")
         # SAC lag behind the far-column wordline of the row read (F12)
         d.add(f".meas tran twl{port}{n} when v({wl[port]}{row})={{vdd/2}} rise=1 td={tf:.3f}n")
@@ -358,7 +386,11 @@ def read_deck():
         for st, tm in (("rwl", "twl"), ("sac", "tsr"), ("dec", "tdc")):
             d.add(f".meas tran st{st}{port}{n} param='({tm}{port}{n}-tck{port}{n})*1e12'")
             stages[st].append(f"st{st}{port}{n}")
-    d.sum_param("access_ns", acc, fn="max")
+    # an access time is only one where every read returned what was written: with any wrong read
+    # the figure is printed negative, so the access row fails (a write landing on another row,
+    # R3, is seen here)
+    d.sum_param("access_max_ns", acc, fn="max")
+    d.add(".meas tran access_ns param='access_max_ns*(1-2*(errors > 0))'")
     d.sum_param("swing_mv", swing, fn="max")
     d.sum_param("margin_ps", margin, fn="min")
     d.sum_param("sac_lag_ps", lag, fn="min")
@@ -367,12 +399,24 @@ def read_deck():
     for st, terms in stages.items():
         d.sum_param(f"t_{st}_ps", terms, fn="max")
     # clamp current of one bitline (F1): port B's clamp on RBLB (the bitline of the Q side),
-    # averaged over the pure read of Q = 0 (the last cycle), where the cell draws its current
-    n_last = len(d.ops) - 1
-    tf = d.t(n_last) + PERIOD / 2
+    # averaged over the pure read of Q = 0 with both ports on the cell (cycle 6), where the cell
+    # draws its current
+    n_clamp = 6
+    assert d.ops[n_clamp].b == (CRIT_ROW, True) and d.ops[n_clamp].write is None
+    tf = d.t(n_clamp) + PERIOD / 2
     d.saves.add(f"@n.{CLAMP_B}.nsg13_lv_pmos[ids]")
     d.add(f".meas tran iclb avg @n.{CLAMP_B}.nsg13_lv_pmos[ids] from={tf + 0.6:.3f}n to={tf + 1.2:.3f}n")
     d.add(".meas tran clamp_ua param='abs(iclb)*1e6'")
+    # the clamp reference (design review R1): the IBIAS pin's voltage and the sink's current,
+    # averaged from the first cycle to the end, and the sink's error against {iclamp}: a sink
+    # pushed out of saturation by the pin delivers less
+    t1, t2 = d.t(1), d.t(len(d.ops))
+    d.add(f".meas tran ibias_v avg v(ibias) from={t1:.3f}n to={t2:.3f}n")
+    d.add(f".meas tran ibias_min_v min v(ibias) from={t1:.3f}n to={t2:.3f}n")
+    d.add(f".meas tran isink avg i(vmib) from={t1:.3f}n to={t2:.3f}n")
+    d.add(".meas tran isink_ua param='isink*1e6'")
+    d.add(".meas tran sink_err_pct param='(isink/iclamp-1)*100'")
+    d.saves.update({"v(ibias)", "i(vmib)"})
     return d
 
 
@@ -392,21 +436,46 @@ def power_deck():
 
 
 def leak_deck():
-    d = Deck("leak: standby after a known pattern, clock stopped low, enables low (F6)",
+    d = Deck("leak: standby after a known pattern, clock stopped low, enables low (F6), by parts (R2)",
              leak_sequence(), stop_clock=True, tail_ns=30.0)
     t_end = d.frame()
     # standby: from 20 ns after the clock stopped to the end
     t1, t2 = t_end - 10.0, t_end
     for s in ("vddc", "vddp", "vddb"):
         d.add(f".meas tran i{s} avg i(v{s}) from={t1:.3f}n to={t2:.3f}n")
-    # the current drawn out of IBIAS: the reference source plus its 1 MOhm
+    # the current drawn out of IBIAS: the sink's own, read by the 0 V source VMIB in series (with
+    # the mirror it is no longer iclamp plus the pin voltage over a resistor)
     d.add(f".meas tran vibias avg v(ibias) from={t1:.3f}n to={t2:.3f}n")
-    d.add(".meas tran iibias param='iclamp+vibias/1e6'")
+    d.add(f".meas tran iibias avg i(vmib) from={t1:.3f}n to={t2:.3f}n")
     d.add(".meas tran iref_ua param='iibias*1e6'")
-    d.saves.add("v(ibias)")
+    d.saves.update({"v(ibias)", "i(vmib)"})
     # supply current drawn is negative in ngspice's sign; the reference current is drawn out
     # of IBIAS through rf_bias from VDDB and is taken off (F6)
     d.add(".meas tran leakage_pa_per_bit param='(-(16*ivddc+ivddp+ivddb)-iibias)/256*1e12'")
+    # Its parts (design review R2), from 0 V sources in series inside maprf_slice (the extracted
+    # rf_colcore's inner devices can't be read by name), all in pA a bit, summing to the figure:
+    # - cells: rf_colcore's supply current (VMCORE: 16 cells and port A's rf_sense), less port A's
+    #   rf_sense's own current, plus what the cells draw from bitlines driven outside the core.
+    #   Port A's rf_sense's own current is port B's (VMSB: port B's rf_sense, beside the core, in
+    #   the same idle state) less what port B's clamps feed the cells through RBLB and RBLBB
+    #   (VMRBLB, VMRBLBB); port A's clamps feed the cells as much again, inside the core; the
+    #   write driver feeds the cells through the write bitline it holds high (VMWBL or VMWBLB,
+    #   whichever flows into the core; the other carries cell current out of the core into the
+    #   driver's pull-down, already in I(core)).
+    #   cells = I(core) - (I(SB) - Ibl_B) + Ibl_B + Iwbl_in, over the column's 16 bits.
+    # - column periphery: the rest of VDDC (two rf_sense's own currents, the write driver, the
+    #   data register), over 16 bits: each column repeats it.
+    # - shared periphery: VDDP and VDDB less the current drawn out of IBIAS, over 256 bits; of it,
+    #   rf_bias's own (VDDB less the current drawn out of IBIAS: the level shift's current) is
+    #   printed apart as leak_bias_pa_per_bit.
+    for n, src in (("icore", "vmcore"), ("isb", "vmsb"), ("iblb", "vmrblb"), ("iblbb", "vmrblbb"),
+                   ("iwbl", "vmwbl"), ("iwblb", "vmwblb")):
+        d.add(f".meas tran {n} avg i(v.xs.{src}) from={t1:.3f}n to={t2:.3f}n")
+    d.add(".meas tran icells param='icore-isb+2*(iblb+iblbb)+max(iwbl,0)+max(iwblb,0)'")
+    d.add(".meas tran leak_cells_pa_per_bit param='icells/16*1e12'")
+    d.add(".meas tran leak_column_pa_per_bit param='(-ivddc-icells)/16*1e12'")
+    d.add(".meas tran leak_shared_pa_per_bit param='(-ivddp-ivddb-iibias)/256*1e12'")
+    d.add(".meas tran leak_bias_pa_per_bit param='(-ivddb-iibias)/256*1e12'")
     return d
 
 

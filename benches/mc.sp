@@ -1,7 +1,8 @@
 * maprf mc: short read bench for mismatch (schematic): one cell, both read ports on at once (F5)
 *
 * One rf_cell; each read port's bitline pair carries the 15 neighbours' off pass devices, 40 um of
-* wire and its own rf_sense; one rf_bias with IBIAS drawn by {iclamp} to VSS and 1 MOhm in parallel.
+* wire and its own rf_sense; one rf_bias with iclamp drawn out of IBIAS by the bench's NMOS mirror
+* (benches/ibias_sink.inc, design review R1), as the chip's reference would.
 * The cell is written through the write path (WWL, WBL, WBLB from kit buffers), then read on both
 * ports: write 1 / read 1 (unscored: the latch starts unknown), write 0 / read 0, write 1 / read 1,
 * so each scored read follows a read of the opposite value on that port (F3). Wordlines and SAC come
@@ -17,6 +18,10 @@
 * cycle 5 ns; CLK high (write) in the first half, low (read) in the second; cycle k starts at
 * t0 + k*tc. Read pulse: RWL driver input rises trd after the falling edge and lasts tpw
 * (1.5 ns, the typical pulse; ss_cold's is ~2 ns, so this is harsher there).
+* The scored run starts its cycles at t0 = 50 ns: rf_bias's level shift charges VBP from below after
+* the supply ramp, within 3 mV of its value after 50 ns at the slowest corner (design review R1; the
+* first cut's diode bias settled in a few ns). The SAC trim run, whose buffer delays owe nothing to
+* the bias, keeps t0 = 1 ns; the scored run sets t0 = 50 ns and stops at t0 + 16.5 ns.
 .param t0=1n tc=5n trd=0.35n tpw=1.5n tsaca=0.10n tsacb=0.10n te=50p
 * loads (F4, tests/cases/pincap_core.sp at tt): rwl_pin 0.41 fF, wwl_pin 0.88 fF, sac_pin 9.2 fF,
 * vbp_pin 9.7 fF (one rf_sense: two clamp gates)
@@ -32,9 +37,11 @@
 VDD vdd 0 PWL(0 0 0.3n {vdd})
 
 * --- bias ----------------------------------------------------------------------------------------
+.include $ROOT/benches/ibias_sink.inc
 XBIAS ibias vbp vdd 0 rf_bias
-IREF ibias 0 {iclamp}
-RREF ibias 0 1Meg
+* the chip's reference: an NMOS mirror fed with {iclamp}; VMIB reads its current
+VMIB ibias ibs 0
+XSINK ibs vdd 0 ibias_sink
 XCVBP vbp 0 cparasitic c={cvbp}
 
 * --- the cell and its bitlines ---------------------------------------------------------------------
@@ -136,8 +143,10 @@ let tsaca2 = tsaca0 + 0.1e-9 - (tsra - trwa)
 let tsacb2 = tsacb0 + 0.1e-9 - (tsrb - trwb)
 alterparam tsaca = $&tsaca2
 alterparam tsacb = $&tsacb2
+alterparam t0 = 50e-9
 reset
-tran 2p 17.5n 0 4p
+tran 2p 66.5n 0 4p
+let t0 = 50e-9
 let vh = vsup / 2
 let errors = 0
 let dworst = 0

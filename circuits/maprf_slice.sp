@@ -105,11 +105,21 @@ XDB14 PRB SELB14 RWLB14 VDDP VSS rf_wldrv
 XDB15 PRB SELB15 RWLB15 VDDP VSS rf_wldrv
 
 * --- the column ---------------------------------------------------------------------------------
+* 0 V sources in series (no circuit: they let the leak bench take its parts from currents, design
+* review R2, since the extracted rf_colcore's inner devices can't be read by name): VMCORE the
+* core's supply, VMSB port B's rf_sense's supply, VMRBLB and VMRBLBB port B's bitlines from its
+* rf_sense into the core, VMWBL and VMWBLB the write bitlines from rf_wrdrv into the core
+VMCORE VDDC VDDCORE 0
+VMSB VDDC VDDSB 0
+VMRBLB RBLB RBLBC 0
+VMRBLBB RBLBB RBLBBC 0
+VMWBL WBL WBLC 0
+VMWBLB WBLB WBLBC 0
 XCORE WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWLA0 RWLA1 RWLA2 RWLA3 RWLA4 RWLA5 RWLA6 RWLA7 RWLA8 RWLA9 RWLA10 RWLA11 RWLA12 RWLA13 RWLA14
 + RWLA15 RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13
-+ RWLB14 RWLB15 WBL WBLB RBLB RBLBB SACA VBP RDA VDDC VSS rf_colcore
-XSB RBLB RBLBB SACB VBP RDB VDDC VSS rf_sense
++ RWLB14 RWLB15 WBLC WBLBC RBLBC RBLBBC SACA VBP RDA VDDCORE VSS rf_colcore
+XSB RBLB RBLBB SACB VBP RDB VDDSB VSS rf_sense
 XWD WD_Q WE_Q WBL WBLB VDDC VSS rf_wrdrv
 * WEN (the registered WE) runs across 16 columns with 15 more write-driver inputs (F4)
 * 15 x 1.58 fF + 60 um of wire = 36 fF
