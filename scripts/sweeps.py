@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """maprf sweeps (design review F7): read and rw at ss, 1.08 V, 100 C and at ff, 1.32 V, -20 C.
 
-`make sweeps` runs this from the project's root. For each sweep point it runs one
+`make sweeps` runs this from the project's root. For each sweep point, all at once, it runs one
 `signoff sim signoff/maprf.toml read rw --corner C --at temp=T --out build/sweeps/NAME -j 2`
 (the corner of signoff/corners.toml gives the process, res, cap and hbt corners, the supply and
 iclamp; --at replaces only its temperature), then writes docs/sweeps.md: the command, the date, the
@@ -15,6 +15,7 @@ Exit status: 0 when every run finished and every figure with a limit is within i
 (the record is written either way).
 """
 
+import concurrent.futures
 import datetime
 import glob
 import os
@@ -191,7 +192,9 @@ def main():
     commit = git("rev-parse", "HEAD") or "unknown"
     dirty = git("status", "--porcelain", "--untracked-files=no", "--", "circuits", "benches", "signoff", "layout", "rtl")
 
-    results = [run_point(n, c, a, benches) for n, c, a, _ in points]
+    # the points run at once, each on its own cores and its own --out folder
+    with concurrent.futures.ThreadPoolExecutor(len(points)) as pool:
+        results = list(pool.map(lambda pt: run_point(pt[0], pt[1], pt[2], benches), points))
 
     bad = []
     L = []
