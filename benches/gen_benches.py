@@ -31,8 +31,13 @@ ROWS = 16
 COLUMN = 15           # the simulated column is the last one, farthest from the wordline drivers
 CRIT_ROW = 15         # the critical row, farthest from the sense amplifiers
 
-SA_A = "xs.xcore.xsa"  # port A's sense amplifier, inside the core
-SA_B = "xs.xsb"        # port B's sense amplifier, beside the core
+# The sense amplifiers' outputs SO and SOB, per port. Port A's sit inside the core, which the
+# benches simulate as extracted (signoff/maprf.toml gives rf_colcore its layout): the extraction is
+# flat and names them xsa_so and xsa_sob (labelled in layout/rf_colcore.py). signoff renames a
+# probe written as in the schematic only for a cell that the deck instantiates itself, not for the
+# core nested in maprf_slice, so these probes use the extracted names (a --schematic run of these
+# decks does not find them). Port B's sense amplifier is a schematic beside the core.
+SO = {"a": ("xs.xcore.xsa_so", "xs.xcore.xsa_sob"), "b": ("xs.xsb.so", "xs.xsb.sob")}
 CLAMP_B = "xs.xsb.xmcl"  # port B's clamp on its Q-side bitline (rf_sense device XMCL)
 RBL = {"a": ("xs.xcore.rbla", "xs.xcore.rblab"), "b": ("xs.rblb", "xs.rblbb")}
 
@@ -213,7 +218,7 @@ class Deck:
         last = {"a": None, "b": None}
         nreads = 0
         for n, port, row, exp, scored in self.scored_reads():
-            sa = SA_A if port == "a" else SA_B
+            so, sob = SO[port]
             rwl = f"xs.rwl{port}{row}"
             q = f"q{port}"
             prev = last[port]
@@ -225,13 +230,13 @@ class Deck:
             s = 1 if exp else -1
             # the read row's wordline falling after this cycle's falling CLK edge (a search from a
             # time, not an edge count: supply-ramp glitches would shift a count)
-            self.add(f".meas tran d{port}{n} find par('v({sa}.so)-v({sa}.sob)') when v({rwl})={{vdd/2}} fall=1 td={self.t(n) + PERIOD / 2:.3f}n")
+            self.add(f".meas tran d{port}{n} find par('v({so})-v({sob})') when v({rwl})={{vdd/2}} fall=1 td={self.t(n) + PERIOD / 2:.3f}n")
             self.add(f".meas tran q{port}{n} find v({q}) at={self.t(n + 1) + 1.0:.3f}n")
             qbad = f"(q{port}{n} < vdd/2)" if exp else f"(q{port}{n} > vdd/2)"
             self.add(f".meas tran e{port}{n} param='max(({s}*d{port}{n} < vdd/2), {qbad})'")
             errs.append(f"e{port}{n}")
             nreads += 1
-            self.saves.update({f"v({sa}.so)", f"v({sa}.sob)", f"v({rwl})", f"v({q})"})
+            self.saves.update({f"v({so})", f"v({sob})", f"v({rwl})", f"v({q})"})
         return errs, nreads
 
     def sum_param(self, name, terms, fn="+"):
@@ -353,7 +358,7 @@ def read_deck():
     for n, port, row, exp, scored in d.scored_reads():
         if not scored:
             continue
-        sa = SA_A if port == "a" else SA_B
+        so, sob = SO[port]
         sac = f"xs.sac{port}"
         tf = d.t(n) + PERIOD / 2
         rd = f"rd{port}"
@@ -371,7 +376,7 @@ def read_deck():
         d.saves.update({f"v({b1})", f"v({b2})", f"v({rd})", "v(clk)"})
         # decision to the end of the cell current: the read row's wordline falling through VDD/2
         # (F8, design review R6; SAC falls 130 to 220 ps later, after the bitlines have flattened)
-        d.add(f".meas tran tdc{port}{n} when par('abs(v({sa}.so)-v({sa}.sob))')={{vdd/2}} rise=1 td={tf:.3f}n")
+        d.add(f".meas tran tdc{port}{n} when par('abs(v({so})-v({sob}))')={{vdd/2}} rise=1 td={tf:.3f}n")
         d.add(f".meas tran twf{port}{n} when v({wl[port]}{row})={{vdd/2}} fall=1 td={tf:.3f}n")
         d.add(f".meas tran mg{port}{n} param='(twf{port}{n}-tdc{port}{n})*1e12'")
         margin.append(f"mg{port}{n}")

@@ -101,3 +101,113 @@ schematic simulations (signoff sim at the corner named), unless a note says othe
   earlier edge and each margin spanned two cycles.
 - Fix: each edge is the first after the cycle's rising CLK edge (td), for PW, the select lines
   and SAC alike. A short rw of 7 cycles then gave 604 ps at tt and 574 ps at ss_cold.
+
+## Issue 6: the drawn column and the repairs of the first cut's review
+
+Notes from drawing rf_colcore (layout/rf_colcore.py), each found by the kit's DRC deck or by LVS
+as signoff runs them (`signoff run signoff/rf_colcore.toml --only drc,lvs,pex`).
+
+### rf_cell failed LVS: a supply joined only through the substrate (layout)
+- What failed: LVS of one cell: the two halves' VSS tracks were separate nets in the extraction.
+- Cause: they met only through their substrate taps, which Magic does not count as a wire.
+- Fix: full-width Metal3 VDD and VSS rails in the tie rows above row 15 and below row 0.
+
+### Via end caps (V1.c1, V2.c1) and Metal1 spacing in the cell (layout)
+- What failed: DRC: Metal1 and Metal2 pads ended less than 0.05 um past their vias on every side;
+  M1.b between the Q and QB wires in the cell's middle.
+- Cause: pads drawn at the via's size plus the minimum enclosure on two sides only; the QB gate
+  contact sat 0.03 um too close to Q's wire.
+- Fix: each pad gets 0.05 um on one axis; the QB gate contact moved by 0.03 um; short Metal2 jogs
+  get a stub under the via.
+
+### The equalizer's gate floated (layout, sense path)
+- What failed: LVS of the sense path: the equalizer's gate was a net of its own.
+- Cause: its via was placed at the clamps' gate-pad height, but the equalizer's diffusion is
+  shorter, so the via missed its pad.
+- Fix: the via takes the equalizer's own gate-pad position.
+
+### NWell enclosure at the column's sides (NW.c, NW.e)
+- What failed: DRC: the outermost PMOS of the sense path's rows sit near the column's side, and
+  their NWell could not enclose them by 0.31 um inside the 7.2 um pitch.
+- Cause: the pitch is set by the cell; the sense rows use its whole width.
+- Fix: the sense path's NWells reach 0.35 um past each side and merge with the next column's
+  NWells of the same rows (two columns side by side: DRC clean). pSD.b between neighbouring PMOS
+  of a logic row: one pSD drawn across the row.
+
+### SO and SOB loaded unequally (layout, sense path)
+- What failed: the first extraction gave SO 5.4 fF of wiring and SOB 7.7 fF: an offset of the
+  amplifier built into the drawing.
+- Cause: the phase node S ran beside SOB only, and the single VSS strap sat on SO's side.
+- Fix: channel tracks reordered (S between SO and SOB in one channel, SACA between them in the
+  other), S's vertical wire moved away from SOB's, a mirrored second VSS strap: 6.30 and 6.21 fF.
+
+Notes from the repairs R1 to R6 (schematic runs of `signoff sim signoff/maprf.toml BENCH --corner
+C`, 2026-12-22, unless named otherwise).
+
+### The starved bias made the swing miss (rf_bias, design review R1)
+- What failed: with IBIAS drawn through a kit NMOS sink instead of the ideal source, colread on
+  the schematic gave 63 mV at tt, 79.6 at ss_cold and 78.2 at fs_hot (limit 60); the sink
+  delivered 9.9 uA against 18 uA at ss, 1.08 V, 100 C with the pin at 0.09 V.
+- Cause: rf_bias's diode-connected PMOS takes about 0.9 V of VSG and leaves the pin 0.17 V above
+  VSS at fs_hot: the chip's sink falls into triode, iclamp drops, VBP rises, the clamps weaken and
+  the bitlines swing more (the review's R1, as measured).
+- Fix: the master PMOS's gate no longer ties to its drain; a diode PMOS level shift (2/1 um, own
+  n-well) from the pin down to VBP, with an rhigh of about 0.5 MOhm from VBP to VSS carrying
+  0.3 to 1.3 uA, keeps the master saturated while the pin sits 0.34 to 0.43 V above VBP: 0.50 to
+  0.80 V over the corners; VBP moves from the diode's value by -30 to +8 mV. colread then gave
+  30 to 51 mV over the corners (schematic).
+
+### A plain mirror sink could not hold 2% (benches/ibias_sink.inc)
+- What failed: a plain NMOS mirror (W/L = 20, L = 2 um) copied 0.94 to 1.16 of iclamp over the
+  corners.
+- Cause: the kit's sg13_lv NMOS keeps a large output conductance even at L = 8 um.
+- Fix: a wide-swing cascode mirror (bottom pair 5/2 um, cascodes 10/1 um, 8 kOhm setting the
+  cascode gate): within 1% for the pin between 0.40 and 0.80 V; 0.17 to 0.89% from iclamp in read
+  at the five corners. At four times that area it drew up to 33 uA for 20 ns at start-up: shrunk.
+
+### The level-shifted bias started starved (rf_bias)
+- What failed: after the supply ramp, the pin sat near 0.1 V for over 100 ns.
+- Cause: the MIM capacitor from VBP to VDD coupled VBP up to about 0.37 V with the supply; the
+  loop pulls VBP up strongly but down only through the rhigh (about 1 uA).
+- Fix: the MIM capacitor goes from VBP to VSS, so VBP starts low: within 3 mV of its value 50 ns
+  after the ramp at fs_hot. The slice benches start their first cycle at 40 ns (mc's scored run at
+  50 ns, colread's at 45 ns). Open for the next review: on the chip the 64 clamp gates couple VBP
+  towards VDD at power-up; with the rhigh the only pull-down, VBP may then need a few hundred ns
+  after a fast supply ramp. No bench shows that case yet (the slice models those gates as
+  capacitance to VSS).
+
+### rsnm lost a stable crossing (benches/rsnm.sp, R4)
+- What failed: bounding each lobe by the crossings, the bench first found two crossings at some
+  corners.
+- Cause: the stable crossing at the end of the curves' common range lay just past the last sweep
+  point.
+- Fix: a crossing within one sweep step beyond either end counts. With fewer than three
+  crossings the bench prints -1000 mV.
+
+### Leakage parts: the write bitline counted the wrong way (benches/gen_benches.py, R2)
+- What failed: the cells' part came out too small.
+- Cause: the write bitline driven low carries cell current out of the core, which is already in
+  the core's supply current; subtracting it counted it twice.
+- Fix: only the write bitline flowing into the core is added.
+
+### colread read an unsettled bias and a coarse SAC trim (benches/colread.sp)
+- What failed: early reads gave 39.8 mV at fs_hot against 42.5 mV once settled; the SAC trim on a
+  20 ps step landed at 222 ps instead of 240.
+- Cause: VBP still rising tens of ns after the supply ramp; the trim's edges found on the step's
+  grid.
+- Fix: cycles start at 45 ns; the trim interpolates the edges (240 +/- 1 ps).
+
+### colread failed on the extracted column (benches/colread.sp)
+- What failed: "unknown subckt rf_sense" for port B's sense path.
+- Cause: the extraction is flat; signoff supplies rf_sense only through the core's schematic.
+- Fix: the deck includes circuits/rf_sense.sp itself (in schematic runs signoff's copy stands).
+
+### The slice benches found no operating point on the extracted column (benches/gen_benches.py)
+- What failed: read, rw and the sweeps stopped at every corner with "singular matrix: check node
+  xs.xcore.xsa.so" and "Transient op failed" once signoff/maprf.toml gave rf_colcore its layout.
+- Cause: the extraction is flat and names the sense amplifier's outputs xsa_so and xsa_sob;
+  signoff renames a probe written as in the schematic only for a cell that the deck instantiates
+  itself (colread's v(xcore.xsa.so) became v(xcore.xsa_so)), not for the core nested in
+  maprf_slice. The measures' par() expressions then made a new, floating node xs.xcore.xsa.so.
+- Fix: the generated benches probe port A's SO and SOB by their extracted names
+  (xs.xcore.xsa_so, xs.xcore.xsa_sob); a --schematic run of read or rw no longer finds them.
