@@ -463,8 +463,14 @@ def draw_sense():
     s.m2("SOB", 2, t2["SOB"], t4["SOB"]); s.v2(X(2), t2["SOB"]); s.v1(X(2), ym(2, c4))
     s.v2(X(-2), t4["SO"]); s.v2(X(2), t4["SOB"])
     # ---- logic row 1: set NAND (left), SAC delay inverters (centre), reset NAND (right) ----
-    def rails_of(yg, wp, wn):
-        return yg + 0.36 + wp + 0.49, yg - 0.36 - wn - 0.50
+    def logic_rails(yg, wp, wn):
+        """A logic row's VDD and VSS rails (above its PMOS of width wp, below its NMOS of width wn)
+        and its NWell across the column, reaching 0.35 um past each side; returns the rails' y."""
+        yv, yvs = yg + 0.36 + wp + 0.49, yg - 0.36 - wn - 0.50
+        s.rail("VDD", yv)
+        s.rail("VSS", yvs)
+        box(c, "NWell", -0.35, yg, CW + 0.35, yv + 0.45)
+        return yv, yvs
 
     yv1 = min(t4.values()) - 0.55
     yg1 = yv1 - 0.36 - 1.0 - 0.49
@@ -476,10 +482,7 @@ def draw_sense():
                   (-2, ["SACB1", "SAC", "VSS", "SACB1", "SACD"], [0.15, 0.15], 0.3),
                   (4, ["VSS", "SAC", "GR", "SOB", "RSTN"], [1.0, 1.0])],
                  {-7: 0.13, -5: 0.13, -1: 0.3, 1: 0.3, 5: 0.13, 7: 0.13})
-    yv1, yvs1 = rails_of(yg1, 1.0, 1.0)
-    s.rail("VDD", yv1)
-    s.rail("VSS", yvs1)
-    box(c, "NWell", -0.35, yg1, CW + 0.35, yv1 + 0.45)
+    yv1, yvs1 = logic_rails(yg1, 1.0, 1.0)
     mid = lambda L, side, k: (L[(side, k)][1] + L[(side, k)][2]) / 2
     for k in (-8, -4, 0, 4, 8):
         s.strap(k, L1[("p", k)][2], yv1)
@@ -520,10 +523,7 @@ def draw_sense():
                   (-2, ["VSS", "SAC", "S", "SACD", "VSS"], [0.8, 0.3]),
                   (4, ["VSS", "QL", "LB", "RSTN", "QLB"], [1.0, 1.0])],
                  {-7: 0.13, -5: 0.13, -1: 0.13, 1: 0.13, 5: 0.13, 7: 0.13})
-    yv2, yvs2 = rails_of(yg2, 1.0, 1.0)
-    s.rail("VDD", yv2)
-    s.rail("VSS", yvs2)
-    box(c, "NWell", -0.35, yg2, CW + 0.35, yv2 + 0.45)
+    yv2, yvs2 = logic_rails(yg2, 1.0, 1.0)
     for k in (-8, -4, -2, 4, 8):
         s.strap(k, L2[("p", k)][2], yv2)
     for k in (-4, -2, 2, 4):
@@ -564,10 +564,7 @@ def draw_sense():
     yg3 = yv3 - 0.36 - 1.2 - 0.49
     L3 = s.logic(yg3, [(4, ["VDD", "QLB", "RD", "QLB", "VDD"], [1.2, 1.2])],
                  [(4, ["VSS", "QLB", "RD", "QLB", "VSS"], [0.8, 0.8])], {5: 0.13, 7: 0.13})
-    yv3, yvs3 = rails_of(yg3, 1.2, 0.8)
-    s.rail("VDD", yv3)
-    s.rail("VSS", yvs3)
-    box(c, "NWell", -0.35, yg3, CW + 0.35, yv3 + 0.45)
+    yv3, yvs3 = logic_rails(yg3, 1.2, 0.8)
     for k in (4, 8):
         s.strap(k, L3[("p", k)][2], yv3)
         s.strap(k, L3[("n", k)][1], yvs3)
