@@ -1,99 +1,139 @@
 # maprf review table
 
-The project's answer to the design review of the plan (findings F1 to F12, in the design
-review's sections "Ordinary operation", "Limits, errors and mode changes" and "Budgets") and to
-the second review of the plan (cases 1 and 2). For each: the bench or run that shows it, and its
-result now, or the issue that will show it.
+The project's answer to the design review of the plan (findings F1 to F12, in the design review's
+sections "Ordinary operation", "Limits, errors and mode changes" and "Budgets"), to the second
+review of the plan (cases 1 and 2) and to the review of the first cut (R1 to R6). For each: the
+bench or run that shows it, and its result now, or the issue that will show it.
 
-Every figure here comes from transistor-level simulation of the **schematic** (hand-written
-SPICE, junction areas, estimated wire loads; nothing is drawn yet), run with `signoff sim
-signoff/maprf.toml BENCH --corner ...` on 2026-12-22 on the commit that adds this table, unless a
-line names another run. Corners: tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ff_hot (1.32 V,
-100 C), sf_cold (1.08 V, -20 C), fs_hot (1.08 V, 100 C).
+Unless a line names another run, every figure here comes from CI's whole run (`.ci/run` on a clean
+clone of commit 2fbf68c, 2026-12-22/23, section CI below): the slice benches (rw, read, power,
+leak) simulate the **extracted** column rf_colcore (layout/rf_colcore.py, capacitance extracted
+by signoff) with every other block as its **schematic** (hand-written SPICE, junction areas,
+estimated wire loads on the decoder, wordline and shared nets); mc and rsnm are **schematic**, as
+the specification asks; colread is the **extracted** column alone. Corners: tt (1.20 V, 27 C),
+ss_cold (1.08 V, -20 C), ff_hot (1.32 V, 100 C), sf_cold (1.08 V, -20 C), fs_hot (1.08 V, 100 C).
 
 ## Findings of the design review
 
 | finding | shown by | result now |
 |---|---|---|
-| F1 IBIAS flowed both ways | read prints clamp_ua (port B's clamp on its Q-side bitline, averaged over a read of Q = 0) beside swing_mv | clamp_ua 56.4 tt, 29.9 ss_cold, 63.4 ff_hot, 40.0 sf_cold, 46.5 fs_hot uA: the clamp carries the cell current with VBP mid-rail (not near zero, not far above); swing 24.6 to 43.5 mV. rf_bias is a diode PMOS from VDD that the bench's {iclamp} source (1 MOhm in parallel) draws out of IBIAS |
-| F2 read data not held | rw scores RD as captured by each port's load flip-flop (sg13g2_dfrbp_1) at the next rising edge, sampled 1 ns after it; rf_sense's SR latch listens only while SAC is high and its amplifier balances only after SAC's delayed copy falls | rw: 0 wrong reads of 92 scored at each of the five corners |
-| F3 a stale latch hid a failed decision | benches/gen_benches.py refuses a scored read not preceded by a read of the opposite value on that port; a read is also wrong where SO/SOB have not split past VDD/2 the right way when SAC falls; mc likewise; planted fault sense_switch_on_sac (input switches on SAC: the amplifier never decides) | rw and read: 0 errors; the fault made mc count 4 wrong reads out of 4 at ss_cold (2 samples, a copy of the project); signoff plants it again in every run |
-| F4 the slice under-loaded its shared nets | tests/cases/pincap_core.sp and pincap_periph.sp (charge over swing, tt): SAC 9.2 fF, VBP 9.7 fF, cell RWLA 0.41 fF, cell WWL 0.88 fF, WEN 1.58 fF; maprf_slice loads SACA/SACB with 151 fF (15 pins and 64 um of wire), VBP 311 fF (30 rf_sense), WEN 36 fF, rows 0 to 14's wordlines with 15 pins and 13 fF of wire, the registers' clock with 62 fF | figures quoted in circuits/maprf_slice.sp; `make blocks` reruns the decks |
-| F5 mismatch missed the worst read | mc: one rf_cell with both read ports on, each port with its own loaded bitlines and rf_sense, both values on both ports | 40 samples at ss_cold: 0 errors, decision 532 to 732 ps after SAC, swing 25 to 31 mV |
-| F6 leakage measured the bias | leak: (16 I(VDDC) + I(VDDP) + I(VDDB) - I(IBIAS)) / 256 in standby after the checkerboard is written and the clock stopped low, from a transient; iref_ua apart | ff_hot: 27,044 pA a bit (stretch row 850 pA: missed, printed); iref 22.48 uA. VDDP (48 wordline drivers, 3 decoders, timing, 15 registers) 2.50 uA, VDDC 0.277 uA a column. The review expected about 2 nA a bit; the wordline drivers' wide PMOS dominate |
-| F7 the worst corner was assumed | `make sweeps` (read and rw at ss 1.08 V 100 C and ff 1.32 V -20 C) | not built yet (signoff/pending: sweeps). Read on the five corners: slowest access at ss_cold (1.47 ns), then fs_hot (1.11) and sf_cold (1.10) |
-| F8 the read pulse could end before the decision | read prints margin_ps (decision to SAC falling) | margin 1023 tt, 1054 ss_cold, 1056 ff_hot, 1034 sf_cold, 1372 fs_hot ps, against SAC pulses of 1.18 to 1.64 ns in the rf_timing block test (tests/cases/periph.sp, at 85 fF of SAC load): about 70% of the pulse or more left |
-| F9 CI time | tests/devcount.py (make test): maprf_slice devices; rw time per corner below; rw 47 cycles (see case 1) | 1,617 devices (limit 1,700), 16 registers; rw per corner below |
-| F10 the read path ate the access budget | read prints access_ns, and the stage delays (below) | access 0.866 tt, 1.471 ss_cold, 0.605 ff_hot, 1.099 sf_cold, 1.114 fs_hot ns (limit 2.2, plan 1.7); far RWL at 50% 510 ps after the falling edge at ss_cold (budget 750) |
-| F11 the write window was too short | rw prints wsel_margin_ps (PW opening less the slowest SEL edge, new row's rising and old row's falling); tests/cases/ctrl.sp prints clock to Q | wsel_margin_ps (CI's rw, whole) 604 tt, 574 ss_cold, 639 ff_hot, 578 sf_cold, 828 fs_hot; clock pin to register Q 540 ps at ss_cold (budget 650; ctrl deck, 16 registers and 15 more clock pins) |
-| F12 the sense amplifier could fire before the cell current | read prints sac_lag_ps (SAC at 50% less the far-column RWL at 50%); mc fires SAC 0.10 ns after RWL | 160 tt, 223 ss_cold, 128 ff_hot, 185 sf_cold, 208 fs_hot ps (window 100 to 250); mc: 96 to 104 ps |
+| F1 IBIAS flowed both ways | read prints clamp_ua (port B's clamp on its Q-side bitline, averaged over a read of Q = 0), ibias_v and the sink's current isink_ua, beside swing_mv; IBIAS is drawn by a kit NMOS sink (R1) | clamp_ua 57.0 tt, 30.0 ss_cold, 63.8 ff_hot, 40.2 sf_cold, 46.7 fs_hot uA: VBP mid-rail, neither near zero nor far above; sink within 0.17 to 0.89% of iclamp |
+| F2 read data not held | rw scores RD as captured by each port's load flip-flop (sg13g2_dfrbp_1) at the next rising edge; rf_sense's SR latch listens only while SAC is high and balances after SAC's delayed copy falls | rw: 0 wrong reads of 92 scored at each of the five corners |
+| F3 a stale latch hid a failed decision | every scored read follows a read of the opposite value (benches/gen_benches.py refuses others); a read is wrong where SO/SOB have not split past VDD/2 the right way before the read wordline falls (R6); planted fault sense_switch_on_sac | rw, read, colread and mc: 0 wrong reads; the fault: caught again in CI's run (mismatch_read failed under it) |
+| F4 the slice under-loaded its shared nets | tests/cases/pincap_core.sp and pincap_periph.sp (charge over swing, tt): SAC 9.2 fF, VBP 9.7 fF, cell RWLA 0.41 fF, cell WWL 0.88 fF, WEN 1.58 fF | loads quoted in circuits/maprf_slice.sp (first cut's runs; the receivers are unchanged); `make blocks` reruns the decks; the bitlines now carry their extracted wiring (14.2 fF on port A's, 14.4 fF on port B's, 11.0 fF on the write pair) in place of the 8 fF estimate |
+| F5 mismatch missed the worst read | mc: one rf_cell with both read ports on, each port with its own loaded bitlines and rf_sense, both values on both ports (schematic, as the specification asks) | 40 samples at ss_cold: 0 errors over both ports and both values; decision 504 to 648 ps after SAC; swing 27.7 to 34.9 mV |
+| F6 leakage measured the bias | leak: (16 I(VDDC) + I(VDDP) + I(VDDB) - I(IBIAS)) / 256 in standby from a transient, I(IBIAS) the sink's measured current; parts apart (R2) | ff_hot: 31,200 pA a bit; iref 22.20 uA (stretch row 850 pA: missed, printed) |
+| F7 the worst corner was assumed | `make sweeps`: read and rw at ss 1.08 V 100 C and ff 1.32 V -20 C on the extracted column, recorded in docs/sweeps.md (run of 2026-12-22 23:36 UTC, commit f570f7d) | ss 1.08 V 100 C: 0 wrong of 92 rw reads, access 1.716 ns, swing 31.8 mV; ff 1.32 V -20 C: 0 wrong, access 0.672 ns, swing 55.4 mV (limit 60: the largest swing met anywhere, 4.6 mV of margin). ss_cold stays the slowest corner (1.900 ns) |
+| F8 the read pulse could end before the decision | read prints margin_ps, decision to the read row's wordline falling through VDD/2 (R6) | margin 717 tt, 372 ss_cold, 844 ff_hot, 568 sf_cold, 976 fs_hot ps. At ss_cold the read wordline is high for about 1.53 ns (t_rwl 517 ps to the fall 2.05 ns after the falling edge), so 24% of the pulse is left: the plan's 30% is **not met** on the extracted column (it was about 70% on the schematic, which had no SO/SOB wiring); no row holds it, and the decision is still 372 ps ahead of the cell current's end |
+| F9 CI time | tests/devcount.py (make test); rw time per corner below; rw 47 cycles (second review, case 1) | 1,618 devices (limit 1,700), 16 registers; rw per corner below |
+| F10 the read path ate the access budget | read prints access_ns and the stage delays t_rwl_ps, t_sac_ps, t_dec_ps (below) | access 1.032 tt, 1.900 ss_cold, 0.712 ff_hot, 1.352 sf_cold, 1.332 fs_hot ns (limit 2.2; plan 1.7 **not met** at ss_cold on the extracted column); far RWL at 50% 517 ps after the falling edge at ss_cold (budget 750) |
+| F11 the write window was too short | rw prints wsel_margin_ps (PW opening less the slowest SEL edge); tests/cases/ctrl.sp prints clock to Q | wsel_margin_ps 604 tt, 574 ss_cold, 639 ff_hot, 578 sf_cold, 828 fs_hot ps (sweeps: 864 at ss 1.08 V 100 C, 460 at ff 1.32 V -20 C); clock pin to register Q 540 ps at ss_cold (first cut's ctrl deck, budget 650; unchanged registers) |
+| F12 the sense amplifier could fire before the cell current | read prints sac_lag_ps (SAC at 50% less the far-column RWL at 50%, least) and sac_lag_max_ps; mc fires SAC 0.10 ns after RWL, colread 0.24 ns | 156 to 159 tt, 217 to 222 ss_cold, 124 to 126 ff_hot, 180 to 183 sf_cold, 203 to 206 fs_hot ps (window 100 to 250) |
 
 ## Second review of the plan (issue 4)
 
-Case 1, the 33-cycle rw pattern could not show that a write leaves the other rows alone: it
-held for the plan. Fixed in the bench: rw now runs 47 cycles (benches/gen_benches.py,
-rw_sequence): a warm-up cycle; 16 cycles writing the checkerboard, each row read on both ports in
-its write cycle; 16 cycles writing the inverse in the order 1, 0, 3, 2, ..., 15, 14, port A reading
-the row just written while port B reads a row not yet rewritten (its old value, written 16 to 30
-cycles before), so that a write landing on another row is seen for every address bit; 14 cycles
-of reads only, where both ports read the inverse. The case stays as a planted fault in
-signoff/maprf.toml, write_row8_on_row0_select (row 8's write-wordline driver on row 0's select):
-in a copy of the project at tt, rw counted 1 wrong read (port B, row 8's old value after row 0
-was rewritten), function_tt missed; signoff plants it again in every run. The plan's 33-cycle
-budget (F9) is exceeded: rw time per corner is below.
+Case 1, the 33-cycle rw pattern could not show that a write leaves the other rows alone: held for
+the plan and fixed in the first cut: rw runs 47 cycles (benches/gen_benches.py, rw_sequence), and
+phase 2 rewrites the rows in the order 1, 0, 3, 2, ..., 15, 14 while port B reads rows not yet
+rewritten. The planted fault write_row8_on_row0_select (row 8's write-wordline driver on row 0's
+select) is now aimed at the read bench (R3): read's cycle 13 writes row 0 with 0 while port B reads
+row 8, which holds 1; a wrong read makes read print errors and a negative access_ns, so the row
+access fails. In CI's run: caught: read counted 3 wrong reads and printed access_ns from -10.7 to -11.9 ns at each corner, so access failed. rw's phase 2 still sees the same slip.
 
-Case 2, the logic flow's slack does not hold the 0.65 ns on which the write pulse depends: it
-held for the plan (no output constraint was set). Not built yet: the flow comes in the third
-issue, and its rule is written into its pending row (signoff/pending: flow): every rf_ctrl
-output constrained to at most 0.65 ns from the CLK pin at the slow corner, with the 5% derate
-and real output loads, and the flow failing on any unconstrained output. Today the slice's
-registers are 16 kit flip-flops on one sg13g2_buf_8 clock buffer (540 ps at ss_cold), and PW
-opens at least 574 ps after the slowest SEL.
+Case 2, the logic flow's slack does not hold the 0.65 ns on which the write pulse depends: held
+for the plan; not built yet: the flow comes in the third issue, and its rule is written into its
+pending row (signoff/pending: flow).
 
-## The read path at tt
+## Review of the first cut
 
-From the falling CLK edge at the macro pin (VDD/2), the slowest read of the read bench at tt:
+| finding | bench or run | result |
+|---|---|---|
+| R1 IBIAS left the chip's sink no room | the benches draw iclamp out of IBIAS through benches/ibias_sink.inc, a kit NMOS cascode mirror whose diode is fed by {iclamp} (a plain mirror copied 0.94 to 1.16 of iclamp: the sg13_lv NMOS's output conductance); read prints ibias_v, isink_ua and sink_err_pct | the first cut's diode left the pin at 0.09 to 0.17 V and the sink in triode (colread on the schematic: 63 to 80 mV of swing). Fixed in circuits/rf_bias.sp: the master PMOS's gate taken through a level-shift diode PMOS from the pin, with an rhigh pulling about 1 uA from VBP. IBIAS now 0.695 tt, 0.595 ss_cold, 0.802 ff_hot, 0.599 sf_cold, 0.498 fs_hot V; the sink within 0.17 to 0.89% of iclamp at every corner (read, extracted column) |
+| R2 the leakage was blamed on the wrong part | leak prints leak_cells_pa_per_bit (rf_colcore's supply less an rf_sense's, port B's standing for port A's, plus the bitline currents into the core), leak_column_pa_per_bit (the rest of VDDC), leak_shared_pa_per_bit (VDDP and VDDB less the sink's current) and leak_bias_pa_per_bit | ff_hot: cells 6,384 pA a bit, column periphery (two rf_sense, write driver, data register) 10,809, shared periphery 14,006 of which rf_bias's level shift 4,269 and VDDP (registers, timing, decoders, 48 wordline drivers) 9,737; total 31,200. The column periphery dominates, then VDDP, then the cells. The cells alone are over seven times the 850 pA stretch limit, so no resizing reaches the row; a standby mode is later work (not started) |
+| R3 CI's time went into one fault | the fault on row 8's write now reruns read (about 10 minutes a corner) at the access row's corners in place of rw (about 25 minutes); rw keeps its 47 cycles | caught (F2/case 1 above); CI's whole run 77 minutes on 8 cores, not green (section CI) (aim 30) |
+| R4 the read SNM bench could pass a cell that holds nothing | rsnm bounds each lobe by the curves' crossings (a crossing within one sweep step past the common range counts) and prints -1000 mV for fewer than three | the design: 3 crossings at every corner, 224.4 tt, 240.1 ss_cold, 179.5 ff_hot, 244.2 sf_cold, 156.3 fs_hot mV (limit 120). read_pass_as_pulldown: still fails rsnm (caught in CI's run), but not by losing crossings: the faulty half keeps a gain above one at its trip point and gives 3 to 5 crossings with lobes of 21 mV (ff_hot) to 175 mV (sf_cold), below 120 mV at ff_hot, fs_hot and tt (helper's schematic run of the patched copy); read pass devices of 3 um (20x) give the review's one-crossing case, printed -1000 mV (the first-cut bench printed 89 mV) |
+| R5 swing was measured in its easiest case | read adds reads with one port alone and with the ports on different rows, of the critical cell at both values (19 cycles); swing_mv is the largest over all reads, access_ns the slowest; colread does the same on the column alone | swing 45.3 tt, 33.3 ss_cold, 49.1 ff_hot, 29.2 sf_cold, 41.9 fs_hot mV (limit 60); colread 44.5 tt, 32.1 ss_cold, 48.6 ff_hot, 28.5 sf_cold, 41.1 fs_hot mV, 0 wrong reads (`signoff run signoff/rf_colcore.toml`, 2026-12-22 23:10, extracted) |
+| R6 the decision was timed against the wrong edge | margin_ps and the split check are measured at the read row's wordline falling through VDD/2, in read, rw, colread and mc | read: margins under F8; rw: 0 wrong reads of 92 scored at each of the five corners with the split taken at the wordline's fall |
 
-| stage | time after the falling edge |
-|---|---|
-| far-column RWL at 50% | 317 ps |
-| SAC at 50% | 478 ps |
-| decision (SO - SOB = VDD/2) | 700 ps |
-| RD at its load at VDD/2 (access) | 866 ps |
+## The drawn column (issue 6)
 
-At ss_cold: 510, 733, 1191 and 1471 ps.
+`signoff run signoff/rf_colcore.toml` in CI's whole run: see the CI section; run by itself on 2026-12-22 23:10 (`signoff run signoff/rf_colcore.toml`, commit fe5e9dd's tree): SIGNOFF PASS: DRC clean (11 s), LVS match, pex (213 fF of wiring), column_swing met at every corner, the layout fault caught by LVS; area 445.28 um2. Layout by layout/rf_colcore.py
+(README, section Layout). The planted layout fault layout_switch_gate_open leaves out the Metal2
+stub that joins the RBLB side's input switch gate (XSA.XMIB) to the phase node S: DRC stays clean
+and LVS fails (108 nets in the layout against 107). signoff/maprf.toml gives rf_colcore its layout,
+so rw, read, power and leak simulate the extracted column.
+
+## The read path
+
+From the falling CLK edge at the macro pin (VDD/2), the slowest read of the read bench (extracted
+column):
+
+| stage | tt | ss_cold |
+|---|---|---|
+| far-column RWL at 50% | 322 ps | 517 ps |
+| SAC at 50% | 479 ps | 735 ps |
+| decision (SO - SOB = VDD/2) | 869 ps | 1,673 ps |
+| RD at its load at VDD/2 (access) | 1,032 ps | 1,900 ps |
+
+On the schematic (first cut) the decision came at 700 and 1,191 ps: the extracted SO and SOB
+wiring (6.3 and 6.2 fF) and the 14 fF bitlines slow it by about 170 ps at tt and 480 ps at
+ss_cold.
 
 ## rw: time per corner and figures
 
-rw, 47 cycles (247 ns of transient), 92 scored reads, on the schematic, in CI's whole run on a
-clean clone (2026-12-22, 8 cores shared by every bench of the run):
+rw, 47 cycles, 92 scored reads, the extracted column, in CI's whole run (8 cores shared by every
+bench of the run):
 
 | corner | errors | wsel_margin_ps | ngspice time |
 |---|---|---|---|
-| tt | 0 | 604 | 1,182 s |
-| ss_cold | 0 | 574 | 1,189 s |
-| ff_hot | 0 | 639 | 1,234 s |
-| sf_cold | 0 | 578 | 1,147 s |
-| fs_hot | 0 | 828 | 1,138 s |
+| tt | 0 | 604 | 1,618 s |
+| ss_cold | 0 | 574 | 1,527 s |
+| ff_hot | 0 | 639 | 1,684 s |
+| sf_cold | 0 | 578 | 1,582 s |
+| fs_hot | 0 | 828 | 1,543 s |
 
-About 20 minutes a corner on one core, at F9's 20 minutes, for 47 cycles where the plan
-counted 33.
+About 26 minutes a corner on one core (the first cut: 20): the extracted column's nodes and the
+bias's 40 ns settling before the first cycle. Its time-out is 60 minutes (signoff/maprf.toml): a
+run beside the sweeps passed 30 minutes.
 
 ## Device count
 
-maprf_slice: 1,617 sg13_lv devices (tests/devcount.py): rf_ctrl_ctl 510, rf_dec 312 (3),
-rf_wldrv 288 (48), rf_colcore 198, the 15 load cells of row 15 150, rf_timing 66, rf_sense (port
-B) 38, rf_ctrl_data 34, rf_wrdrv 16, the registers' clock buffer 4, rf_bias 1.
+maprf_slice: 1,618 sg13_lv devices (tests/devcount.py, schematic count; the extracted core has
+202, its 3 um clamps and RD driver drawn as two fingers each): rf_ctrl_ctl 510, rf_dec 312 (3),
+rf_wldrv 288 (48), rf_colcore 198, the 15 load cells of row 15 150, rf_timing 66, rf_sense (port B)
+38, rf_ctrl_data 34, rf_wrdrv 16, the registers' clock buffer 4, rf_bias 2, the bench's sink apart.
+
+## Open for the next review
+
+- F8's plan (30% of the pulse left after the decision) is missed at ss_cold on the extracted
+  column (24%), and access there is 1.900 ns against the plan's 1.7 (limit 2.2): the next step is
+  a shorter SO/SOB wiring in the sense path, or the amplifier precharging its outputs high.
+- Swing reaches 55.4 mV at ff 1.32 V -20 C (sweep) and 49.1 mV at ff_hot, with one port alone,
+  against the plan's 40 (limit 60): a wider equalizer buys margin (schematic colread: 1.4 um in
+  place of 0.7 um took 25 to 30% off the swing and added 45 ps to the decision at ss_cold).
+- R1's fix puts a two-device loop in rf_bias (the master's gate through the level shift from its
+  own drain). It needs no start-up circuit (its current is the chip's), but it is slow to recover
+  after power-up, up to 552 ns at ss_cold (README, section Pins), and its loop's settling is shown
+  only by that transient; whether the locked rows need a stability row for it is for the
+  specification's owner.
+- mc's SAC trim lands 4 ps early at two corners (first cut); mismatch runs on the schematic only,
+  as the specification asks, while the extracted decision is slower.
 
 ## CI
 
-`.ci/run` on a clean clone of commit 9f49847, with CI=true, an empty HOME and no standard input
-(2026-12-22, 8 cores): green, 36 minutes. `signoff run signoff/maprf.toml`: SIGNOFF OPEN; spec
-7 of 13 items passed in 1,128 s, the 6 open all listed (model, logic and flow rows with no bench
-yet); lock passed; faults 3 of 3 caught in 1,077 s (read_pass_as_pulldown on rsnm,
-sense_switch_on_sac on mismatch_read, write_row8_on_row0_select on function_tt); make test 3
-passed, 0 failed. Figures of that run: function_tt 0, function_corners 0, access 1.471 ns, swing
-43.5 mV, mismatch_read 0, rsnm 156.3 mV, power 1.751 mW, access_typ 0.866 ns, leakage 27,044 pA a
-bit (stretch, missed). An earlier whole run on commit 5d6e2ed, before rf_timing's two read-port
-copies became one subcircuit, gave the same figures in 39 minutes. The 45-minute plan holds;
-the 30-minute aim does not: the fault on function_tt reruns rw at tt after the spec check.
+`.ci/run` on a clean clone of commit 2fbf68c, with CI=true, an empty HOME and no standard input
+(2026-12-23, 8 cores, alone on the machine): 77 minutes, and **not green**. `signoff run
+signoff/maprf.toml`: SIGNOFF OPEN; lock passed; spec 7 of 13 items passed in 2,346 s, the 6 open
+all listed (model, logic and flow rows with no bench yet); faults 3 of 3 caught in 2,277 s
+(read_pass_as_pulldown on rsnm, sense_switch_on_sac on mismatch_read, write_row8_on_row0_select on
+access); make test 3 passed, 0 failed. `signoff run signoff/rf_colcore.toml` then stopped with
+SIGNOFF ERROR: build/signoff/rf_colcore held files that signoff did not write (maprf's run had
+extracted rf_colcore there), so CI exited 1. Fixed in .ci/run: each configuration reports into
+its own folder (`--out build/ci/NAME`); that configuration's run was repeated alone on the same
+clone after maprf's run (COLCI). CI's whole run was not repeated after the fix: there was no time
+left in the session; the CI of the submission is the next whole run. An earlier run on the
+same tree minus the sweep and layout-helper commits (1897d7b), beside `make sweeps`, stopped rw at
+its 30-minute time-out at every corner: rw's time-out is now 60 minutes.
+
+The 30-minute aim is far off: rw takes about 26 minutes a corner and the faults rerun read at five
+corners (about 10 minutes each) and mc's 40 samples after the specification's runs.
