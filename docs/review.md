@@ -129,8 +129,9 @@ all listed (model, logic and flow rows with no bench yet); faults 3 of 3 caught 
 access); make test 3 passed, 0 failed. `signoff run signoff/rf_colcore.toml` then stopped with
 SIGNOFF ERROR: build/signoff/rf_colcore held files that signoff did not write (maprf's run had
 extracted rf_colcore there), so CI exited 1. Fixed in .ci/run: each configuration reports into
-its own folder (`--out build/ci/NAME`); that configuration's run was repeated alone on the same
-clone after maprf's run (COLCI). CI's whole run was not repeated after the fix: there was no time
+its own folder (`--out build/ci/NAME`); that configuration's run was repeated on the same clone after
+maprf's run, with the fixed .ci/run's `--out build/ci/rf_colcore`: SIGNOFF PASS (DRC, LVS, pex,
+column_swing at every corner, the layout fault caught; spec in 89 s). CI's whole run was not repeated after the fix: there was no time
 left in the session; the CI of the submission is the next whole run. An earlier run on the
 same tree minus the sweep and layout-helper commits (1897d7b), beside `make sweeps`, stopped rw at
 its 30-minute time-out at every corner: rw's time-out is now 60 minutes.
