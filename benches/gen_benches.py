@@ -362,10 +362,23 @@ def read_deck():
         sac = f"xs.sac{port}"
         tf = d.t(n) + PERIOD / 2
         rd = f"rd{port}"
-        # access: CLK pin falling through VDD/2 to RD at its load through VDD/2 (F10)
+        # access: CLK pin falling through VDD/2 to RD at its load through VDD/2 (F10). The target
+        # is RD seen through a window (a B source on a node of its own, loading nothing): held at
+        # the old value before the falling edge, RD itself until the next rising edge, then forced
+        # to the new value. A read whose RD never moves then still gives a crossing, at the next
+        # rising edge (an access of about 2.5 ns, beyond the row), or at the falling edge if RD
+        # already sat at the new value: the figure fails instead of the measure (a bench that
+        # did not see the circuit act prints a failing figure).
         edge = "rise" if exp else "fall"
+        te = tf + PERIOD / 2
+        if exp:
+            expr = f"(time>={tf:.3f}n)*((time<{te:.3f}n)*v({rd})+(time>={te:.3f}n)*{{vdd}})"
+        else:
+            expr = f"(time<{tf:.3f}n)*{{vdd}}+(time>={tf:.3f}n)*(time<{te:.3f}n)*v({rd})"
+        d.lines.append(f"Bacc{port}{n} racc{port}{n} 0 V={expr}")
+        d.saves.add(f"v(racc{port}{n})")
         d.add(f".meas tran acc{port}{n} trig v(clk) val={{vdd/2}} fall=1 td={tf - 1.0:.3f}n "
-              f"targ v({rd}) val={{vdd/2}} {edge}=1 td={tf - 1.0:.3f}n")
+              f"targ v(racc{port}{n}) val={{vdd/2}} {edge}=1 td={tf - 1.0:.3f}n")
         d.add(f".meas tran accn{port}{n} param='acc{port}{n}*1e9'")
         acc.append(f"accn{port}{n}")
         # swing: the largest bitline difference while the port reads

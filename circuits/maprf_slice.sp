@@ -17,18 +17,27 @@
 * Pin capacitances used for the loads of the 15 other columns (charge over swing, tt):
 *   rf_sense SAC 9.2 fF, rf_sense VBP 9.7 fF (two clamp gates), rf_cell RWLA 0.41 fF,
 *   rf_cell WWL 0.88 fF (tests/cases/pincap_core.sp); rf_wrdrv WEN 1.58 fF
-*   (tests/cases/pincap_periph.sp); sg13g2_dfrbp_1 CLK with wire, 15 registers: 62 fF
-*   (tests/cases/ctrl.sp).
+*   (tests/cases/pincap_periph.sp); sg13g2_dfrbpq_1 CLK 2.8 fF (the flow's Liberty; its
+*   15 other data registers and their wire on two of the four clock leaves: 54 fF).
 * Wire: 0.2 fF/um (metal 2/3 estimate); column pitch about 4 um, row pitch about 2.5 um.
 
 .subckt maprf_slice CLK RST_N WE WA0 WA1 WA2 WA3 WD REA RAA0 RAA1 RAA2 RAA3 REB RAB0 RAB1 RAB2
 + RAB3 IBIAS RDA RDB VDDC VDDP VDDB VDDL VSS
 
 * --- input registers --------------------------------------------------------------------------
-* the registers' own clock buffer (F10: the timing chain has another); it drives 31 register
-* clock pins in the macro: the 16 here and 15 more data registers as load, plus ~80 um of wire
-XCKB CKR CLK VDDP VSS sg13g2_buf_8
-XCCK CKR VSS cparasitic c=62f
+* the registers' own clock (F10: the timing chain has another buffer): one level of four kit buf_8
+* leaves, inputs on CLK, each serving at most 8 of the macro's 31 registers (Liberty's fanout
+* limit of 8), as the stock flow places them (flow/post_cts.tcl). Two leaves clock the 16
+* registers here (with ~70 um of wire, 14 fF); the other two clock the 15 other data registers,
+* a load of 15 CLK pins of sg13g2_dfrbpq_1 (2.8 fF) and 12 fF of wire; CLK carries ~65 um of wire
+* to the four leaves. One buf_8 for all 31 (the first cut) was a fanout the flow may not build.
+XCKB1 CKR CLK VDDP VSS sg13g2_buf_8
+XCKB2 CKR CLK VDDP VSS sg13g2_buf_8
+XCCK CKR VSS cparasitic c=14f
+XCKB3 CKL CLK VDDP VSS sg13g2_buf_8
+XCKB4 CKL CLK VDDP VSS sg13g2_buf_8
+XCCL CKL VSS cparasitic c=54f
+XCCW CLK VSS cparasitic c=13f
 * rf_ctrl_ctl (generated from rtl/rf_ctrl.sv into build/rtl/rf_ctrl.sp): 15 registers on VDDP
 XCTL CKR RST_N WE WA0 WA1 WA2 WA3 REA RAA0 RAA1 RAA2 RAA3 REB RAB0 RAB1 RAB2 RAB3 WE_Q WA_Q0
 + WA_Q1 WA_Q2 WA_Q3 REA_Q RAA_Q0 RAA_Q1 RAA_Q2 RAA_Q3 REB_Q RAB_Q0 RAB_Q1 RAB_Q2 RAB_Q3 VDDP VSS

@@ -2,7 +2,8 @@
 *
 * The netlist under test is the one `make` writes, build/rtl/rf_ctrl.sp: rf_ctrl_ctl (15 control
 * and address registers) and rf_ctrl_data with DW = 1 (the simulated column's data register),
-* every register the kit's sg13g2_dfrbp_1 at transistor level. That is the set of 16 registers
+* every register a kit Q-only flip-flop at transistor level (sg13g2_dfrbpq_2 for WE and the addresses,
+* sg13g2_dfrbpq_1 for the read enables and the data: scripts/synth_ctrl.tcl). That is the set of 16 registers
 * that maprf_slice holds; here rf_ctrl_data sits on a supply of its own (vddc) as it does there.
 *
 * Drive: CLK at 200 MHz with 50 ps edges through sg13g2_buf_8; RST_N and the 16 inputs from PWL

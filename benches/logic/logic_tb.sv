@@ -1,0 +1,317 @@
+// logic_tb: the self-checking bench of the logic around the model. model/maprf.sv instantiates
+// the real input registers (rtl/rf_ctrl.sv); this bench drives the macro's pins as a chip would,
+// and checks RD against a scoreboard: a plain array that holds what the macro should hold.
+//
+// The chip's side: inputs launched 1 ns after the rising edge (a flip-flop's clock to Q), RD
+// sampled at the next rising edge (where a chip's flip-flop takes it), 5 ns cycle. The scoreboard
+// samples the pins at each rising edge, as the macro should: with RST_N high, the write lands
+// first and then both reads, so a read of the row written in the same cycle returns the new word;
+// a port without read enable keeps RD; with RST_N low at the edge nothing happens.
+//
+// Checked at each rising edge, for the cycle that ends there:
+//   RD === the expected word (X bits included: RD is X until a port's first read)
+//   RD changed no earlier than falling edge + rd_hold_ns() and no later than falling edge +
+//   access_ns(); it did not change at all in a cycle without read
+// Directed cases before the random traffic: every row written and read back, a read of the row
+// written in the same cycle (both ports, alternating data), both ports on one row, back-to-back
+// reads of opposite data, reads with the enable low while the addressed row and the last-read row
+// change. Random traffic: N_RANDOM cycles of seeded writes and reads, biased to collide, with
+// resets in the middle of it (asserted after the cycle's read, traffic presented throughout,
+// released at a falling edge). Last, the model's rules for unknowns: X data bits are stored, an
+// X read enable or address makes RD X, an X write address makes the whole array X.
+//
+// The case counts must reach their minimums, or the bench counts a failure for each one that did
+// not: a bench that saw no read shows nothing.
+// Prints logic_failures N and logic_reads N (run.sh reads them), and the counts.
+`timescale 1ns / 1ps
+
+// The model's corner, a macro (-DLOGIC_CORNER='"ss_cold"'): Icarus 13 binds a string parameter
+// override only to a literal, not to the bench's own parameter.
+`ifndef LOGIC_CORNER
+`define LOGIC_CORNER "tt"
+`endif
+
+module logic_tb;
+
+  parameter int N_RANDOM = 4000;
+
+  localparam real T_CLK = 5.0;  // 200 MHz
+  localparam real T_LAUNCH = 1.0;  // the chip's input flops: clock to Q after the rising edge
+  localparam real EPS = 0.0015;  // the model's delays are rounded to 1 ps
+
+  int seed = 1;
+
+  logic CLK = 1'b0;
+  logic RST_N, WE, REA, REB;
+  logic [3:0] WA, RAA, RAB;
+  logic [15:0] WD;
+  wire [15:0] RDA, RDB;
+  wire IBIAS;  // the model reads nothing from it
+
+  maprf #(
+      .CORNER(`LOGIC_CORNER)
+  ) dut (
+      .CLK  (CLK),
+      .RST_N(RST_N),
+      .WE   (WE),
+      .WA   (WA),
+      .WD   (WD),
+      .REA  (REA),
+      .RAA  (RAA),
+      .REB  (REB),
+      .RAB  (RAB),
+      .RDA  (RDA),
+      .RDB  (RDB),
+      .IBIAS(IBIAS)
+  );
+
+  always #(T_CLK / 2) CLK = ~CLK;  // rising edges at 2.5 + 5k ns
+
+  // ---- scoreboard ---------------------------------------------------------------------------
+  logic [15:0] sb[16];  // the array as the macro should hold it
+  logic [15:0] exp_a = 'x, exp_b = 'x;  // RD as it should be at the next rising edge
+  bit read_a = 0, read_b = 0;  // the cycle now running reads that port
+
+  int failures = 0, cycles = 0, writes = 0, reads_a = 0, reads_b = 0;
+  int n_same_cycle = 0, n_same_row = 0, n_opposite_a = 0, n_opposite_b = 0;
+  int n_hold_a = 0, n_hold_b = 0, n_reset_cycles = 0, n_reset_blocked = 0, n_powerup = 0;
+  int n_x_reads = 0;
+
+  // When RD changed in the cycle now running (first and last change) and its falling edge.
+  realtime t_fall = 0, first_a, last_a, first_b, last_b;
+  bit chg_a = 0, chg_b = 0;
+  always @(negedge CLK) t_fall = $realtime;
+  always @(RDA) begin
+    if (!chg_a) first_a = $realtime;
+    last_a = $realtime;
+    chg_a  = 1;
+  end
+  always @(RDB) begin
+    if (!chg_b) first_b = $realtime;
+    last_b = $realtime;
+    chg_b  = 1;
+  end
+
+  task automatic fail(input string what);
+    failures++;
+    if (failures <= 20) $display("logic_tb: FAIL at %0t ps: %s", $time, what);
+  endtask
+
+  task automatic check_port(input string p, input logic [15:0] rd, input logic [15:0] want,
+                            input bit was_read, input bit chg, input realtime first,
+                            input realtime last);
+    if (rd !== want) fail($sformatf("RD%s = %h, expected %h", p, rd, want));
+    if (was_read && chg) begin
+      if (first < t_fall + dut.rd_hold_ns() - EPS)
+        fail($sformatf("RD%s changed %.3f ns after the falling edge, before rd_hold_ns %.3f", p,
+                       first - t_fall, dut.rd_hold_ns()));
+      if (last > t_fall + dut.access_ns() + EPS)
+        fail($sformatf("RD%s changed %.3f ns after the falling edge, after access_ns %.3f", p,
+                       last - t_fall, dut.access_ns()));
+    end
+    if (!was_read && chg)
+      fail($sformatf("RD%s changed at %.3f ns in a cycle without read", p, last));
+  endtask
+
+  // At each rising edge: check the cycle that ends, then take the pins as the macro should.
+  always @(posedge CLK) begin
+    check_port("A", RDA, exp_a, read_a, chg_a, first_a, last_a);
+    check_port("B", RDB, exp_b, read_b, chg_b, first_b, last_b);
+    if (read_a && !$isunknown(exp_a)) reads_a++;
+    if (read_b && !$isunknown(exp_b)) reads_b++;
+    // RD X before the first read, checked once a word is in the array (a model that read it
+    // anyway would show)
+    if (!read_a && $isunknown(exp_a) && !$isunknown(sb[0])) n_powerup++;
+    chg_a = 0;
+    chg_b = 0;
+    cycles++;
+
+    if (RST_N === 1'b1) begin
+      // cases the traffic covers, counted where they can tell a wrong macro from a right one
+      if (WE && REA && RAA == WA && WD !== sb[WA]) n_same_cycle++;
+      if (WE && REB && RAB == WA && WD !== sb[WA]) n_same_cycle++;
+      // an unknown write enable or address may write any row: the whole array goes X
+      if (WE === 1'b1 && !$isunknown(WA)) begin
+        sb[WA] = WD;
+        writes++;
+      end else if (WE !== 1'b0) begin
+        for (int i = 0; i < 16; i++) sb[i] = 'x;
+      end
+      if (REA && REB && RAA == RAB) n_same_row++;
+      if (REA && read_a && sb[RAA] === ~exp_a) n_opposite_a++;
+      if (REB && read_b && sb[RAB] === ~exp_b) n_opposite_b++;
+      if (!REA && !$isunknown(exp_a) && sb[RAA] !== exp_a) n_hold_a++;
+      if (!REB && !$isunknown(exp_b) && sb[RAB] !== exp_b) n_hold_b++;
+      // an unknown read enable or address may read anything: RD goes X
+      read_a = REA !== 1'b0;
+      read_b = REB !== 1'b0;
+      if (read_a) exp_a = REA === 1'b1 && !$isunknown(RAA) ? sb[RAA] : 'x;
+      if (read_b) exp_b = REB === 1'b1 && !$isunknown(RAB) ? sb[RAB] : 'x;
+      if (read_a && $isunknown(exp_a) && writes > 16) n_x_reads++;
+      if (read_b && $isunknown(exp_b) && writes > 16) n_x_reads++;
+    end else begin
+      n_reset_cycles++;
+      if ((WE && WD !== sb[WA]) || (REA && sb[RAA] !== exp_a) || (REB && sb[RAB] !== exp_b))
+        n_reset_blocked++;
+      read_a = 0;
+      read_b = 0;
+    end
+  end
+
+  // ---- driver -------------------------------------------------------------------------------
+  // One operation presented for one cycle: launched after a rising edge, taken at the next.
+  task automatic put(input logic we, input logic [3:0] wa, input logic [15:0] wd,
+                     input logic rea, input logic [3:0] raa, input logic reb,
+                     input logic [3:0] rab);
+    @(posedge CLK);
+    #(T_LAUNCH);
+    {WE, WA, WD, REA, RAA, REB, RAB} = {we, wa, wd, rea, raa, reb, rab};
+  endtask
+
+  task automatic idle();
+    put(0, 0, 0, 0, 0, 0, 0);
+  endtask
+
+  function automatic int rnd(input int n);  // 0 .. n-1
+    rnd = int'($unsigned($random(seed)) % n);
+  endfunction
+
+  // A random operation, biased so that writes and reads meet on a row, and written data is often
+  // the complement of the row's word (every bit flips).
+  task automatic put_random(input bit enables_on);
+    logic we, rea, reb;
+    logic [3:0] wa, raa, rab;
+    logic [15:0] wd;
+    we  = enables_on || rnd(4) != 0;
+    rea = enables_on || rnd(10) < 7;
+    reb = enables_on || rnd(10) < 7;
+    wa  = 4'(rnd(16));
+    wd  = rnd(3) == 0 ? ~sb[wa] : 16'(rnd(65536));
+    raa = rnd(4) == 0 ? wa : 4'(rnd(16));
+    rab = rnd(5) == 0 ? raa : (rnd(4) == 0 ? wa : 4'(rnd(16)));
+    put(we, wa, wd, rea, raa, reb, rab);
+  endtask
+
+  // Reset in the middle of traffic: asserted once the running cycle's read is done (so its
+  // write and read are complete), held for n cycles with writes and reads presented on every
+  // pin, released at a falling edge.
+  task automatic reset_in_traffic(input int n);
+    @(negedge CLK);
+    if (dut.access_ns() + 0.1 >= T_CLK / 2) $fatal(1, "logic_tb: access_ns leaves no room");
+    #(dut.access_ns() + 0.1);
+    RST_N = 1'b0;
+    repeat (n) put_random(1);
+    @(negedge CLK);
+    RST_N = 1'b1;
+  endtask
+
+  localparam logic [15:0] ONES = 16'hffff, ZEROS = 16'h0000, A5 = 16'ha5a5, C3 = 16'hc3c3;
+
+  initial begin
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    {WE, WA, WD, REA, RAA, REB, RAB} = '0;
+    RST_N = 1'bx;
+    #0.5 RST_N = 1'b0;
+    // the model loads its parameters at time 0
+    $display("logic_tb: corner %s, seed %0d, access_ns %.3f, rd_hold_ns %.3f", `LOGIC_CORNER,
+             seed, dut.access_ns(), dut.rd_hold_ns());
+    repeat (2) @(posedge CLK);
+    @(negedge CLK) RST_N = 1'b1;
+
+    // RD stays X until a port's first read (checked while nothing is read).
+    put(1, 0, A5, 0, 0, 0, 0);
+    idle();
+    idle();
+
+    // Every row written with its own word, then read back on both ports.
+    for (int r = 0; r < 16; r++) put(1, 4'(r), 16'h1111 * 16'(r) ^ A5, 0, 0, 0, 0);
+    for (int r = 0; r < 16; r++) put(0, 0, 0, 1, 4'(r), 1, 4'(15 - r));
+
+    // A read of the row written in the same cycle, both ports on that row, alternating data.
+    for (int i = 0; i < 8; i++) put(1, 3, i % 2 != 0 ? ONES : ZEROS, 1, 3, 1, 3);
+    for (int i = 0; i < 8; i++) put(1, 4'(i), i % 2 != 0 ? C3 : ~C3, 1, 4'(i), 1, 4'(i));
+
+    // Both ports on one row, no write.
+    for (int r = 0; r < 16; r++) put(0, 0, 0, 1, 4'(r), 1, 4'(r));
+
+    // Back-to-back reads of opposite data on both ports.
+    put(1, 6, ONES, 0, 0, 0, 0);
+    put(1, 7, ZEROS, 0, 0, 0, 0);
+    put(1, 8, A5, 0, 0, 0, 0);
+    put(1, 9, ~A5, 0, 0, 0, 0);
+    for (int i = 0; i < 6; i++) put(0, 0, 0, 1, i % 2 != 0 ? 7 : 6, 1, i % 2 != 0 ? 6 : 7);
+    for (int i = 0; i < 6; i++) put(0, 0, 0, 1, i % 2 != 0 ? 9 : 8, 1, i % 2 != 0 ? 8 : 9);
+    // and the same row rewritten with the opposite word every cycle, read in that cycle
+    for (int i = 0; i < 6; i++) put(1, 10, i % 2 != 0 ? ~C3 : C3, 1, 10, 1, 10);
+
+    // Enable low: RD holds while the last-read row is rewritten and the address points elsewhere.
+    put(0, 0, 0, 1, 6, 1, 7);  // A reads ONES, B reads ZEROS
+    for (int i = 0; i < 4; i++) put(1, 6, i % 2 != 0 ? ONES : ZEROS, 0, 7, 0, 6);
+    put(1, 7, ONES, 0, 7, 0, 6);
+    for (int i = 0; i < 4; i++) put(1, 4'(i), 16'(rnd(65536)), 0, 4'(i), 0, 4'(i + 1));
+    put(0, 0, 0, 1, 6, 1, 7);
+
+    // Random traffic, with resets in the middle of it.
+    for (int i = 0; i < N_RANDOM; i++) begin
+      if (i == N_RANDOM / 3) reset_in_traffic(4);
+      if (i == 2 * N_RANDOM / 3) reset_in_traffic(2);
+      put_random(0);
+    end
+
+    // Unknowns, last (the final one makes the whole array X): data with X bits stored and read
+    // back, an X read address, an X read enable, then an X write address.
+    // Each X read follows a read of a known word on that port, so RD must change to show it.
+    put(1, 11, 16'b0101_xxxx_0101_xxxx, 0, 0, 0, 0);
+    put(0, 0, 0, 1, 11, 1, 3);
+    put(0, 0, 0, 1, 3, 1'bx, 3);
+    put(0, 0, 0, 1, 4'b1x0x, 1, 4'bx011);
+    put(0, 0, 0, 1, 3, 1, 3);
+    put(0, 0, 0, 1'bx, 3, 1, 11);
+    put(0, 0, 0, 1, 3, 1, 3);
+    put(1, 4'bxx00, ONES, 1, 5, 0, 0);
+    put(0, 0, 0, 1, 6, 1, 7);
+    idle();
+    idle();
+    @(posedge CLK);
+
+    // Each case must have been met, or the bench did not test it.
+    need("writes", writes, 1000);
+    need("reads checked on port A", reads_a, 1000);
+    need("reads checked on port B", reads_b, 1000);
+    need("reads of the row written in the same cycle", n_same_cycle, 20);
+    need("reads of one row on both ports", n_same_row, 20);
+    need("back-to-back opposite reads on port A", n_opposite_a, 10);
+    need("back-to-back opposite reads on port B", n_opposite_b, 10);
+    need("holds with the enable low on port A", n_hold_a, 10);
+    need("holds with the enable low on port B", n_hold_b, 10);
+    need("cycles in reset", n_reset_cycles, 6);
+    need("cycles in reset where a write or read would show", n_reset_blocked, 5);
+    need("cycles with RD X before the first read", n_powerup, 2);
+    need("reads of X words or with an X enable or address", n_x_reads, 6);
+
+    $display("logic_tb: %0d cycles, %0d writes, reads checked %0d on A and %0d on B", cycles,
+             writes, reads_a, reads_b);
+    $display("logic_tb: same-cycle write-read %0d, one row on both ports %0d", n_same_cycle,
+             n_same_row);
+    $display("logic_tb: opposite back-to-back %0d on A, %0d on B; holds %0d on A, %0d on B",
+             n_opposite_a, n_opposite_b, n_hold_a, n_hold_b);
+    $display("logic_tb: cycles in reset %0d (%0d with a write or read that would show)",
+             n_reset_cycles, n_reset_blocked);
+    $display("logic_tb: reads expecting X bits %0d", n_x_reads);
+    $display("logic_reads %0d", reads_a + reads_b);
+    $display("logic_failures %0d", failures);
+    $finish;
+  end
+
+  task automatic need(input string what, input int n, input int min);
+    if (n < min) fail($sformatf("%s: %0d, fewer than %0d: the bench did not test it", what, n, min));
+  endtask
+
+  initial begin
+    #(T_CLK * (N_RANDOM + 1000));
+    $display("logic_tb: FAIL time-out");
+    $display("logic_failures %0d", failures + 1);
+    $finish;
+  end
+
+endmodule

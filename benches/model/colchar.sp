@@ -1,0 +1,252 @@
+* maprf model parameters, column: the read current of the critical cell and the clamp and
+* equalizer conductances of port A, on the extracted column rf_colcore
+*
+* A block run of the model bench (benches/model/run.py; signoff's cells come in by its
+* $SIGNOFF_NETLIST, the corner by $SIGNOFF_HEADER). rf_colcore (extracted) with rf_bias (IBIAS drawn
+* by the chip-like mirror of benches/ibias_sink.inc), the column's rf_wrdrv, and the loads of
+* colread.sp (the 15 other columns on row 15's wordlines; the other rows held low by kit inverters).
+* Port B's read bitlines RBLB/RBLBB carry no rf_sense here: 0 V sources (VMB, VMBB) hold them at
+* VDD and read the current the cell draws through port B's pass device.
+*
+* Sequence: row 15 written with 0 through the write path (Q = 0: the cell pulls RBLA and RBLB),
+* SACA low throughout (port A's amplifier off, its input switches open), then three 3 ns windows
+*   A   RWLA15 alone           port A's bitlines settle under the cell current
+*   AB  RWLA15 and RWLB15      both ports on the row (the read access case)
+*   B   RWLB15 alone           port B's current with port A off
+* Prints (each window's value at its end, less the value before any wordline rose):
+*   d1_a_mv, d2_a_mv, d1_ab_mv, d2_ab_mv   drops of RBLA (cell side) and RBLAB below VDD
+*   icell_ab_ua, icell_b_ua                port B's cell current, both ports on and alone
+*   tau_bl_ps                              RWLA15 at 50% to RBLAB - RBLA at 63% of its final value
+*   vbl_ab_v                               RBLA and RBLAB's mean in window AB (the bitlines' level)
+.param t0=45n tc=5n trd=0.35n tpw=1.5n te=50p lag=0.24n
+* loads of the 15 other columns (F4; pin capacitances at tt from tests/cases/pincap_core.sp:
+* rwl 0.41 fF, wwl 0.88 fF, sac 9.2 fF, vbp 9.7 fF; 0.2 fF/um of wire), as in maprf_slice.sp
+* a read wordline: 15 cells' RWL pins and ~65 um of wire
+.param cwlr='15*0.41f + 13f'
+* a write wordline: 15 cells' WWL pins and ~65 um of wire
+.param cwlw='15*0.88f + 13f'
+* SAC: 15 rf_sense SAC pins and ~64 um of wire (151 fF in the slice)
+.param csac='15*9.2f + 13f'
+* VBP: 30 more rf_sense VBP pins (60 clamp gates) and ~100 um of wire (311 fF in the slice)
+.param cvbp='30*9.7f + 20f'
+* WEN: 15 more rf_wrdrv WEN pins (1.58 fF, tests/cases/pincap_periph.sp) and 60 um of wire
+.param cwen='15*1.58f + 12f'
+
+.include $ROOT/benches/ibias_sink.inc
+
+VDD vdd 0 PWL(0 0 0.3n {vdd})
+* the bias reference's own supply (the chip's reference, outside the IP)
+VREF vref 0 PWL(0 0 0.3n {vdd})
+
+* rf_colcore: WWL0..15 RWLA0..15 RWLB0..15 WBL WBLB RBLB RBLBB SACA VBP RDA VDD VSS
+XCORE wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwla0 rwla1 rwla2 rwla3 rwla4 rwla5 rwla6 rwla7 rwla8 rwla9 rwla10 rwla11 rwla12 rwla13 rwla14
++ rwla15 rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13
++ rwlb14 rwlb15 wbl wblb rblb rblbb saca vbp rda vdd 0 rf_colcore
+* port B's bitlines held at VDD; the sources read the currents
+VMB rblb vdd 0
+VMBB rblbb vdd 0
+XWD d wen wbl wblb vdd 0 rf_wrdrv
+XBIAS ibias vbp vdd 0 rf_bias
+XSINK ibias vref 0 ibias_sink
+XCVBP vbp 0 cparasitic c={cvbp}
+* RDA's load: a kit flip-flop's D pin (clock held low) and 10 fF of wire
+XFA qa qan 0 rda vdd vdd 0 sg13g2_dfrbp_1
+XCRA rda 0 cparasitic c=10f
+
+* --- the other 15 rows: wordlines held low by kit inverters (input at VDD), with their loads --------
+XLW0 wwl0 vdd vdd 0 sg13g2_inv_2
+XLW1 wwl1 vdd vdd 0 sg13g2_inv_2
+XLW2 wwl2 vdd vdd 0 sg13g2_inv_2
+XLW3 wwl3 vdd vdd 0 sg13g2_inv_2
+XLW4 wwl4 vdd vdd 0 sg13g2_inv_2
+XLW5 wwl5 vdd vdd 0 sg13g2_inv_2
+XLW6 wwl6 vdd vdd 0 sg13g2_inv_2
+XLW7 wwl7 vdd vdd 0 sg13g2_inv_2
+XLW8 wwl8 vdd vdd 0 sg13g2_inv_2
+XLW9 wwl9 vdd vdd 0 sg13g2_inv_2
+XLW10 wwl10 vdd vdd 0 sg13g2_inv_2
+XLW11 wwl11 vdd vdd 0 sg13g2_inv_2
+XLW12 wwl12 vdd vdd 0 sg13g2_inv_2
+XLW13 wwl13 vdd vdd 0 sg13g2_inv_2
+XLW14 wwl14 vdd vdd 0 sg13g2_inv_2
+XLA0 rwla0 vdd vdd 0 sg13g2_inv_2
+XLA1 rwla1 vdd vdd 0 sg13g2_inv_2
+XLA2 rwla2 vdd vdd 0 sg13g2_inv_2
+XLA3 rwla3 vdd vdd 0 sg13g2_inv_2
+XLA4 rwla4 vdd vdd 0 sg13g2_inv_2
+XLA5 rwla5 vdd vdd 0 sg13g2_inv_2
+XLA6 rwla6 vdd vdd 0 sg13g2_inv_2
+XLA7 rwla7 vdd vdd 0 sg13g2_inv_2
+XLA8 rwla8 vdd vdd 0 sg13g2_inv_2
+XLA9 rwla9 vdd vdd 0 sg13g2_inv_2
+XLA10 rwla10 vdd vdd 0 sg13g2_inv_2
+XLA11 rwla11 vdd vdd 0 sg13g2_inv_2
+XLA12 rwla12 vdd vdd 0 sg13g2_inv_2
+XLA13 rwla13 vdd vdd 0 sg13g2_inv_2
+XLA14 rwla14 vdd vdd 0 sg13g2_inv_2
+XLB0 rwlb0 vdd vdd 0 sg13g2_inv_2
+XLB1 rwlb1 vdd vdd 0 sg13g2_inv_2
+XLB2 rwlb2 vdd vdd 0 sg13g2_inv_2
+XLB3 rwlb3 vdd vdd 0 sg13g2_inv_2
+XLB4 rwlb4 vdd vdd 0 sg13g2_inv_2
+XLB5 rwlb5 vdd vdd 0 sg13g2_inv_2
+XLB6 rwlb6 vdd vdd 0 sg13g2_inv_2
+XLB7 rwlb7 vdd vdd 0 sg13g2_inv_2
+XLB8 rwlb8 vdd vdd 0 sg13g2_inv_2
+XLB9 rwlb9 vdd vdd 0 sg13g2_inv_2
+XLB10 rwlb10 vdd vdd 0 sg13g2_inv_2
+XLB11 rwlb11 vdd vdd 0 sg13g2_inv_2
+XLB12 rwlb12 vdd vdd 0 sg13g2_inv_2
+XLB13 rwlb13 vdd vdd 0 sg13g2_inv_2
+XLB14 rwlb14 vdd vdd 0 sg13g2_inv_2
+XCW0 wwl0 0 cparasitic c={cwlw}
+XCW1 wwl1 0 cparasitic c={cwlw}
+XCW2 wwl2 0 cparasitic c={cwlw}
+XCW3 wwl3 0 cparasitic c={cwlw}
+XCW4 wwl4 0 cparasitic c={cwlw}
+XCW5 wwl5 0 cparasitic c={cwlw}
+XCW6 wwl6 0 cparasitic c={cwlw}
+XCW7 wwl7 0 cparasitic c={cwlw}
+XCW8 wwl8 0 cparasitic c={cwlw}
+XCW9 wwl9 0 cparasitic c={cwlw}
+XCW10 wwl10 0 cparasitic c={cwlw}
+XCW11 wwl11 0 cparasitic c={cwlw}
+XCW12 wwl12 0 cparasitic c={cwlw}
+XCW13 wwl13 0 cparasitic c={cwlw}
+XCW14 wwl14 0 cparasitic c={cwlw}
+XCA0 rwla0 0 cparasitic c={cwlr}
+XCA1 rwla1 0 cparasitic c={cwlr}
+XCA2 rwla2 0 cparasitic c={cwlr}
+XCA3 rwla3 0 cparasitic c={cwlr}
+XCA4 rwla4 0 cparasitic c={cwlr}
+XCA5 rwla5 0 cparasitic c={cwlr}
+XCA6 rwla6 0 cparasitic c={cwlr}
+XCA7 rwla7 0 cparasitic c={cwlr}
+XCA8 rwla8 0 cparasitic c={cwlr}
+XCA9 rwla9 0 cparasitic c={cwlr}
+XCA10 rwla10 0 cparasitic c={cwlr}
+XCA11 rwla11 0 cparasitic c={cwlr}
+XCA12 rwla12 0 cparasitic c={cwlr}
+XCA13 rwla13 0 cparasitic c={cwlr}
+XCA14 rwla14 0 cparasitic c={cwlr}
+XCB0 rwlb0 0 cparasitic c={cwlr}
+XCB1 rwlb1 0 cparasitic c={cwlr}
+XCB2 rwlb2 0 cparasitic c={cwlr}
+XCB3 rwlb3 0 cparasitic c={cwlr}
+XCB4 rwlb4 0 cparasitic c={cwlr}
+XCB5 rwlb5 0 cparasitic c={cwlr}
+XCB6 rwlb6 0 cparasitic c={cwlr}
+XCB7 rwlb7 0 cparasitic c={cwlr}
+XCB8 rwlb8 0 cparasitic c={cwlr}
+XCB9 rwlb9 0 cparasitic c={cwlr}
+XCB10 rwlb10 0 cparasitic c={cwlr}
+XCB11 rwlb11 0 cparasitic c={cwlr}
+XCB12 rwlb12 0 cparasitic c={cwlr}
+XCB13 rwlb13 0 cparasitic c={cwlr}
+XCB14 rwlb14 0 cparasitic c={cwlr}
+
+
+* --- drivers: PWL (50 ps edges) through kit buffers ----------------------------------------------
+* write 0 into row 15 in the first cycle: WEN and D held, WWL15 from 1.3 to 2.5 ns of the cycle
+VWEN wen_in 0 PWL(0 0 {t0+0.3n} 0 {t0+0.3n+te} {vdd} {t0+3n} {vdd} {t0+3n+te} 0)
+XBWEN wen wen_in vdd 0 sg13g2_buf_2
+XCWEN wen 0 cparasitic c={cwen}
+VD d_in 0 0
+XBD d d_in vdd 0 sg13g2_buf_2
+VWW ww_in 0 PWL(0 0 {t0+1.3n} 0 {t0+1.3n+te} {vdd} {t0+2.5n} {vdd} {t0+2.5n+te} 0)
+XBWW wwl15 ww_in vdd 0 sg13g2_buf_2
+XCWW wwl15 0 cparasitic c={cwlw}
+* the three windows: A from ta, AB from tab, B from tb, 3 ns each
+.param ta='t0+5n' tab='t0+10n' tb='t0+15n' tw=3n
+VRA rwa_in 0 PWL(0 0 {ta} 0 {ta+te} {vdd} {ta+tw} {vdd} {ta+tw+te} 0
++ {tab} 0 {tab+te} {vdd} {tab+tw} {vdd} {tab+tw+te} 0)
+XBRA rwla15 rwa_in vdd 0 sg13g2_buf_2
+XCRWA rwla15 0 cparasitic c={cwlr}
+VRB rwb_in 0 PWL(0 0 {tab} 0 {tab+te} {vdd} {tab+tw} {vdd} {tab+tw+te} 0
++ {tb} 0 {tb+te} {vdd} {tb+tw} {vdd} {tb+tw+te} 0)
+XBRB rwlb15 rwb_in vdd 0 sg13g2_buf_2
+XCRWB rwlb15 0 cparasitic c={cwlr}
+* SACA held low (its driver's input at 0), loaded as in the macro
+VSCA sca_in 0 0
+XBSA saca sca_in vdd 0 sg13g2_buf_4
+XCSA saca 0 cparasitic c={csac}
+
+.save v(rwla15) v(xcore.rbla) v(xcore.rblab) i(vmb) i(vmbb) v(vdd)
+.csparam vsup={vdd}
+.csparam ta={ta}
+.csparam tab={tab}
+.csparam tb={tb}
+.csparam tw={tw}
+
+.control
+let tstop = tb + tw + 0.2e-9
+tran 2p $&tstop 0 10p
+let d1 = (v(vdd) - v(xcore.rbla)) * 1000
+let d2 = (v(vdd) - v(xcore.rblab)) * 1000
+let icb = (-i(vmb) + i(vmbb)) * 1e6
+* each value: the mean over the last 0.2 ns of its window; the baseline before ta
+* window ends: before ta (the baseline), and the ends of A, AB and B
+let tends = vector(4)
+let tends[0] = ta - 0.1e-9
+let tends[1] = ta + tw
+let tends[2] = tab + tw
+let tends[3] = tb + tw
+let wd1 = vector(4)
+let wd2 = vector(4)
+let wib = vector(4)
+let wvb = vector(4)
+foreach k 0 1 2 3
+  let tend = tends[$k]
+  let m = (time gt tend - 0.2e-9) and (time le tend)
+  let n = mean(m)
+  if n le 0
+    echo "colchar: no time point in window $k"
+    quit 1
+  end
+  let wd1[$k] = mean(d1 * m) / n
+  let wd2[$k] = mean(d2 * m) / n
+  let wib[$k] = mean(icb * m) / n
+  let wvb[$k] = mean((v(xcore.rbla) + v(xcore.rblab)) * m) / (2 * n)
+end
+let d1_base = wd1[0]
+let d2_base = wd2[0]
+let d1_a = wd1[1]
+let d2_a = wd2[1]
+let d1_ab = wd1[2]
+let d2_ab = wd2[2]
+let icb_base = wib[0]
+let icb_ab = wib[2]
+let icb_b = wib[3]
+let vbl_ab = wvb[2]
+let d1_a_mv = d1_a - d1_base
+let d2_a_mv = d2_a - d2_base
+let d1_ab_mv = d1_ab - d1_base
+let d2_ab_mv = d2_ab - d2_base
+let icell_ab_ua = icb_ab - icb_base
+let icell_b_ua = icb_b - icb_base
+let vbl_ab_v = vbl_ab
+* the bitline time constant: RWLA15 at 50% to (RBLAB - RBLA) at 63% of its final value, window A
+let vh = vsup / 2
+let mw = (time gt ta) and (time lt ta + tw) and (v(rwla15) gt vh)
+let twl = vecmin(time * mw + 1 * (1 - mw))
+let dd = d1 - d2 - (d1_base - d2_base)
+let target = 0.63 * (d1_a_mv - d2_a_mv)
+let md = (time gt ta) and (time lt ta + tw) and (dd gt target)
+let t63 = vecmin(time * md + 1 * (1 - md))
+let tau_bl_ps = (t63 - twl) * 1e12
+if (twl ge 1) or (t63 ge 1) or (icell_ab_ua le 0) or (d1_ab_mv le d2_ab_mv)
+  echo "colchar: the cell did not act (no wordline edge, no current or no bitline split)"
+  let tau_bl_ps = -1
+  let icell_ab_ua = -1
+end
+echo "d1_a_mv = $&d1_a_mv"
+echo "d2_a_mv = $&d2_a_mv"
+echo "d1_ab_mv = $&d1_ab_mv"
+echo "d2_ab_mv = $&d2_ab_mv"
+echo "icell_ab_ua = $&icell_ab_ua"
+echo "icell_b_ua = $&icell_b_ua"
+echo "tau_bl_ps = $&tau_bl_ps"
+echo "vbl_ab_v = $&vbl_ab_v"
+.endc
+.end

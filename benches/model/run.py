@@ -1,0 +1,272 @@
+#!/usr/bin/env python3
+"""The model bench (signoff/maprf.toml, bench "model"; row model_access): the timed model of
+model/maprf.sv against the transistors at one corner.
+
+Run by signoff as a command bench, from the project's root, once per corner, with SIGNOFF_DIR,
+SIGNOFF_HEADER (the corner's models and parameters), SIGNOFF_NETLIST (the cells the bench lists:
+rf_colcore extracted, the other blocks as schematics, the kit cells) and SIGNOFF_CORNER and
+SIGNOFF_VDD in the environment. In $SIGNOFF_DIR it:
+
+  1. runs the block runs that give the model's parameters, each a plain ngspice deck made of the
+     header, the netlist and the deck's own text (no cache, no figure from another run):
+       tests/cases/periph.sp       t_wl (rwl_far_ps), t_sac (the later port's sac_lag_ps)
+       benches/model/colchar.sp    the cell current and the clamp and equalizer conductances on
+                                   the extracted column
+       benches/model/sensechar.sp  the sense amplifier (its bitlines at colchar's level)
+     and reads the wiring capacitance of port A's SO and SOB from the extracted netlist;
+  2. writes the corner's table, params.svh (the form of model/maprf_params.svh), and solves the
+     decision equation for tau_r at sensechar's operating point;
+  3. runs the model in Icarus (benches/model/model_tb.sv with model/maprf.sv and rtl/rf_ctrl.sv):
+     the worst access it shows on RDA and RDB;
+  4. runs the read deck, benches/read.sp, on transistors with the extracted column;
+  5. prints access_error_pct = 100 |model - transistors| / transistors, both accesses and the
+     parameters.
+
+It exits non-zero when a simulation fails, a figure is missing or a circuit did not act.
+`python3 benches/model/run.py --table RUN...` (outside signoff) rewrites model/maprf_params.svh
+from the params.svh files of signoff run folders: see table().
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+DVC_MV = 20.0  # sensechar's differential (its .param dvc)
+
+
+def fail(msg):
+    print(f"model: ERROR {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def figures(text):
+    out = {}
+    for line in text.splitlines():
+        m = FIG.match(line)
+        if m:
+            try:
+                out[m.group(1)] = float(m.group(2))
+            except ValueError:
+                pass
+    return out
+
+
+def spice(name, deck_path, work, params=None, need=()):
+    """Run one deck: its title line, the corner's header, the cells, then its own text."""
+    lines = deck_path.read_text().replace("$ROOT", str(ROOT)).splitlines()
+    body = lines[1:]
+    for key, val in (params or {}).items():  # set a .param the deck declares
+        pat = re.compile(rf"(^\.param\b.*?\b{key}=)(\S+)")
+        hits = [i for i, l in enumerate(body) if pat.search(l)]
+        if not hits:
+            fail(f"{deck_path}: no .param {key} to set")
+        body[hits[0]] = pat.sub(lambda m: m.group(1) + val, body[hits[0]])
+    deck = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}",
+            f".include {os.environ['SIGNOFF_NETLIST']}"] + body
+    path = work / f"{name}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    r = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True)
+    (work / f"{name}.log").write_text(r.stdout + r.stderr)
+    if r.returncode != 0:
+        fail(f"{name}: ngspice exited {r.returncode} (log {work / (name + '.log')})")
+    if re.search(r"^\s*error\s*:|fatal error", r.stdout + r.stderr, re.M | re.I):
+        fail(f"{name}: ngspice printed an error (log {work / (name + '.log')})")
+    f = figures(r.stdout)
+    missing = [k for k in need if k not in f]
+    if missing:
+        fail(f"{name}: no figure {', '.join(missing)} (log {work / (name + '.log')})")
+    return f
+
+
+def so_wiring_ff(netlist):
+    """Mean capacitance on port A's SO and SOB in the extracted rf_colcore, fF."""
+    text = netlist.read_text()
+    m = re.search(r"^\.subckt\s+rf_colcore\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        fail("rf_colcore is not in the netlist")
+    tot = {"xsa_so": 0.0, "xsa_sob": 0.0}
+    for line in m.group(0).splitlines():
+        p = line.split()
+        if len(p) >= 4 and p[0][0] in "Cc":
+            for n in tot:
+                if n in (p[1], p[2]):
+                    tot[n] += float(p[3])
+    if not all(tot.values()):
+        fail("the extracted rf_colcore has no capacitance on xsa_so or xsa_sob: is it extracted?")
+    return (tot["xsa_so"] + tot["xsa_sob"]) / 2 * 1e15
+
+
+def solve_tau(t_dec, c_ff, vdd, di_ua):
+    """tau_r (ns) with t_dec = tau ln(1 + c vdd/2 / (tau di)), by bisection (t_dec in ns)."""
+    q = c_ff * vdd / 2
+
+    def f(tau):
+        return tau * math.log(1 + q / (tau * di_ua)) - t_dec
+
+    lo, hi = 1e-4, 10.0
+    if f(lo) > 0 or f(hi) < 0:
+        fail(f"the decision equation has no root for t_dec {t_dec} ns")
+    for _ in range(200):
+        mid = (lo + hi) / 2
+        if f(mid) > 0:
+            hi = mid
+        else:
+            lo = mid
+    return (lo + hi) / 2
+
+
+NAMES = ["vdd_v", "t_wl_ns", "t_sac_ns", "i_cell_ua", "i_cell1_ua", "g_c_ms", "g_eq_ms",
+         "c_bl_ff", "t_s_ns", "g_in_ms", "c_so_ff", "c_so_w_ff", "tau_r_ns", "t_out_ns"]
+
+
+def table_entry(corner, p):
+    vals = "".join(f"\n      {n} = {p[n]:.6g};" for n in NAMES)
+    return f'    "{corner}": begin{vals}\n    end'
+
+
+def write_params(path, rows, note):
+    lines = [f"// {l}" for l in note] + [
+        "task load_params();",
+        "  case (CORNER)"] + rows + [
+        '    default: begin $display("maprf: no parameters for corner %s", CORNER); $finish(1); end',
+        "  endcase",
+        "endtask", ""]
+    path.write_text("\n".join(lines))
+
+
+def main():
+    for v in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+        if not os.environ.get(v):
+            fail(f"{v} is not set: run by signoff (signoff sim signoff/maprf.toml model)")
+    for t in ("ngspice", "iverilog", "vvp"):
+        if subprocess.run(["sh", "-c", f"command -v {t}"], capture_output=True).returncode:
+            fail(f"{t} not found")
+    work = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+
+    # 1. block runs
+    per = spice("periph", ROOT / "tests/cases/periph.sp", work,
+                need=("rwl_far_ps", "sac_lag_ps", "sac_lag_b_ps"))
+    col = spice("colchar", ROOT / "benches/model/colchar.sp", work,
+                need=("d1_ab_mv", "d2_ab_mv", "icell_ab_ua", "icell_b_ua", "tau_bl_ps", "vbl_ab_v"))
+    if col["icell_ab_ua"] <= 0 or col["tau_bl_ps"] <= 0 or col["d1_ab_mv"] <= col["d2_ab_mv"]:
+        fail("colchar: the cell did not act")
+    sen = spice("sensechar", ROOT / "benches/model/sensechar.sp", work,
+                params={"vbl": f"{col['vbl_ab_v']:.5f}"},
+                need=("t_s_ps", "t_dec_ps", "t_dec2_ps", "t_out_ps", "isa_ua", "disa_ua", "dvso_vns"))
+    if sen["t_dec_ps"] <= 0 or sen["disa_ua"] <= 0 or sen["dvso_vns"] <= 0:
+        fail("sensechar: the amplifier did not decide")
+
+    # 2. the corner's parameters
+    p = {"vdd_v": vdd,
+         "t_wl_ns": per["rwl_far_ps"] / 1e3,
+         "t_sac_ns": max(per["sac_lag_ps"], per["sac_lag_b_ps"]) / 1e3,
+         "i_cell_ua": col["icell_ab_ua"],
+         "i_cell1_ua": col["icell_b_ua"]}
+    g_c = col["icell_ab_ua"] / (col["d1_ab_mv"] + col["d2_ab_mv"])   # uA / mV = mS
+    g_bl = col["icell_ab_ua"] / (col["d1_ab_mv"] - col["d2_ab_mv"])
+    p["g_c_ms"] = g_c
+    p["g_eq_ms"] = (g_bl - g_c) / 2
+    p["c_bl_ff"] = col["tau_bl_ps"] * g_bl                            # ps x mS = fF
+    p["t_s_ns"] = sen["t_s_ps"] / 1e3
+    p["g_in_ms"] = sen["disa_ua"] / DVC_MV
+    p["c_so_ff"] = sen["isa_ua"] / sen["dvso_vns"]                    # uA / (V/ns) = fF
+    p["c_so_w_ff"] = so_wiring_ff(netlist)
+    p["tau_r_ns"] = solve_tau(sen["t_dec_ps"] / 1e3, p["c_so_ff"], vdd, sen["disa_ua"])
+    p["t_out_ns"] = sen["t_out_ps"] / 1e3
+    # the decision equation at sensechar's second point (twice the differential), as a check
+    q = p["c_so_ff"] * vdd / 2
+    t2 = p["tau_r_ns"] * math.log(1 + q / (p["tau_r_ns"] * 2 * sen["disa_ua"])) * 1e3
+    params = work / "params.svh"
+    write_params(params, [table_entry(corner, p)],
+                 [f"maprf model parameters at {corner}: written by benches/model/run.py from its "
+                  "block runs in this folder"])
+
+    # 3. the model in Icarus
+    vvp = work / "model.vvp"
+    r = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-I", str(ROOT / "model"),
+                        f'-DMAPRF_PARAMS="{params}"', f'-DMODEL_CORNER="{corner}"',
+                        str(ROOT / "benches/model/model_tb.sv"), str(ROOT / "model/maprf.sv"),
+                        str(ROOT / "rtl/rf_ctrl.sv")], capture_output=True, text=True)
+    (work / "model.compile.log").write_text(r.stdout + r.stderr)
+    if r.returncode:
+        fail(f"iverilog failed: {r.stderr.strip()[-400:]}")
+    r = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=work)
+    (work / "model.log").write_text(r.stdout + r.stderr)
+    mod = figures(r.stdout)
+    if r.returncode or "model_access_ns" not in mod:
+        fail(f"the model's run failed: {r.stdout[-400:]} {r.stderr[-400:]}")
+    if mod.get("model_wrong", 1) != 0 or mod.get("model_reads", 0) < 10 or mod["model_access_ns"] <= 0:
+        fail(f"the model read wrong or not at all ({mod})")
+
+    # 4. the read deck on transistors
+    rd = spice("read", ROOT / "benches/read.sp", work, need=("access_ns",))
+    t_tr = rd["access_ns"]
+    if t_tr <= 0:
+        fail(f"the transistor read bench printed access_ns = {t_tr} (a wrong read)")
+
+    # 5. figures
+    t_mod = mod["model_access_ns"]
+    for k in NAMES:
+        print(f"{k} = {p[k]:.6g}")
+    for k in ("t_dec_ns", "di_ua", "model_swing_mv", "eq_access_ns"):
+        print(f"{k} = {mod[k]}")
+    print(f"sense_t_dec2_ps = {sen['t_dec2_ps']:.4g}")
+    print(f"eq_t_dec2_ps = {t2:.4g}")
+    if "swing_mv" in rd:
+        print(f"transistor_swing_mv = {rd['swing_mv']}")
+    # the transistors' stages in the read that sets access_ns (the read deck prints, per read and
+    # port, ps from falling CLK: strwl the far wordline, stsac SAC, stdec the split past VDD/2)
+    reads = [(v, k[4:]) for k, v in rd.items() if re.fullmatch(r"accn[ab]\d+", k)]
+    if reads:
+        acc, key = max(reads)
+        try:
+            wl, sac, dec = rd["strwl" + key], rd["stsac" + key], rd["stdec" + key]
+            print(f"tr_t_wl_ns = {wl / 1e3:.4f}")
+            print(f"tr_t_sac_ns = {(sac - wl) / 1e3:.4f}")
+            print(f"tr_t_sense_ns = {(dec - sac) / 1e3:.4f}")
+            print(f"tr_t_out_ns = {acc - dec / 1e3:.4f}")
+            print(f"model_t_sense_ns = {p['t_s_ns'] + mod['t_dec_ns']:.4f}")
+        except KeyError:
+            print("model: the read deck's stage figures are missing; stages not compared")
+    print(f"model_access_ns = {t_mod:.4f}")
+    print(f"transistor_access_ns = {t_tr:.4f}")
+    print(f"access_error_pct = {100 * abs(t_mod - t_tr) / t_tr:.3f}")
+
+
+def table():
+    """Rewrite model/maprf_params.svh from the params.svh of each corner found in the signoff run
+    folders given (a whole run's out folder, e.g. build/ci/maprf, or one `signoff sim` folder a
+    corner): the committed table that the chip's simulations and the logic's bench use."""
+    runs = [Path(a) for a in sys.argv[2:]]
+    rows, found = [], []
+    for corner in ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"):
+        hits = [r for r in runs if (r / "spec/model" / corner / "params.svh").exists()]
+        if not hits:
+            fail(f"no params.svh for {corner} in {', '.join(map(str, runs))}: run the model bench there")
+        f = hits[0] / "spec/model" / corner / "params.svh"
+        m = re.search(r'^\s*"' + corner + r'": begin\n.*?^\s*end$', f.read_text(), re.M | re.S)
+        if not m:
+            fail(f"{f} has no entry for {corner}")
+        rows.append(m.group(0))
+        found.append(f"{corner}: {hits[0]}")
+    write_params(ROOT / "model/maprf_params.svh", rows, [
+        "maprf_params.svh: the stage parameters of the maprf model (model/maprf_timing.svh), one",
+        "entry a corner. Generated: `python3 benches/model/run.py --table RUN...` copies each corner's",
+        "entry from the model bench's block runs in the signoff run folders RUN; do not edit by hand.",
+        "Taken from the model bench's runs (`signoff sim signoff/maprf.toml model --corner C`):"]
+        + [f"  {x}" for x in found])
+
+
+if __name__ == "__main__":
+    if len(sys.argv) > 2 and sys.argv[1] == "--table":
+        table()
+    else:
+        main()

@@ -211,3 +211,108 @@ C`, 2026-12-22, unless named otherwise).
   maprf_slice. The measures' par() expressions then made a new, floating node xs.xcore.xsa.so.
 - Fix: the generated benches probe port A's SO and SOB by their extracted names
   (xs.xcore.xsa_so, xs.xcore.xsa_sob); a --schematic run of read or rw no longer finds them.
+
+## Issue 7: the model, the logic's bench, reset test and flow, the datasheet
+
+### The model's node capacitance read from a moving window (benches/model/sensechar.sp)
+- Failed: the first sense characterisation took the amplifier's current and SO's rate of rise 40
+  to 60 ps after S fell. At ff_hot S falls fastest and SO was already past the cross-coupled
+  NMOS pair's threshold there, so the "capacitance" came out 16 fF (6 to 9 fF elsewhere) and the
+  model read 9.3% fast at ff_hot (block runs of 2026-12-23 against the read figures of CI's run
+  of 2fbf68c).
+- Cause: a fixed time after S is a different point of the waveform at each corner.
+- Fix: both are taken while the mean of SO and SOB climbs from 0.1 V to 0.3 V, below the NMOS
+  threshold, where the bitline currents alone charge the nodes: 6.2 to 8.2 fF at every corner,
+  and the model within 0.8 to 5.1% of those read figures.
+
+### The model's input conductance taken in common mode (benches/model/sensechar.sp)
+- Failed: the first cut took the amplifier's input conductance from its mean current at two
+  bitline levels: 0.019 mS at tt, while the difference of the two sides' currents gave 0.48 mS
+  for 20 mV of differential.
+- Cause: in common mode the cross-coupled PMOS pair's sources both move and its current barely
+  changes; the decision is set by the difference, which is what the current division at the
+  bitline nodes needs.
+- Fix: g_in is the differential current per volt of differential, and the division is
+  dv_in = i_cell / (g_c + 2 g_eq + g_in) (model/maprf_timing.svh).
+
+### The model splits the read differently from the transistors (model/maprf_timing.svh)
+- Seen: at tt the model's decision (S falling to the split past VDD/2) is longer and its latch
+  and RD stage (160 ps) shorter than the read deck's (253 ps from the split to RD), while the sums
+  agree within 2.5%.
+- Cause: the drawn column adds 6.3 fF to SO and SOB; the model puts all of it in the decision's
+  time constant, while on the extracted column the slower winner also reaches the latch's
+  switching point later after the split.
+- Kept: the model bench prints both sets of stages (tr_t_* beside the model's) so the difference
+  stays visible; the row holds the sum.
+
+### The bench could not hand its corner to the model (benches/logic/logic_tb.sv)
+- Failed: Icarus 13 would not bind the bench's own parameter to the model's `string CORNER`
+  ("Unable to bind variable"); it takes a literal only.
+- Fix: the bench takes the corner as a macro, LOGIC_CORNER, and passes it as a literal.
+
+### The logic fault crashed its build instead of failing the bench (tests/faults)
+- Failed: the fault port_b_address_from_port_a with build = "make rtl" stopped in the build:
+  Yosys merges the two identical address registers, and scripts/json2spice.py then stops on
+  "ports raa_q0 and rab_q0 of rf_ctrl_ctl are one net". signoff counts a crash as no catch.
+- Fix: the fault's build remakes only the gate-level netlist (make build/rtl/rf_ctrl.v) that the
+  reset test runs; the bench catches it (5,777 failures in a patched copy).
+
+### An unknown read enable passed unseen (benches/logic/logic_tb.sv)
+- Failed: a model copy that treated an X read enable as 0 passed the first X cases, because RD
+  was already X from the read before.
+- Fix: each X read follows a read of a known word.
+
+### The flow's first run missed by 0.34 ns (flow/)
+- Failed: setup -0.34 ns at the slow corner: the default clock buffers (buf_2) made a 0.39 ns
+  tree, and the default port buffering put a buf_8 in series on every output, which repair then
+  doubled.
+- Fix: clock buffers limited to sg13g2_buf_16 and port buffering off: -0.14 ns.
+
+### The power grid failed at 50% utilisation (flow/config.mk)
+- Failed: PDN-0185, the TopMetal2 stripes need about 54 um of core width.
+- Fix: 35% utilisation.
+
+### The 5% derate dropped in the flow's later stages (flow/)
+- Failed: each stage rewrites its SDC without the derate, so global-route repair and the final
+  report timed without it (we_q 0.754 ns without, 0.792 ns with).
+- Fix: the post-CTS step and the script re-read the committed SDC.
+
+### The read bench voided its run when RD never moved (benches/gen_benches.py)
+- Failed: with the planted fault wordline_driver_pmos_decimal (the wordline driver's PMOS at
+  0.36 um), the read bench at ss_cold (a patched copy) counted 8 wrong reads, but RD never
+  switched, the access measures (CLK falling to RD crossing VDD/2) found no crossing, and signoff
+  gave the row access no value instead of a failing one.
+- Cause: a trig/targ measure on RD fails when RD does not cross, and the access figure rests on
+  it.
+- Fix: each scored read's target is RD seen through a window, a B source on a node of its own
+  that loads nothing: the old value before the falling edge, RD until the next rising edge, then
+  the new value. A read whose RD never moves now gives a crossing at the next rising edge (about
+  2.5 ns, beyond the row) or at the falling edge, and with any wrong read the figure is printed
+  negative as before; a read that works is measured as before.
+
+### rf_ctrl's outputs 0.73 to 0.79 ns after CLK against 0.65 (flow/, scripts/synth_ctrl.tcl)
+- Failed: with the stock clock tree the flow's setup slack was -0.14 ns at the slow corner
+  (flow/run_flow.sh, 5% derate): a root buf_16 and a leaf buf_16 (Liberty's fanout limit of 8
+  for 31 registers) took 0.28 ns, and dfrbp registers 0.45 to 0.51 ns into the real loads.
+- Attempts (routed, 5% derate, setup slow / fast): (1) one-level tree of four buf_16 leaves from
+  the CLK pin and dfrbp_2 for we_q and the addresses: +0.009 / +0.362 ns; (2) the Q-only
+  dfrbpq_2 for we_q and the addresses, dfrbpq_1 for the rest: +0.106 / +0.404 ns; (3) as 2 with
+  buf_8 leaves: +0.094 / +0.402 ns, kept (with the pin driven by a buf_8, as the benches drive
+  it, buf_8 leaves are as fast, and they load the pin 40% less).
+- Cause: two clock levels, and registers whose QN inverter loads the output stage.
+- Fix: flow/post_cts.tcl replaces the tree by four buf_8 leaves on the CLK pin, each at most 8
+  registers; synthesis picks the registers (dfrbpq_2 on we_q, wa_q, raa_q, rab_q; dfrbpq_1 on
+  the rest) and the flow places that netlist with every flip-flop on its don't-use list; the
+  slice carries both (circuits/maprf_slice.sp: four buf_8 leaves; build/rtl/rf_ctrl.sp). The
+  plan's 0.2 ns of slack is not reached: a leaf costs 0.12 to 0.13 ns and the fastest kit
+  register 0.41 ns into we_q's 56 fF, about 0.11 ns of slack at best.
+
+### The flow chose its own registers (flow/config.mk)
+- Failed: the first flow ran its own synthesis, and the floorplan's timing repair, which ignores
+  the don't-use list, upsized 7 registers to dfrbp_2: the flow's netlist was not the slice's.
+- Fix: the flow places build/rtl/rf_ctrl.v, that repair is skipped, and the script fails when a
+  routed register differs from the netlist.
+
+### OpenROAD crashed on a violation count (flow/sta.tcl)
+- Failed: sta::max_fanout_violation_count stopped OpenROAD 26Q2 with signal 11.
+- Fix: the script counts the violations from report_check_types' output.

@@ -98,10 +98,12 @@ run beside the sweeps passed 30 minutes.
 
 ## Device count
 
-maprf_slice: 1,618 sg13_lv devices (tests/devcount.py, schematic count; the extracted core has
-202, its 3 um clamps and RD driver drawn as two fingers each): rf_ctrl_ctl 510, rf_dec 312 (3),
-rf_wldrv 288 (48), rf_colcore 198, the 15 load cells of row 15 150, rf_timing 66, rf_sense (port B)
-38, rf_ctrl_data 34, rf_wrdrv 16, the registers' clock buffer 4, rf_bias 2, the bench's sink apart.
+maprf_slice: 1,598 sg13_lv devices (tests/devcount.py, schematic count; the extracted core has
+202, its 3 um clamps and RD driver drawn as two fingers each): rf_ctrl_ctl 480 (13 sg13g2_dfrbpq_2,
+2 sg13g2_dfrbpq_1), rf_dec 312 (3), rf_wldrv 288 (48), rf_colcore 198, the 15 load cells of row 15
+150, rf_timing 66, rf_sense (port B) 38, rf_ctrl_data 32, the registers' four clock leaves 16,
+rf_wrdrv 16, rf_bias 2, the bench's sink apart (issue 7: 1,618 before the registers became the
+Q-only flip-flops and the one clock buffer four leaves).
 
 ## Open for the next review
 
