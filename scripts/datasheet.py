@@ -29,7 +29,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SHEET = ROOT / "docs/datasheet.md"
 README = ROOT / "README.md"
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
-FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 
 # what each row's figure is simulated on
 SOURCE = {
@@ -182,13 +182,11 @@ def power_block(run):
             ["  of it: shared periphery and bias (VDDP, VDDB)", fmt(p.get("shared_mw")), "mW"],
             ["standby leakage, ff_hot, a bit", fmt(lk.get("leakage_pa_per_bit")), "pA"],
             ["  IBIAS reference current (taken out)", fmt(lk.get("iref_ua")), "uA"]]
-    for k, what in (("icells", "the 16 cells of the simulated column (A)"),
-                    ("icore", "the column core rf_colcore (A)"),
-                    ("ivddc", "VDDC, one column's supply (A)"),
-                    ("ivddp", "VDDP, the shared periphery's supply (A)"),
-                    ("ivddb", "VDDB, rf_bias's supply (A)")):
-        if k in lk:
-            rows.append([f"  {what}", fmt(lk[k]), ""])
+    for k, what in (("leak_cells_pa_per_bit", "the cells"),
+                    ("leak_column_pa_per_bit", "the column periphery (two rf_sense, rf_wrdrv, data register)"),
+                    ("leak_shared_pa_per_bit", "the shared periphery and the bias"),
+                    ("leak_bias_pa_per_bit", "of which rf_bias's level shift")):
+        rows.append([f"  {what}", fmt(lk.get(k)), "pA a bit"])
     return f"Run: `{run}`, benches power (tt) and leak (ff_hot), extracted column.\n\n" + table(
         ["figure", "value", "unit"], rows)
 

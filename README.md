@@ -12,8 +12,10 @@ the references) decides from the cell's current, so the bitlines move by tens of
 Every block is on transistors (hand-written SPICE); the input registers are synthesised from
 SystemVerilog to kit cells; the core, one read column (16 cells and port A's sense path), is drawn
 by a script, clean in DRC and LVS, and extracted; the whole macro is simulated as one full column
-with the extracted core and the critical row. The model, the logic's bench and flow and the
-datasheet come later (signoff/pending lists every part not built yet).
+with the extracted core and the critical row. A timed SystemVerilog model (model/maprf.sv) takes
+its parameters from block runs at each corner and is checked against the transistors; the input
+registers have a self-checking bench around the model, a reset test in Icarus and a run through
+the kit's stock OpenROAD flow. docs/datasheet.md is the integrator's datasheet.
 
 ## Block diagram
 
@@ -61,8 +63,8 @@ The core's layout is drawn by layout/rf_colcore.py (`make layout`).
 | RDA[15:0], RDB[15:0] | out | read data: valid at most 2.2 ns after the falling CLK edge, held until the next read of that port |
 | IBIAS | in | clamp reference: the chip's reference draws iclamp (20 uA, 18 at ss_cold, 22 at ff_hot) out of this pin (an NMOS sink on the chip; a cascoded kit NMOS mirror in the benches) |
 
-IBIAS pin voltage, the compliance left to the chip's sink (read bench on the extracted column, CI's whole run): 0.695 V at tt, 0.595 ss_cold,
-0.802 ff_hot, 0.599 sf_cold, 0.498 fs_hot; the sink drew iclamp within 0.17 to 0.89%. The benches' sink stays within 1% of iclamp above 0.40 V. After a fast supply ramp the bias
+IBIAS pin voltage, the compliance left to the chip's sink (read bench on the extracted column, the release run of
+2026-12-23, docs/review.md): 0.695 V at tt, 0.595 ss_cold, 0.802 ff_hot, 0.599 sf_cold, 0.498 fs_hot; the sink drew iclamp within 0.17 to 0.89%. The benches' sink stays within 1% of iclamp above 0.40 V. After a fast supply ramp the bias
 is slow: the clamp gates lift VBP to 0.53 to 0.63 V and it comes back within 5 mV of its
 value in 254 ns at tt, 359 ns at fs_hot and 552 ns at ss_cold (tests/cases/biasup.sp, schematic,
 the macro's 64 clamp gates on VBP, `signoff sim signoff/maprf.toml biasup --corner C`,
@@ -83,43 +85,48 @@ supplies are strapped on Metal4. No PCell is used: devices are drawn from the ki
 rows share their diffusion contacts. Extracted wiring: 14.2 fF on each port A bitline, 14.4 fF on
 port B's, 11.0 fF on each write bitline, 6.3 and 6.2 fF on the sense amplifier's SO and SOB
 (capacitance only, parasitics = "c"). `signoff run signoff/rf_colcore.toml`: DRC clean, LVS
-match, column_swing met at every corner, the layout fault caught (2026-12-22 23:10: SIGNOFF
-PASS).
+match, column_swing met at every corner, the layout fault caught (2026-12-23, the release run's
+`signoff run signoff/rf_colcore.toml --out build/release/rf_colcore`: SIGNOFF PASS).
 
 ## Results
 
 The slice benches (rw, read, power, leak) simulate the **extracted** core rf_colcore with every
 other block as its **schematic** (hand-written SPICE with junction areas and estimated wire loads
 on the decoder, wordline and shared nets), as the specification holds them; mc and rsnm are on the
-**schematic**, as it asks; colread is the extracted column alone. Corners of signoff/corners.toml:
-tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ff_hot (1.32 V, 100 C), sf_cold (1.08 V, -20 C),
-fs_hot (1.08 V, 100 C). Every maprf figure is from CI's whole run on a clean clone of commit 2fbf68c
-(docs/review.md, section CI: `signoff run signoff/maprf.toml`); the column's own figures from
-`signoff run signoff/rf_colcore.toml` (2026-12-22 23:10); the sweep corners from `make sweeps`
-(docs/sweeps.md).
+**schematic**, as it asks; colread is the extracted column alone; model_access compares the
+**model** with the read deck on the extracted column. Corners of signoff/corners.toml: tt (1.20 V,
+27 C), ss_cold (1.08 V, -20 C), ff_hot (1.32 V, 100 C), sf_cold (1.08 V, -20 C), fs_hot (1.08 V,
+100 C). The table is written by scripts/datasheet.py from the whole run it names (here the release
+run of commit bd9fe97, 2026-12-23, build/release/: docs/review.md, section Release); the
+datasheet (docs/datasheet.md) has the same run's read path, model stages, power and leakage parts,
+mismatch spread and logic figures.
 
-| row (limit) | figure | corners | bench, netlist |
-|---|---|---|---|
-| function_tt: write-read pattern at tt, wrong bits (0) | 0 wrong of 92 scored reads | tt | rw, 47 cycles, both read ports, extracted column |
-| function_corners: the same at every corner (0; extracted column) | 0 wrong at each corner (92 reads each) | all five | rw, extracted column |
-| access: falling CLK to RD at its load (<= 2.2 ns, worst corner; extracted) | 1.900 ns at ss_cold; 1.032 tt, 0.712 ff_hot, 1.352 sf_cold, 1.332 fs_hot | all five | read, extracted column |
-| swing: read bitline differential (<= 60 mV; extracted) | 49.1 mV at ff_hot; 45.3 tt, 33.3 ss_cold, 29.2 sf_cold, 41.9 fs_hot (largest over single-port, split-row and same-row reads) | all five | read, extracted column |
-| column_swing: the same on the column alone (<= 60 mV; extracted) | 48.6 mV at ff_hot; 44.5 tt, 32.1 ss_cold, 28.5 sf_cold, 41.1 fs_hot (`signoff run signoff/rf_colcore.toml`, 2026-12-22 23:10) | all five | colread, extracted column |
-| mismatch_read: 40 samples read 0 and 1 on both ports (0 wrong) | 0 wrong reads; decision 504 to 648 ps after SAC | ss_cold, 40 samples | mc, schematic |
-| rsnm: read SNM, both read ports on (>= 120 mV) | 156.3 mV at fs_hot; 179.5 ff_hot, 224.4 tt, 240.1 ss_cold, 244.2 sf_cold (3 crossings each) | all five | rsnm, schematic |
-| power: all ports, random data, 200 MHz (<= 3.5 mW) | 1.866 mW (16 x 82.4 uW a column, 0.523 mW shared, the rest rf_bias) | tt | power, extracted column |
-| access_typ, stretch (<= 1.6 ns at tt; extracted) | 1.032 ns | tt | read, extracted column |
-| leakage, stretch (<= 850 pA a bit) | 31,200 pA a bit: missed (cells 6,384, column periphery 10,809, shared periphery 14,006 of which the bias's level shift 4,269; reference 22.20 uA apart) | ff_hot | leak, extracted column |
-| drc, lvs, pex of rf_colcore (zero errors, match) | DRC clean, LVS match, pex: SIGNOFF PASS (same run) | | signoff/rf_colcore.toml |
-| model_access (<= 15%) | not built (third issue) | | |
-| logic bench, reset, flow slack and routing | not built (third issue) | | |
+<!-- generated by scripts/datasheet.py: rows -->
+Run: `build/release/maprf` (signoff's verdict: no report.json) and `build/release/rf_colcore` (PASS).
 
-Sweep corners (docs/sweeps.md, extracted column): ss 1.08 V 100 C: 0 wrong reads, access
-1.716 ns, swing 31.8 mV; ff 1.32 V -20 C: 0 wrong reads, access 0.672 ns, swing 55.4 mV.
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | least margin |  | simulated on |
+|---|---|---|---|---|---|---|---|---|---|
+| function_tt | <= 0 | 0 |  |  |  |  | 0 | met | extracted column |
+| function_corners | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | met | extracted column |
+| access | <= 2.2 ns | 1.04 | 1.914 | 0.718 | 1.364 | 1.341 | 0.286 ns | met | extracted column |
+| swing | <= 60 mV | 45.23 | 33.36 | 49.16 | 29.15 | 41.88 | 10.84 mV | met | extracted column |
+| mismatch_read (40 samples, worst) | <= 0 |  | 0 |  |  |  | 0 | met | schematic |
+| rsnm | >= 120 mV | 224.4 | 240.1 | 179.5 | 244.2 | 156.3 | 36.32 mV | met | schematic |
+| power | <= 3.5 mW | 1.894 |  |  |  |  | 1.606 mW | met | extracted column |
+| access_typ | <= 1.6 ns | 1.04 |  |  |  |  | 0.56 ns | met (stretch) | extracted column |
+| leakage | <= 850 pA |  |  | 31,893 |  |  | -31,043 pA | missed (stretch) | extracted column |
+| model_access | <= 15 % | 3.189 | 3.405 | 4.954 | 4.157 | 1.528 | 10.05 % | met | model against the extracted column |
+| logic_bench | <= 0 | 0 |  |  |  |  | 0 | met | RTL and model (Icarus) |
+| logic_reset | <= 0 | 0 |  |  |  |  | 0 | met | RTL and kit-cell netlist (Icarus) |
+| flow_setup | >= 0 ns | 0.0943 |  |  |  |  | 0.0943 ns | met | routed rf_ctrl (OpenROAD, OpenSTA) |
+| flow_hold | >= 0 ns | 0.202 |  |  |  |  | 0.202 ns | met | routed rf_ctrl (OpenROAD, OpenSTA) |
+| flow_routing | <= 0 | 0 |  |  |  |  | 0 | met | routed rf_ctrl (OpenROAD) |
+| column_swing | <= 60 mV | 44.52 | 32.05 | 48.57 | 28.54 | 41.08 | 11.43 mV | met | extracted column alone |
+<!-- end rows -->
 
-Read-path figures of the design review (read bench, extracted column): SAC 124 to 222 ps after the
-far-column wordline (window 100 to 250); decision to the wordline's fall at least 372 ps (ss_cold,
-24% of the pulse: the plan's 30% is not met there); full list in docs/review.md.
+Sweep corners (docs/sweeps.md, `make sweeps` at commit f570f7d, extracted column): ss 1.08 V 100 C:
+0 wrong reads, access 1.716 ns, swing 31.8 mV; ff 1.32 V -20 C: 0 wrong reads, access 0.672 ns,
+swing 55.4 mV.
 
 ## Commands
 
@@ -135,7 +142,18 @@ slice's device and register count, the planted faults apply; under a minute); `m
 the block decks of tests/cases (pin capacitances, periphery timing, registers; a few minutes);
 `make benches` rewrites the generated slice benches from benches/gen_benches.py (seconds); `make
 sweeps` runs read and rw at the two sweep corners and writes docs/sweeps.md (about 30 minutes on
-four cores, not in CI); `make check` runs the whole CI (.ci/run; 77 minutes on 8 cores in its last run, which was not green: docs/review.md, section CI on 8 cores).
+four cores, not in CI); `make flow` takes rf_ctrl through the stock OpenROAD flow and prints its
+slack and routing violations (flow/run_flow.sh, about a minute on two cores); `make plots` draws
+the datasheet's plots (scripts/plot_*.py, matplotlib in a venv under build/; about 30 minutes
+for the read waveforms); `bash benches/logic/run.sh` runs the logic's bench and reset test
+(seconds); `signoff sim signoff/maprf.toml model --corner C` runs the model bench at one corner
+(about 15 minutes: its block runs, the model in Icarus and the read deck on transistors);
+`python3 scripts/datasheet.py RUN` rewrites the datasheet's and this file's tables from a whole
+signoff run; `make check` runs the whole CI (.ci/run; its time is in docs/review.md, section CI).
+
+The model is used in a chip's simulation as `iverilog -g2012 -I model model/maprf.sv
+rtl/rf_ctrl.sv ...`, the corner chosen by maprf's parameter CORNER (docs/datasheet.md, section
+The model).
 
 ## Sign-off
 
@@ -144,11 +162,10 @@ it is not part of this repository. `signoff run signoff/maprf.toml` runs every b
 corners and mismatch samples and holds each figure to the specification's locked rows
 (signoff/maprf.limits.toml, an equal copy of the lock). Its last line is the verdict: only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending, with its reason; maprf stands there until the model, the logic's bench and
-flow and the datasheet are built. `signoff run signoff/rf_colcore.toml` judges the drawn column
+signoff/pending, with its reason. `signoff run signoff/rf_colcore.toml` judges the drawn column
 (kind analog: DRC in the kit's KLayout deck, LVS by Magic and Netgen, extraction, the row
 column_swing and the layout fault; signoff/rf_colcore.limits.toml is an equal copy of its lock).
 
-CI (.ci/run) installs what it uses, checks that KLayout, Magic, Netgen, Yosys and ngspice are
-there, builds from source (`make all`: the registers and the layout), runs `signoff run` whole on
+CI (.ci/run) installs what it uses, checks that KLayout, Magic, Netgen, Yosys, ngspice, Icarus,
+OpenROAD and OpenROAD-flow-scripts are there, builds from source (`make all`: the registers and the layout), runs `signoff run` whole on
 each configuration in signoff/, prints signoff/pending, and runs `make test`.

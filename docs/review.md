@@ -96,6 +96,23 @@ About 26 minutes a corner on one core (the first cut: 20): the extracted column'
 bias's 40 ns settling before the first cycle. Its time-out is 60 minutes (signoff/maprf.toml): a
 run beside the sweeps passed 30 minutes.
 
+## The model, the logic and the flow (issue 7)
+
+Figures of this section come from the release run (`signoff run signoff/maprf.toml --release`,
+section Release below) unless a line names another run; the per-corner tables are in
+docs/datasheet.md, written from that run by scripts/datasheet.py.
+
+| part | shown by | result |
+|---|---|---|
+| model: model/maprf.sv, read access as the sum of its stages (model/maprf_timing.svh), parameters from block runs at the corner | the model bench (benches/model/run.py, row model_access): tests/cases/periph.sp (t_wl, t_sac, schematic), benches/model/colchar.sp (cell current, clamp and equalizer conductances, bitline capacitance, extracted column), benches/model/sensechar.sp (phase delay, input conductance, node capacitance, regeneration, latch and driver, schematic) and the wiring of SO and SOB from the extracted netlist; the model in Icarus; the read deck on transistors | met at every corner: the model 3.2% off at tt (1.007 against 1.040 ns), 3.4% at ss_cold (1.979 against 1.914), 5.0% at ff_hot (0.682 against 0.718), 4.2% at sf_cold (1.421 against 1.364), 1.5% at fs_hot (1.321 against 1.342): within the plan's 7% (limit 15) |
+| the model's stages against the transistors | the model bench prints the read deck's stages for the read that sets access (tr_t_*) | the sums agree; the split does not: the model's decision is longer and its latch-and-RD stage shorter than the transistors' (docs/design-notes.md, "The model splits the read differently") |
+| logic bench: rf_ctrl and the model, random writes and reads on both ports against a scoreboard, same-cycle write and read, both ports on one row, reads with the enable low, resets in traffic | benches/logic/logic_tb.sv (two seeds, 4,120 cycles each) | met: 0 failures over 11,482 reads checked |
+| reset test in Icarus | benches/logic/reset_tb.sv on the RTL and on the kit-cell netlist, inputs X through reset | met: 0 unknown output bits after reset, RTL and gates |
+| flow: rf_ctrl through the stock OpenROAD flow, every output at most 0.65 ns after the CLK pin at the slow corner with its real load, slow and fast corners, 5% derate, failing on anything unconstrained or any max slew, capacitance or fanout violation | flow/run_flow.sh | met: setup +0.094 ns (slow; fast +0.402), hold +0.202 ns (fast; slow +0.425), 0 routing violations, 0 max slew, capacitance or fanout violations; outputs 0.51 to 0.56 ns after the CLK pin at the slow corner (flow/run_flow.sh, also `signoff sim ... flow`, 2026-12-23) |
+| the WE register (628 ps at ss_cold in the periphery test against 650) | the flow at the slow corner; tests/cases/ctrl.sp | short in the flow with the first cut's registers and clock tree (-0.14 ns). Fixed: registers chosen in synthesis (sg13g2_dfrbpq_2 on we_q and the addresses, dfrbpq_1 on the rest) and a one-level clock of four buf_8 leaves on the CLK pin, carried into the slice (circuits/maprf_slice.sp, build/rtl/rf_ctrl.sp); three recorded attempts in docs/design-notes.md. The plan's 0.2 ns of slack is not reached (analysis there) |
+| circuit fault that moves a figure of the model | wordline_driver_pmos_decimal: rf_wldrv's output PMOS 0.36 um for 3.6 um | the model's periphery block run sees it (t_wl 0.572 to 0.867 ns at ss_cold, a patched copy, 2026-12-23); the read deck's reads come out wrong and access fails (section Release) |
+| logic fault | port_b_address_from_port_a: port B's address register on RAA | caught by spec:logic_bench (section Release); in a patched copy the bench counted 5,777 failures |
+
 ## Device count
 
 maprf_slice: 1,598 sg13_lv devices (tests/devcount.py, schematic count; the extracted core has
@@ -120,6 +137,24 @@ Q-only flip-flops and the one clock buffer four leaves).
   specification's owner.
 - mc's SAC trim lands 4 ps early at two corners (first cut); mismatch runs on the schematic only,
   as the specification asks, while the extracted decision is slower.
+- The flow's setup slack is +0.094 ns at the slow corner against the plan's 0.2 ns (limit 0): one
+  clock leaf (0.12 to 0.13 ns) and the fastest kit register into we_q's 56 fF (0.41 ns) leave about
+  0.11 ns at best; more needs a lighter we_q (a WEN repeater per half of the columns) or a budget
+  moved from the write select. The fast corner's hold slack, +0.20 ns, rests on the 31 delay cells
+  the flow put on the inputs; the transistor slice has none of them (its inputs come from the
+  bench's buffers half a cycle from any capture).
+- tests/cases/ctrl.sp loads each register output with 10 fF, not the real 27 to 52 fF that the
+  flow's SDC gives: with the real loads the first cut's registers took 734 ps at ss_cold (a copy of
+  the deck, 2026-12-23), the present ones 487 ps with the four leaves. The deck keeps its loads;
+  the flow holds the budget.
+- The model splits the read differently from the transistors (its decision longer, its latch and
+  RD stage shorter, the sums within the row); a model for hold-time use at RD would need the split
+  right.
+- signoff writes "schematic" in spec/values.csv's netlist column and "met on the schematic" in
+  `signoff sim` for rows run on the extracted column (maprf's slice benches, whose rf_colcore is
+  the Magic extraction, netlists/rf_colcore.spice): the project's docs say what each row ran on
+  (scripts/datasheet.py's table, column "simulated on") instead of that column. Nothing fails on
+  it, so it has no pending row.
 
 ## CI
 

@@ -1,0 +1,265 @@
+# maprf datasheet: 16 x 16 register file, one write and two read ports, IHP SG13G2
+
+maprf is a register-file hard macro: 16 words of 16 bits, one write port and two read ports, on
+IHP SG13G2 (sg13_lv devices), for 1.08 to 1.32 V and -20 to 100 C, at 200 MHz at every corner.
+It writes while CLK is high and reads while CLK is low, so a read returns the word written earlier
+in the same cycle, and both read ports may read any rows, the same row too. Its reads are
+current-mode: PMOS clamps hold each read bitline near VDD, an always-on PMOS equalizer sits between
+the two bitlines of a port, and a cross-coupled, phase-controlled sense amplifier decides from the
+cell's current, so the bitlines move by tens of millivolts only.
+
+Every figure below names the run that made it and says what it was simulated on: the **extracted
+column** (the slice of the macro with its drawn core rf_colcore extracted, capacitance only, and
+every other block as its hand-written schematic with junction areas and estimated wire loads), the
+**schematic**, or the **model**. The tables between the "generated" markers are written by
+`python3 scripts/datasheet.py RUN` from a whole `signoff run`: here the release run of commit
+bd9fe97, `signoff run signoff/maprf.toml --release --out build/release/maprf` and `signoff run
+signoff/rf_colcore.toml --out build/release/rf_colcore`, 2026-12-23 (docs/review.md, section
+Release); the rest is written by hand.
+
+## Pins
+
+| pin | dir | meaning |
+|---|---|---|
+| VDD, VSS | supply | one supply, 1.08 to 1.32 V |
+| CLK | in | 200 MHz, 50% duty; inputs are sampled at its rising edge |
+| RST_N | in | asynchronous, active low: clears the input registers; while it is low no write or read is issued; it does not clear the array or RD |
+| WE, WA[3:0], WD[15:0] | in | write enable, address and data, sampled at the rising edge |
+| REA, RAA[3:0] | in | port A's read enable and address, sampled at the rising edge |
+| REB, RAB[3:0] | in | port B's read enable and address, sampled at the rising edge |
+| RDA[15:0], RDB[15:0] | out | read data: valid at most 2.2 ns after the falling CLK edge, held until that port's next read; unknown from power-up until the port's first read |
+| IBIAS | in | clamp reference: the chip draws iclamp (20 uA nominal; the corners take 18 uA at ss_cold and 22 uA at ff_hot, a reference that moves with its resistor) out of this pin |
+
+**IBIAS compliance.** The pin sits 0.34 to 0.43 V above the clamp gate line inside: 0.695 V at
+tt, 0.595 V at ss_cold, 0.802 V at ff_hot, 0.599 V at sf_cold and 0.498 V at fs_hot (the read
+bench's ibias_v, table "Read path" below, with the benches' cascoded kit NMOS mirror as the
+chip's sink, extracted column). A sink that stays saturated down to 0.45 V serves every corner.
+The clamp bias starts slowly after a fast supply ramp: wait 1 us after the supply is up before the
+first read (tests/cases/biasup.sp, schematic: within 5 mV of its value after 254 ns at tt, 359 ns
+at fs_hot and 552 ns at ss_cold).
+
+**Loads.** Each RD drives a kit flip-flop's D pin and about 10 fF of wire in the benches; the
+macro's inputs are the D pins of kit sg13g2_dfrbp_1 registers (rf_ctrl), and CLK drives their
+clock buffer and the timing chain's.
+
+## The cycle
+
+```
+            0            2.5 ns           5 ns
+CLK      ___/~~~~~~~~~~~~~\_______________/~~~~~~
+inputs   =X== held ==X=========================X== next
+            |<- registers capture (rising edge)
+write    ....[== write wordline open ==]..........   row WA written while CLK is high
+read     ..................[= read wordline =]....   rows RAA, RAB read while CLK is low
+SAC      ......................[=== SAC ===]......   sense amplifier on, latch listening
+RDA/RDB  =================old=====XXX=[== new ====   valid <= 2.2 ns after the falling edge
+                               |<- earliest change   (the model's rd_hold_ns)
+                                     |<- access       (the model's access_ns)
+```
+
+Inputs are sampled at the rising edge (rf_ctrl: setup and hold as for the kit's sg13g2_dfrbp_1,
+with the input wiring of the chip). The written word is in the array before the falling edge, so
+the reads of the same cycle return it. RD changes only after a read and holds through cycles
+without a read enable and through a reset. Read access is measured from CLK falling through VDD/2
+at the macro pin to RD crossing VDD/2 at its load, the worse of both ports and both data values.
+
+![read waveforms at tt and ss_cold](read_wave.png)
+
+The read waveform above: scripts/plot_read_wave.py reruns the read bench at tt and ss_cold on the
+extracted column (`signoff sim`, then ngspice on a copy of its deck for the waves) and draws, of
+the reads with both ports on the critical cell's row, the one with the longest port-A access. It
+was drawn from runs of the tree of commit fd58d30 on 2026-12-23, before this issue's change of the
+input registers and their clock (access there 1.032 ns at tt and 1.899 ns at ss_cold, equal to
+that commit's CI figures; a run of the changed tree moved every stage at tt by 8 ps). What it
+shows at ss_cold: the losing sense output climbs to about 0.43 V before the winner takes over,
+1.16 ns from SAC to RD; the bitlines dip by about 90 mV in common when the amplifier's input
+switches open; RD crosses VDD/2 once, with no glitch.
+
+## Rows of the specification
+
+<!-- generated by scripts/datasheet.py: rows -->
+Run: `build/release/maprf` (signoff's verdict: no report.json) and `build/release/rf_colcore` (PASS).
+
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | least margin |  | simulated on |
+|---|---|---|---|---|---|---|---|---|---|
+| function_tt | <= 0 | 0 |  |  |  |  | 0 | met | extracted column |
+| function_corners | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | met | extracted column |
+| access | <= 2.2 ns | 1.04 | 1.914 | 0.718 | 1.364 | 1.341 | 0.286 ns | met | extracted column |
+| swing | <= 60 mV | 45.23 | 33.36 | 49.16 | 29.15 | 41.88 | 10.84 mV | met | extracted column |
+| mismatch_read (40 samples, worst) | <= 0 |  | 0 |  |  |  | 0 | met | schematic |
+| rsnm | >= 120 mV | 224.4 | 240.1 | 179.5 | 244.2 | 156.3 | 36.32 mV | met | schematic |
+| power | <= 3.5 mW | 1.894 |  |  |  |  | 1.606 mW | met | extracted column |
+| access_typ | <= 1.6 ns | 1.04 |  |  |  |  | 0.56 ns | met (stretch) | extracted column |
+| leakage | <= 850 pA |  |  | 31,893 |  |  | -31,043 pA | missed (stretch) | extracted column |
+| model_access | <= 15 % | 3.189 | 3.405 | 4.954 | 4.157 | 1.528 | 10.05 % | met | model against the extracted column |
+| logic_bench | <= 0 | 0 |  |  |  |  | 0 | met | RTL and model (Icarus) |
+| logic_reset | <= 0 | 0 |  |  |  |  | 0 | met | RTL and kit-cell netlist (Icarus) |
+| flow_setup | >= 0 ns | 0.0943 |  |  |  |  | 0.0943 ns | met | routed rf_ctrl (OpenROAD, OpenSTA) |
+| flow_hold | >= 0 ns | 0.202 |  |  |  |  | 0.202 ns | met | routed rf_ctrl (OpenROAD, OpenSTA) |
+| flow_routing | <= 0 | 0 |  |  |  |  | 0 | met | routed rf_ctrl (OpenROAD) |
+| column_swing | <= 60 mV | 44.52 | 32.05 | 48.57 | 28.54 | 41.08 | 11.43 mV | met | extracted column alone |
+<!-- end rows -->
+
+Stretch rows gate nothing. Leakage misses its stretch limit by far: the 16 cells of a column alone
+leak several times the 850 pA a bit at ff_hot (design review R2), so no resizing reaches it; a
+standby mode (array source bias, gated periphery) is later work.
+
+![access over the five corners](access_corners.png)
+
+Access over the five corners, transistors and model (scripts/plot_access.py, from the run named
+in the table above).
+
+## Read path
+
+<!-- generated by scripts/datasheet.py: read -->
+Run: `build/release/maprf`, bench read (extracted column).
+
+| corner | access ns | swing mV | decision to wordline fall ps | SAC after wordline ps | clamp current uA | IBIAS pin V | sink error % |
+|---|---|---|---|---|---|---|---|
+| tt | 1.04 | 45.23 | 716.7 | 156.1 | 56.98 | 0.695 | 0.381 |
+| ss_cold | 1.914 | 33.36 | 371.3 | 216.9 | 28.24 | 0.595 | 0.17 |
+| ff_hot | 0.718 | 49.16 | 844.2 | 124.4 | 64.37 | 0.802 | 0.891 |
+| sf_cold | 1.364 | 29.15 | 567.3 | 180.4 | 40.18 | 0.599 | 0.192 |
+| fs_hot | 1.341 | 41.88 | 975.7 | 202.9 | 46.24 | 0.498 | 0.272 |
+<!-- end read -->
+
+"Decision to wordline fall" is the time from the sense outputs splitting past VDD/2 to the read
+wordline falling through VDD/2, after which the cell's current stops (design review R6); the plan
+asks 30% of the read pulse there at every corner.
+
+## Function at every corner
+
+<!-- generated by scripts/datasheet.py: function -->
+Runs: `build/release/maprf` (rw, extracted column in the slice) and `build/release/rf_colcore` (colread, the extracted column alone).
+
+| corner | rw wrong reads | rw reads | write select margin ps | colread swing mV | colread decision ps |
+|---|---|---|---|---|---|
+| tt | 0 | 92 | 677.9 | 44.52 | 420.8 |
+| ss_cold | 0 | 92 | 716.3 | 32.05 | 993.5 |
+| ff_hot | 0 | 92 | 688.6 | 48.57 | 246.6 |
+| sf_cold | 0 | 92 | 671.6 | 28.54 | 662.8 |
+| fs_hot | 0 | 92 | 920.1 | 41.08 | 539.6 |
+<!-- end function -->
+
+## Power and leakage
+
+<!-- generated by scripts/datasheet.py: power -->
+Run: `build/release/maprf`, benches power (tt) and leak (ff_hot), extracted column.
+
+| figure | value | unit |
+|---|---|---|
+| supply power, tt, 200 MHz, all ports, random data | 1.894 | mW |
+|   of it: one column (VDDC), times 16 | 81.86 | uW a column |
+|   of it: shared periphery and bias (VDDP, VDDB) | 0.559 | mW |
+| standby leakage, ff_hot, a bit | 31,893 | pA |
+|   IBIAS reference current (taken out) | 22.2 | uA |
+|   the cells | 6,384 | pA a bit |
+|   the column periphery (two rf_sense, rf_wrdrv, data register) | 10,662 | pA a bit |
+|   the shared periphery and the bias | 14,847 | pA a bit |
+|   of which rf_bias's level shift | 4,269 | pA a bit |
+<!-- end power -->
+
+Power is 16 times one column's supply plus the shared periphery and the bias (the simulated slice
+holds one full column; the other 15 are their measured pin loads). Leakage is (16 I(VDDC) +
+I(VDDP) + I(VDDB) - I(IBIAS)) / 256 in standby, with the reference current drawn out of IBIAS
+printed apart.
+
+## Mismatch
+
+<!-- generated by scripts/datasheet.py: mismatch -->
+Run: `build/release/maprf`, bench mc, ss_cold (ss, 1.08 V, -20 C), 40 mismatch samples with fixed seeds, schematic: 0 wrong reads; decision (SAC at 50% to the split past VDD/2) 504 to 648 ps, mean 562 ps, sigma 39 ps; bitline swing 27.7 to 34.9 mV.
+<!-- end mismatch -->
+
+![read butterfly](read_butterfly.png)
+
+The read butterfly (scripts/plot_butterfly.py: the rsnm bench's two halves of a cell with both read
+ports on, schematic, at tt and fs_hot, the worst corner) with the largest square of each lobe.
+
+## Sweep corners
+
+docs/sweeps.md (`make sweeps`, extracted column, commit f570f7d): at ss, 1.08 V and 100 C, 0 wrong
+reads, access 1.716 ns and swing 31.8 mV; at ff, 1.32 V and -20 C, 0 wrong reads, access 0.672 ns
+and swing 55.4 mV (the largest swing met, against the 60 mV limit). At 1.08 V the devices sit
+near their zero-temperature-coefficient point, so the slow corner is as slow hot as cold.
+
+## Stability and start-up
+
+The macro has no feedback amplifier and no self-biased block: the clamps' bias is set by the
+external IBIAS current alone, and rf_bias has no start-up circuit. So no stability or start-up row
+applies. rf_bias does close a local two-transistor loop (its master's gate is taken through a
+level-shift PMOS from the pin, design review R1); it is not an amplifier, and its settling after a
+fast supply ramp is shown by tests/cases/biasup.sp (section Pins), not by a row.
+
+## The model
+
+model/maprf.sv is a timed SystemVerilog model of the macro for the chip's own simulations. It
+holds the real input registers (rtl/rf_ctrl.sv), the 16 x 16 array written in the high phase, the
+two read ports reading in the low phase, RD held until the port's next read, and X on RD for a
+read with an unknown enable or address (a write with an unknown enable or address makes the whole
+array X). Its read access is the sum of its stages, written as equations in
+model/maprf_timing.svh:
+
+    t_access = t_wl + max(t_sac, 0) + t_s + t_dec + t_out
+    dv_in    = i_cell / (g_c + 2 g_eq + g_in),   di = g_in dv_in
+    t_dec    = tau ln(1 + c v_sw / (tau di)),   c = c_so + c_so_w,  tau = c / g_m,  v_sw = VDD / 2
+
+with each parameter from block runs at the corner (the periphery, the extracted column, the sense
+amplifier; model/maprf_timing.svh says which). model/maprf_params.svh holds one entry of parameters
+a corner, copied by `python3 benches/model/run.py --table RUN...` from the model bench's block runs;
+compile with `iverilog -g2012 -I model model/maprf.sv rtl/rf_ctrl.sv` and choose the corner with
+the parameter CORNER ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot").
+
+<!-- generated by scripts/datasheet.py: model -->
+Run: `build/release/maprf`, bench model (the model in Icarus; the transistors: the read deck on the extracted column).
+
+| corner | model access ns | transistor access ns | error % | wordline ns (model / transistors) | SAC lag ns | SAC to decision ns | decision to RD ns | model swing at SAC mV |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.007 | 1.04 | 3.189 | 0.343 / 0.329 | 0.156 / 0.158 | 0.348 / 0.3 | 0.16 / 0.253 | 40.13 |
+| ss_cold | 1.979 | 1.914 | 3.405 | 0.572 / 0.53 | 0.216 / 0.219 | 0.916 / 0.939 | 0.275 / 0.226 | 27.37 |
+| ff_hot | 0.682 | 0.718 | 4.954 | 0.234 / 0.233 | 0.125 / 0.125 | 0.213 / 0.193 | 0.11 / 0.167 | 46.17 |
+| sf_cold | 1.421 | 1.364 | 4.157 | 0.419 / 0.405 | 0.181 / 0.182 | 0.612 / 0.619 | 0.21 / 0.159 | 24.96 |
+| fs_hot | 1.321 | 1.341 | 1.528 | 0.449 / 0.427 | 0.202 / 0.205 | 0.465 / 0.383 | 0.205 / 0.326 | 37.65 |
+
+Parameters from the block runs:
+
+| corner | i_cell uA | g_c mS | g_eq mS | c_bl fF | g_in mS | di uA | c_so fF | c_so_w fF | tau_r ns | t_s ns |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 59.11 | 0.962 | 0.347 | 82.85 | 0.331 | 9.84 | 8.169 | 6.258 | 0.0791 | 0.07 |
+| ss_cold | 33.56 | 0.829 | 0.269 | 109.3 | 0.338 | 6.653 | 6.155 | 6.258 | 0.767 | 0.14 |
+| ff_hot | 82.2 | 1.161 | 0.453 | 58.09 | 0.397 | 13.25 | 6.924 | 6.258 | 0.0404 | 0.04 |
+| sf_cold | 38.5 | 1.036 | 0.362 | 105.6 | 0.381 | 6.848 | 6.245 | 6.258 | 0.214 | 0.1 |
+| fs_hot | 46.4 | 0.904 | 0.265 | 86 | 0.269 | 7.337 | 7.106 | 6.258 | 0.127 | 0.075 |
+<!-- end model -->
+
+The model has no power, no analog failure mode (read disturb, write or sense margin, mismatch)
+and no timing check on the pins; the chip's static timing checks the inputs against rf_ctrl's
+registers.
+
+## Logic
+
+<!-- generated by scripts/datasheet.py: logic -->
+Run: `build/release/maprf`, benches logic and flow.
+
+| figure | value |
+|---|---|
+| logic bench failures | 0 |
+| outputs unknown after reset | 0 |
+| setup slack, worst of slow and fast, 5% derate (ns) | 0.0943 |
+| hold slack, worst of slow and fast, 5% derate (ns) | 0.202 |
+| routing violations | 0 |
+<!-- end logic -->
+
+The logic's bench (benches/logic/) drives the model with rf_ctrl inside: seeded random writes and
+reads on both ports against a scoreboard, reads of the row written in the same cycle, both ports
+on one row; the reset test runs in Icarus on the RTL and on the kit-cell netlist. The flow
+(flow/run_flow.sh) takes rf_ctrl through the kit's stock OpenROAD flow and times it at the slow
+and the fast corner with a 5% derate, every output constrained to 0.65 ns after CLK with its real
+load.
+
+## Layout
+
+![rf_colcore layout](rf_colcore_layout.png)
+
+rf_colcore, the read column drawn by layout/rf_colcore.py: 7.20 x 56.37 um, 16 cells of 7.20 x
+1.60 um and port A's sense path at the foot, DRC clean and LVS matched
+(`signoff run signoff/rf_colcore.toml`, the run named in the rows table).
