@@ -316,3 +316,13 @@ C`, 2026-12-22, unless named otherwise).
 ### OpenROAD crashed on a violation count (flow/sta.tcl)
 - Failed: sta::max_fanout_violation_count stopped OpenROAD 26Q2 with signal 11.
 - Fix: the script counts the violations from report_check_types' output.
+
+### Two faults on the read bench ran past signoff's hour (signoff/maprf.toml)
+- Failed: in the release run of 2026-12-23, wordline_driver_pmos_decimal (aimed at access) and
+  write_row8_on_row0_select each reran read at five corners; beside three other faults, signoff
+  gave each planted copy about two cores, and neither finished within its 60 minutes for a fault:
+  faults ERROR, 3 of 5 caught (their read runs at four corners had finished: 7 or 8 wrong reads
+  at tt, ss_cold and sf_cold for the first, the row 8 misread for the second).
+- Cause: ten read runs of 10 to 14 minutes on the share of cores a fault gets.
+- Fix: wordline_driver_pmos_decimal aims at function_tt (rw at tt alone, one run), so
+  write_row8_on_row0_select's five read runs keep their cores.

@@ -110,7 +110,7 @@ docs/datasheet.md, written from that run by scripts/datasheet.py.
 | reset test in Icarus | benches/logic/reset_tb.sv on the RTL and on the kit-cell netlist, inputs X through reset | met: 0 unknown output bits after reset, RTL and gates |
 | flow: rf_ctrl through the stock OpenROAD flow, every output at most 0.65 ns after the CLK pin at the slow corner with its real load, slow and fast corners, 5% derate, failing on anything unconstrained or any max slew, capacitance or fanout violation | flow/run_flow.sh | met: setup +0.094 ns (slow; fast +0.402), hold +0.202 ns (fast; slow +0.425), 0 routing violations, 0 max slew, capacitance or fanout violations; outputs 0.51 to 0.56 ns after the CLK pin at the slow corner (flow/run_flow.sh, also `signoff sim ... flow`, 2026-12-23) |
 | the WE register (628 ps at ss_cold in the periphery test against 650) | the flow at the slow corner; tests/cases/ctrl.sp | short in the flow with the first cut's registers and clock tree (-0.14 ns). Fixed: registers chosen in synthesis (sg13g2_dfrbpq_2 on we_q and the addresses, dfrbpq_1 on the rest) and a one-level clock of four buf_8 leaves on the CLK pin, carried into the slice (circuits/maprf_slice.sp, build/rtl/rf_ctrl.sp); three recorded attempts in docs/design-notes.md. The plan's 0.2 ns of slack is not reached (analysis there) |
-| circuit fault that moves a figure of the model | wordline_driver_pmos_decimal: rf_wldrv's output PMOS 0.36 um for 3.6 um | the model's periphery block run sees it (t_wl 0.572 to 0.867 ns at ss_cold, a patched copy, 2026-12-23); the read deck's reads come out wrong and access fails (section Release) |
+| circuit fault that moves a figure of the model | wordline_driver_pmos_decimal: rf_wldrv's output PMOS 0.36 um for 3.6 um | the model's periphery block run sees it (t_wl 0.572 to 0.867 ns at ss_cold, a patched copy, 2026-12-23); on transistors the reads come out wrong (read, patched copy: 7 wrong at tt, 8 at ss_cold); the fault aims at function_tt (rw at tt alone), see section Release |
 | logic fault | port_b_address_from_port_a: port B's address register on RAA | caught by spec:logic_bench (section Release); in a patched copy the bench counted 5,777 failures |
 
 ## Device count
