@@ -326,3 +326,7 @@ C`, 2026-12-22, unless named otherwise).
 - Cause: ten read runs of 10 to 14 minutes on the share of cores a fault gets.
 - Fix: wordline_driver_pmos_decimal aims at function_tt (rw at tt alone, one run), so
   write_row8_on_row0_select's five read runs keep their cores.
+- Then: write_row8_on_row0_select aims at function_tt too. With five faults planted at once each
+  copy ran about one read at a time (its read runs finished 10 to 14 minutes apart), so five read
+  runs cannot fit signoff's hour; its first aim, rw at tt (design review R3), is one run of about
+  27 minutes.

@@ -113,6 +113,29 @@ docs/datasheet.md, written from that run by scripts/datasheet.py.
 | circuit fault that moves a figure of the model | wordline_driver_pmos_decimal: rf_wldrv's output PMOS 0.36 um for 3.6 um | the model's periphery block run sees it (t_wl 0.572 to 0.867 ns at ss_cold, a patched copy, 2026-12-23); on transistors the reads come out wrong (read, patched copy: 7 wrong at tt, 8 at ss_cold); the fault aims at function_tt (rw at tt alone), see section Release |
 | logic fault | port_b_address_from_port_a: port B's address register on RAA | caught by spec:logic_bench (section Release); in a patched copy the bench counted 5,777 failures |
 
+## Release
+
+`signoff run signoff/maprf.toml --release --out build/release/maprf` on the tree of commit bd9fe97
+(2026-12-23, started 04:24 UTC, 8 cores, beside `signoff run signoff/rf_colcore.toml --out
+build/release/rf_colcore -j 2`): **SIGNOFF FAIL**, for the faults check alone. lock passed; spec
+13 of 13 items passed in 2,549 s (every binding row met at every corner, none pending; the
+stretch row leakage missed at 31,893 pA a bit, access_typ met at 1.040 ns); faults ERROR, 3 of 5
+caught in 3,603 s: port_b_address_from_port_a by logic_bench (5,777 failures),
+read_pass_as_pulldown by rsnm (21.1 mV at ff_hot), sense_switch_on_sac by mismatch_read (4 wrong
+in every sample); wordline_driver_pmos_decimal and write_row8_on_row0_select, each rerunning read
+at five corners on the two or so cores a planted copy gets, had not finished after signoff's 60
+minutes for a fault (their finished read runs had all seen the fault: 7 or 8 wrong reads at tt,
+ss_cold and sf_cold, and row 8's misread at four corners). The fix: both aim at function_tt, rw at
+tt alone (each copy ran its read runs about one at a time). The release run was not
+repeated after it: the session's time went to CI's whole run of the fixed tree (section CI), which
+runs the same checks without --release. rf_colcore's run: SIGNOFF PASS (DRC, LVS, pex,
+column_swing at every corner, the layout fault caught).
+
+What stands: nothing of the specification is open in signoff/pending; the release is blocked by
+no row. Below the plan, not the limits: F8's 30% at ss_cold (24%), the flow's 0.2 ns of slack
+(0.094), the plan's 1.7 ns of access at ss_cold (1.914) and the stretch leakage (section Open for
+the next review).
+
 ## Device count
 
 maprf_slice: 1,598 sg13_lv devices (tests/devcount.py, schematic count; the extracted core has
