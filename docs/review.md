@@ -5,8 +5,10 @@ sections "Ordinary operation", "Limits, errors and mode changes" and "Budgets"),
 review of the plan (cases 1 and 2) and to the review of the first cut (R1 to R6). For each: the
 bench or run that shows it, and its result now, or the issue that will show it.
 
-Unless a line names another run, every figure here comes from CI's whole run (`.ci/run` on a clean
-clone of commit 2fbf68c, 2026-12-22/23, section CI below): the slice benches (rw, read, power,
+Unless a line or section names another run, every figure here comes from CI's whole run of commit
+2fbf68c (`.ci/run` on a clean clone, 2026-12-22/23); the sections of issue 7 (The model, the logic
+and the flow; Release) name the release run of 2026-12-23, whose figures moved by a few ps with
+that issue's registers and clock (access at tt 1.032 to 1.040 ns, at ss_cold 1.900 to 1.914 ns): the slice benches (rw, read, power,
 leak) simulate the **extracted** column rf_colcore (layout/rf_colcore.py, capacitance extracted
 by signoff) with every other block as its **schematic** (hand-written SPICE, junction areas,
 estimated wire loads on the decoder, wordline and shared nets); mc and rsnm are **schematic**, as
@@ -181,20 +183,15 @@ Q-only flip-flops and the one clock buffer four leaves).
 
 ## CI
 
-`.ci/run` on a clean clone of commit 2fbf68c, with CI=true, an empty HOME and no standard input
-(2026-12-23, 8 cores, alone on the machine): 77 minutes, and **not green**. `signoff run
-signoff/maprf.toml`: SIGNOFF OPEN; lock passed; spec 7 of 13 items passed in 2,346 s, the 6 open
-all listed (model, logic and flow rows with no bench yet); faults 3 of 3 caught in 2,277 s
-(read_pass_as_pulldown on rsnm, sense_switch_on_sac on mismatch_read, write_row8_on_row0_select on
-access); make test 3 passed, 0 failed. `signoff run signoff/rf_colcore.toml` then stopped with
-SIGNOFF ERROR: build/signoff/rf_colcore held files that signoff did not write (maprf's run had
-extracted rf_colcore there), so CI exited 1. Fixed in .ci/run: each configuration reports into
-its own folder (`--out build/ci/NAME`); that configuration's run was repeated on the same clone after
-maprf's run, with the fixed .ci/run's `--out build/ci/rf_colcore`: SIGNOFF PASS (DRC, LVS, pex,
-column_swing at every corner, the layout fault caught; spec in 89 s). CI's whole run was not repeated after the fix: there was no time
-left in the session; the CI of the submission is the next whole run. An earlier run on the
-same tree minus the sweep and layout-helper commits (1897d7b), beside `make sweeps`, stopped rw at
-its 30-minute time-out at every corner: rw's time-out is now 60 minutes.
+`.ci/run` on a clean clone of commit ec8589b, with CI=true, an empty HOME and no standard input
+(2026-12-23, 8 cores, alone on the machine): started 06:21 UTC. When this was written (07:27) the specification had passed (13 of 13 items in
+2,943 s) and the faults were running; the rest of the run is in the closing note of issue 7 or in
+the next revision of this section.
 
-The 30-minute aim is far off: rw takes about 26 minutes a corner and the faults rerun read at five
-corners (about 10 minutes each) and mc's 40 samples after the specification's runs.
+The 30-minute aim is far off: rw takes about 27 minutes a corner, the model bench reruns the read
+deck at every corner (13 to 15 minutes each), and the faults rerun rw at tt (two of them) and
+mc's 40 samples after the specification's runs, each planted copy on about one core.
+
+The first whole run of issue 7 (commit f3e2a4c, started 06:15) was stopped after a few minutes:
+the release run had just shown that write_row8_on_row0_select's five read runs cannot fit
+signoff's hour beside four other faults, and commit ec8589b re-aims it.
