@@ -184,13 +184,14 @@ Q-only flip-flops and the one clock buffer four leaves).
 ## CI
 
 `.ci/run` on a clean clone of commit ec8589b, with CI=true, an empty HOME and no standard input
-(2026-12-23, 8 cores, alone on the machine): started 06:21 UTC. When this was written (07:27) the specification had passed (13 of 13 items in
-2,943 s) and the faults were running; the rest of the run is in the closing note of issue 7 or in
-the next revision of this section.
+(2026-12-23, 8 cores, alone on the machine): 79 minutes, exit 0 (green). `signoff run signoff/maprf.toml`: SIGNOFF PASS maprf: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals; lock passed; spec 13 of 13 items passed in 2,943 s; faults pass in 1728 s (port_b_address_from_port_a pass: caught by spec:logic_bench: 5777 (at most 0) at tt; read_pass_as_pulldown pass: caught by spec:rsnm: 21.1313 mV (at least 120) at ff_hot; 5 values from 21.131 to 174.76, ; write_row8_on_row0_select pass: caught by spec:function_tt: 1 (at most 0) at tt; wordline_driver_pmos_decimal pass: caught by spec:function_tt: 17 (at most 0) at tt; sense_switch_on_sac pass: caught by spec:mismatch_read: 4 (at most 0) at ss_cold sample 1; 40 values from 4 to 4, 40). `signoff run signoff/rf_colcore.toml`: SIGNOFF PASS rf_colcore: 6 passed; not applicable: lef, rebuilt, goals. make test: 3 passed, 0 failed.
 
 The 30-minute aim is far off: rw takes about 27 minutes a corner, the model bench reruns the read
 deck at every corner (13 to 15 minutes each), and the faults rerun rw at tt (two of them) and
 mc's 40 samples after the specification's runs, each planted copy on about one core.
+
+SIGNOFF PASS for maprf means every check passed: the release's bars were not run on this tree
+(the release run above was not repeated).
 
 The first whole run of issue 7 (commit f3e2a4c, started 06:15) was stopped after a few minutes:
 the release run had just shown that write_row8_on_row0_select's five read runs cannot fit
