@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Writes the slice benches of maprf: benches/rw.sp, read.sp, power.sp and leak.sp.
+"""Writes the slice benches of maprf: benches/rw.sp, read.sp, power.sp and leak.sp, and the model
+bench's transistor deck benches/model/access.sp (the read deck's access case alone).
 
 The four decks share one frame (supplies, the slice, input drivers, load flip-flops) and differ
 in their cycle sequence and in what they measure. Each cycle is a write-port and two read-port
@@ -27,6 +28,7 @@ from pathlib import Path
 PERIOD = 5.0          # ns
 T0 = 40.0             # first rising edge, ns: the clamp bias settles after the supply ramp (R1)
 EDGE = 0.05           # ns, PWL edges
+TMAX = "50p"          # the transient solver's largest step
 ROWS = 16
 COLUMN = 15           # the simulated column is the last one, farthest from the wordline drivers
 CRIT_ROW = 15         # the critical row, farthest from the sense amplifiers
@@ -55,33 +57,40 @@ class Op:
 
 
 def rw_sequence():
-    """The write-read pattern (47 cycles).
+    """The write-read pattern (34 cycles).
 
     cycle 0: row 15 written with its checkerboard bit and read on both ports (warm-up, not
         scored: the latches start unknown).
-    phase 1 (16 cycles): row r written with the checkerboard, A and B read row r in the same
-        cycle (write-through, one row on both ports, back-to-back opposite data).
-    phase 2 (16 cycles): the inverse written in the order 1,0,3,2,...,15,14; A reads the row
-        just written; B reads a row not yet rewritten (its old value, written 16 to 30 cycles
-        before) - ports on different rows - so a write that also lands on another row, as from a
-        decoder that ignores an address bit, is seen (review of the plan, second round, case 1).
-    phase 3 (14 cycles): no write; both ports read the rows whose inverse B has not read yet.
-    Every scored read follows a read of the opposite value on that port.
+    phase 1 (16 cycles): row r written with the checkerboard in the order 0, 1, ..., 15, A and B
+        read row r in the same cycle (write-through, one row on both ports, back-to-back opposite
+        data: neighbouring rows hold opposite bits).
+    phase 2 (16 cycles): the inverse written in the order 1, 0, 3, 2, ..., 15, 14; A reads the row
+        just written (write-through); B reads the row written the cycle before (ports on different
+        rows), but in cycle 2 of the phase, where it reads row 8's old value, the checkerboard, one
+        cycle after row 0 took its inverse: a write that also lands on row 8 (row 0's partner in
+        address bit A3, as from a wordline driver on the wrong select) makes that read wrong
+        (review of the plan, second round, case 1; design review R3).
+    last cycle: no write; both ports read row 15 (B's last inverse).
+    Every row is read on both ports at both values; every scored read follows a read of the
+    opposite value on that port (neighbouring rows hold opposite bits, and the inverse phase
+    starts on the value opposite to the last checkerboard read). The checkerboard and inverse are
+    written and read in 34 cycles (47 before: phase 2's reads of old values and a third phase of
+    14 read cycles are folded into B's reads of phase 2).
     """
     ops = [Op(write=(15, checker(15)), a=(15, False), b=(15, False))]
     for r in range(ROWS):
         ops.append(Op(write=(r, checker(r)), a=(r, True), b=(r, True)))
-    order = [p ^ 1 for p in range(ROWS)]
+    order = [p ^ 1 for p in range(ROWS)]              # 1, 0, 3, 2, ..., 15, 14
     for p, k in enumerate(order):
-        if p <= 13:
-            b = p + 2
-        elif p == 14:
-            b = 13
+        if p in (0, 1, 3):
+            b = k                                      # rows 1, 0, 2: write-through on both ports
+        elif p == 2:
+            b = 8                                      # row 8's old value, after row 0's write
         else:
-            b = 14
+            b = p - 1                                  # rows 3 to 14, each written one or two
+                                                       # cycles before (or in this one)
         ops.append(Op(write=(k, 1 - checker(k)), a=(k, True), b=(b, True)))
-    for r in [1, 0, 3, 2, 5, 4, 7, 6, 9, 8, 11, 10, 15, 12]:
-        ops.append(Op(a=(r, True), b=(r, True)))
+    ops.append(Op(a=(15, True), b=(15, True)))
     return ops
 
 
@@ -142,6 +151,7 @@ class Deck:
         self.lines = []
         self.meas = []
         self.saves = set()
+        self.pct = []          # per scored read: decision margin, % of the wordline pulse
 
     # --- stimulus -------------------------------------------------------------------------
     def t(self, n):
@@ -230,13 +240,22 @@ class Deck:
             s = 1 if exp else -1
             # the read row's wordline falling after this cycle's falling CLK edge (a search from a
             # time, not an edge count: supply-ramp glitches would shift a count)
-            self.add(f".meas tran d{port}{n} find par('v({so})-v({sob})') when v({rwl})={{vdd/2}} fall=1 td={self.t(n) + PERIOD / 2:.3f}n")
+            self.add(f".meas tran d{port}{n} find v(sd{port}) when v({rwl})={{vdd/2}} fall=1 td={self.t(n) + PERIOD / 2:.3f}n")
             self.add(f".meas tran q{port}{n} find v({q}) at={self.t(n + 1) + 1.0:.3f}n")
             qbad = f"(q{port}{n} < vdd/2)" if exp else f"(q{port}{n} > vdd/2)"
             self.add(f".meas tran e{port}{n} param='max(({s}*d{port}{n} < vdd/2), {qbad})'")
             errs.append(f"e{port}{n}")
             nreads += 1
             self.saves.update({f"v({so})", f"v({sob})", f"v({rwl})", f"v({q})"})
+            # the decision's margin as a share of the read wordline's pulse (design review R6 and
+            # R9; the plan asks >= 30%): the wordline's fall less the decision, over the pulse
+            # width, both at VDD/2 after this cycle's falling CLK edge
+            td = f"{self.t(n) + PERIOD / 2:.3f}n"
+            self.add(f".meas tran kdc{port}{n} when v(asd{port})={{vdd/2}} rise=1 td={td}")
+            self.add(f".meas tran kwr{port}{n} when v({rwl})={{vdd/2}} rise=1 td={td}")
+            self.add(f".meas tran kwf{port}{n} when v({rwl})={{vdd/2}} fall=1 td={td}")
+            self.add(f".meas tran kpc{port}{n} param='(kwf{port}{n}-kdc{port}{n})/(kwf{port}{n}-kwr{port}{n})*100'")
+            self.pct.append(f"kpc{port}{n}")
         return errs, nreads
 
     def sum_param(self, name, terms, fn="+"):
@@ -276,11 +295,11 @@ class Deck:
             if op.write and new != cur:
                 tn = f"{self.t(n):.3f}n"
                 self.add(f".meas tran tpw{n} when v(xs.pw)={{vdd/2}} rise=1 td={tn}")
-                self.add(f".meas tran tsr{n} when v(xs.selw{new})={{vdd/2}} rise=1 td={tn}")
-                self.add(f".meas tran tsf{n} when v(xs.selw{cur})={{vdd/2}} fall=1 td={tn}")
+                self.add(f".meas tran tsr{n} when v(xs.xrows.selw{new})={{vdd/2}} rise=1 td={tn}")
+                self.add(f".meas tran tsf{n} when v(xs.xrows.selw{cur})={{vdd/2}} fall=1 td={tn}")
                 self.add(f".meas tran m{n} param='(tpw{n}-max(tsr{n},tsf{n}))*1e12'")
                 margins.append(f"m{n}")
-                self.saves.update({"v(xs.pw)", f"v(xs.selw{new})", f"v(xs.selw{cur})"})
+                self.saves.update({"v(xs.pw)", f"v(xs.xrows.selw{new})", f"v(xs.xrows.selw{cur})"})
             cur = new
         return margins
 
@@ -305,11 +324,14 @@ class Deck:
         L.append("VMIB ibias ibs 0")
         L.append("XSINK ibs vio 0 ibias_sink")
         L.append("* CLK at 200 MHz, 50 ps edges, through a kit buffer; the pin is clk")
+        # the clock starts one cycle before cycle 0 (its first rising edge at T0 - 5 ns): while the
+        # bias settles nothing else moves, and the solver takes long steps
+        t_ck = T0 - PERIOD
         if clk_stop is None:
-            L.append("VCLK clk_in 0 PULSE(0 {vdd} 0 50p 50p 2.45n 5n)")
+            L.append(f"VCLK clk_in 0 PULSE(0 {{vdd}} {t_ck:.3f}n 50p 50p 2.45n 5n)")
         else:
             pts = ["0 0"]
-            t = 0.0
+            t = t_ck
             while t < clk_stop - 1e-9:
                 pts.append(f"{t:.3f}n 0 {t + EDGE:.3f}n {{vdd}} {t + PERIOD / 2:.3f}n {{vdd}} {t + PERIOD / 2 + EDGE:.3f}n 0")
                 t += PERIOD
@@ -326,8 +348,21 @@ class Deck:
         L.append("XLB qb qbn clk rdb vio vio 0 sg13g2_dfrbp_1")
         L.append("XCWA rda 0 cparasitic c=10f")
         L.append("XCWB rdb 0 cparasitic c=10f")
+        L.append("* measuring nodes (B sources on nodes of their own, loading nothing; ngspice takes at most")
+        L.append("* 99 par() expressions in measures): each port's sense outputs' difference, its magnitude,")
+        L.append("* and the bitlines' difference's magnitude")
+        for port in ("a", "b"):
+            so, sob = SO[port]
+            b1, b2 = RBL[port]
+            L.append(f"Bsd{port} sd{port} 0 V=v({so})-v({sob})")
+            L.append(f"Basd{port} asd{port} 0 V=abs(v({so})-v({sob}))")
+            L.append(f"Bbld{port} bld{port} 0 V=abs(v({b1})-v({b2}))")
+            self.saves.update({f"v(sd{port})", f"v(asd{port})", f"v(bld{port})"})
         L.append("")
-        L.append(f".tran 10p {t_end:.3f}n")
+        # output every 10 ps; the solver's largest step 50 ps (its default would be the 10 ps
+        # output step: in the quiet parts of each cycle that doubled the run time, for figures
+        # within ... of the 10 ps runs, docs/review.md, section CI's time)
+        L.append(f".tran 10p {t_end:.3f}n 0 {TMAX}")
         return t_end
 
     def write(self, path):
@@ -341,14 +376,15 @@ def rw_deck():
     errs, nreads = d.check_reads()
     d.sum_param("errors", errs)
     d.add(f".meas tran reads param='{nreads}'")
+    d.sum_param("margin_pct", d.pct, fn="min")
     margins = d.wsel_margin()
     d.sum_param("wsel_margin_ps", margins, fn="min")
     return d
 
 
-def read_deck():
-    d = Deck("read: access, bitline swing, decision margin, SAC lag, clamp and bias currents (critical cell)",
-             read_sequence())
+def read_deck(title="read: access, bitline swing, decision margin, SAC lag, clamp and bias currents (critical cell)",
+              ops=None):
+    d = Deck(title, read_sequence() if ops is None else ops)
     d.frame()
     errs, nreads = d.check_reads()
     d.sum_param("errors", errs)
@@ -383,13 +419,13 @@ def read_deck():
         acc.append(f"accn{port}{n}")
         # swing: the largest bitline difference while the port reads
         b1, b2 = RBL[port]
-        d.add(f".meas tran sw{port}{n} max par('abs(v({b1})-v({b2}))') from={tf:.3f}n to={tf + PERIOD / 2:.3f}n")
+        d.add(f".meas tran sw{port}{n} max v(bld{port}) from={tf:.3f}n to={tf + PERIOD / 2:.3f}n")
         d.add(f".meas tran swm{port}{n} param='sw{port}{n}*1e3'")
         swing.append(f"swm{port}{n}")
         d.saves.update({f"v({b1})", f"v({b2})", f"v({rd})", "v(clk)"})
         # decision to the end of the cell current: the read row's wordline falling through VDD/2
         # (F8, design review R6; SAC falls 130 to 220 ps later, after the bitlines have flattened)
-        d.add(f".meas tran tdc{port}{n} when par('abs(v({so})-v({sob}))')={{vdd/2}} rise=1 td={tf:.3f}n")
+        d.add(f".meas tran tdc{port}{n} when v(asd{port})={{vdd/2}} rise=1 td={tf:.3f}n")
         d.add(f".meas tran twf{port}{n} when v({wl[port]}{row})={{vdd/2}} fall=1 td={tf:.3f}n")
         d.add(f".meas tran mg{port}{n} param='(twf{port}{n}-tdc{port}{n})*1e12'")
         margin.append(f"mg{port}{n}")
@@ -411,6 +447,7 @@ def read_deck():
     d.add(".meas tran access_ns param='access_max_ns*(1-2*(errors > 0))'")
     d.sum_param("swing_mv", swing, fn="max")
     d.sum_param("margin_ps", margin, fn="min")
+    d.sum_param("margin_pct", d.pct, fn="min")
     d.sum_param("sac_lag_ps", lag, fn="min")
     d.sum_param("sac_lag_max_ps", lag, fn="max")
     # the slowest read's stages: far-column RWL at 50%, SAC at 50%, decision (|SO-SOB| = VDD/2)
@@ -436,6 +473,16 @@ def read_deck():
     d.add(".meas tran sink_err_pct param='(isink/iclamp-1)*100'")
     d.saves.update({"v(ibias)", "i(vmib)"})
     return d
+
+
+def access_deck():
+    """The model bench's transistor side (benches/model/run.py): the read deck's first seven
+    cycles alone, the access case that the model's bench (benches/model/model_tb.sv) reads: the
+    critical cell with both ports on its row, written and read in one cycle and read again, at
+    both values, each read after a read of the opposite value. Same frame, same measures; 77 ns
+    of transient in place of 137."""
+    return read_deck("access: the read deck's access case (both ports on the critical cell), for the model bench",
+                     read_sequence()[:7])
 
 
 def power_deck():
@@ -497,10 +544,94 @@ def leak_deck():
     return d
 
 
+def rowsel_deck():
+    """benches/rowsel.sp: the row periphery alone (circuits/rf_rows.sp: three rf_dec, 48 rf_wldrv),
+    every address of every port once, each wordline checked to rise in its own cycle and in no
+    other. 16 cycles of 5 ns; in cycle k the write port addresses row k, port A row 15 - k, port B
+    row k XOR 5, so the three ports always select three different rows (k, 15 - k and k XOR 5
+    never meet). Addresses
+    change at the cycle's start through kit buffers (as the registers' Q outputs would), PW opens
+    1.2 ns into the cycle for 1.3 ns (after the write select has settled: the plan gives it
+    1.15 ns), PRA and PRB 3.0 ns in for 1.5 ns, each through a kit sg13g2_buf_4 onto its pulse line
+    of 16 P pins and 8 fF of wire. Each wordline carries the 16 columns' pass gates and its wire
+    (WWL 16 x 0.88 fF + 13 fF, RWL 16 x 0.41 fF + 13 fF, pin capacitances of tests/cases/
+    pincap_core.sp). Prints errors: the wordlines that stayed below VDD/2 in their own cycle plus
+    those that crossed VDD/2 in any other, and wl_min_v, the lowest peak of a selected wordline."""
+    n = ROWS
+    T0, P = 5.0, PERIOD
+    addr = {"wa": [k for k in range(n)], "raa": [15 - k for k in range(n)], "rab": [k ^ 5 for k in range(n)]}
+    for k in range(n):
+        assert len({addr["wa"][k], addr["raa"][k], addr["rab"][k]}) == 3
+    t_end = T0 + P * n + 1.0
+    L = ["* maprf bench rowsel: the row periphery (rf_rows) alone, every address of every port, one-hot check",
+         "* GENERATED by benches/gen_benches.py (rowsel_deck) - do not edit; edit the generator and rerun it.",
+         "* Every address of every port once (write k, A 15 - k, B k XOR 5 in cycle k); each wordline must",
+         "* rise past VDD/2 in its own cycle and in no other. Prints errors and wl_min_v (the lowest peak",
+         "* of a selected wordline). Schematic, with the wordlines' estimated loads.",
+         ".include $ROOT/circuits/rf_rows.sp",
+         "",
+         "VDD vdd 0 PWL(0 0 1n {vdd})"]
+    for port in ("wa", "raa", "rab"):
+        for i in range(4):
+            pts = [(0.0, (addr[port][0] >> i) & 1)]
+            for k in range(1, n):
+                old, new = (addr[port][k - 1] >> i) & 1, (addr[port][k] >> i) & 1
+                if old != new:
+                    tc = T0 + P * k
+                    pts += [(tc, old), (tc + EDGE, new)]
+            text = " ".join(f"{t:.3f}n {'{vdd}' if v else '0'}" for t, v in pts)
+            L.append(f"V{port}{i} {port}{i}_in 0 PWL({text})")
+            L.append(f"XB{port}{i} {port}{i} {port}{i}_in vdd 0 sg13g2_buf_2")
+    for name, (d0, w) in (("pw", (1.2, 1.3)), ("pra", (3.0, 1.5)), ("prb", (3.0, 1.5))):
+        pts = ["0 0"]
+        for k in range(n):
+            t1 = T0 + P * k + d0
+            pts.append(f"{t1:.3f}n 0 {t1 + EDGE:.3f}n {{vdd}} {t1 + w:.3f}n {{vdd}} {t1 + w + EDGE:.3f}n 0")
+        L.append(f"V{name} {name}_in 0 PWL({' '.join(pts)})")
+        L.append(f"XB{name} {name} {name}_in vdd 0 sg13g2_buf_4")
+        L.append(f"XC{name} {name} 0 cparasitic c=8f")
+    wl = {"wa": "wwl", "raa": "rwla", "rab": "rwlb"}
+    L.append("XROWS wa0 wa1 wa2 wa3 raa0 raa1 raa2 raa3 rab0 rab1 rab2 rab3 pw pra prb")
+    for port in ("wa", "raa", "rab"):
+        L.append("+ " + " ".join(f"{wl[port]}{r}" for r in range(n)))
+    L.append("+ vdd 0 rf_rows")
+    for port in ("wa", "raa", "rab"):
+        c = "27f" if port == "wa" else "20f"
+        for r in range(n):
+            L.append(f"XL{wl[port]}{r} {wl[port]}{r} 0 cparasitic c={c}")
+    L.append(f".tran 10p {t_end:.3f}n 0 {TMAX}")
+    L.append("")
+    meas, errs, peaks, saves = [], [], [], []
+    for port in ("wa", "raa", "rab"):
+        for r in range(n):
+            w = f"{wl[port]}{r}"
+            k = addr[port].index(r)
+            t1, t2 = T0 + P * k, T0 + P * (k + 1)
+            saves.append(f".save v({w})")
+            meas.append(f".meas tran hi_{w} max v({w}) from={t1:.3f}n to={t2:.3f}n")
+            terms = [f"(hi_{w} < vdd/2)"]
+            if k > 0:
+                meas.append(f".meas tran lb_{w} max v({w}) from={T0:.3f}n to={t1:.3f}n")
+                terms.append(f"(lb_{w} > vdd/2)")
+            if k < n - 1:
+                meas.append(f".meas tran la_{w} max v({w}) from={t2:.3f}n to={t_end:.3f}n")
+                terms.append(f"(la_{w} > vdd/2)")
+            meas.append(f".meas tran e_{w} param='{'+'.join(terms)}'")
+            errs.append(f"e_{w}")
+            peaks.append(f"hi_{w}")
+    d = Deck("rowsel", [])
+    d.meas = meas
+    d.sum_param("errors", errs)
+    d.sum_param("wl_min_v", peaks, fn="min")
+    Path(Path(__file__).resolve().parent / "rowsel.sp").write_text("\n".join(L + sorted(saves) + d.meas + [".end", ""]))
+
+
 def main():
     here = Path(__file__).resolve().parent
-    for name, make in (("rw", rw_deck), ("read", read_deck), ("power", power_deck), ("leak", leak_deck)):
+    for name, make in (("rw", rw_deck), ("read", read_deck), ("power", power_deck), ("leak", leak_deck),
+                       ("model/access", access_deck)):
         make().write(here / f"{name}.sp")
+    rowsel_deck()
 
 
 if __name__ == "__main__":

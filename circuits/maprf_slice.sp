@@ -3,7 +3,7 @@
 * One full column (the last, column 15, farthest from the wordline drivers) and the critical
 * row (row 15, farthest from the sense amplifiers), with everything that acts on them: the 16
 * registers of that column (rf_ctrl_ctl and one bit of rf_ctrl_data, synthesised to kit cells),
-* the register clock buffer, rf_timing, three rf_dec, 48 rf_wldrv, the core rf_colcore (16 cells
+* the register clock buffer, rf_timing, rf_rows (three rf_dec, 48 rf_wldrv), the core rf_colcore (16 cells
 * and port A's rf_sense), port B's rf_sense, the column's rf_wrdrv and rf_bias.
 * The other 15 columns are loads: on row 15 as 15 real rf_cell with idle bitlines (VDDL), on the
 * other rows as kit cparasitic gate and wire loads; the shared nets carry 15 times the pin
@@ -56,62 +56,11 @@ XCPB PRB VSS cparasitic c=8f
 XCSA SACA VSS cparasitic c=151f
 XCSB SACB VSS cparasitic c=151f
 
-* --- decoders and wordline drivers -------------------------------------------------------------
-XDW WA_Q0 WA_Q1 WA_Q2 WA_Q3 SELW0 SELW1 SELW2 SELW3 SELW4 SELW5 SELW6 SELW7 SELW8 SELW9 SELW10
-+ SELW11 SELW12 SELW13 SELW14 SELW15 VDDP VSS rf_dec
-XDA RAA_Q0 RAA_Q1 RAA_Q2 RAA_Q3 SELA0 SELA1 SELA2 SELA3 SELA4 SELA5 SELA6 SELA7 SELA8 SELA9 SELA10
-+ SELA11 SELA12 SELA13 SELA14 SELA15 VDDP VSS rf_dec
-XDB RAB_Q0 RAB_Q1 RAB_Q2 RAB_Q3 SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10
-+ SELB11 SELB12 SELB13 SELB14 SELB15 VDDP VSS rf_dec
-* 48 wordline drivers: P SEL WL (write port on PW, read ports on PRA and PRB)
-XDW0 PW SELW0 WWL0 VDDP VSS rf_wldrv
-XDW1 PW SELW1 WWL1 VDDP VSS rf_wldrv
-XDW2 PW SELW2 WWL2 VDDP VSS rf_wldrv
-XDW3 PW SELW3 WWL3 VDDP VSS rf_wldrv
-XDW4 PW SELW4 WWL4 VDDP VSS rf_wldrv
-XDW5 PW SELW5 WWL5 VDDP VSS rf_wldrv
-XDW6 PW SELW6 WWL6 VDDP VSS rf_wldrv
-XDW7 PW SELW7 WWL7 VDDP VSS rf_wldrv
-XDW8 PW SELW8 WWL8 VDDP VSS rf_wldrv
-XDW9 PW SELW9 WWL9 VDDP VSS rf_wldrv
-XDW10 PW SELW10 WWL10 VDDP VSS rf_wldrv
-XDW11 PW SELW11 WWL11 VDDP VSS rf_wldrv
-XDW12 PW SELW12 WWL12 VDDP VSS rf_wldrv
-XDW13 PW SELW13 WWL13 VDDP VSS rf_wldrv
-XDW14 PW SELW14 WWL14 VDDP VSS rf_wldrv
-XDW15 PW SELW15 WWL15 VDDP VSS rf_wldrv
-XDA0 PRA SELA0 RWLA0 VDDP VSS rf_wldrv
-XDA1 PRA SELA1 RWLA1 VDDP VSS rf_wldrv
-XDA2 PRA SELA2 RWLA2 VDDP VSS rf_wldrv
-XDA3 PRA SELA3 RWLA3 VDDP VSS rf_wldrv
-XDA4 PRA SELA4 RWLA4 VDDP VSS rf_wldrv
-XDA5 PRA SELA5 RWLA5 VDDP VSS rf_wldrv
-XDA6 PRA SELA6 RWLA6 VDDP VSS rf_wldrv
-XDA7 PRA SELA7 RWLA7 VDDP VSS rf_wldrv
-XDA8 PRA SELA8 RWLA8 VDDP VSS rf_wldrv
-XDA9 PRA SELA9 RWLA9 VDDP VSS rf_wldrv
-XDA10 PRA SELA10 RWLA10 VDDP VSS rf_wldrv
-XDA11 PRA SELA11 RWLA11 VDDP VSS rf_wldrv
-XDA12 PRA SELA12 RWLA12 VDDP VSS rf_wldrv
-XDA13 PRA SELA13 RWLA13 VDDP VSS rf_wldrv
-XDA14 PRA SELA14 RWLA14 VDDP VSS rf_wldrv
-XDA15 PRA SELA15 RWLA15 VDDP VSS rf_wldrv
-XDB0 PRB SELB0 RWLB0 VDDP VSS rf_wldrv
-XDB1 PRB SELB1 RWLB1 VDDP VSS rf_wldrv
-XDB2 PRB SELB2 RWLB2 VDDP VSS rf_wldrv
-XDB3 PRB SELB3 RWLB3 VDDP VSS rf_wldrv
-XDB4 PRB SELB4 RWLB4 VDDP VSS rf_wldrv
-XDB5 PRB SELB5 RWLB5 VDDP VSS rf_wldrv
-XDB6 PRB SELB6 RWLB6 VDDP VSS rf_wldrv
-XDB7 PRB SELB7 RWLB7 VDDP VSS rf_wldrv
-XDB8 PRB SELB8 RWLB8 VDDP VSS rf_wldrv
-XDB9 PRB SELB9 RWLB9 VDDP VSS rf_wldrv
-XDB10 PRB SELB10 RWLB10 VDDP VSS rf_wldrv
-XDB11 PRB SELB11 RWLB11 VDDP VSS rf_wldrv
-XDB12 PRB SELB12 RWLB12 VDDP VSS rf_wldrv
-XDB13 PRB SELB13 RWLB13 VDDP VSS rf_wldrv
-XDB14 PRB SELB14 RWLB14 VDDP VSS rf_wldrv
-XDB15 PRB SELB15 RWLB15 VDDP VSS rf_wldrv
+* --- the row periphery: three decoders and 48 wordline drivers (circuits/rf_rows.sp) -------------
+XROWS WA_Q0 WA_Q1 WA_Q2 WA_Q3 RAA_Q0 RAA_Q1 RAA_Q2 RAA_Q3 RAB_Q0 RAB_Q1 RAB_Q2 RAB_Q3 PW PRA PRB
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWLA0 RWLA1 RWLA2 RWLA3 RWLA4 RWLA5 RWLA6 RWLA7 RWLA8 RWLA9 RWLA10 RWLA11 RWLA12 RWLA13 RWLA14 RWLA15
++ RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15 VDDP VSS rf_rows
 
 * --- the column ---------------------------------------------------------------------------------
 * 0 V sources in series (no circuit: they let the leak bench take its parts from currents, design

@@ -24,11 +24,14 @@
 * 15 mV of its value 30 ns after the supply ramp and within 3 mV after 50 ns (fs_hot, the slowest).
 * No start-up circuit: the bias is set by the external current alone.
 
-.subckt rf_bias IBIAS VBP VDD VSS
+* rf_bias_core is the bias with the master's gate on a pin of its own, G, so that the stability
+* bench (benches/biasloop.sp) can break the loop there for AC alone; rf_bias (below) ties G to VBP.
+* The master's gate is a MOS gate: a break there loads nothing.
+.subckt rf_bias_core IBIAS VBP G VDD VSS
 * master PMOS: W/L = 0.5/0.26, VSG ~ 0.9 V at 20 uA (VBP ~ 0.30 V at tt); 1/12 of a clamp's W/L,
 * so VBP stays a strong, corner-tracking gate drive for the clamps. Long channel for a steadier
 * mirror ratio against the clamps' drain voltage.
-XMD IBIAS VBP VDD VDD sg13_lv_pmos w=0.5u l=0.26u ad=0.14p as=0.14p pd=1.56u ps=1.56u
+XMD IBIAS G VDD VDD sg13_lv_pmos w=0.5u l=0.26u ad=0.14p as=0.14p pd=1.56u ps=1.56u
 * level shift: diode PMOS from IBIAS to VBP, bulk at its source (own n-well) so its threshold equals
 * the master's; W/L = 2/1, wide and long for weak inversion at ~0.5 uA: its VSG stays ~0.1 V below
 * |VTP|, which keeps the master saturated (4/0.5: 45 mV less shift and a faster start, but VBP
@@ -40,4 +43,9 @@ XR2 VBP VSS VSS rhigh w=0.5u l=200u
 * decoupling: cap_cmim 10 um x 10 um, ~150 fF, VBP to VSS (see above), beside the 64 clamp gates
 * (~310 fF, tests/cases/pincap_core.sp), which also hold VBP to the clamps' channels
 XC VBP VSS cap_cmim w=10u l=10u
+.ends rf_bias_core
+
+* the bias as the macro uses it: the master's gate on VBP
+.subckt rf_bias IBIAS VBP VDD VSS
+XCORE IBIAS VBP VBP VDD VSS rf_bias_core
 .ends rf_bias

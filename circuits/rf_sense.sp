@@ -34,9 +34,11 @@
 * 2 um: 456 ps, 3 um: 444 ps decision at ss_cold with the equalizer rebalanced)
 XMCL  RBL  VBP VDD VDD sg13_lv_pmos w=3u l=0.13u ad=0.84p as=0.84p pd=6.56u ps=6.56u
 XMCLB RBLB VBP VDD VDD sg13_lv_pmos w=3u l=0.13u ad=0.84p as=0.84p pd=6.56u ps=6.56u
-* equalizer: always on (gate at VSS); 0.7 um keeps the worst bitline differential at 40 mV (ff_hot,
-* largest cell current; plan 40, limit 60) and costs 16 ps of decision at ss_cold against 0.5 um
-XMEQ  RBL  VSS RBLB VDD sg13_lv_pmos w=0.7u l=0.13u ad=0.196p as=0.196p pd=1.96u ps=1.96u
+* equalizer: always on (gate at VSS); 1.2 um keeps the worst bitline differential within the plan's
+* 40 mV (read on the extracted column at ff_hot, largest cell current: 37.9 mV, against 49.2 mV at
+* 0.7 um; limit 60), paid for by the shorter SO/SOB wiring of the redrawn sense path: read at ss_cold
+* 1.676 ns access and 803 ps of decision margin (0.7 um: 1.646 ns, 838 ps)
+XMEQ  RBL  VSS RBLB VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.336p as=0.336p pd=2.96u ps=2.96u
 
 * --- phase control -------------------------------------------------------------------------------
 * two delay inverters, long channel, so that S rises well after the latch's NAND gates have closed

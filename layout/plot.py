@@ -4,8 +4,9 @@
 #
 # Left: the whole column (the tie rows and 16 rows above, port A's sense path at the foot). Right, top:
 # the tie row below row 0 and rows 0 and 1, 3.5 times larger; below it, the sense path's clamps, input
-# switches, cross-coupled pairs and balance devices, twice as large. The enlarged parts leave out
-# Metal3 and Metal4 (wordlines, channel tracks, supply straps). The kit's layer colours; no text.
+# switches, cross-coupled pairs, balance devices and the set and reset NANDs, twice as large. The
+# enlarged parts leave out Metal3 and Metal4 (wordlines, channel tracks, supply straps). The kit's
+# layer colours; no text.
 
 import os
 import pya
@@ -34,7 +35,7 @@ def enlarged(name, box, mag, at):
 
 
 enlarged("cells", (-0.4, -1.0, 7.6, 3.2), 3.5, (11.0, 11.0))       # tie row, rows 0 and 1
-enlarged("sense", (-0.4, -13.2, 7.6, -1.0), 2.0, (14.0, 0.0))      # clamps to the NMOS pair
+enlarged("sense", (-0.4, -13.6, 7.6, -1.0), 2.0, (14.0, 0.0))      # clamps to the set/reset NANDs
 view = pya.LayoutView()
 view.set_config("text-visible", "false")
 view.set_config("background-color", "#ffffff")

@@ -19,10 +19,16 @@
 #   by abutment). Metal3: the three wordlines of each row, horizontal, from edge to edge of the cell
 #   so that 16 columns side by side join them.
 # - Port A's rf_sense below the array, within the column's pitch: rows of devices on a lane grid
-#   (draw_sense), clamps and equalizer, input switches and cross-coupled PMOS, balance devices,
-#   cross-coupled NMOS, then three rows of logic (set/reset NANDs and SAC delay, SR latch and the
-#   NOR for S, RD driver). Matched pairs sit on lanes k and -k, mirror images about the centre line
-#   between RBLA (left) and RBLAB (right); SO's and SOB's wires are laid out to load both alike.
+#   (draw_sense): clamps and equalizer; input switches (outside) and cross-coupled PMOS (inside);
+#   cross-coupled NMOS under them, with the balance devices at their foot; the set and reset NANDs
+#   (NMOS, then PMOS); the SR latch; the SAC delay, the NOR for S and the RD driver. Matched pairs
+#   sit on lanes k and -k, mirror images about the centre line between RBLA (left) and RBLAB (right).
+#   SO is drawn short and alike with SOB (about 1.3 fF of wire each in the extraction): SO's drains
+#   (cross PMOS, cross NMOS, balance) are one Metal1 strap on lane -1; its gates (cross PMOS, cross
+#   NMOS, the set NAND's NMOS and PMOS) are one poly line on lane 2, straight down from the PMOS pair
+#   through the NMOS pair to the set NAND; a poly branch under the PMOS pair and a contact on the
+#   centre line join the two. SOB is the mirror image (strap on lane 1, line on lane -2, the reset
+#   NAND), its branch one step lower. No SO or SOB wire runs in Metal2 or Metal3.
 #   Metal2 vertical per lane, Metal3 horizontal in channels between the rows (SACA and VBP across
 #   the whole width), Metal1 supply rails on taps across the width, Metal4 supply straps.
 # - Wells and substrate are tied in a tie row above row 15, in one below row 0 (both with Metal3
@@ -233,6 +239,7 @@ def draw_tie():
 # Every contact column and every gate sits on a lane; its Metal2 wire, where it needs one, runs on that
 # lane, so two nets meet only in Metal3 channels between the rows. Matched pairs sit on lanes k and -k.
 LP = 0.41
+W_EQ = 1.2      # the equalizer's width (XMEQ in circuits/rf_sense.sp, where its reason stands)
 
 
 def X(k):
@@ -395,7 +402,7 @@ class Sense:
 def draw_sense():
     c = ly.create_cell("rf_sense_a")
     s = Sense(c)
-    y = 0.0
+    ym = lambda k, cc: (cc[k][1] + cc[k][2]) / 2
     # VDD rail on an N+ tap at the top; the NWell of the two PMOS rows below reaches up to it
     yr_top = -0.45
     s.rail("VDD", yr_top)
@@ -405,64 +412,116 @@ def draw_sense():
     for k0, nets in ((-8, ["RBL", "VBP", "VDD", "VBP", "RBL"]), (4, ["RBLB", "VBP", "VDD", "VBP", "RBLB"])):
         a, b = s.chain("p", k0, y1, nets, [1.5, 1.5])
         c1.update(a); g1.update(b)
-    a, b = s.chain("p", -1, y1, ["RBL", "VSS", "RBLB"], [0.7])
+    a, b = s.chain("p", -1, y1, ["RBL", "VSS", "RBLB"], [W_EQ])
     c1.update(a); g1.update(b)
     for k in (-6, 6):
         s.strap(k, c1[k][2], yr_top)
     # channel 1: VBP (port, full width), VSS (equalizer gate), RBL | RBLB
-    yp1 = g1[-7][1]
+    yp1 = min(g1[k][1] for k in (-7, 0))
     t = [yp1 - 0.55, yp1 - 1.05, yp1 - 1.55]
     s.m3(t[0], 0.0, CW)                                  # VBP
     for k in (-7, -5, 5, 7):
-        s.m2("VBP", k, yp1, t[0]); s.v1(X(k), yp1); s.v2(X(k), t[0])
+        s.m2("VBP", k, g1[k][1], t[0]); s.v1(X(k), g1[k][1]); s.v2(X(k), t[0])
     s.m3(t[1], 0.0, CW)                                  # VSS
     s.m2("VSS", 0, g1[0][1], t[1]); s.v1(X(0), g1[0][1]); s.v2(X(0), t[1])
-    # ---- row 2: input switches (1.5) and cross-coupled PMOS (1.0) ----
-    y2 = t[2] - 0.55
-    c2, g2 = {}, {}
-    a, b = s.chain("p", -8, y2, ["RBL", "S", "A", "SOB", "SO"], [1.5, 1.0])
-    c2.update(a); g2.update(b)
-    a, b = s.chain("p", 4, y2, ["SOB", "SO", "AB", "S", "RBLB"], [1.0, 1.5])
-    c2.update(a); g2.update(b)
-    ym = lambda k, cc: (cc[k][1] + cc[k][2]) / 2
-    # bitlines: lane -8 / 8 from the column above through row 1 to row 2; row 1's other contacts by track
+    # ---- row 2: input switches (1.5) outside, cross-coupled PMOS (1.0) inside, bottoms aligned ----
+    # RBL(-5) S A(-3) SOB SO(-1) | SOB(1) SO AB(3) S RBLB(5): SO's drain on lane -1, its gate on lane 2
+    # (one poly line down through the NMOS pair to the set NAND); SOB the mirror image.
+    y2b = t[2] - 0.55 - 1.5
+    c2 = {}
+    a, _ = s.chain("p", -5, y2b, ["RBL", "S", "A", "SOB", "SO"], [1.5, 1.0], align="bottom", pads=None)
+    c2.update(a)
+    a, _ = s.chain("p", 1, y2b, ["SOB", "SO", "AB", "S", "RBLB"], [1.0, 1.5], align="bottom", pads=None)
+    c2.update(a)
+    box(c, "pSD", X(-5) - 0.33, y2b - 0.3, X(5) + 0.33, y2b + 1.8)
+    box(c, "NWell", -0.35, y2b - 0.31, CW + 0.35, 0.0)
+    yps = y2b - 0.22                                     # the input switches' gate pads (S)
+    for k in (-4, 4):
+        s.gate_pad(X(k), yps)
+    # bitlines: lane -8 / 8 from the column above to channel 1's track; the clamp's and equalizer's
+    # contacts and the input switch's source by stubs to that track
     for sign, name in ((-1, "RBL"), (1, "RBLB")):
         kk = 8 * sign
-        s.m2(name, kk, 0.0, ym(kk, c2))
-        s.v1(X(kk), ym(kk, c1)); s.v1(X(kk), ym(kk, c2)); s.v2(X(kk), t[2])
+        s.m2(name, kk, 0.0, t[2])
+        s.v1(X(kk), ym(kk, c1)); s.v2(X(kk), t[2])
         s.m3(t[2], X(kk), X(sign))
         for k in (4 * sign, sign):
             s.m2(name, k, ym(k, c1), t[2]); s.v1(X(k), ym(k, c1)); s.v2(X(k), t[2])
-    box(c, "NWell", -0.35, y2 - 1.5 - 0.31, CW + 0.35, 0.0)
-    # ---- channel 2: SOB, S, SO (S between them: equal coupling); row 3 below: balance devices (0.15), NMOS ----
-    yp2 = g2[-7][1]
-    t2 = {"SOB": yp2 - 0.55, "S": yp2 - 1.05, "SO": yp2 - 1.55}
-    y3 = min(t2.values()) - 0.75
-    c3, g3 = {}, {}
-    for k0, nets in ((-8, ["VSS", "S", "SO"]), (-1, ["SO", "S", "SOB"]), (6, ["SOB", "S", "VSS"])):
-        a, b = s.chain("n", k0, y3, nets, [0.15], align="bottom", pads="above")
-        c3.update(a); g3.update(b)
-    yp3 = g3[0][1]
-    # VSS rail between rows 3 and 4, row 4 below: the cross-coupled NMOS pair (1.0)
-    yr34 = y3 - 0.075 - 0.55
-    s.rail("VSS", yr34)
-    for k in (-8, 8):
-        s.strap(k, c3[k][1], yr34)
-    y4 = yr34 - 0.55
-    c4, g4 = s.chain("n", -2, y4, ["SO", "SOB", "VSS", "SO", "SOB"], [1.0, 1.0], align="top", pads="below")
-    s.strap(0, c4[0][2], yr34)
-    # channel 2 wiring
-    s.net("S", t2["S"], [(-7, yp2), (-7, yp3), (0, yp3), (7, yp2), (7, yp3)])
-    s.net("SO", t2["SO"], [(-4, ym(-4, c2)), (5, yp2), (-6, ym(-6, c3)), (-1, ym(-1, c3))])
-    s.net("SOB", t2["SOB"], [(4, ym(4, c2)), (-5, yp2), (6, ym(6, c3)), (1, ym(1, c3))])
-    # ---- channel 4 (below row 4): SOB, SACA (port, full width), SO: SO and SOB on to the latch ----
-    yp4 = g4[-1][1]
-    t4 = {"SOB": yp4 - 0.55, "SAC": yp4 - 1.05, "SO": yp4 - 1.55}
-    # SO and SOB come down lanes -2 and 2 from channel 2, through rows 3 and 4
-    s.m2("SO", -2, t2["SO"], t4["SO"]); s.v2(X(-2), t2["SO"]); s.v1(X(-2), ym(-2, c4))
-    s.m2("SOB", 2, t2["SOB"], t4["SOB"]); s.v2(X(2), t2["SOB"]); s.v1(X(2), ym(2, c4))
-    s.v2(X(-2), t4["SO"]); s.v2(X(2), t4["SOB"])
-    # ---- logic row 1: set NAND (left), SAC delay inverters (centre), reset NAND (right) ----
+        k = 5 * sign
+        s.m2(name, k, t[2], ym(k, c2)); s.v1(X(k), ym(k, c2)); s.v2(X(k), t[2])
+    # ---- the cross-coupling, under row 2: SO's gate line (lane 2) by a poly branch to a contact on the
+    # centre line and Metal1 to SO's strap (lane -1); SOB's the mirror image one step lower ----
+    ya, yb = y2b - 0.22, y2b - 0.78
+    for sg, yy in ((1, ya), (-1, yb)):
+        box(c, "GatPoly", X(0), yy - 0.075, X(2 * sg) - sg * 0.065, yy + 0.075)
+        s.gate_pad(X(0), yy)
+        box(c, "Metal1", min(X(0), X(-sg)) - 0.105 * (sg > 0), yy - 0.1, max(X(0), X(-sg)) + 0.105 * (sg < 0), yy + 0.1)
+    # ---- row 3: cross-coupled NMOS (1.0), its columns under row 2's; the balance devices at its foot ----
+    y3t = y2b - 1.0
+    y3m = y3t - 1.0
+    c3 = {}
+    a, _ = s.chain("n", -3, y3t, ["VSS", "SOB", "SO"], [1.0], align="top", pads=None)
+    c3.update(a)
+    a, _ = s.chain("n", 1, y3t, ["SOB", "SO", "VSS"], [1.0], align="top", pads=None)
+    c3.update(a)
+    # SO and SOB straps: row 2's drain to row 3's drain, Metal1 on lanes -1 and 1
+    for k in (-1, 1):
+        s.strap(k, c3[k][2], c2[k][1])
+    # XMBE (SO - SOB, 0.15) across the centre at the foot of the band, gate on lane 0; XMB1 and XMB2
+    # (0.15) as stems down from the SO and SOB columns under one horizontal gate (S), VSS pads below
+    box(c, "Activ", X(-1), y3m, X(1), y3m + 0.15)
+    box(c, "GatPoly", X(0) - 0.065, y3m - 0.22, X(0) + 0.065, y3m + 0.33)
+    ysp = y3m - 0.22                                     # S contact of the balance gates
+    s.gate_pad(X(0), ysp)
+    box(c, "GatPoly", X(-1) - 0.15, y3m - 0.50, X(1) + 0.15, y3m - 0.37)
+    yvp = y3m - 0.72                                     # the stems' VSS contacts
+    for sg in (-1, 1):
+        xs0 = X(sg) - sg * 0.105                         # the stem's centre (0.15 wide), inner side
+        box(c, "Activ", xs0 - 0.075, yvp, xs0 + 0.075, y3m + 0.01)
+        box(c, "Activ", xs0 - 0.15, yvp - 0.15, xs0 + 0.15, yvp + 0.15)
+        box(c, "Cont", xs0 - 0.08, yvp - 0.08, xs0 + 0.08, yvp + 0.08)
+        # VSS: the stem's contact, row 3's VSS column (lane 3) and the VSS strap on lane 6
+        box(c, "Metal1", min(xs0, X(6 * sg)) - 0.13, yvp - 0.12, max(xs0, X(6 * sg)) + 0.13, yvp + 0.12)
+        s.strap(3 * sg, c3[3 * sg][1], yvp)
+    # ---- the S track under row 3: the switches' gates, the balance gates, the NOR's output ----
+    yS = y3m - 1.13
+    s.net("S", yS, [(-4, yps), (0, ysp), (4, yps), (7, None)])
+    # ---- the set and reset NANDs: NMOS (1.0) under row 3, PMOS (0.5) below, SAC pads between ----
+    # set NAND on the right (its SO input is lane 2's line), reset NAND the mirror image on the left
+    ynt = y3m - 1.10
+    ygn = ynt - 1.0 - 0.36
+    cn, cp = {}, {}
+    for k0, nn, pn in ((1, ["SETN", "SO", "GS", "SAC", "VSS"], ["VDD", "SO", "SETN", "SAC", "VDD"]),
+                       (-5, ["VSS", "SAC", "GR", "SOB", "RSTN"], ["VDD", "SAC", "RSTN", "SOB", "VDD"])):
+        a, _ = s.chain("n", k0, ygn + 0.36, nn, [1.0, 1.0], align="bottom", pads=None)
+        cn.update(a)
+        a, _ = s.chain("p", k0, ygn - 0.36, pn, [0.5, 0.5], align="top", pads=None)
+        cp.update(a)
+    box(c, "pSD", X(-5) - 0.33, ygn - 0.36 - 0.8, X(5) + 0.33, ygn - 0.06)
+    for k in (-4, 4):
+        box(c, "GatPoly", X(k) - 0.065, ygn - 0.36, X(k) + 0.065, ygn + 0.36)
+        s.gate_pad(X(k), ygn)
+    # SO's and SOB's gate lines: row 2's top down to the NAND's PMOS
+    for k in (-2, 2):
+        box(c, "GatPoly", X(k) - 0.065, ygn - 0.36 - 0.5 - 0.18, X(k) + 0.065, y2b + 1.0 + 0.18)
+    # SETN: NMOS lane 1 to PMOS lane 3 in Metal1 across the gap; RSTN the mirror image
+    for sg in (-1, 1):
+        s.strap(sg, cn[sg][1], ygn - 0.1)
+        box(c, "Metal1", min(X(sg), X(3 * sg)) - 0.105, ygn - 0.1, max(X(sg), X(3 * sg)) + 0.105, ygn + 0.1)
+        s.strap(3 * sg, ygn, cp[3 * sg][2])
+    # VSS of the NANDs' NMOS up to the stems' VSS wire
+    for k in (-5, 5):
+        s.strap(k, cn[k][2], yvp)
+    # SAC: the port's track (full width) over the gap, stacked down to the two SAC gates
+    s.m3(ygn, 0.0, CW)
+    for k in (-4, 4):
+        s.m2("SAC", k, ygn, ygn); s.v1(X(k), ygn); s.v2(X(k), ygn)
+    yvn = ygn - 0.36 - 0.5 - 0.49
+    s.rail("VDD", yvn)
+    box(c, "NWell", -0.35, yvn - 0.45, CW + 0.35, ygn)
+    for k in (-5, -1, 1, 5):
+        s.strap(k, cp[k][1], yvn)
+
     def logic_rails(yg, wp, wn):
         """A logic row's VDD and VSS rails (above its PMOS of width wp, below its NMOS of width wn)
         and its NWell across the column, reaching 0.35 um past each side; returns the rails' y."""
@@ -472,73 +531,38 @@ def draw_sense():
         box(c, "NWell", -0.35, yg, CW + 0.35, yv + 0.45)
         return yv, yvs
 
-    yv1 = min(t4.values()) - 0.55
-    yg1 = yv1 - 0.36 - 1.0 - 0.49
-    L1 = s.logic(yg1,
-                 [(-8, ["VDD", "SO", "SETN", "SAC", "VDD"], [0.5, 0.5]),
-                  (-2, ["SACB1", "SAC", "VDD", "SACB1", "SACD"], [0.3, 0.3], 0.3),
-                  (4, ["VDD", "SAC", "RSTN", "SOB", "VDD"], [0.5, 0.5])],
-                 [(-8, ["SETN", "SO", "GS", "SAC", "VSS"], [1.0, 1.0]),
-                  (-2, ["SACB1", "SAC", "VSS", "SACB1", "SACD"], [0.15, 0.15], 0.3),
-                  (4, ["VSS", "SAC", "GR", "SOB", "RSTN"], [1.0, 1.0])],
-                 {-7: 0.13, -5: 0.13, -1: 0.3, 1: 0.3, 5: 0.13, 7: 0.13})
-    yv1, yvs1 = logic_rails(yg1, 1.0, 1.0)
     mid = lambda L, side, k: (L[(side, k)][1] + L[(side, k)][2]) / 2
-    for k in (-8, -4, 0, 4, 8):
-        s.strap(k, L1[("p", k)][2], yv1)
-    for k in (-4, 0, 4):
-        s.strap(k, L1[("n", k)][1], yvs1)
-    # inputs from channel 4
-    s.net("SO", t4["SO"], [(-2, None), (1, yp4), (-7, yg1)])
-    s.net("SOB", t4["SOB"], [(2, None), (-1, yp4), (7, yg1)])
-    s.m3(t4["SAC"], 0.0, CW)
-    for k in (-5, -1, 5):
-        s.m2("SAC", k, t4["SAC"], yg1); s.v2(X(k), t4["SAC"]); s.v1(X(k), yg1)
-    # outputs: SETN (P lane -6, N lane -8), RSTN (P 6, N 8), SACB1 (lane -2, to the gate on lane 1),
-    # SACD (lane 2)
-    t5 = {"SETN": yvs1 - 0.55, "QL": yvs1 - 1.05, "QLB": yvs1 - 1.55, "SAC": yvs1 - 2.05}
-    for sg, name in ((-1, "SETN"), (1, "RSTN")):
-        yn = mid(L1, "n", 8 * sg)
-        s.v1(X(6 * sg), mid(L1, "p", 6 * sg))
-        s.m2(name, 6 * sg, mid(L1, "p", 6 * sg), yn)
-        s.m2h(name, yn, 6 * sg, 8 * sg)
-        s.v1(X(8 * sg), yn)
-        s.m2(name, 8 * sg, yn, t5["SETN"])
-    for k in (-2, 2):
-        s.strap(k, L1[("n", k)][2], L1[("p", k)][1])
-    yn = mid(L1, "n", -2)
-    s.v1(X(1), yg1)
-    s.m2("SACB1", 1, yg1, yn)
-    s.m2h("SACB1", yn, -2, 1)
-    s.v1(X(-2), yn)
-    s.m2("SACB1", -2, yn, yn)
-    # ---- logic row 2: QL NAND (left), NOR for S (centre), QLB NAND (right) ----
-    yv2 = t5["SAC"] - 0.55
+    # ---- channel 5: S and SAC on down, SETN and RSTN to the latch, QL and QLB across it ----
+    t5 = {"S": yvn - 0.55, "SAC": yvn - 0.55, "SETN": yvn - 1.05, "RSTN": yvn - 1.05,
+          "QL": yvn - 1.55, "QLB": yvn - 2.05}
+    # ---- logic row 2: SR latch, QLB NAND (2x, left) and QL NAND (right) ----
+    yv2 = t5["QLB"] - 0.55
     yg2 = yv2 - 0.36 - 1.0 - 0.49
     L2 = s.logic(yg2,
-                 [(-8, ["VDD", "SETN", "QL", "QLB", "VDD"], [0.5, 0.5]),
-                  (-2, ["VDD", "SAC", "SX", "SACD", "S"], [0.5, 0.5]),
-                  (4, ["VDD", "QL", "QLB", "RSTN", "VDD"], [1.0, 1.0])],
-                 [(-8, ["QL", "SETN", "LA", "QLB", "VSS"], [0.5, 0.5]),
-                  (-2, ["VSS", "SAC", "S", "SACD", "VSS"], [0.8, 0.3]),
-                  (4, ["VSS", "QL", "LB", "RSTN", "QLB"], [1.0, 1.0])],
-                 {-7: 0.13, -5: 0.13, -1: 0.13, 1: 0.13, 5: 0.13, 7: 0.13})
+                 [(-8, ["VDD", "RSTN", "QLB", "QL", "VDD"], [1.0, 1.0]),
+                  (4, ["VDD", "QLB", "QL", "SETN", "VDD"], [0.5, 0.5])],
+                 [(-8, ["QLB", "RSTN", "LB", "QL", "VSS"], [1.0, 1.0]),
+                  (4, ["VSS", "QLB", "LA", "SETN", "QL"], [0.5, 0.5])],
+                 {-7: 0.13, -5: 0.13, 5: 0.13, 7: 0.13})
     yv2, yvs2 = logic_rails(yg2, 1.0, 1.0)
-    for k in (-8, -4, -2, 4, 8):
+    for k in (-8, -4, 4, 8):
         s.strap(k, L2[("p", k)][2], yv2)
-    for k in (-4, -2, 2, 4):
+    for k in (-4, 4):
         s.strap(k, L2[("n", k)][1], yvs2)
-    # channel 5
-    s.net("SETN", t5["SETN"], [(-8, None), (-7, yg2)])
-    s.net("RSTN", t5["SETN"], [(8, None), (7, yg2)])
-    s.v2(X(-8), t5["SETN"]); s.v2(X(8), t5["SETN"])
-    # SACD: lane 2 from row 1 down to the NOR's gate on lane 1 (track shared with SAC, apart in x)
-    s.net("SACD", t5["SAC"], [(2, mid(L1, "n", 2)), (1, yg2)])
-    # SAC: lane -3 from channel 4 through row 1 to the NOR's gate on lane -1
-    s.m2("SAC", -3, t4["SAC"], t5["SAC"]); s.v2(X(-3), t4["SAC"])
-    s.net("SAC", t5["SAC"], [(-3, None), (-1, yg2)])
-    # QL: P lane -6 up to channel 5 and down to N lane -8; QLB: P lane 6 up, down to N lane 8
-    for sg, name, gk in ((-1, "QL", 5), (1, "QLB", -5)):
+    # S: lane 7 from its track to channel 5, lane 2 on down to the NOR in logic row 3
+    s.m2("S", 7, yS, t5["S"]); s.v2(X(7), t5["S"])
+    s.net("S", t5["S"], [(7, None), (2, None)])
+    # SAC: lane -8 from the port's track to channel 5, lane -2 on down to channel 6
+    s.m2("SAC", -8, ygn, t5["SAC"]); s.v2(X(-8), ygn); s.v2(X(-8), t5["SAC"])
+    s.net("SAC", t5["SAC"], [(-8, None), (-2, None)])
+    # SETN: NAND PMOS lane 3 down to channel 5, to the QL NAND's gate (lane 7); RSTN the mirror image
+    for sg, name in ((1, "SETN"), (-1, "RSTN")):
+        s.v1(X(3 * sg), ym(3 * sg, cp))
+        s.m2(name, 3 * sg, ym(3 * sg, cp), t5[name])
+        s.net(name, t5[name], [(3 * sg, None), (7 * sg, yg2)])
+    # QL: P lane 6 up to channel 5 and down to N lane 8, to the QLB NAND's gate (lane -5); QLB: P lane
+    # -6, N lane -8, to the QL NAND's gate (lane 5)
+    for sg, name, gk in ((1, "QL", -5), (-1, "QLB", 5)):
         yp = mid(L2, "p", 6 * sg)
         yn = mid(L2, "n", 8 * sg)
         s.v1(X(6 * sg), yp)
@@ -547,42 +571,60 @@ def draw_sense():
         s.v1(X(8 * sg), yn)
         s.m2(name, 8 * sg, yn, yn)
         s.net(name, t5[name], [(6 * sg, None), (gk, yg2)])
-    # S: lane 4 from channel 2 down to row 2 (two lanes from SOB's lane 2, as SO's lane -2 has none
-    # beside it), then to the NOR's outputs (P lane 2, N lane 0)
-    yp = mid(L2, "p", 2)
-    yn = mid(L2, "n", 0)
-    s.m2("S", 4, t2["S"], yp); s.v2(X(4), t2["S"])
-    s.m2h("S", yp, 2, 4)
-    s.v1(X(2), yp)
-    s.m2("S", 2, yp, yn)
-    s.m2h("S", yn, 0, 2)
+    # ---- channel 6: QLB to the RD driver, SAC to the NOR and the delay, SACD from the delay ----
+    t6 = {"QLB": yvs2 - 0.55, "SAC": yvs2 - 1.05, "SACD": yvs2 - 1.55}
+    # ---- logic row 3: SAC delay (two inverters, long channel, left), NOR for S (centre), RD driver
+    # (2 fingers: 1.2 + 1.2 PMOS, 0.8 + 0.8 NMOS, right) ----
+    yv3 = t6["SACD"] - 0.55
+    yg3 = yv3 - 0.36 - 1.2 - 0.49
+    L3 = s.logic(yg3,
+                 [(-8, ["SACB1", "SAC", "VDD", "SACB1", "SACD"], [0.3, 0.3], 0.3),
+                  (-2, ["VDD", "SAC", "SX", "SACD", "S"], [0.5, 0.5]),
+                  (4, ["VDD", "QLB", "RD", "QLB", "VDD"], [1.2, 1.2])],
+                 [(-8, ["SACB1", "SAC", "VSS", "SACB1", "SACD"], [0.15, 0.15], 0.3),
+                  (-2, ["VSS", "SAC", "S", "SACD", "VSS"], [0.8, 0.3]),
+                  (4, ["VSS", "QLB", "RD", "QLB", "VSS"], [0.8, 0.8])],
+                 {-7: 0.3, -5: 0.3, -1: 0.13, 1: 0.13, 5: 0.13, 7: 0.13})
+    yv3, yvs3 = logic_rails(yg3, 1.2, 0.8)
+    for k in (-6, -2, 4, 8):
+        s.strap(k, L3[("p", k)][2], yv3)
+    for k in (-6, -2, 2, 4, 8):
+        s.strap(k, L3[("n", k)][1], yvs3)
+    for k in (-8, -4, 6):
+        s.strap(k, L3[("n", k)][2], L3[("p", k)][1])
+    # channel 6
+    s.m2("QLB", -8, mid(L2, "n", -8), t6["QLB"])
+    s.net("QLB", t6["QLB"], [(-8, None), (5, yg3), (7, yg3)])
+    s.m2("SAC", -2, t5["SAC"], t6["SAC"])
+    s.net("SAC", t6["SAC"], [(-2, None), (-7, yg3), (-1, yg3)])
+    s.net("SACD", t6["SACD"], [(-4, mid(L3, "p", -4)), (1, yg3)])
+    # SACB1: the first inverter's output (lane -8) to the second's gate (lane -5)
+    yn = mid(L3, "n", -8)
+    s.v1(X(-5), yg3)
+    s.m2("SACB1", -5, yg3, yn)
+    s.m2h("SACB1", yn, -8, -5)
+    s.v1(X(-8), yn)
+    s.m2("SACB1", -8, yn, yn)
+    # S: the NOR's outputs (N lane 0, P lane 2) up lane 2 to channel 5
+    yn = mid(L3, "n", 0)
     s.v1(X(0), yn)
     s.m2("S", 0, yn, yn)
-    # ---- logic row 3: RD driver (2 fingers: 1.2 + 1.2 PMOS, 0.8 + 0.8 NMOS) ----
-    t6 = yvs2 - 0.55
-    yv3 = t6 - 0.55
-    yg3 = yv3 - 0.36 - 1.2 - 0.49
-    L3 = s.logic(yg3, [(4, ["VDD", "QLB", "RD", "QLB", "VDD"], [1.2, 1.2])],
-                 [(4, ["VSS", "QLB", "RD", "QLB", "VSS"], [0.8, 0.8])], {5: 0.13, 7: 0.13})
-    yv3, yvs3 = logic_rails(yg3, 1.2, 0.8)
-    for k in (4, 8):
-        s.strap(k, L3[("p", k)][2], yv3)
-        s.strap(k, L3[("n", k)][1], yvs3)
-    s.strap(6, L3[("n", 6)][2], L3[("p", 6)][1])
-    s.m2("QLB", 8, mid(L2, "n", 8), t6)
-    s.net("QLB", t6, [(8, None), (5, yg3), (7, yg3)])
+    s.m2h("S", yn, 0, 2)
+    s.v1(X(2), mid(L3, "p", 2))
+    s.m2("S", 2, yn, t5["S"])
+    # RD
     ybot = yvs3 - 0.5
     s.v1(X(6), mid(L3, "n", 6))
     s.m2("RD", 6, mid(L3, "n", 6), ybot + 0.145)
-    # ---- supplies: Metal4 straps, VDD on lane 0, VSS on lanes -6 and 6, to every rail (VSS's from lane -6) and to the tie row's
-    # Metal3 rails above (at y 0.19 and 0.70 in this cell's frame) ----
+    # ---- supplies: Metal4 straps, VDD on lane 0, VSS on lanes -6 and 6, to every rail (VSS's from
+    # lane -6) and to the tie row's Metal3 rails above (at y 0.19 and 0.70 in this cell's frame) ----
     box(c, "Metal4", X(0) - 0.15, ybot, X(0) + 0.15, TH)
     for k in (-6, 6):                  # VSS twice, mirror images, so SO and SOB see the same
         box(c, "Metal4", X(k) - 0.15, ybot, X(k) + 0.15, TH)
         s.v3(X(k), TH - 0.30)
         s.v3(X(k), t[1])
     s.v3(X(0), TH - 0.81)
-    for name, k, ys in (("VDD", 0, (yr_top, yv1, yv2, yv3)), ("VSS", -6, (yr34, yvs1, yvs2, yvs3))):
+    for name, k, ys in (("VDD", 0, (yr_top, yvn, yv2, yv3)), ("VSS", -6, (yvp, yvs2, yvs3)), ("VSS", 6, (yvp,))):
         for yy in ys:
             s.v1(X(k), yy)
             s.m2(name, k, yy, yy)
@@ -595,9 +637,10 @@ def draw_sense():
         box(c, "Metal2", xa - 0.1, -0.25, xa + 0.1, 0.0)
     box(c, "prBoundary", 0.0, ybot, CW, 0.0)
     PORTS = {"RBL": (X(-8), -0.6, "Metal2"), "RBLB": (X(8), -0.6, "Metal2"),
-             "SAC": (0.3, t4["SAC"], "Metal3"), "VBP": (0.3, t[0], "Metal3"),
+             "SAC": (0.3, ygn, "Metal3"), "VBP": (0.3, t[0], "Metal3"),
              "RD": (X(6), ybot + 0.1, "Metal2"), "VDD": (X(0), ybot + 0.3, "Metal4"),
              "VSS": (X(-6), ybot + 0.3, "Metal4")}
+    YSO = (ya + yb) / 2                # where the SO and SOB straps are labelled
     return c, s, locals()
 
 
@@ -641,8 +684,8 @@ label(top, "Metal4", "VSS", P["VSS"][0], ys + P["VSS"][1])
 # inner nets that the benches probe: port A's bitlines and the sense amplifier's outputs
 label(top, "Metal2", "RBLA", M2X["RBLA"], 8 * CH)
 label(top, "Metal2", "RBLAB", mx(M2X["RBLA"]), 8 * CH)
-label(top, "Metal3", "XSA/SO", X(0), ys + SV["t2"]["SO"])
-label(top, "Metal3", "XSA/SOB", X(0), ys + SV["t2"]["SOB"])
+label(top, "Metal1", "XSA/SO", X(-1), ys + SV["YSO"])
+label(top, "Metal1", "XSA/SOB", X(1), ys + SV["YSO"])
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 ly.write(OUT)

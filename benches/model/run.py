@@ -18,7 +18,10 @@ SIGNOFF_VDD in the environment. In $SIGNOFF_DIR it:
      decision equation for tau_r at sensechar's operating point;
   3. runs the model in Icarus (benches/model/model_tb.sv with model/maprf.sv and rtl/rf_ctrl.sv):
      the worst access it shows on RDA and RDB;
-  4. runs the read deck, benches/read.sp, on transistors with the extracted column;
+  4. runs the access case of the read deck on transistors with the extracted column:
+     benches/model/access.sp, the read deck's first seven cycles (both ports on the critical
+     cell, at both values, written and read in one cycle and read again), as the model's bench
+     reads the model;
   5. prints access_error_pct = 100 |model - transistors| / transistors, both accesses and the
      parameters.
 
@@ -207,7 +210,7 @@ def main():
         fail(f"the model read wrong or not at all ({mod})")
 
     # 4. the read deck on transistors
-    rd = spice("read", ROOT / "benches/read.sp", work, need=("access_ns",))
+    rd = spice("access", ROOT / "benches/model/access.sp", work, need=("access_ns",))
     t_tr = rd["access_ns"]
     if t_tr <= 0:
         fail(f"the transistor read bench printed access_ns = {t_tr} (a wrong read)")

@@ -69,7 +69,7 @@ at the macro pin to RD crossing VDD/2 at its load, the worse of both ports and b
 The read waveform above: scripts/plot_read_wave.py reruns the read bench at tt and ss_cold on the
 extracted column (`signoff sim`, then ngspice on a copy of its deck for the waves) and draws, of
 the reads with both ports on the critical cell's row, the one with the longest port-A access. It
-was drawn from runs of the tree of commit fd58d30 on 2026-12-23, before this issue's change of the
+was drawn from runs of the tree of commit fd58d30 on 2026-12-23, before the change of the
 input registers and their clock (access there 1.032 ns at tt and 1.899 ns at ss_cold, equal to
 that commit's CI figures; a run of the changed tree moved every stage at tt by 8 ps). What it
 shows at ss_cold: the losing sense output climbs to about 0.43 V before the winner takes over,

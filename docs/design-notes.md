@@ -3,7 +3,7 @@
 Each design failure met while building maprf: what failed, the cause, the fix. Figures are from
 schematic simulations (signoff sim at the corner named), unless a note says otherwise.
 
-## Issue 2: the whole macro, first cut on transistors
+## The whole macro, first cut on transistors
 
 ### Read bitline swing too large (rf_sense)
 - What failed: the bitline differential during a read was 78 mV at tt (limit 60, plan 40), in the
@@ -102,7 +102,7 @@ schematic simulations (signoff sim at the corner named), unless a note says othe
 - Fix: each edge is the first after the cycle's rising CLK edge (td), for PW, the select lines
   and SAC alike. A short rw of 7 cycles then gave 604 ps at tt and 574 ps at ss_cold.
 
-## Issue 6: the drawn column and the repairs of the first cut's review
+## The drawn column and the repairs of the first cut's review
 
 Notes from drawing rf_colcore (layout/rf_colcore.py), each found by the kit's DRC deck or by LVS
 as signoff runs them (`signoff run signoff/rf_colcore.toml --only drc,lvs,pex`).
@@ -212,7 +212,7 @@ C`, 2026-12-22, unless named otherwise).
 - Fix: the generated benches probe port A's SO and SOB by their extracted names
   (xs.xcore.xsa_so, xs.xcore.xsa_sob); a --schematic run of read or rw no longer finds them.
 
-## Issue 7: the model, the logic's bench, reset test and flow, the datasheet
+## The model, the logic's bench, reset test and flow, the datasheet
 
 ### The model's node capacitance read from a moving window (benches/model/sensechar.sp)
 - Failed: the first sense characterisation took the amplifier's current and SO's rate of rise 40
@@ -330,3 +330,21 @@ C`, 2026-12-22, unless named otherwise).
   copy ran about one read at a time (its read runs finished 10 to 14 minutes apart), so five read
   runs cannot fit signoff's hour; its first aim, rw at tt (design review R3), is one run of about
   27 minutes.
+
+## The clamp bias loop's stability
+
+### The loop bench measured nothing for its row (benches/biasloop.sp)
+- What failed: the first biasloop deck held only rf_bias_core, broken at G, and `signoff sim
+  signoff/maprf.toml biasloop --corner tt` printed row bias_stability as not measured: the row
+  is about rf_bias, and the bench did not hold it.
+- Cause: the loop can only be broken in rf_bias_core (rf_bias ties G to VBP inside), and the row
+  judges the block as the macro uses it.
+- Fix: the deck holds rf_bias too, closed, with the same sink, clamps and wire, and measures the
+  loop gain on it a second way: Zol/Zcl - 1 from VBP's impedance with G at AC ground (Zol, the
+  broken copy) and closed (Zcl). The two agree within 0.4 degrees at every corner, which also
+  shows that the break at G loads nothing that matters (the master's gate, about 1 fF, against
+  0.52 pF on VBP); the deck fails its figure if they part by over 2 degrees.
+- Result, schematic, five corners: phase margin 93.2 (ss_cold) to 98.2 degrees (ff_hot), unity
+  gain at 9.5 to 13.1 MHz, loop gain 14.7 to 19.2 dB, no -180 degree crossing up to 10 GHz. The
+  VBP node (0.52 pF against XMS's 9 uS) is the one pole below the crossing; the IBIAS node's pole
+  (~175 MHz) sits beside the zero of XMS's own gate capacitance (~130 MHz). rf_bias unchanged.

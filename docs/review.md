@@ -3,12 +3,12 @@
 The project's answer to the design review of the plan (findings F1 to F12, in the design review's
 sections "Ordinary operation", "Limits, errors and mode changes" and "Budgets"), to the second
 review of the plan (cases 1 and 2) and to the review of the first cut (R1 to R6). For each: the
-bench or run that shows it, and its result now, or the issue that will show it.
+bench or run that shows it, and its result now, or the work that will show it.
 
 Unless a line or section names another run, every figure here comes from CI's whole run of commit
-2fbf68c (`.ci/run` on a clean clone, 2026-12-22/23); the sections of issue 7 (The model, the logic
+2fbf68c (`.ci/run` on a clean clone, 2026-12-22/23); the sections on the model and the logic (The model, the logic
 and the flow; Release) name the release run of 2026-12-23, whose figures moved by a few ps with
-that issue's registers and clock (access at tt 1.032 to 1.040 ns, at ss_cold 1.900 to 1.914 ns): the slice benches (rw, read, power,
+the model work's registers and clock (access at tt 1.032 to 1.040 ns, at ss_cold 1.900 to 1.914 ns): the slice benches (rw, read, power,
 leak) simulate the **extracted** column rf_colcore (layout/rf_colcore.py, capacitance extracted
 by signoff) with every other block as its **schematic** (hand-written SPICE, junction areas,
 estimated wire loads on the decoder, wordline and shared nets); mc and rsnm are **schematic**, as
@@ -32,7 +32,7 @@ ss_cold (1.08 V, -20 C), ff_hot (1.32 V, 100 C), sf_cold (1.08 V, -20 C), fs_hot
 | F11 the write window was too short | rw prints wsel_margin_ps (PW opening less the slowest SEL edge); tests/cases/ctrl.sp prints clock to Q | wsel_margin_ps 604 tt, 574 ss_cold, 639 ff_hot, 578 sf_cold, 828 fs_hot ps (sweeps: 864 at ss 1.08 V 100 C, 460 at ff 1.32 V -20 C); clock pin to register Q 540 ps at ss_cold (first cut's ctrl deck, budget 650; unchanged registers) |
 | F12 the sense amplifier could fire before the cell current | read prints sac_lag_ps (SAC at 50% less the far-column RWL at 50%, least) and sac_lag_max_ps; mc fires SAC 0.10 ns after RWL, colread 0.24 ns | 156 to 159 tt, 217 to 222 ss_cold, 124 to 126 ff_hot, 180 to 183 sf_cold, 203 to 206 fs_hot ps (window 100 to 250) |
 
-## Second review of the plan (issue 4)
+## Second review of the plan
 
 Case 1, the 33-cycle rw pattern could not show that a write leaves the other rows alone: held for
 the plan and fixed in the first cut: rw runs 47 cycles (benches/gen_benches.py, rw_sequence), and
@@ -43,7 +43,7 @@ row 8, which holds 1; a wrong read makes read print errors and a negative access
 access fails. In CI's run: caught: read counted 3 wrong reads and printed access_ns from -10.7 to -11.9 ns at each corner, so access failed. rw's phase 2 still sees the same slip.
 
 Case 2, the logic flow's slack does not hold the 0.65 ns on which the write pulse depends: held
-for the plan; not built yet: the flow comes in the third issue, and its rule is written into its
+for the plan; not built yet: the flow comes with the model and the logic, and its rule is written into its
 pending row (signoff/pending: flow).
 
 ## Review of the first cut
@@ -53,11 +53,11 @@ pending row (signoff/pending: flow).
 | R1 IBIAS left the chip's sink no room | the benches draw iclamp out of IBIAS through benches/ibias_sink.inc, a kit NMOS cascode mirror whose diode is fed by {iclamp} (a plain mirror copied 0.94 to 1.16 of iclamp: the sg13_lv NMOS's output conductance); read prints ibias_v, isink_ua and sink_err_pct | the first cut's diode left the pin at 0.09 to 0.17 V and the sink in triode (colread on the schematic: 63 to 80 mV of swing). Fixed in circuits/rf_bias.sp: the master PMOS's gate taken through a level-shift diode PMOS from the pin, with an rhigh pulling about 1 uA from VBP. IBIAS now 0.695 tt, 0.595 ss_cold, 0.802 ff_hot, 0.599 sf_cold, 0.498 fs_hot V; the sink within 0.17 to 0.89% of iclamp at every corner (read, extracted column) |
 | R2 the leakage was blamed on the wrong part | leak prints leak_cells_pa_per_bit (rf_colcore's supply less an rf_sense's, port B's standing for port A's, plus the bitline currents into the core), leak_column_pa_per_bit (the rest of VDDC), leak_shared_pa_per_bit (VDDP and VDDB less the sink's current) and leak_bias_pa_per_bit | ff_hot: cells 6,384 pA a bit, column periphery (two rf_sense, write driver, data register) 10,809, shared periphery 14,006 of which rf_bias's level shift 4,269 and VDDP (registers, timing, decoders, 48 wordline drivers) 9,737; total 31,200. The column periphery dominates, then VDDP, then the cells. The cells alone are over seven times the 850 pA stretch limit, so no resizing reaches the row; a standby mode is later work (not started) |
 | R3 CI's time went into one fault | the fault on row 8's write now reruns read (about 10 minutes a corner) at the access row's corners in place of rw (about 25 minutes); rw keeps its 47 cycles | caught (F2/case 1 above); CI's whole run 77 minutes on 8 cores, not green (section CI) (aim 30) |
-| R4 the read SNM bench could pass a cell that holds nothing | rsnm bounds each lobe by the curves' crossings (a crossing within one sweep step past the common range counts) and prints -1000 mV for fewer than three | the design: 3 crossings at every corner, 224.4 tt, 240.1 ss_cold, 179.5 ff_hot, 244.2 sf_cold, 156.3 fs_hot mV (limit 120). read_pass_as_pulldown: still fails rsnm (caught in CI's run), but not by losing crossings: the faulty half keeps a gain above one at its trip point and gives 3 to 5 crossings with lobes of 21 mV (ff_hot) to 175 mV (sf_cold), below 120 mV at ff_hot, fs_hot and tt (helper's schematic run of the patched copy); read pass devices of 3 um (20x) give the review's one-crossing case, printed -1000 mV (the first-cut bench printed 89 mV) |
+| R4 the read SNM bench could pass a cell that holds nothing | rsnm bounds each lobe by the curves' crossings (a crossing within one sweep step past the common range counts) and prints -1000 mV for fewer than three | the design: 3 crossings at every corner, 224.4 tt, 240.1 ss_cold, 179.5 ff_hot, 244.2 sf_cold, 156.3 fs_hot mV (limit 120). read_pass_as_pulldown: still fails rsnm (caught in CI's run), but not by losing crossings: the faulty half keeps a gain above one at its trip point and gives 3 to 5 crossings with lobes of 21 mV (ff_hot) to 175 mV (sf_cold), below 120 mV at ff_hot, fs_hot and tt (a schematic run of the patched copy, `signoff sim signoff/maprf.toml rsnm` on a copy with the patch applied); read pass devices of 3 um (20x) give the review's one-crossing case, printed -1000 mV (the first-cut bench printed 89 mV) |
 | R5 swing was measured in its easiest case | read adds reads with one port alone and with the ports on different rows, of the critical cell at both values (19 cycles); swing_mv is the largest over all reads, access_ns the slowest; colread does the same on the column alone | swing 45.3 tt, 33.3 ss_cold, 49.1 ff_hot, 29.2 sf_cold, 41.9 fs_hot mV (limit 60); colread 44.5 tt, 32.1 ss_cold, 48.6 ff_hot, 28.5 sf_cold, 41.1 fs_hot mV, 0 wrong reads (`signoff run signoff/rf_colcore.toml`, 2026-12-22 23:10, extracted) |
 | R6 the decision was timed against the wrong edge | margin_ps and the split check are measured at the read row's wordline falling through VDD/2, in read, rw, colread and mc | read: margins under F8; rw: 0 wrong reads of 92 scored at each of the five corners with the split taken at the wordline's fall |
 
-## The drawn column (issue 6)
+## The drawn column
 
 `signoff run signoff/rf_colcore.toml` in CI's whole run: see the CI section; run by itself on 2026-12-22 23:10 (`signoff run signoff/rf_colcore.toml`, commit fe5e9dd's tree): SIGNOFF PASS: DRC clean (11 s), LVS match, pex (213 fF of wiring), column_swing met at every corner, the layout fault caught by LVS; area 445.28 um2. Layout by layout/rf_colcore.py
 (README, section Layout). The planted layout fault layout_switch_gate_open leaves out the Metal2
@@ -98,7 +98,7 @@ About 26 minutes a corner on one core (the first cut: 20): the extracted column'
 bias's 40 ns settling before the first cycle. Its time-out is 60 minutes (signoff/maprf.toml): a
 run beside the sweeps passed 30 minutes.
 
-## The model, the logic and the flow (issue 7)
+## The model, the logic and the flow
 
 Figures of this section come from the release run (`signoff run signoff/maprf.toml --release`,
 section Release below) unless a line names another run; the per-corner tables are in
@@ -129,7 +129,7 @@ at five corners on the two or so cores a planted copy gets, had not finished aft
 minutes for a fault (their finished read runs had all seen the fault: 7 or 8 wrong reads at tt,
 ss_cold and sf_cold, and row 8's misread at four corners). The fix: both aim at function_tt, rw at
 tt alone (each copy ran its read runs about one at a time). The release run was not
-repeated after it: the session's time went to CI's whole run of the fixed tree (section CI), which
+repeated after it: the time went to CI's whole run of the fixed tree (section CI), which
 runs the same checks without --release. rf_colcore's run: SIGNOFF PASS (DRC, LVS, pex,
 column_swing at every corner, the layout fault caught).
 
@@ -144,7 +144,7 @@ maprf_slice: 1,598 sg13_lv devices (tests/devcount.py, schematic count; the extr
 202, its 3 um clamps and RD driver drawn as two fingers each): rf_ctrl_ctl 480 (13 sg13g2_dfrbpq_2,
 2 sg13g2_dfrbpq_1), rf_dec 312 (3), rf_wldrv 288 (48), rf_colcore 198, the 15 load cells of row 15
 150, rf_timing 66, rf_sense (port B) 38, rf_ctrl_data 32, the registers' four clock leaves 16,
-rf_wrdrv 16, rf_bias 2, the bench's sink apart (issue 7: 1,618 before the registers became the
+rf_wrdrv 16, rf_bias 2, the bench's sink apart (1,618 before the registers became the
 Q-only flip-flops and the one clock buffer four leaves).
 
 ## Open for the next review
@@ -193,6 +193,6 @@ mc's 40 samples after the specification's runs, each planted copy on about one c
 SIGNOFF PASS for maprf means every check passed: the release's bars were not run on this tree
 (the release run above was not repeated).
 
-The first whole run of issue 7 (commit f3e2a4c, started 06:15) was stopped after a few minutes:
+The first whole run of the model and logic work (commit f3e2a4c, started 06:15) was stopped after a few minutes:
 the release run had just shown that write_row8_on_row0_select's five read runs cannot fit
 signoff's hour beside four other faults, and commit ec8589b re-aims it.
