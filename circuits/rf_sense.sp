@@ -35,9 +35,9 @@
 XMCL  RBL  VBP VDD VDD sg13_lv_pmos w=3u l=0.13u ad=0.84p as=0.84p pd=6.56u ps=6.56u
 XMCLB RBLB VBP VDD VDD sg13_lv_pmos w=3u l=0.13u ad=0.84p as=0.84p pd=6.56u ps=6.56u
 * equalizer: always on (gate at VSS); 1.2 um keeps the worst bitline differential within the plan's
-* 40 mV (read on the extracted column at ff_hot, largest cell current: 37.9 mV, against 49.2 mV at
+* 40 mV (read on the extracted column at ff_hot, largest cell current: 37.3 mV, against 49.2 mV at
 * 0.7 um; limit 60), paid for by the shorter SO/SOB wiring of the redrawn sense path: read at ss_cold
-* 1.676 ns access and 803 ps of decision margin (0.7 um: 1.646 ns, 838 ps)
+* 1.674 ns access and 816 ps of decision margin, 53% of the pulse (0.7 um: 1.646 ns, 838 ps)
 XMEQ  RBL  VSS RBLB VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.336p as=0.336p pd=2.96u ps=2.96u
 
 * --- phase control -------------------------------------------------------------------------------

@@ -49,6 +49,10 @@ SOURCE = {
     "flow_hold": "routed rf_ctrl (OpenROAD, OpenSTA)",
     "flow_routing": "routed rf_ctrl (OpenROAD)",
     "column_swing": "extracted column alone",
+    "bias_startup": "schematic (rf_bias, 64 clamp gates)",
+    "bias_stability": "schematic (rf_bias, 64 clamp gates)",
+    "row_select": "schematic (rf_rows alone)",
+    "wordline_timing": "schematic (periphery block deck)",
 }
 
 
@@ -89,7 +93,9 @@ def table(head, rows):
 def rows_block(run, colrun, verdict, colverdict):
     limits = tomllib.loads((ROOT / "signoff/maprf.limits.toml").read_text())
     col = tomllib.loads((ROOT / "signoff/rf_colcore.limits.toml").read_text())
-    specs = [(s, run) for s in limits["spec"]] + [(s, colrun) for s in col.get("spec", [])]
+    own = tomllib.loads((ROOT / "signoff/maprf.toml").read_text())  # the project's own rows
+    specs = ([(s, run) for s in limits["spec"]] + [(s, run) for s in own.get("spec", [])]
+             + [(s, colrun) for s in col.get("spec", [])])
     bench_of = {}
     out = []
     for s, r in specs:
@@ -140,10 +146,11 @@ def read_block(run):
     for c in CORNERS:
         f = bench(run, "read", c)
         rows.append([c, fmt(f.get("access_ns")), fmt(f.get("swing_mv")), fmt(f.get("margin_ps")),
+                     fmt(f.get("margin_pct")),
                      fmt(f.get("sac_lag_ps")), fmt(f.get("clamp_ua")), fmt(f.get("ibias_v")),
                      fmt(f.get("sink_err_pct"))])
     return (f"Run: `{run}`, bench read (extracted column).\n\n" + table(
-        ["corner", "access ns", "swing mV", "decision to wordline fall ps", "SAC after wordline ps",
+        ["corner", "access ns", "swing mV", "decision to wordline fall ps", "of the pulse %", "SAC after wordline ps",
          "clamp current uA", "IBIAS pin V", "sink error %"], rows))
 
 
