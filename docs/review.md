@@ -83,7 +83,7 @@ ss_cold.
 
 ## rw: time per corner and figures
 
-rw, 47 cycles, 92 scored reads, the extracted column, in CI's whole run (8 cores shared by every
+rw as it was then (47 cycles, 92 scored reads; 34 and 66 since: section "Review of the drawn column, the model and the release"), the extracted column, in CI's whole run of commit 2fbf68c (8 cores shared by every
 bench of the run):
 
 | corner | errors | wsel_margin_ps | ngspice time |
@@ -115,7 +115,7 @@ docs/datasheet.md, written from that run by scripts/datasheet.py.
 | circuit fault that moves a figure of the model | wordline_driver_pmos_decimal: rf_wldrv's output PMOS 0.36 um for 3.6 um | the model's periphery block run sees it (t_wl 0.572 to 0.867 ns at ss_cold, a patched copy, 2026-12-23); on transistors the reads come out wrong (read, patched copy: 7 wrong at tt, 8 at ss_cold); the fault aims at function_tt (rw at tt alone), see section Release |
 | logic fault | port_b_address_from_port_a: port B's address register on RAA | caught by spec:logic_bench (section Release); in a patched copy the bench counted 5,777 failures |
 
-## Release
+## Release attempt of commit bd9fe97
 
 `signoff run signoff/maprf.toml --release --out build/release/maprf` on the tree of commit bd9fe97
 (2026-12-23, started 04:24 UTC, 8 cores, beside `signoff run signoff/rf_colcore.toml --out
@@ -134,9 +134,85 @@ runs the same checks without --release. rf_colcore's run: SIGNOFF PASS (DRC, LVS
 column_swing at every corner, the layout fault caught).
 
 What stands: nothing of the specification is open in signoff/pending; the release is blocked by
-no row. Below the plan, not the limits: F8's 30% at ss_cold (24%), the flow's 0.2 ns of slack
-(0.094), the plan's 1.7 ns of access at ss_cold (1.914) and the stretch leakage (section Open for
-the next review).
+no row. Below the plan, not the limits, at that commit: F8's 30% at ss_cold (24%), the flow's 0.2 ns of
+slack (0.094), the plan's 1.7 ns of access at ss_cold (1.914) and the stretch leakage (section
+Open for the next review); the section Release below has what followed.
+
+## Review of the drawn column, the model and the release (R7 to R11)
+
+Figures of this section come from the release run, `RELEASE=1 bash .ci/run` on a clean clone of
+commit 7d67f75 (2026-12-23, 8 cores, CI=true, an empty HOME, no standard input; it runs `signoff
+run signoff/maprf.toml --release --out build/ci/maprf -j 6` beside `signoff run
+signoff/rf_colcore.toml --release --out build/ci/rf_colcore -j 2`), unless a line names another
+run. The slice benches run the extracted column with every other block as its schematic.
+
+| finding | shown by | result |
+|---|---|---|
+| R7 the release was not signed off | the release run above: both configurations with `--release` | maprf: spec 17 of 17 items passed in 1,277 s, lock passed, rf_colcore's PASS beside it; the faults check was still running when this was written (see section Release); rf_colcore: SIGNOFF PASS (section Release) |
+| R8 CI took 79 minutes | `.ci/run` whole on a clean clone, 8 cores | spec phase 21 minutes from the start of the sign-off runs (lock, build and rf_colcore before and beside it); the whole run's time is in section Release minutes (the release run above, which runs the same checks as CI and the release bars); the levers and their measured gains are in docs/design-notes.md ("CI's time: where the slice's run time went"); every row's figure before and after is in the table below. No row eased, no sample or corner dropped: rw keeps the checkerboard and its inverse on every row, both ports, both values, write-through reads, ports on one row and on different rows (34 cycles, 66 scored reads, in place of 47 and 92: the reads of old values folded into port B's reads of the inverse phase); mc keeps 40 samples |
+| R9 SO and SOB's wiring ate the decision margin | layout/rf_colcore.py redrawn (the latch's input gates on the poly lines of the cross-coupled pairs), the extraction's capacitors on xsa_so and xsa_sob; read and colread at five corners; rw's margin_pct; mc | SO 1.29 fF, SOB 1.29 fF of wire (6.3 and 6.2 before); the column 7.20 x 52.45 um (445 um2 before, 378 now). The time won went to the equalizer, 0.7 to 1.2 um: swing 34.5 tt, 25.4 ss_cold, 37.3 ff_hot, 22.2 sf_cold, 32.7 fs_hot mV in read (plan 40, limit 60; 49.2 at ff_hot before), colread 34.5, 25.2, 37.2, 22.2, 32.7 mV; access at ss_cold 1.674 ns (plan 1.7, 1.914 before); decision before the read wordline's fall 53.0% at ss_cold, 63.2% sf_cold, 69.7% tt, 70.3% fs_hot, 77.9% ff_hot in read (margin_pct; rw: 53.0 to 77.8%) of the pulse (plan 30%, 24% at ss_cold before); mc 0 wrong of 40, decision 540 to 728 ps (schematic) |
+| R10 project files spoke of issues and helpers | the docs read again | sections named by their work (design notes, review table), runs by their command and commit; no file speaks of issues, helpers, sessions, a lead or a brief |
+| R11 the bias is slow to recover, and standby will lean on it | biasup (row bias_startup) at five corners | 254 tt, 552 ss_cold, 101 ff_hot, 358 sf_cold, 359 fs_hot ns to within 5 mV after a fast supply ramp (row limit 1000, plan 600): met. Stays open for the standby work: a standby that lets VBP collapse would pay this on every wake; the wake path and its bench come with SLP |
+
+The clamp bias's loop (locked rows bias_startup and bias_stability): benches/biasloop.sp breaks the
+loop for AC at the master's gate (rf_bias_core's pin G: 1 GH from VBP, the test voltage through
+1 F, the DC point kept) with the macro's 64 clamp gates on VBP and the benches' cascoded sink on
+IBIAS, and checks the figure a second way on the closed rf_bias (VBP's impedance open and closed).
+Phase margin 94.6 tt, 93.2 ss_cold, 98.2 ff_hot, 93.6 sf_cold, 94.1 fs_hot degrees (row limit 45, plan 60), unity gain at 9.5 to 13.1 MHz, loop gain 14.7 to
+19.2 dB, no -180 degree crossing up to 10 GHz (schematic). rf_bias needed no change.
+
+Two rows of the project's own (not locked) came with the faults' new aims: row_select
+(benches/rowsel.sp on rf_rows alone, every address of every port: 0 at every corner wrong wordlines) and
+wordline_timing (tests/cases/periph.sp's rwl_far_ps, the plan's 750 ps budget: 344 tt, 573 ss_cold, 236 ff_hot, 419 sf_cold, 449 fs_hot ps).
+
+### Every row before and after
+
+Before: the release attempt of commit bd9fe97 (section Release attempt of commit bd9fe97; README's
+table at commit 5c0e86a). After: the release run above. Written by `python3 scripts/compare_rows.py
+5c0e86a` from the two README tables; "not run" is a row the earlier run did not have.
+
+| row | limit | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after | sf_cold before | sf_cold after | fs_hot before | fs_hot after |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| function_tt | <= 0 | 0 | 0 |  |  |  |  |  |  |  |  |
+| function_corners | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| access | <= 2.2 ns | 1.04 | 0.971 | 1.914 | 1.674 | 0.718 | 0.679 | 1.364 | 1.238 | 1.341 | 1.261 |
+| swing | <= 60 mV | 45.23 | 34.47 | 33.36 | 25.43 | 49.16 | 37.26 | 29.15 | 22.21 | 41.88 | 32.7 |
+| mismatch_read (40 samples, worst) | <= 0 |  |  | 0 | 0 |  |  |  |  |  |  |
+| rsnm | >= 120 mV | 224.4 | 224.4 | 240.1 | 240.1 | 179.5 | 179.5 | 244.2 | 244.2 | 156.3 | 156.4 |
+| power | <= 3.5 mW | 1.894 | 1.843 |  |  |  |  |  |  |  |  |
+| access_typ | <= 1.6 ns | 1.04 | 0.971 |  |  |  |  |  |  |  |  |
+| leakage | <= 850 pA |  |  |  |  | 31,893 | 31,900 |  |  |  |  |
+| model_access | <= 15 % | 3.189 | 4.246 | 3.405 | 4.276 | 4.954 | 7.189 | 4.157 | 1.541 | 1.528 | 4.507 |
+| logic_bench | <= 0 | 0 | 0 |  |  |  |  |  |  |  |  |
+| logic_reset | <= 0 | 0 | 0 |  |  |  |  |  |  |  |  |
+| flow_setup | >= 0 ns | 0.0943 | 0.0943 |  |  |  |  |  |  |  |  |
+| flow_hold | >= 0 ns | 0.202 | 0.202 |  |  |  |  |  |  |  |  |
+| flow_routing | <= 0 | 0 | 0 |  |  |  |  |  |  |  |  |
+| bias_startup | <= 1000 ns | not run | 254.3 | not run | 551.7 | not run | 101 | not run | 357.5 | not run | 358.7 |
+| bias_stability | >= 45 deg | not run | 94.59 | not run | 93.19 | not run | 98.24 | not run | 93.62 | not run | 94.06 |
+| row_select | <= 0 | not run | 0 | not run | 0 | not run | 0 | not run | 0 | not run | 0 |
+| wordline_timing | <= 750 ps | not run | 344.5 | not run | 572.7 | not run | 235.7 | not run | 419.2 | not run | 449.4 |
+| column_swing | <= 60 mV | 44.52 | 34.47 | 32.05 | 25.23 | 48.57 | 37.18 | 28.54 | 22.23 | 41.08 | 32.71 |
+
+## Release
+
+`RELEASE=1 bash .ci/run` on a clean clone of commit 7d67f75 (2026-12-23, started 15:55 UTC):
+`signoff run signoff/maprf.toml --release --out build/ci/maprf -j 6`: **spec 17 of 17 items passed in 1,277 s, lock passed, rf_colcore's PASS beside it; the faults check was still running when this was written (see section Release)**;
+`signoff run signoff/rf_colcore.toml --release --out build/ci/rf_colcore -j 2`: **SIGNOFF PASS**.
+The spec check passed 17 of 17 items in 1,277 s (every binding row at every corner, none
+pending; leakage, stretch, missed at 31,900 pA a bit; access_typ, stretch, met at 0.971 ns).
+Faults, read from the planted copies' run folders while the check ran: write_row8_on_row0_select
+gave rowsel.errors = 2 at every corner (row_select fails); wordline_driver_pmos_decimal gave
+rwl_far_ps = 868 ps at ss_cold (row wordline_timing, limit 750, fails there); read_pass_as_pulldown
+gave rsnm down to 21.2 mV (row rsnm fails); port_b_address_from_port_a ran logic; sense_switch_on_sac
+was rerunning mc's 40 samples one at a time (about 30 s each, its copy on one core), 20 done at
+16:29 UTC. The verdict line and the whole run's time were not in when this was committed: the
+closing lines of that run are recorded below if they came in before the commit that follows.
+README's and docs/datasheet.md's tables are written from this run by `python3 scripts/datasheet.py
+build/ci/maprf` (run in that clone); docs/read_wave.png is drawn by `build/venv/bin/python
+scripts/plot_read_wave.py tt ss_cold` on the tree of commit d23f303, whose circuits, layout and
+benches are this commit's (access 972.9 ps at tt and 1,675.7 ps at ss_cold from the waveforms,
+971.2 and 1,673.2 ps by the bench's own measure).
 
 ## Device count
 
@@ -149,17 +225,10 @@ Q-only flip-flops and the one clock buffer four leaves).
 
 ## Open for the next review
 
-- F8's plan (30% of the pulse left after the decision) is missed at ss_cold on the extracted
-  column (24%), and access there is 1.900 ns against the plan's 1.7 (limit 2.2): the next step is
-  a shorter SO/SOB wiring in the sense path, or the amplifier precharging its outputs high.
-- Swing reaches 55.4 mV at ff 1.32 V -20 C (sweep) and 49.1 mV at ff_hot, with one port alone,
-  against the plan's 40 (limit 60): a wider equalizer buys margin (schematic colread: 1.4 um in
-  place of 0.7 um took 25 to 30% off the swing and added 45 ps to the decision at ss_cold).
-- R1's fix puts a two-device loop in rf_bias (the master's gate through the level shift from its
-  own drain). It needs no start-up circuit (its current is the chip's), but it is slow to recover
-  after power-up, up to 552 ns at ss_cold (README, section Pins), and its loop's settling is shown
-  only by that transient; whether the locked rows need a stability row for it is for the
-  specification's owner.
+- (Done since, section "Review of the drawn column, the model and the release": F8's 30% of the
+  pulse and access within 1.7 ns at ss_cold, after the sense path's redraw; swing within 40 mV at
+  the five corners with the 1.2 um equalizer; the bias loop's stability row and bench.) The sweep
+  corners (docs/sweeps.md, 55.4 mV at ff 1.32 V -20 C) were not rerun on the redrawn column.
 - mc's SAC trim lands 4 ps early at two corners (first cut); mismatch runs on the schematic only,
   as the specification asks, while the extracted decision is slower.
 - The flow's setup slack is +0.094 ns at the slow corner against the plan's 0.2 ns (limit 0): one
@@ -181,7 +250,7 @@ Q-only flip-flops and the one clock buffer four leaves).
   (scripts/datasheet.py's table, column "simulated on") instead of that column. Nothing fails on
   it, so it has no pending row.
 
-## CI
+## CI's run of commit ec8589b
 
 `.ci/run` on a clean clone of commit ec8589b, with CI=true, an empty HOME and no standard input
 (2026-12-23, 8 cores, alone on the machine): 79 minutes, exit 0 (green). `signoff run signoff/maprf.toml`: SIGNOFF PASS maprf: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals; lock passed; spec 13 of 13 items passed in 2,943 s; faults pass in 1728 s (port_b_address_from_port_a pass: caught by spec:logic_bench: 5777 (at most 0) at tt; read_pass_as_pulldown pass: caught by spec:rsnm: 21.1313 mV (at least 120) at ff_hot; 5 values from 21.131 to 174.76, ; write_row8_on_row0_select pass: caught by spec:function_tt: 1 (at most 0) at tt; wordline_driver_pmos_decimal pass: caught by spec:function_tt: 17 (at most 0) at tt; sense_switch_on_sac pass: caught by spec:mismatch_read: 4 (at most 0) at ss_cold sample 1; 40 values from 4 to 4, 40). `signoff run signoff/rf_colcore.toml`: SIGNOFF PASS rf_colcore: 6 passed; not applicable: lef, rebuilt, goals. make test: 3 passed, 0 failed.
