@@ -207,7 +207,11 @@ rwl_far_ps = 868 ps at ss_cold (row wordline_timing, limit 750, fails there); re
 gave rsnm down to 21.2 mV (row rsnm fails); port_b_address_from_port_a ran logic; sense_switch_on_sac
 was rerunning mc's 40 samples one at a time (about 30 s each, its copy on one core), 20 done at
 16:29 UTC. The verdict line and the whole run's time were not in when this was committed: the
-closing lines of that run are recorded below if they came in before the commit that follows.
+closing lines of that run came in at 16:43 UTC: `.ci/run` exit 0, CI took 47 minutes; `signoff run
+signoff/maprf.toml --release`: **SIGNOFF PASS** (lock, spec 17 of 17 in 1,277 s, faults 5 of 5
+caught in 1,572 s); `signoff run signoff/rf_colcore.toml --release`: **SIGNOFF PASS**; make test
+3 passed, 0 failed. R8's 30 minutes is missed: the
+faults check spent about 25 minutes on sense_switch_on_sac's 40 samples run one at a time.
 README's and docs/datasheet.md's tables are written from this run by `python3 scripts/datasheet.py
 build/ci/maprf` (run in that clone); docs/read_wave.png is drawn by `build/venv/bin/python
 scripts/plot_read_wave.py tt ss_cold` on the tree of commit d23f303, whose circuits, layout and
