@@ -408,3 +408,40 @@ signoff/rf_colcore.toml`, netlists/rf_colcore.spice): 6.305 and 6.211 fF before,
 - `signoff run signoff/rf_colcore.toml`: DRC, LVS and extraction pass, column_swing met at five
   corners (worst 37.2 mV, ff_hot), the layout fault layout_switch_gate_open caught (LVS fails with
   XMIB's gate on a net of its own); SIGNOFF PASS.
+
+## The budgets and CI's time (R8)
+
+### ngspice stopped on the decision margins of rw
+- What failed: with the decision margin as a share of the wordline pulse added to every scored read
+  (margin_pct in rw and read), `signoff sim signoff/maprf.toml rw --corner tt` stopped at once:
+  "More than 99 function calls to par()".
+- Cause: each scored read's measures took two par() expressions (the split at the wordline's fall
+  and the decision time); rw's 66 scored reads need 132, and ngspice takes at most 99 in a deck.
+- Fix: the benches compute SO - SOB, its magnitude and the bitlines' difference once per port in
+  B sources on nodes of their own (loading nothing), and the measures read those nodes
+  (benches/gen_benches.py, the frame's measuring nodes).
+
+### CI's time: where the slice's run time went
+- What failed: CI's whole run took 79 minutes (aim 30): rw about 26 minutes a corner, read 10 to 14,
+  the model bench rerunning the whole read deck, two faults rerunning rw at tt.
+- Cause, measured on the first 80 ns of rw at tt on one core (the run folder's deck, options varied
+  alone): 288 s as it was (gear, reltol 1e-4, sparse solver); 240 s at ngspice's default tolerance;
+  212 s with KLU as well; 113 s with the solver's largest step 50 ps (its default is the 10 ps
+  output step of `.tran 10p`, so every quiet stretch of each cycle was walked in 10 ps steps); 98 s
+  with the clock started one cycle before cycle 0 as well (nothing moves while the bias settles).
+- Fix: `method=gear klu` in signoff/maprf.toml, `.tran 10p T 0 50p` and the clock's late start in
+  the generated slice benches, rw's pattern in 34 cycles in place of 47 (the same checkerboard and
+  inverse, every row on both ports at both values, write-through reads kept; phase 2's reads of old
+  values and the third phase folded into port B's reads), the model bench's transistor side on the
+  read deck's access case alone (benches/model/access.sp, 7 cycles), and the two faults that reran
+  rw aimed at short decks: the wordline driver's dropped decimal at wordline_timing (tests/cases/
+  periph.sp, under a minute a corner), row 8's write driver on row 0's select at row_select (the
+  row periphery drawn out of the slice as rf_rows, and its own bench rowsel, about 30 s a corner).
+  rw at tt then took 377 s and read at tt 218 s beside each other (`signoff sim signoff/maprf.toml rw
+  --corner tt`, read likewise, at commit 62baac8's tree), with access 0.971 ns and 0 wrong reads.
+- Mismatch, `signoff sim signoff/maprf.toml mc --corner ss_cold --samples 40` (schematic): 40
+  samples, 0 wrong reads, decision 540 to 728 ps (504 to 648 ps with the 0.7 um equalizer), swing
+  21.8 to 27.3 mV. Read SNM (`rsnm`, schematic): 156.4 mV at fs_hot, 179.5 mV at ff_hot.
+- `signoff run signoff/rf_colcore.toml`: DRC, LVS and extraction pass, column_swing met at five
+  corners (worst 37.2 mV, ff_hot), the layout fault layout_switch_gate_open caught (LVS fails with
+  XMIB's gate on a net of its own); SIGNOFF PASS.
