@@ -360,8 +360,8 @@ class Deck:
             self.saves.update({f"v(sd{port})", f"v(asd{port})", f"v(bld{port})"})
         L.append("")
         # output every 10 ps; the solver's largest step 50 ps (its default would be the 10 ps
-        # output step: in the quiet parts of each cycle that doubled the run time, for figures
-        # within ... of the 10 ps runs, docs/review.md, section CI's time)
+        # output step, which in the quiet parts of each cycle about doubled the run time:
+        # docs/design-notes.md, "CI's time: where the slice's run time went")
         L.append(f".tran 10p {t_end:.3f}n 0 {TMAX}")
         return t_end
 
@@ -424,20 +424,19 @@ def read_deck(title="read: access, bitline swing, decision margin, SAC lag, clam
         swing.append(f"swm{port}{n}")
         d.saves.update({f"v({b1})", f"v({b2})", f"v({rd})", "v(clk)"})
         # decision to the end of the cell current: the read row's wordline falling through VDD/2
-        # (F8, design review R6; SAC falls 130 to 220 ps later, after the bitlines have flattened)
-        d.add(f".meas tran tdc{port}{n} when v(asd{port})={{vdd/2}} rise=1 td={tf:.3f}n")
-        d.add(f".meas tran twf{port}{n} when v({wl[port]}{row})={{vdd/2}} fall=1 td={tf:.3f}n")
-        d.add(f".meas tran mg{port}{n} param='(twf{port}{n}-tdc{port}{n})*1e12'")
+        # (F8, design review R6; SAC falls 130 to 220 ps later, after the bitlines have flattened).
+        # check_reads measured the decision (kdc), the wordline's rise (kwr) and fall (kwf) of
+        # this read, from the same falling CLK edge
+        d.add(f".meas tran mg{port}{n} param='(kwf{port}{n}-kdc{port}{n})*1e12'")
         margin.append(f"mg{port}{n}")
         # SAC lag behind the far-column wordline of the row read (F12)
-        d.add(f".meas tran twl{port}{n} when v({wl[port]}{row})={{vdd/2}} rise=1 td={tf:.3f}n")
         d.add(f".meas tran tsr{port}{n} when v({sac})={{vdd/2}} rise=1 td={tf:.3f}n")
-        d.add(f".meas tran lag{port}{n} param='(tsr{port}{n}-twl{port}{n})*1e12'")
+        d.add(f".meas tran lag{port}{n} param='(tsr{port}{n}-kwr{port}{n})*1e12'")
         lag.append(f"lag{port}{n}")
         d.saves.add(f"v({wl[port]}{row})")
         # stage times from the falling CLK edge at the pin (for the review's read-path table)
         d.add(f".meas tran tck{port}{n} when v(clk)={{vdd/2}} fall=1 td={tf - 1.0:.3f}n")
-        for st, tm in (("rwl", "twl"), ("sac", "tsr"), ("dec", "tdc")):
+        for st, tm in (("rwl", "kwr"), ("sac", "tsr"), ("dec", "kdc")):
             d.add(f".meas tran st{st}{port}{n} param='({tm}{port}{n}-tck{port}{n})*1e12'")
             stages[st].append(f"st{st}{port}{n}")
     # an access time is only one where every read returned what was written: with any wrong read
@@ -545,7 +544,7 @@ def leak_deck():
 
 
 def rowsel_deck():
-    """benches/rowsel.sp: the row periphery alone (circuits/rf_rows.sp: three rf_dec, 48 rf_wldrv),
+    """The deck benches/rowsel.sp: the row periphery alone (circuits/rf_rows.sp: three rf_dec, 48 rf_wldrv),
     every address of every port once, each wordline checked to rise in its own cycle and in no
     other. 16 cycles of 5 ns; in cycle k the write port addresses row k, port A row 15 - k, port B
     row k XOR 5, so the three ports always select three different rows (k, 15 - k and k XOR 5
@@ -600,38 +599,36 @@ def rowsel_deck():
         for r in range(n):
             L.append(f"XL{wl[port]}{r} {wl[port]}{r} 0 cparasitic c={c}")
     L.append(f".tran 10p {t_end:.3f}n 0 {TMAX}")
-    L.append("")
-    meas, errs, peaks, saves = [], [], [], []
+    d = Deck("rowsel", [])
+    d.lines = L
+    errs, peaks = [], []
     for port in ("wa", "raa", "rab"):
         for r in range(n):
             w = f"{wl[port]}{r}"
             k = addr[port].index(r)
             t1, t2 = T0 + P * k, T0 + P * (k + 1)
-            saves.append(f".save v({w})")
-            meas.append(f".meas tran hi_{w} max v({w}) from={t1:.3f}n to={t2:.3f}n")
+            d.saves.add(f"v({w})")
+            d.add(f".meas tran hi_{w} max v({w}) from={t1:.3f}n to={t2:.3f}n")
             terms = [f"(hi_{w} < vdd/2)"]
             if k > 0:
-                meas.append(f".meas tran lb_{w} max v({w}) from={T0:.3f}n to={t1:.3f}n")
+                d.add(f".meas tran lb_{w} max v({w}) from={T0:.3f}n to={t1:.3f}n")
                 terms.append(f"(lb_{w} > vdd/2)")
             if k < n - 1:
-                meas.append(f".meas tran la_{w} max v({w}) from={t2:.3f}n to={t_end:.3f}n")
+                d.add(f".meas tran la_{w} max v({w}) from={t2:.3f}n to={t_end:.3f}n")
                 terms.append(f"(la_{w} > vdd/2)")
-            meas.append(f".meas tran e_{w} param='{'+'.join(terms)}'")
+            d.add(f".meas tran e_{w} param='{'+'.join(terms)}'")
             errs.append(f"e_{w}")
             peaks.append(f"hi_{w}")
-    d = Deck("rowsel", [])
-    d.meas = meas
     d.sum_param("errors", errs)
     d.sum_param("wl_min_v", peaks, fn="min")
-    Path(Path(__file__).resolve().parent / "rowsel.sp").write_text("\n".join(L + sorted(saves) + d.meas + [".end", ""]))
+    return d
 
 
 def main():
     here = Path(__file__).resolve().parent
     for name, make in (("rw", rw_deck), ("read", read_deck), ("power", power_deck), ("leak", leak_deck),
-                       ("model/access", access_deck)):
+                       ("model/access", access_deck), ("rowsel", rowsel_deck)):
         make().write(here / f"{name}.sp")
-    rowsel_deck()
 
 
 if __name__ == "__main__":
