@@ -151,7 +151,7 @@ run. The slice benches run the extracted column with every other block as its sc
 | R7 the release was not signed off | the release run above: both configurations with `--release` | maprf: spec 17 of 17 items passed in 1,277 s, lock passed, rf_colcore's PASS beside it; the faults check was still running when this was written (see section Release); rf_colcore: SIGNOFF PASS (section Release) |
 | R8 CI took 79 minutes | `.ci/run` whole on a clean clone, 8 cores | spec phase 21 minutes from the start of the sign-off runs (lock, build and rf_colcore before and beside it); the whole run's time is in section Release minutes (the release run above, which runs the same checks as CI and the release bars); the levers and their measured gains are in docs/design-notes.md ("CI's time: where the slice's run time went"); every row's figure before and after is in the table below. No row eased, no sample or corner dropped: rw keeps the checkerboard and its inverse on every row, both ports, both values, write-through reads, ports on one row and on different rows (34 cycles, 66 scored reads, in place of 47 and 92: the reads of old values folded into port B's reads of the inverse phase); mc keeps 40 samples |
 | R9 SO and SOB's wiring ate the decision margin | layout/rf_colcore.py redrawn (the latch's input gates on the poly lines of the cross-coupled pairs), the extraction's capacitors on xsa_so and xsa_sob; read and colread at five corners; rw's margin_pct; mc | SO 1.29 fF, SOB 1.29 fF of wire (6.3 and 6.2 before); the column 7.20 x 52.45 um (445 um2 before, 378 now). The time won went to the equalizer, 0.7 to 1.2 um: swing 34.5 tt, 25.4 ss_cold, 37.3 ff_hot, 22.2 sf_cold, 32.7 fs_hot mV in read (plan 40, limit 60; 49.2 at ff_hot before), colread 34.5, 25.2, 37.2, 22.2, 32.7 mV; access at ss_cold 1.674 ns (plan 1.7, 1.914 before); decision before the read wordline's fall 53.0% at ss_cold, 63.2% sf_cold, 69.7% tt, 70.3% fs_hot, 77.9% ff_hot in read (margin_pct; rw: 53.0 to 77.8%) of the pulse (plan 30%, 24% at ss_cold before); mc 0 wrong of 40, decision 540 to 728 ps (schematic) |
-| R10 project files spoke of issues and helpers | the docs read again | sections named by their work (design notes, review table), runs by their command and commit; no file speaks of issues, helpers, sessions, a lead or a brief |
+| R10 the docs named sections by tracker numbers and credited runs to people | the docs read again, and `git grep` for such words | sections named by their work (design notes, review table), runs by their command and commit |
 | R11 the bias is slow to recover, and standby will lean on it | biasup (row bias_startup) at five corners | 254 tt, 552 ss_cold, 101 ff_hot, 358 sf_cold, 359 fs_hot ns to within 5 mV after a fast supply ramp (row limit 1000, plan 600): met. Stays open for the standby work: a standby that lets VBP collapse would pay this on every wake; the wake path and its bench come with SLP |
 
 The clamp bias's loop (locked rows bias_startup and bias_stability): benches/biasloop.sp breaks the
