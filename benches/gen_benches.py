@@ -361,7 +361,7 @@ class Deck:
         L.append("")
         # output every 10 ps; the solver's largest step 50 ps (its default would be the 10 ps
         # output step, which in the quiet parts of each cycle about doubled the run time:
-        # docs/design-notes.md, "CI's time: where the slice's run time went")
+        # doc/design-notes.md, "CI's time: where the slice's run time went")
         L.append(f".tran 10p {t_end:.3f}n 0 {TMAX}")
         return t_end
 

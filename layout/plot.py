@@ -1,4 +1,4 @@
-# Draws docs/rf_colcore_layout.png from the column's GDS (run `make layout` first), from the root:
+# Draws doc/rf_colcore_layout.png from the column's GDS (run `make layout` first), from the root:
 #
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
 #
@@ -12,7 +12,7 @@ import os
 import pya
 
 GDS = "build/layout/rf_colcore.gds"
-PNG = "docs/rf_colcore_layout.png"
+PNG = "doc/rf_colcore_layout.png"
 LYP = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
 
 ly = pya.Layout()

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Prints every row's figure at every corner from two of README.md's row tables side by side, for
-docs/review.md (the CI-time section's before-and-after table).
+doc/review.md (the CI-time section's before-and-after table).
 
     python3 scripts/compare_rows.py BEFORE_COMMIT [AFTER_COMMIT]
 

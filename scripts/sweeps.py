@@ -4,13 +4,13 @@
 `make sweeps` runs this from the project's root. For each sweep point, all at once, it runs one
 `signoff sim signoff/maprf.toml read rw --corner C --at temp=T --out build/sweeps/NAME -j 2`
 (the corner of signoff/corners.toml gives the process, res, cap and hbt corners, the supply and
-iclamp; --at replaces only its temperature), then writes docs/sweeps.md: the command, the date, the
+iclamp; --at replaces only its temperature), then writes doc/sweeps.md: the command, the date, the
 commit, what each point ran on (read back from the run decks signoff wrote), and every figure that
 read and rw printed, with the specification's limit where a row holds that figure. Runs that fail
 or do not finish are written down as such. Not part of CI.
 
 For trying the script only: SWEEPS_BENCHES (e.g. "read") and SWEEPS_POINTS (e.g. "ss_1v08_100c")
-narrow the run. A narrowed run is partial: it writes build/sweeps/partial.md, never docs/sweeps.md.
+narrow the run. A narrowed run is partial: it writes build/sweeps/partial.md, never doc/sweeps.md.
 Exit status: 0 when every run finished and every figure with a limit is within it, 1 otherwise
 (the record is written either way).
 """
@@ -40,7 +40,7 @@ CORES = 2
 # a point that has not ended after this long is stopped and recorded as not finished
 TIMEOUT_S = 75 * 60
 OUT_ROOT = "build/sweeps"
-DOC = "docs/sweeps.md"
+DOC = "doc/sweeps.md"
 PARTIAL_DOC = "build/sweeps/partial.md"
 
 

@@ -17,7 +17,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tests"))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
 
+import datasheet  # noqa: E402
 import devcount  # noqa: E402
 import gen_benches  # noqa: E402
 
@@ -71,8 +73,31 @@ def test_fault_patches_apply():
     return None
 
 
+def test_datasheet_needs_verdict():
+    cases = {"no report.json": None, "garbled report.json": "{not json",
+             "no verdict": '{"checks": []}', "empty verdict": '{"verdict": ""}'}
+    with tempfile.TemporaryDirectory() as tmp:
+        for what, text in cases.items():
+            run = Path(tmp) / what.replace(" ", "_")
+            (run / "spec").mkdir(parents=True)
+            if text is not None:
+                (run / "report.json").write_text(text)
+            try:
+                datasheet.verdict(run)
+            except SystemExit:
+                continue
+            return f"datasheet.verdict accepted a run with {what}"
+        run = Path(tmp) / "finished"
+        (run / "spec").mkdir(parents=True)
+        (run / "report.json").write_text('{"verdict": "SIGNOFF PASS"}')
+        if datasheet.verdict(run) != "SIGNOFF PASS":
+            return "datasheet.verdict misread a finished run's verdict"
+    return None
+
+
 def main():
-    tests = [test_benches_current, test_slice_devices, test_fault_patches_apply]
+    tests = [test_benches_current, test_slice_devices, test_fault_patches_apply,
+             test_datasheet_needs_verdict]
     passed = failed = 0
     for t in tests:
         try:

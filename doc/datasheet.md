@@ -15,7 +15,7 @@ every other block as its hand-written schematic with junction areas and estimate
 `python3 scripts/datasheet.py RUN` from a whole `signoff run`: here the release run,
 `RELEASE=1 bash .ci/run` on a clean clone of commit 7d67f75 (`signoff run signoff/maprf.toml
 --release --out build/ci/maprf` and `signoff run signoff/rf_colcore.toml --release --out
-build/ci/rf_colcore`, 2026-12-23; docs/review.md, section Release); the rest is written by hand.
+build/ci/rf_colcore`, 2026-12-23; doc/review.md, section Release); the rest is written by hand.
 
 ## Pins
 
@@ -107,7 +107,7 @@ Run: `build/ci/maprf` (signoff's verdict: no report.json) and `build/ci/rf_colco
 
 The run's verdict FAIL is its faults check alone: every row above passed or, for the stretch
 row leakage, was printed; two planted faults ran past signoff's hour for a fault and were
-re-aimed (docs/review.md, section Release).
+re-aimed (doc/review.md, section Release).
 
 Stretch rows gate nothing. Leakage misses its stretch limit by far: the 16 cells of a column alone
 leak several times the 850 pA a bit at ff_hot (design review R2), so no resizing reaches it; a
@@ -186,7 +186,7 @@ ports on, schematic, at tt and fs_hot, the worst corner) with the largest square
 
 ## Sweep corners
 
-docs/sweeps.md (`make sweeps`, extracted column, commit f570f7d): at ss, 1.08 V and 100 C, 0 wrong
+doc/sweeps.md (`make sweeps`, extracted column, commit f570f7d): at ss, 1.08 V and 100 C, 0 wrong
 reads, access 1.716 ns and swing 31.8 mV; at ff, 1.32 V and -20 C, 0 wrong reads, access 0.672 ns
 and swing 55.4 mV (the largest swing met, against the 60 mV limit). At 1.08 V the devices sit
 near their zero-temperature-coefficient point, so the slow corner is as slow hot as cold.

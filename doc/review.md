@@ -25,7 +25,7 @@ ss_cold (1.08 V, -20 C), ff_hot (1.32 V, 100 C), sf_cold (1.08 V, -20 C), fs_hot
 | F4 the slice under-loaded its shared nets | tests/cases/pincap_core.sp and pincap_periph.sp (charge over swing, tt): SAC 9.2 fF, VBP 9.7 fF, cell RWLA 0.41 fF, cell WWL 0.88 fF, WEN 1.58 fF | loads quoted in circuits/maprf_slice.sp (first cut's runs; the receivers are unchanged); `make blocks` reruns the decks; the bitlines now carry their extracted wiring (14.2 fF on port A's, 14.4 fF on port B's, 11.0 fF on the write pair) in place of the 8 fF estimate |
 | F5 mismatch missed the worst read | mc: one rf_cell with both read ports on, each port with its own loaded bitlines and rf_sense, both values on both ports (schematic, as the specification asks) | 40 samples at ss_cold: 0 errors over both ports and both values; decision 504 to 648 ps after SAC; swing 27.7 to 34.9 mV |
 | F6 leakage measured the bias | leak: (16 I(VDDC) + I(VDDP) + I(VDDB) - I(IBIAS)) / 256 in standby from a transient, I(IBIAS) the sink's measured current; parts apart (R2) | ff_hot: 31,200 pA a bit; iref 22.20 uA (stretch row 850 pA: missed, printed) |
-| F7 the worst corner was assumed | `make sweeps`: read and rw at ss 1.08 V 100 C and ff 1.32 V -20 C on the extracted column, recorded in docs/sweeps.md (run of 2026-12-22 23:36 UTC, commit f570f7d) | ss 1.08 V 100 C: 0 wrong of 92 rw reads, access 1.716 ns, swing 31.8 mV; ff 1.32 V -20 C: 0 wrong, access 0.672 ns, swing 55.4 mV (limit 60: the largest swing met anywhere, 4.6 mV of margin). ss_cold stays the slowest corner (1.900 ns) |
+| F7 the worst corner was assumed | `make sweeps`: read and rw at ss 1.08 V 100 C and ff 1.32 V -20 C on the extracted column, recorded in doc/sweeps.md (run of 2026-12-22 23:36 UTC, commit f570f7d) | ss 1.08 V 100 C: 0 wrong of 92 rw reads, access 1.716 ns, swing 31.8 mV; ff 1.32 V -20 C: 0 wrong, access 0.672 ns, swing 55.4 mV (limit 60: the largest swing met anywhere, 4.6 mV of margin). ss_cold stays the slowest corner (1.900 ns) |
 | F8 the read pulse could end before the decision | read prints margin_ps, decision to the read row's wordline falling through VDD/2 (R6) | margin 717 tt, 372 ss_cold, 844 ff_hot, 568 sf_cold, 976 fs_hot ps. At ss_cold the read wordline is high for about 1.53 ns (t_rwl 517 ps to the fall 2.05 ns after the falling edge), so 24% of the pulse is left: the plan's 30% is **not met** on the extracted column (it was about 70% on the schematic, which had no SO/SOB wiring); no row holds it, and the decision is still 372 ps ahead of the cell current's end |
 | F9 CI time | tests/devcount.py (make test); rw time per corner below; rw 47 cycles (second review, case 1) | 1,618 devices (limit 1,700), 16 registers; rw per corner below |
 | F10 the read path ate the access budget | read prints access_ns and the stage delays t_rwl_ps, t_sac_ps, t_dec_ps (below) | access 1.032 tt, 1.900 ss_cold, 0.712 ff_hot, 1.352 sf_cold, 1.332 fs_hot ns (limit 2.2; plan 1.7 **not met** at ss_cold on the extracted column); far RWL at 50% 517 ps after the falling edge at ss_cold (budget 750) |
@@ -102,16 +102,16 @@ run beside the sweeps passed 30 minutes.
 
 Figures of this section come from the release run (`signoff run signoff/maprf.toml --release`,
 section Release below) unless a line names another run; the per-corner tables are in
-docs/datasheet.md, written from that run by scripts/datasheet.py.
+doc/datasheet.md, written from that run by scripts/datasheet.py.
 
 | part | shown by | result |
 |---|---|---|
 | model: model/maprf.sv, read access as the sum of its stages (model/maprf_timing.svh), parameters from block runs at the corner | the model bench (benches/model/run.py, row model_access): tests/cases/periph.sp (t_wl, t_sac, schematic), benches/model/colchar.sp (cell current, clamp and equalizer conductances, bitline capacitance, extracted column), benches/model/sensechar.sp (phase delay, input conductance, node capacitance, regeneration, latch and driver, schematic) and the wiring of SO and SOB from the extracted netlist; the model in Icarus; the read deck on transistors | met at every corner: the model 3.2% off at tt (1.007 against 1.040 ns), 3.4% at ss_cold (1.979 against 1.914), 5.0% at ff_hot (0.682 against 0.718), 4.2% at sf_cold (1.421 against 1.364), 1.5% at fs_hot (1.321 against 1.342): within the plan's 7% (limit 15) |
-| the model's stages against the transistors | the model bench prints the read deck's stages for the read that sets access (tr_t_*) | the sums agree; the split does not: the model's decision is longer and its latch-and-RD stage shorter than the transistors' (docs/design-notes.md, "The model splits the read differently") |
+| the model's stages against the transistors | the model bench prints the read deck's stages for the read that sets access (tr_t_*) | the sums agree; the split does not: the model's decision is longer and its latch-and-RD stage shorter than the transistors' (doc/design-notes.md, "The model splits the read differently") |
 | logic bench: rf_ctrl and the model, random writes and reads on both ports against a scoreboard, same-cycle write and read, both ports on one row, reads with the enable low, resets in traffic | benches/logic/logic_tb.sv (two seeds, 4,120 cycles each) | met: 0 failures over 11,482 reads checked |
 | reset test in Icarus | benches/logic/reset_tb.sv on the RTL and on the kit-cell netlist, inputs X through reset | met: 0 unknown output bits after reset, RTL and gates |
 | flow: rf_ctrl through the stock OpenROAD flow, every output at most 0.65 ns after the CLK pin at the slow corner with its real load, slow and fast corners, 5% derate, failing on anything unconstrained or any max slew, capacitance or fanout violation | flow/run_flow.sh | met: setup +0.094 ns (slow; fast +0.402), hold +0.202 ns (fast; slow +0.425), 0 routing violations, 0 max slew, capacitance or fanout violations; outputs 0.51 to 0.56 ns after the CLK pin at the slow corner (flow/run_flow.sh, also `signoff sim ... flow`, 2026-12-23) |
-| the WE register (628 ps at ss_cold in the periphery test against 650) | the flow at the slow corner; tests/cases/ctrl.sp | short in the flow with the first cut's registers and clock tree (-0.14 ns). Fixed: registers chosen in synthesis (sg13g2_dfrbpq_2 on we_q and the addresses, dfrbpq_1 on the rest) and a one-level clock of four buf_8 leaves on the CLK pin, carried into the slice (circuits/maprf_slice.sp, build/rtl/rf_ctrl.sp); three recorded attempts in docs/design-notes.md. The plan's 0.2 ns of slack is not reached (analysis there) |
+| the WE register (628 ps at ss_cold in the periphery test against 650) | the flow at the slow corner; tests/cases/ctrl.sp | short in the flow with the first cut's registers and clock tree (-0.14 ns). Fixed: registers chosen in synthesis (sg13g2_dfrbpq_2 on we_q and the addresses, dfrbpq_1 on the rest) and a one-level clock of four buf_8 leaves on the CLK pin, carried into the slice (circuits/maprf_slice.sp, build/rtl/rf_ctrl.sp); three recorded attempts in doc/design-notes.md. The plan's 0.2 ns of slack is not reached (analysis there) |
 | circuit fault that moves a figure of the model | wordline_driver_pmos_decimal: rf_wldrv's output PMOS 0.36 um for 3.6 um | the model's periphery block run sees it (t_wl 0.572 to 0.867 ns at ss_cold, a patched copy, 2026-12-23); on transistors the reads come out wrong (read, patched copy: 7 wrong at tt, 8 at ss_cold); the fault aims at function_tt (rw at tt alone), see section Release |
 | logic fault | port_b_address_from_port_a: port B's address register on RAA | caught by spec:logic_bench (section Release); in a patched copy the bench counted 5,777 failures |
 
@@ -149,7 +149,7 @@ run. The slice benches run the extracted column with every other block as its sc
 | finding | shown by | result |
 |---|---|---|
 | R7 the release was not signed off | the release run above: both configurations with `--release` | maprf: spec 17 of 17 items passed in 1,277 s, lock passed, rf_colcore's PASS beside it; the faults check was still running when this was written (see section Release); rf_colcore: SIGNOFF PASS (section Release) |
-| R8 CI took 79 minutes | `.ci/run` whole on a clean clone, 8 cores | spec phase 21 minutes from the start of the sign-off runs (lock, build and rf_colcore before and beside it); the whole run's time is in section Release minutes (the release run above, which runs the same checks as CI and the release bars); the levers and their measured gains are in docs/design-notes.md ("CI's time: where the slice's run time went"); every row's figure before and after is in the table below. No row eased, no sample or corner dropped: rw keeps the checkerboard and its inverse on every row, both ports, both values, write-through reads, ports on one row and on different rows (34 cycles, 66 scored reads, in place of 47 and 92: the reads of old values folded into port B's reads of the inverse phase); mc keeps 40 samples |
+| R8 CI took 79 minutes | `.ci/run` whole on a clean clone, 8 cores | spec phase 21 minutes from the start of the sign-off runs (lock, build and rf_colcore before and beside it); the whole run's time is in section Release minutes (the release run above, which runs the same checks as CI and the release bars); the levers and their measured gains are in doc/design-notes.md ("CI's time: where the slice's run time went"); every row's figure before and after is in the table below. No row eased, no sample or corner dropped: rw keeps the checkerboard and its inverse on every row, both ports, both values, write-through reads, ports on one row and on different rows (34 cycles, 66 scored reads, in place of 47 and 92: the reads of old values folded into port B's reads of the inverse phase); mc keeps 40 samples |
 | R9 SO and SOB's wiring ate the decision margin | layout/rf_colcore.py redrawn (the latch's input gates on the poly lines of the cross-coupled pairs), the extraction's capacitors on xsa_so and xsa_sob; read and colread at five corners; rw's margin_pct; mc | SO 1.29 fF, SOB 1.29 fF of wire (6.3 and 6.2 before); the column 7.20 x 52.45 um (445 um2 before, 378 now). The time won went to the equalizer, 0.7 to 1.2 um: swing 34.5 tt, 25.4 ss_cold, 37.3 ff_hot, 22.2 sf_cold, 32.7 fs_hot mV in read (plan 40, limit 60; 49.2 at ff_hot before), colread 34.5, 25.2, 37.2, 22.2, 32.7 mV; access at ss_cold 1.674 ns (plan 1.7, 1.914 before); decision before the read wordline's fall 53.0% at ss_cold, 63.2% sf_cold, 69.7% tt, 70.3% fs_hot, 77.9% ff_hot in read (margin_pct; rw: 53.0 to 77.8%) of the pulse (plan 30%, 24% at ss_cold before); mc 0 wrong of 40, decision 540 to 728 ps (schematic) |
 | R10 the docs named sections by tracker numbers and credited runs to people | the docs read again, and `git grep` for such words | sections named by their work (design notes, review table), runs by their command and commit |
 | R11 the bias is slow to recover, and standby will lean on it | biasup (row bias_startup) at five corners | 254 tt, 552 ss_cold, 101 ff_hot, 358 sf_cold, 359 fs_hot ns to within 5 mV after a fast supply ramp (row limit 1000, plan 600): met. Stays open for the standby work: a standby that lets VBP collapse would pay this on every wake; the wake path and its bench come with SLP |
@@ -212,8 +212,8 @@ signoff/maprf.toml --release`: **SIGNOFF PASS** (lock, spec 17 of 17 in 1,277 s,
 caught in 1,572 s); `signoff run signoff/rf_colcore.toml --release`: **SIGNOFF PASS**; make test
 3 passed, 0 failed. R8's 30 minutes is missed: the
 faults check spent about 25 minutes on sense_switch_on_sac's 40 samples run one at a time.
-README's and docs/datasheet.md's tables are written from this run by `python3 scripts/datasheet.py
-build/ci/maprf` (run in that clone); docs/read_wave.png is drawn by `build/venv/bin/python
+README's and doc/datasheet.md's tables are written from this run by `python3 scripts/datasheet.py
+build/ci/maprf` (run in that clone); doc/read_wave.png is drawn by `build/venv/bin/python
 scripts/plot_read_wave.py tt ss_cold` on the tree of commit d23f303, whose circuits, layout and
 benches are this commit's (access 972.9 ps at tt and 1,675.7 ps at ss_cold from the waveforms,
 971.2 and 1,673.2 ps by the bench's own measure).
@@ -232,7 +232,7 @@ Q-only flip-flops and the one clock buffer four leaves).
 - (Done since, section "Review of the drawn column, the model and the release": F8's 30% of the
   pulse and access within 1.7 ns at ss_cold, after the sense path's redraw; swing within 40 mV at
   the five corners with the 1.2 um equalizer; the bias loop's stability row and bench.) The sweep
-  corners (docs/sweeps.md, 55.4 mV at ff 1.32 V -20 C) were not rerun on the redrawn column.
+  corners (doc/sweeps.md, 55.4 mV at ff 1.32 V -20 C) were not rerun on the redrawn column.
 - mc's SAC trim lands 4 ps early at two corners (first cut); mismatch runs on the schematic only,
   as the specification asks, while the extracted decision is slower.
 - The flow's setup slack is +0.094 ns at the slow corner against the plan's 0.2 ns (limit 0): one
