@@ -1,16 +1,13 @@
-# Draws doc/rf_colcore_layout.png from the column's GDS (run `make layout` first), from the root:
-#
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
-#
-# Left: the whole column (the tie rows and 16 rows above, port A's sense path at the foot). Right, top:
-# the tie row below row 0 and rows 0 and 1, 3.5 times larger; below it, the sense path's clamps, input
-# switches, cross-coupled pairs, balance devices and the set and reset NANDs, twice as large. The
-# enlarged parts leave out Metal3 and Metal4 (wordlines, channel tracks, supply straps). The kit's
-# layer colours; no text.
+# ==================================================================================================
+# plot.py
+# Picture of the drawn column for the datasheet
+# ==================================================================================================
 
 import os
 import pya
 
+# from the root, after make layout:
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
 GDS = "build/layout/rf_colcore.gds"
 PNG = "doc/rf_colcore_layout.png"
 LYP = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
@@ -18,6 +15,7 @@ LYP = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
 ly = pya.Layout()
 ly.read(GDS)
 col = ly.cell("rf_colcore")
+# the whole column on the left
 sheet = ly.create_cell("sheet")
 sheet.insert(pya.DCellInstArray(col.cell_index(), pya.DTrans()))
 
@@ -34,8 +32,11 @@ def enlarged(name, box, mag, at):
     sheet.insert(pya.DCellInstArray(part.cell_index(), pya.DCplxTrans(mag, 0.0, False, pya.DVector(*at))))
 
 
+# enlarged parts on the right
 enlarged("cells", (-0.4, -1.0, 7.6, 3.2), 3.5, (11.0, 11.0))       # tie row, rows 0 and 1
 enlarged("sense", (-0.4, -13.6, 7.6, -1.0), 2.0, (14.0, 0.0))      # clamps to the set/reset NANDs
+
+# the kit's layer colours, no text
 view = pya.LayoutView()
 view.set_config("text-visible", "false")
 view.set_config("background-color", "#ffffff")

@@ -1,48 +1,15 @@
-# maprf rf_colcore layout: one read column of the register file on IHP SG13G2 (sg13_lv devices).
-#
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/rf_colcore.py
-#
-# run from the project's root (`make layout` does), writes build/layout/rf_colcore.gds (never
-# committed). Schematic: circuits/rf_colcore.sp (16 rf_cell of circuits/rf_cell.sp, port A's rf_sense
-# of circuits/rf_sense.sp at the foot).
-#
-# Plan (um, origin at the column's lower left corner; one column is CW wide):
-# - rf_cell is drawn once, CW x CH, and placed 16 times; odd rows are mirrored about their lower
-#   edge, so each row shares its lower contacts (RBLA, VSS, VDD) with one neighbour and its upper
-#   contacts (RBLB, WBL) with the other. Row 0 sits at the foot, next to port A's sense path.
-# - In each cell the Q half (WBL, RBLA, RBLB) is drawn on the left and the QB half on the right, mirror
-#   images about the column's centre line but for the two cross-coupling contacts in the middle.
-#   Per half, from the edge inwards: the read wordline contacts, the read pass pair (one diffusion:
-#   RBLA - RWLA - Q - RWLB - RBLB), the pull-down and write pass device (one diffusion:
-#   VSS - pull-down - Q - WWL - WBL), the pull-up PMOS in the NWell stripe on the centre line.
-# - Metal1: device wiring. Metal2: bitlines and supplies, vertical, through every row (they connect
-#   by abutment). Metal3: the three wordlines of each row, horizontal, from edge to edge of the cell
-#   so that 16 columns side by side join them.
-# - Port A's rf_sense below the array, within the column's pitch: rows of devices on a lane grid
-#   (draw_sense): clamps and equalizer; input switches (outside) and cross-coupled PMOS (inside);
-#   cross-coupled NMOS under them, with the balance devices at their foot; the set and reset NANDs
-#   (NMOS, then PMOS); the SR latch; the SAC delay, the NOR for S and the RD driver. Matched pairs
-#   sit on lanes k and -k, mirror images about the centre line between RBLA (left) and RBLAB (right).
-#   SO is drawn short and alike with SOB (about 1.3 fF of wire each in the extraction): SO's drains
-#   (cross PMOS, cross NMOS, balance) are one Metal1 strap on lane -1; its gates (cross PMOS, cross
-#   NMOS, the set NAND's NMOS and PMOS) are one poly line on lane 2, straight down from the PMOS pair
-#   through the NMOS pair to the set NAND; a poly branch under the PMOS pair and a contact on the
-#   centre line join the two. SOB is the mirror image (strap on lane 1, line on lane -2, the reset
-#   NAND), its branch one step lower. No SO or SOB wire runs in Metal2 or Metal3.
-#   Metal2 vertical per lane, Metal3 horizontal in channels between the rows (SACA and VBP across
-#   the whole width), Metal1 supply rails on taps across the width, Metal4 supply straps.
-# - Wells and substrate are tied in a tie row above row 15, in one below row 0 (both with Metal3
-#   supply rails across the width) and under every supply rail of the sense path (latch-up rules
-#   LU.a and LU.b: at most 20 um to a tie). The sense path's NWells reach 0.35 um past the column's
-#   sides, where the next column's NWells of the same rows merge with them.
-# No PCell is used: every device is drawn from its layers with the kit's rule values, so that rows
-# share their diffusion contacts and the sense path's devices share theirs.
+# ==================================================================================================
+# rf_colcore.py
+# Layout of the drawn read column
+# ==================================================================================================
 
 import os
 import klayout.db as db
 
+# written by make layout, run from the project root; never committed
 OUT = "build/layout/rf_colcore.gds"
 
+# --- layers and drawing helpers -------------------------------------------------------------------
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
@@ -70,15 +37,18 @@ def label(cell, metal, text, x, y):
     box(cell, metal + ".pin", x - 0.05, y - 0.05, x + 0.05, y + 0.05)
 
 
-# --- rule values (um), from the kit's DRC deck ------------------------------------------------------
+# --- rule values from the kit's DRC deck ----------------------------------------------------------
+# No PCell is used: every device is drawn from its layers with the kit's rule values, so that rows
+# share their diffusion contacts and the sense path's devices share theirs. Units are um, the origin
+# at the column's lower left corner.
 CNT = 0.16      # Cnt.a contact size
 VIA = 0.19      # V1.a / V2.a / V3.a via size
 
-# --- rf_cell ---------------------------------------------------------------------------------------
-# Cell pitch: x (the column's) and y (a row's). 7.20: per half five Metal2 tracks at 0.41 um, the
-# read wordline stacks, the 0.75 um pull-down and the NWell's 0.31 um spacings, and the cross-coupling
-# contacts between the pull-ups; the sense path's 17 lanes of 0.41 um fit in it. 1.60: the three
-# Metal3 wordlines at 0.41 um, with room for the write wordline's gate above the storage contacts.
+# --- rf_cell --------------------------------------------------------------------------------------
+# Pitch 7.20 across: per half five Metal2 tracks at 0.41 um, the read wordline stacks, the 0.75 um
+# pull-down, the NWell's 0.31 um spacings, and the cross-coupling contacts between the pull-ups; the
+# sense path's 17 lanes of 0.41 um fit in it. Pitch 1.60 up: the three Metal3 wordlines at 0.41 um,
+# with room for the write wordline's gate above the storage contacts.
 CW, CH = 7.20, 1.60
 XC = CW / 2                 # the column's centre line
 YQ = 0.80                   # storage node contacts
@@ -92,7 +62,7 @@ XWP = (1.845, 2.145)
 XP = 2.92                   # pull-up PMOS (0.3 contact pads, 0.15 channel)
 XWL = 0.25                  # read wordline contact stacks
 XWW = 2.45                  # write wordline contact stack
-# Metal2 tracks, left half (the right half mirrors them)
+# Metal2 tracks of the left half, mirrored in the right
 M2X = {"RBLA": 0.75, "RBLB": 1.16, "VSS": 1.58, "WBL": 1.995, "VDD": XP}
 MIRROR_NAME = {"RBLA": "RBLAB", "RBLB": "RBLBB", "WBL": "WBLB", "VSS": "VSS", "VDD": "VDD"}
 
@@ -117,6 +87,10 @@ def via(cell, name, x, y, both_halves=True):
     f(cell, name, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
 
+# The Q half (WBL, RBLA, RBLB) is on the left and the QB half, its mirror image, on the right, but
+# for the two cross-coupling contacts in the middle. From the edge inwards: the read wordline
+# contacts, the read pass pair, the pull-down and write pass device, and the pull-up in the NWell
+# stripe on the centre line.
 def draw_cell():
     c = ly.create_cell("rf_cell")
     # read pass pair: RBLA pad (lower edge) - RWLA - Q pad - RWLB - RBLB pad (upper edge)
@@ -131,7 +105,7 @@ def draw_cell():
         contact(c, XWL, yc)
         both(c, "Metal1", XWL - 0.14, yc - 0.165, XWL + 0.14, yc + 0.165)
         via(c, "Via1", XWL, yc)
-    # read wordline stacks: Metal2 pads to the cell edge (they join the next column's), Via2 to Metal3
+    # read wordline stacks: Metal2 pads to the cell edge, joining the next column's, Via2 to Metal3
     for name, yc in (("RWLA", (GLO[0] + GLO[1]) / 2), ("RWLB", (GHI_R[0] + GHI_R[1]) / 2)):
         t = TRK[name]
         lo, hi = min(yc, t) - 0.125, max(yc, t) + 0.125
@@ -175,9 +149,9 @@ def draw_cell():
     both(c, "Metal1", XP - 0.13, -0.175, XP + 0.13, 0.175)                   # VDD, shared below
     via(c, "Via1", M2X["VDD"], 0.0)
 
-    # inverter gates: one poly line through pull-down and pull-up of each half.
-    # Q half's gate (QB) ends in a contact above its line, on the QB wire; QB half's gate (Q) ends in a
-    # contact below its line, on the Q wire, which passes under the QB wire.
+    # inverter gates, one poly line through each half's pull-down and pull-up
+    # The Q half's gate (QB) ends in a contact above its line, on the QB wire; the QB half's gate
+    # (Q) ends in a contact below its line, on the Q wire, which passes under the QB wire.
     xlp, xrp = XP + 0.45, mx(XP) - 0.40
     box(c, "GatPoly", XS1[0] - 0.18, GLO[0], xlp + 0.065, GLO[1])
     box(c, "GatPoly", xlp - 0.15, GLO[0], xlp + 0.15, YQ + 0.15)
@@ -186,14 +160,15 @@ def draw_cell():
     yrp = 0.445
     box(c, "GatPoly", xrp - 0.15, yrp - 0.15, xrp + 0.15, yrp + 0.15)
     contact(c, xrp, yrp, both_halves=False)
-    # Q wire: read pair, pull-down, pull-up contacts, then down and under the QB wire to the QB half's gate
+    # Q wire: read pair, pull-down and pull-up contacts, under the QB wire to the QB half's gate
     box(c, "Metal1", XS2 - 0.13, YQ - 0.08, XP + 0.13, YQ + 0.08)
     box(c, "Metal1", XP - 0.08, 0.355, XP + 0.08, YQ + 0.08)
     box(c, "Metal1", XP - 0.08, 0.355, xrp + 0.13, 0.535)
     # QB wire: its mirror, on to the Q half's gate contact
     box(c, "Metal1", xlp - 0.13, YQ - 0.08, mx(XS2 - 0.13), YQ + 0.08)
 
-    # Metal2 bitlines and supplies, Metal3 wordlines, through the whole cell
+    # Metal2 bitlines and supplies, Metal3 wordlines, edge to edge: rows join by abutment, and so do
+    # the wordlines of 16 columns side by side
     for name, x in M2X.items():
         both(c, "Metal2", x - 0.1, 0.0, x + 0.1, CH)
     for name, y in TRK.items():
@@ -202,13 +177,15 @@ def draw_cell():
     return c
 
 
-# --- tie row: substrate and NWell ties at both ends of the array ------------------------------------
+# --- tie rows -------------------------------------------------------------------------------------
+# Ties above row 15, below row 0 and under every supply rail of the sense path keep every device
+# within 20 um of a tie (latch-up rules LU.a and LU.b).
 TH = 1.00
 
 
 def draw_tie():
-    """Above row 15 (and mirrored below row 0): a P+ tap under each VSS track, an N+ tap in the NWell
-    stripe between the VDD tracks; the Metal2 tracks run through."""
+    """Above row 15, mirrored below row 0: a P+ tap under each VSS track, an N+ tap in the NWell
+    stripe between the VDD tracks, the Metal2 tracks running through."""
     c = ly.create_cell("rf_tie")
     yt = 0.60
     both(c, "Activ", XS1[0], yt - 0.15, XS1[1], yt + 0.15)
@@ -225,7 +202,7 @@ def draw_tie():
     via(c, "Via1", M2X["VDD"], yt)
     for name, x in M2X.items():
         both(c, "Metal2", x - 0.1, 0.0, x + 0.1, TH)
-    # supply rails across the column (they join the next column's): VSS joins the two halves' ties
+    # Metal3 supply rails across the column, joining the next column's; VSS joins the halves' ties
     box(c, "Metal3", 0.0, 0.15, CW, 0.45)
     via(c, "Via2", M2X["VSS"], 0.30)
     box(c, "Metal3", 0.0, 0.66, CW, 0.96)
@@ -234,12 +211,16 @@ def draw_tie():
     return c
 
 
-# --- port A's rf_sense: devices in rows on a lane grid -------------------------------------------
-# Lanes: vertical tracks at LP pitch, symmetric about the centre line (lane k at XC + k*LP, k = -8..8).
-# Every contact column and every gate sits on a lane; its Metal2 wire, where it needs one, runs on that
-# lane, so two nets meet only in Metal3 channels between the rows. Matched pairs sit on lanes k and -k.
+# --- port A's sense path --------------------------------------------------------------------------
+# Devices sit in rows on a grid of lanes, vertical tracks at LP pitch about the centre line (lane k
+# at XC + k LP, k = -8..8). Every contact column and every gate sits on a lane, and its Metal2 wire,
+# where it needs one, runs on that lane, so two nets meet only in the Metal3 channels between the
+# rows (SACA and VBP across the whole width). Metal1 supply rails on taps and Metal4 supply straps
+# cross the column. Matched pairs sit on lanes k and -k, mirror images about the centre line
+# between RBLA (left) and RBLAB (right). The NWells reach 0.35 um past the column's sides, where
+# the next column's NWells of the same rows merge with them.
 LP = 0.41
-W_EQ = 1.2      # the equalizer's width (XMEQ in circuits/rf_sense.sp, where its reason stands)
+W_EQ = 1.2      # XMEQ of circuits/rf_sense.sp, which gives its reason
 
 
 def X(k):
@@ -247,13 +228,13 @@ def X(k):
 
 
 class Sense:
-    """Drawing state for the sense path: the cell, and the Metal2 lane use (to catch a clash early)."""
+    """The sense path's cell and its Metal2 lane use, to catch a clash early."""
 
     def __init__(self, cell):
         self.c = cell
         self.lanes = {}          # lane -> [(y1, y2, net)]
 
-    # ---- wires -------------------------------------------------------------------------------
+    # --- wires ------------------------------------------------------------------------------------
     def m2(self, net, k, y1, y2):
         """Metal2 on lane k between two via centres (0.145 beyond each for the vias' end caps)."""
         lo, hi = min(y1, y2) - 0.145, max(y1, y2) + 0.145
@@ -300,7 +281,7 @@ class Sense:
                 self.m2(name, k, yd, y)
                 self.v1(X(k), yd)
 
-    # ---- devices -----------------------------------------------------------------------------
+    # --- devices ----------------------------------------------------------------------------------
     def chain(self, kind, k0, y, nets, widths, l=0.13, align="top", pads="below"):
         """One diffusion: contact columns on lanes k0, k0+2, ... and gates between them.
         nets alternate contact, gate, contact, ...; widths holds each gate's W. The Activ is aligned
@@ -399,14 +380,19 @@ class Sense:
         return out
 
 
+# SO and SOB are drawn short and alike (about 1.3 fF of wire each, extracted). Each is one Metal1
+# strap on its drains (SO lane -1, SOB lane 1) and one poly line on its gates (SO lane 2, SOB
+# lane -2) from the cross-coupled PMOS through the NMOS pair to its NAND, the two joined by a poly
+# branch and a contact on the centre line (SOB's one step lower). Keep them mirror images and out
+# of Metal2 and Metal3, because an unequal load is an offset of the amplifier.
 def draw_sense():
     c = ly.create_cell("rf_sense_a")
     s = Sense(c)
     ym = lambda k, cc: (cc[k][1] + cc[k][2]) / 2
-    # VDD rail on an N+ tap at the top; the NWell of the two PMOS rows below reaches up to it
+    # VDD rail on an N+ tap at the top, the NWell of the two PMOS rows below reaching up to it
     yr_top = -0.45
     s.rail("VDD", yr_top)
-    # ---- row 1: clamps (2 x 1.5 um each) and equalizer, PMOS ----
+    # --- row 1, clamps and equalizer --------------------------------------------------------------
     y1 = yr_top - 0.65
     c1, g1 = {}, {}
     for k0, nets in ((-8, ["RBL", "VBP", "VDD", "VBP", "RBL"]), (4, ["RBLB", "VBP", "VDD", "VBP", "RBLB"])):
@@ -416,7 +402,7 @@ def draw_sense():
     c1.update(a); g1.update(b)
     for k in (-6, 6):
         s.strap(k, c1[k][2], yr_top)
-    # channel 1: VBP (port, full width), VSS (equalizer gate), RBL | RBLB
+    # channel 1: VBP (port, full width), VSS (equalizer gate), RBL and RBLB
     yp1 = min(g1[k][1] for k in (-7, 0))
     t = [yp1 - 0.55, yp1 - 1.05, yp1 - 1.55]
     s.m3(t[0], 0.0, CW)                                  # VBP
@@ -424,9 +410,9 @@ def draw_sense():
         s.m2("VBP", k, g1[k][1], t[0]); s.v1(X(k), g1[k][1]); s.v2(X(k), t[0])
     s.m3(t[1], 0.0, CW)                                  # VSS
     s.m2("VSS", 0, g1[0][1], t[1]); s.v1(X(0), g1[0][1]); s.v2(X(0), t[1])
-    # ---- row 2: input switches (1.5) outside, cross-coupled PMOS (1.0) inside, bottoms aligned ----
-    # RBL(-5) S A(-3) SOB SO(-1) | SOB(1) SO AB(3) S RBLB(5): SO's drain on lane -1, its gate on lane 2
-    # (one poly line down through the NMOS pair to the set NAND); SOB the mirror image.
+    # --- row 2, input switches and cross-coupled PMOS ---------------------------------------------
+    # switches outside, PMOS pair inside, bottoms aligned:
+    # RBL(-5) S A(-3) SOB SO(-1) | SOB(1) SO AB(3) S RBLB(5)
     y2b = t[2] - 0.55 - 1.5
     c2 = {}
     a, _ = s.chain("p", -5, y2b, ["RBL", "S", "A", "SOB", "SO"], [1.5, 1.0], align="bottom", pads=None)
@@ -438,8 +424,8 @@ def draw_sense():
     yps = y2b - 0.22                                     # the input switches' gate pads (S)
     for k in (-4, 4):
         s.gate_pad(X(k), yps)
-    # bitlines: lane -8 / 8 from the column above to channel 1's track; the clamp's and equalizer's
-    # contacts and the input switch's source by stubs to that track
+    # bitlines on lanes -8 and 8 from the column above to channel 1's track, with stubs to it from
+    # the clamp's and equalizer's contacts and the input switch's source
     for sign, name in ((-1, "RBL"), (1, "RBLB")):
         kk = 8 * sign
         s.m2(name, kk, 0.0, t[2])
@@ -449,14 +435,16 @@ def draw_sense():
             s.m2(name, k, ym(k, c1), t[2]); s.v1(X(k), ym(k, c1)); s.v2(X(k), t[2])
         k = 5 * sign
         s.m2(name, k, t[2], ym(k, c2)); s.v1(X(k), ym(k, c2)); s.v2(X(k), t[2])
-    # ---- the cross-coupling, under row 2: SO's gate line (lane 2) by a poly branch to a contact on the
-    # centre line and Metal1 to SO's strap (lane -1); SOB's the mirror image one step lower ----
+    # --- cross-coupling under row 2 ---------------------------------------------------------------
+    # SO's gate line (lane 2) by a poly branch to a contact on the centre line, Metal1 on to SO's
+    # strap (lane -1); SOB's the mirror image one step lower
     ya, yb = y2b - 0.22, y2b - 0.78
     for sg, yy in ((1, ya), (-1, yb)):
         box(c, "GatPoly", X(0), yy - 0.075, X(2 * sg) - sg * 0.065, yy + 0.075)
         s.gate_pad(X(0), yy)
         box(c, "Metal1", min(X(0), X(-sg)) - 0.105 * (sg > 0), yy - 0.1, max(X(0), X(-sg)) + 0.105 * (sg < 0), yy + 0.1)
-    # ---- row 3: cross-coupled NMOS (1.0), its columns under row 2's; the balance devices at its foot ----
+    # --- row 3, cross-coupled NMOS and balance ----------------------------------------------------
+    # the NMOS pair's columns under row 2's, the balance devices at its foot
     y3t = y2b - 1.0
     y3m = y3t - 1.0
     c3 = {}
@@ -483,11 +471,13 @@ def draw_sense():
         # VSS: the stem's contact, row 3's VSS column (lane 3) and the VSS strap on lane 6
         box(c, "Metal1", min(xs0, X(6 * sg)) - 0.13, yvp - 0.12, max(xs0, X(6 * sg)) + 0.13, yvp + 0.12)
         s.strap(3 * sg, c3[3 * sg][1], yvp)
-    # ---- the S track under row 3: the switches' gates, the balance gates, the NOR's output ----
+    # --- phase node S -----------------------------------------------------------------------------
+    # a track under row 3 to the switches' gates, the balance gates and the NOR's output
     yS = y3m - 1.13
     s.net("S", yS, [(-4, yps), (0, ysp), (4, yps), (7, None)])
-    # ---- the set and reset NANDs: NMOS (1.0) under row 3, PMOS (0.5) below, SAC pads between ----
-    # set NAND on the right (its SO input is lane 2's line), reset NAND the mirror image on the left
+    # --- set and reset NANDs ----------------------------------------------------------------------
+    # NMOS under row 3, PMOS below, SAC pads between; the set NAND on the right (its SO input is
+    # lane 2's line), the reset NAND its mirror image on the left
     ynt = y3m - 1.10
     ygn = ynt - 1.0 - 0.36
     cn, cp = {}, {}
@@ -532,10 +522,12 @@ def draw_sense():
         return yv, yvs
 
     mid = lambda L, side, k: (L[(side, k)][1] + L[(side, k)][2]) / 2
-    # ---- channel 5: S and SAC on down, SETN and RSTN to the latch, QL and QLB across it ----
+    # --- channel 5 --------------------------------------------------------------------------------
+    # S and SAC on down, SETN and RSTN to the latch, QL and QLB across it
     t5 = {"S": yvn - 0.55, "SAC": yvn - 0.55, "SETN": yvn - 1.05, "RSTN": yvn - 1.05,
           "QL": yvn - 1.55, "QLB": yvn - 2.05}
-    # ---- logic row 2: SR latch, QLB NAND (2x, left) and QL NAND (right) ----
+    # --- logic row 2, SR latch --------------------------------------------------------------------
+    # QLB NAND (2x) on the left, QL NAND on the right
     yv2 = t5["QLB"] - 0.55
     yg2 = yv2 - 0.36 - 1.0 - 0.49
     L2 = s.logic(yg2,
@@ -555,13 +547,13 @@ def draw_sense():
     # SAC: lane -8 from the port's track to channel 5, lane -2 on down to channel 6
     s.m2("SAC", -8, ygn, t5["SAC"]); s.v2(X(-8), ygn); s.v2(X(-8), t5["SAC"])
     s.net("SAC", t5["SAC"], [(-8, None), (-2, None)])
-    # SETN: NAND PMOS lane 3 down to channel 5, to the QL NAND's gate (lane 7); RSTN the mirror image
+    # SETN: NAND PMOS lane 3 down to channel 5, to the QL NAND's gate (lane 7); RSTN its mirror
     for sg, name in ((1, "SETN"), (-1, "RSTN")):
         s.v1(X(3 * sg), ym(3 * sg, cp))
         s.m2(name, 3 * sg, ym(3 * sg, cp), t5[name])
         s.net(name, t5[name], [(3 * sg, None), (7 * sg, yg2)])
-    # QL: P lane 6 up to channel 5 and down to N lane 8, to the QLB NAND's gate (lane -5); QLB: P lane
-    # -6, N lane -8, to the QL NAND's gate (lane 5)
+    # QL: P lane 6 up to channel 5 and down to N lane 8, to the QLB NAND's gate (lane -5); QLB: P
+    # lane -6, N lane -8, to the QL NAND's gate (lane 5)
     for sg, name, gk in ((1, "QL", -5), (-1, "QLB", 5)):
         yp = mid(L2, "p", 6 * sg)
         yn = mid(L2, "n", 8 * sg)
@@ -571,10 +563,12 @@ def draw_sense():
         s.v1(X(8 * sg), yn)
         s.m2(name, 8 * sg, yn, yn)
         s.net(name, t5[name], [(6 * sg, None), (gk, yg2)])
-    # ---- channel 6: QLB to the RD driver, SAC to the NOR and the delay, SACD from the delay ----
+    # --- channel 6 --------------------------------------------------------------------------------
+    # QLB to the RD driver, SAC to the NOR and the delay, SACD from the delay
     t6 = {"QLB": yvs2 - 0.55, "SAC": yvs2 - 1.05, "SACD": yvs2 - 1.55}
-    # ---- logic row 3: SAC delay (two inverters, long channel, left), NOR for S (centre), RD driver
-    # (2 fingers: 1.2 + 1.2 PMOS, 0.8 + 0.8 NMOS, right) ----
+    # --- logic row 3, SAC delay, NOR and RD driver ------------------------------------------------
+    # delay inverters (long channel) on the left, NOR for S in the centre, RD driver on the right in
+    # two fingers (PMOS 1.2 + 1.2, NMOS 0.8 + 0.8)
     yv3 = t6["SACD"] - 0.55
     yg3 = yv3 - 0.36 - 1.2 - 0.49
     L3 = s.logic(yg3,
@@ -616,8 +610,9 @@ def draw_sense():
     ybot = yvs3 - 0.5
     s.v1(X(6), mid(L3, "n", 6))
     s.m2("RD", 6, mid(L3, "n", 6), ybot + 0.145)
-    # ---- supplies: Metal4 straps, VDD on lane 0, VSS on lanes -6 and 6, to every rail (VSS's from
-    # lane -6) and to the tie row's Metal3 rails above (at y 0.19 and 0.70 in this cell's frame) ----
+    # --- supplies ---------------------------------------------------------------------------------
+    # Metal4 straps, VDD on lane 0 and VSS on lanes -6 and 6, to every rail (VSS's from lane -6) and
+    # to the tie row's Metal3 rails above (at y 0.19 and 0.70 in this cell's frame)
     box(c, "Metal4", X(0) - 0.15, ybot, X(0) + 0.15, TH)
     for k in (-6, 6):                  # VSS twice, mirror images, so SO and SOB see the same
         box(c, "Metal4", X(k) - 0.15, ybot, X(k) + 0.15, TH)
@@ -644,6 +639,7 @@ def draw_sense():
     return c, s, locals()
 
 
+# --- column ---------------------------------------------------------------------------------------
 def place(parent, child, x, y, mirror=False):
     """An instance of child at (x, y), mirrored about its own x axis if asked."""
     parent.insert(db.DCellInstArray(child.cell_index(), db.DCplxTrans(1.0, 0.0, mirror, db.DVector(x, y))))
@@ -658,16 +654,19 @@ cell = draw_cell()
 tie = draw_tie()
 sense, _, SV = draw_sense()
 
+# rf_colcore of circuits/rf_colcore.sp, port A's sense path at the foot next to row 0
 top = ly.create_cell("rf_colcore")
 ys = -TH                                   # the sense path's top edge
 place(top, sense, 0.0, ys)
 place(top, tie, 0.0, 0.0, mirror=True)     # ties below row 0
+# rows 0 to 15 upwards, odd rows mirrored about their lower edge: each row shares its lower contacts
+# (RBLA, VSS, VDD) with one neighbour and its upper ones (RBLB, WBL) with the other
 for r in range(16):
     place(top, cell, 0.0, (r + (r % 2)) * CH, mirror=bool(r % 2))
 place(top, tie, 0.0, 16 * CH)              # ties above row 15
 
-# ports, labelled on metal in the top cell (wordlines at the left edge, the column's bitlines at its
-# top, the sense path's signals and supplies at the foot)
+# ports labelled on metal: wordlines at the left edge, the column's bitlines at its top, the sense
+# path's signals and supplies at the foot
 for r in range(16):
     for name in ("WWL", "RWLA", "RWLB"):
         label(top, "Metal3", f"{name}{r}", 0.1, row_y(r, name))

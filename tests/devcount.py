@@ -1,12 +1,8 @@
 #!/usr/bin/env python3
-"""Counts the transistors under a subcircuit of maprf, through every level of hierarchy.
-
-Usage: python3 tests/devcount.py [TOP]   (default maprf_slice)
-
-Reads the project's circuits, the synthesised registers (build/rtl/rf_ctrl.sp) and the kit's
-standard-cell netlists, and prints the count of sg13_lv MOS devices under TOP by block. The
-architecture holds maprf_slice to at most 1,700 devices (design review, finding F9).
-"""
+# ==================================================================================================
+# devcount.py
+# Transistor count under a subcircuit, by block
+# ==================================================================================================
 
 import os
 import re
@@ -75,6 +71,7 @@ def count(table, top):
 
 
 def main():
+    # usage: python3 tests/devcount.py [TOP]
     top = sys.argv[1] if len(sys.argv) > 1 else "maprf_slice"
     paths = sorted((ROOT / "circuits").glob("*.sp")) + [ROOT / "build/rtl/rf_ctrl.sp", KIT_CELLS]
     missing = [str(p) for p in paths if not p.exists()]

@@ -1,13 +1,8 @@
 #!/usr/bin/env python3
-"""The project's own tests (README: `make test`). They stand beside `signoff run`, which judges
-the specification's rows; these check what the project itself keeps true:
-
-- the committed slice benches are what benches/gen_benches.py writes now;
-- maprf_slice holds at most 1,700 devices and exactly 16 registers (design review, F9);
-- each planted fault's patch applies to the sources as they are (so signoff can plant it).
-
-Each test prints PASS or FAIL with its reason; the last line is 'N passed, N failed'.
-"""
+# ==================================================================================================
+# run_tests.py
+# The project's own tests, run by make test
+# ==================================================================================================
 
 import subprocess
 import sys
@@ -23,9 +18,10 @@ import datasheet  # noqa: E402
 import devcount  # noqa: E402
 import gen_benches  # noqa: E402
 
-MAX_SLICE_DEVICES = 1700
+MAX_SLICE_DEVICES = 1700  # design review F9
 
 
+# generated benches match their generator
 def test_benches_current():
     with tempfile.TemporaryDirectory() as tmp:
         for name, make in (("rw", gen_benches.rw_deck), ("read", gen_benches.read_deck),
@@ -41,6 +37,7 @@ def test_benches_current():
     return None
 
 
+# slice size and registers
 def test_slice_devices():
     paths = sorted((ROOT / "circuits").glob("*.sp")) + [ROOT / "build/rtl/rf_ctrl.sp", devcount.KIT_CELLS]
     for p in paths:
@@ -58,6 +55,7 @@ def test_slice_devices():
     return None
 
 
+# each planted fault applies, so that signoff can plant it
 def test_fault_patches_apply():
     patches = sorted((ROOT / "tests/faults").glob("*.patch"))
     if not patches:
@@ -73,6 +71,7 @@ def test_fault_patches_apply():
     return None
 
 
+# datasheet needs a finished run
 def test_datasheet_needs_verdict():
     cases = {"no report.json": None, "garbled report.json": "{not json",
              "no verdict": '{"checks": []}', "empty verdict": '{"verdict": ""}'}
@@ -95,6 +94,7 @@ def test_datasheet_needs_verdict():
     return None
 
 
+# each test returns None, or its reason for failing
 def main():
     tests = [test_benches_current, test_slice_devices, test_fault_patches_apply,
              test_datasheet_needs_verdict]

@@ -1,64 +1,40 @@
-* ctrl: the synthesised input registers of maprf on transistors
-*
-* The netlist under test is the one `make` writes, build/rtl/rf_ctrl.sp: rf_ctrl_ctl (15 control
-* and address registers) and rf_ctrl_data with DW = 1 (the simulated column's data register),
-* every register a kit Q-only flip-flop at transistor level (sg13g2_dfrbpq_2 for WE and the addresses,
-* sg13g2_dfrbpq_1 for the read enables and the data: scripts/synth_ctrl.tcl). That is the set of 16 registers
-* that maprf_slice holds; here rf_ctrl_data sits on a supply of its own (vddc) as it does there.
-*
-* Drive: CLK at 200 MHz with 50 ps edges through sg13g2_buf_8; RST_N and the 16 inputs from PWL
-* sources through sg13g2_buf_2, all buffers on a bench supply (vddt). A cycle is 5 ns; rising
-* edges k = 0..7 at 2.5 ns + 5 ns k. Inputs change at the falling edges (5 ns k), half a cycle
-* from any capture. RST_N is low through edges 0 and 1 with every input at 1, and rises at 10 ns.
-*
-*   input   value captured at edges 0..7          input   value captured at edges 0..7
-*   WE      1 1 | 1 0 0 0 0 0                     RAA2    1 1 | 1 0 0 0 0 1
-*   WA0     1 1 | 1 0 1 0 0 0                     RAA3    1 1 | 1 0 1 0 0 1
-*   WA1     1 1 | 1 0 0 1 0 0                     REB     1 1 | 1 0 0 1 0 1
-*   WA2     1 1 | 1 0 1 1 0 0                     RAB0    1 1 | 1 0 1 1 0 1
-*   WA3     1 1 | 1 0 0 0 1 0                     RAB1    1 1 | 1 0 0 0 1 1
-*   REA     1 1 | 1 0 1 0 1 0                     RAB2    1 1 | 1 0 1 0 1 1
-*   RAA0    1 1 | 1 0 0 1 1 0                     RAB3    1 1 | 1 0 0 1 1 1
-*   RAA1    1 1 | 1 0 1 1 1 0                     WD      1 1 | 1 0 1 1 1 1
-*   (edges 0, 1 under reset; edge 2 all 1, edge 3 all 0, edges 4..7 the input's index in binary,
-*    LSB first, so every output rises and falls and no two inputs share a pattern)
-*
-* Loads: each registered output 10 fF of wire (cparasitic). The clock net carries the other 15
-* data registers' CLK pins of the macro (15 x 2.8 fF, Liberty) and 20 fF of wire; RST_N the
-* other 15 RESET_B pins (15 x 5.1 fF) and 20 fF of wire.
-*
-* Checks, at 2.4 ns after each rising edge (every output must be within 10% of a rail):
-*   edges 0, 1: every output 0 (reset holds against D = 1)
-*   edges 2..7: every output equals its input (buffered, at the register's pin) at that edge
-*   every output rose and fell at least once after reset (the circuit acted)
-* Prints:
-*   ctrl_errors       wrong or unclean samples, plus one for every output that did not act
-*                     (0 when all is right)
-*   clk_to_q_ps       worst register clock pin (after the buf_8) rising through VDD/2 to an
-*                     output crossing VDD/2, over every output transition after reset
-*   clk_to_q_pin_ps   the same from the CLK source (the buf_8 input, the macro pin): clock
-*                     buffer included, the 0.65 ns budget of the cycle
-* A transition that was expected and not measured makes both timing figures 1e6 ps.
+* maprf ctrl: the synthesised input registers on transistors
+* ==================================================================================================
+* ctrl.sp
+* Input registers on transistors, checked edge by edge
+* ==================================================================================================
 
+* Under test: the 16 registers that maprf_slice holds, rf_ctrl_ctl and rf_ctrl_data with DW = 1,
+* as `make` writes them: kit Q-only flip-flops, sg13g2_dfrbpq_2 for WE and the addresses and
+* sg13g2_dfrbpq_1 for the read enables and the data (scripts/synth_ctrl.tcl).
 .include $ROOT/build/rtl/rf_ctrl.sp
 
 .csparam vsup={vdd}
 
-* Supplies: vddp shared registers, vddc the column's data register, vddt the bench's drivers.
+* --- supplies -------------------------------------------------------------------------------------
+* vddp the shared registers, vddc the column's data register (its own supply, as in the slice),
+* vddt the bench's drivers
 VP  vddp 0 pwl(0 0 0.5n {vdd})
 VC  vddc 0 pwl(0 0 0.5n {vdd})
 VT  vddt 0 pwl(0 0 0.5n {vdd})
 
-* Clock: first rising edge at 2.5 ns, 50 ps edges, 50% duty.
+* --- clock and reset ------------------------------------------------------------------------------
+* 200 MHz, 50 ps edges, first rising edge at 2.5 ns, through a buf_8. The clock net carries the
+* macro's other 15 data registers' CLK pins (15 x 2.8 fF, Liberty) and 20 fF of wire.
 VCK ck_in 0 pulse(0 {vdd} 2.475n 50p 50p 2.45n 5n)
 XBCK clk ck_in vddt 0 sg13g2_buf_8
 XCCK clk 0 cparasitic c=62f
-
+* RST_N low through edges 0 and 1, up at 10 ns; its net carries the other 15 RESET_B pins
+* (15 x 5.1 fF) and 20 fF of wire
 VRST i_rst_n 0 pwl(0 0 10n 0 10.05n {vdd})
 XBRST rst_n i_rst_n vddt 0 sg13g2_buf_2
 XCRST rst_n 0 cparasitic c=97f
 
-* Inputs: value 1 = {vdd}; the trailing comment is the value captured at edges 0..7.
+* --- inputs ---------------------------------------------------------------------------------------
+* Inputs change at the falling edges (5 ns k), half a cycle from any capture at the rising edges
+* (2.5 ns + 5 ns k, k = 0..7). Each trailing comment is the value captured at edges 0..7: every
+* input at 1 under reset (edges 0, 1), all 1 at edge 2, all 0 at edge 3, then the input's index
+* in binary, LSB first, so that every output rises and falls and no two inputs share a pattern.
 VWE    i_we    0 pwl(0 0 0.5n {vdd} 15n {vdd} 15.05n 0)  $ 11100000
 VWA0   i_wa0   0 pwl(0 0 0.5n {vdd} 15n {vdd} 15.05n 0 20n 0 20.05n {vdd} 25n {vdd} 25.05n 0)  $ 11101000
 VWA1   i_wa1   0 pwl(0 0 0.5n {vdd} 15n {vdd} 15.05n 0 25n 0 25.05n {vdd} 30n {vdd} 30.05n 0)  $ 11100100
@@ -75,7 +51,7 @@ VRAB1  i_rab1  0 pwl(0 0 0.5n {vdd} 15n {vdd} 15.05n 0 30n 0 30.05n {vdd})  $ 11
 VRAB2  i_rab2  0 pwl(0 0 0.5n {vdd} 15n {vdd} 15.05n 0 20n 0 20.05n {vdd} 25n {vdd} 25.05n 0 30n 0 30.05n {vdd})  $ 11101011
 VRAB3  i_rab3  0 pwl(0 0 0.5n {vdd} 15n {vdd} 15.05n 0 25n 0 25.05n {vdd})  $ 11100111
 VWD    i_wd    0 pwl(0 0 0.5n {vdd} 15n {vdd} 15.05n 0 20n 0 20.05n {vdd})  $ 11101111
-
+* drivers on the bench supply
 XBWE   we   i_we   vddt 0 sg13g2_buf_2
 XBWA0  wa0  i_wa0  vddt 0 sg13g2_buf_2
 XBWA1  wa1  i_wa1  vddt 0 sg13g2_buf_2
@@ -93,13 +69,13 @@ XBRAB2 rab2 i_rab2 vddt 0 sg13g2_buf_2
 XBRAB3 rab3 i_rab3 vddt 0 sg13g2_buf_2
 XBWD   wd   i_wd   vddt 0 sg13g2_buf_2
 
-* The registers under test (port order as in the header of build/rtl/rf_ctrl.sp).
+* --- registers under test -------------------------------------------------------------------------
+* port order as in the header of build/rtl/rf_ctrl.sp
 XCTL clk rst_n we wa0 wa1 wa2 wa3 rea raa0 raa1 raa2 raa3 reb rab0 rab1 rab2 rab3
 + q_we q_wa0 q_wa1 q_wa2 q_wa3 q_rea q_raa0 q_raa1 q_raa2 q_raa3 q_reb q_rab0 q_rab1 q_rab2 q_rab3
 + vddp 0 rf_ctrl_ctl
 XDAT clk rst_n wd q_wd vddc 0 rf_ctrl_data
-
-* 10 fF of wire on each registered output.
+* 10 fF of wire on each output
 XLWE   q_we   0 cparasitic c=10f
 XLWA0  q_wa0  0 cparasitic c=10f
 XLWA1  q_wa1  0 cparasitic c=10f
@@ -123,6 +99,14 @@ XLWD   q_wd   0 cparasitic c=10f
 + v(q_we) v(q_wa0) v(q_wa1) v(q_wa2) v(q_wa3) v(q_rea) v(q_raa0) v(q_raa1) v(q_raa2) v(q_raa3)
 + v(q_reb) v(q_rab0) v(q_rab1) v(q_rab2) v(q_rab3) v(q_wd)
 
+* --- checks ---------------------------------------------------------------------------------------
+* Each output is sampled 2.4 ns after each rising edge and must be within 10% of a rail: 0 at
+* edges 0 and 1 (reset holds against D = 1), its buffered input at edges 2..7. ctrl_errors counts
+* wrong or unclean samples and every output that did not both rise and fall after reset.
+* clk_to_q_ps runs from the register clock pin (after the buf_8), clk_to_q_pin_ps from the CLK
+* source (the macro pin, clock buffer included, the cycle's 0.65 ns budget), each to the output
+* at VDD/2, worst over every output transition after reset. A transition expected but not
+* measured makes both 1e6 ps.
 .control
 tran 5p 40n
 let vh = vsup/2

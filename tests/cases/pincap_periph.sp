@@ -1,50 +1,58 @@
-* pincap_periph: input pin capacitance of the periphery's shared-net receivers (F4):
-* rf_wrdrv WEN and D, rf_wldrv P (and SEL), rf_dec A0..A3. Each pin is driven by a ramp
-* (0 to vdd in 100 ps, held, back in 100 ps) and its capacitance is the charge that its
-* source delivers over the swing, the mean of the rising and the falling edge (the
-* charge-over-swing definition of Liberty pin capacitance, Miller charge included). Other
-* inputs sit where the pin's edge moves the output; outputs carry their usual loads.
-* rf_timing's CLK pin is printed too (the macro's clock tree drives it).
-* Printed in fF. Each pin has its own copy of its block, so the charges do not mix.
+* maprf pincap_periph: pin capacitance of the periphery's shared-net receivers (schematic)
+* ==================================================================================================
+* pincap_periph.sp
+* Pin capacitance of the periphery's shared-net receivers
+* ==================================================================================================
+
+* A pin's capacitance is the charge its source delivers over the swing, the mean of the rising and
+* the falling edge: Liberty's charge-over-swing definition, Miller charge included (F4). Each pin
+* has a copy of its block of its own, so that the charges do not mix. Figures in fF.
+
 .param cwl=22f cbl=14f
 
-VDD vdd 0 {vdd}
+* --- sources --------------------------------------------------------------------------------------
+* each pin 0 to vdd in 100 ps at 1 ns, back at 3 ns
+VDD  vdd 0 {vdd}
 VWEN wen 0 pwl(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)
-VD d 0 pwl(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)
-VP p 0 pwl(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)
-VS s 0 pwl(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)
-VA0 a0 0 pwl(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)
-VA1 a1 0 pwl(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)
-VA2 a2 0 pwl(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)
-VA3 a3 0 pwl(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)
-VHI hi 0 {vdd}
-VCK ck 0 pwl(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)
+VD   d   0 pwl(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)
+VP   p   0 pwl(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)
+VS   s   0 pwl(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)
+VA0  a0  0 pwl(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)
+VA1  a1  0 pwl(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)
+VA2  a2  0 pwl(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)
+VA3  a3  0 pwl(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)
+VHI  hi  0 {vdd}
+VCK  ck  0 pwl(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)
 
+* --- blocks under test ----------------------------------------------------------------------------
+* Other inputs sit where the pin's edge moves the output, and outputs carry their usual loads.
 * rf_wrdrv: WEN toggles with D = 0 (WBL moves); D toggles with WEN = 1 (both bitlines move)
 XW1 0 wen w1bl w1blb vdd 0 rf_wrdrv
-XW2 d hi w2bl w2blb vdd 0 rf_wrdrv
-XC1 w1bl 0 cparasitic c={cbl}
+XW2 d hi  w2bl w2blb vdd 0 rf_wrdrv
+XC1 w1bl  0 cparasitic c={cbl}
 XC2 w1blb 0 cparasitic c={cbl}
-XC3 w2bl 0 cparasitic c={cbl}
+XC3 w2bl  0 cparasitic c={cbl}
 XC4 w2blb 0 cparasitic c={cbl}
 * rf_wldrv: P toggles with SEL high (the wordline moves); SEL toggles with P high
-XL1 p hi l1wl vdd 0 rf_wldrv
-XL2 hi s l2wl vdd 0 rf_wldrv
+XL1 p  hi l1wl vdd 0 rf_wldrv
+XL2 hi s  l2wl vdd 0 rf_wldrv
 XC5 l1wl 0 cparasitic c={cwl}
 XC6 l2wl 0 cparasitic c={cwl}
-* rf_timing: CLK toggles with all enables high (PW and both read pulses move)
+* rf_timing: CLK, driven by the macro's clock tree, toggles with all enables high (PW and both
+* read pulses move)
 XT ck hi hi hi tpw tpra tprb tsaca tsacb vdd 0 rf_timing
-XC7 tpw 0 cparasitic c=72f
-XC8 tpra 0 cparasitic c=72f
-XC9 tprb 0 cparasitic c=72f
+XC7  tpw   0 cparasitic c=72f
+XC8  tpra  0 cparasitic c=72f
+XC9  tprb  0 cparasitic c=72f
 XC10 tsaca 0 cparasitic c=52f
 XC11 tsacb 0 cparasitic c=52f
 * rf_dec: each address pin toggles alone (the others low), one decoder per pin
-XD0 a0 0 0 0 d0s0 d0s1 d0s2 d0s3 d0s4 d0s5 d0s6 d0s7 d0s8 d0s9 d0s10 d0s11 d0s12 d0s13 d0s14 d0s15 vdd 0 rf_dec
-XD1 0 a1 0 0 d1s0 d1s1 d1s2 d1s3 d1s4 d1s5 d1s6 d1s7 d1s8 d1s9 d1s10 d1s11 d1s12 d1s13 d1s14 d1s15 vdd 0 rf_dec
-XD2 0 0 a2 0 d2s0 d2s1 d2s2 d2s3 d2s4 d2s5 d2s6 d2s7 d2s8 d2s9 d2s10 d2s11 d2s12 d2s13 d2s14 d2s15 vdd 0 rf_dec
-XD3 0 0 0 a3 d3s0 d3s1 d3s2 d3s3 d3s4 d3s5 d3s6 d3s7 d3s8 d3s9 d3s10 d3s11 d3s12 d3s13 d3s14 d3s15 vdd 0 rf_dec
+XD0 a0 0  0  0  d0s0 d0s1 d0s2 d0s3 d0s4 d0s5 d0s6 d0s7 d0s8 d0s9 d0s10 d0s11 d0s12 d0s13 d0s14 d0s15 vdd 0 rf_dec
+XD1 0  a1 0  0  d1s0 d1s1 d1s2 d1s3 d1s4 d1s5 d1s6 d1s7 d1s8 d1s9 d1s10 d1s11 d1s12 d1s13 d1s14 d1s15 vdd 0 rf_dec
+XD2 0  0  a2 0  d2s0 d2s1 d2s2 d2s3 d2s4 d2s5 d2s6 d2s7 d2s8 d2s9 d2s10 d2s11 d2s12 d2s13 d2s14 d2s15 vdd 0 rf_dec
+XD3 0  0  0  a3 d3s0 d3s1 d3s2 d3s3 d3s4 d3s5 d3s6 d3s7 d3s8 d3s9 d3s10 d3s11 d3s12 d3s13 d3s14 d3s15 vdd 0 rf_dec
 
+* --- charge over swing ----------------------------------------------------------------------------
 .tran 5p 4.5n
 * the output must have moved, or the pin was not seen acting: these measures fail otherwise
 .meas tran chk_wbl when v(w1bl)={vdd/2} fall=1

@@ -76,6 +76,249 @@ the bench's own measure. What it shows at ss_cold: the losing sense output climb
 before the winner takes over; the bitlines dip in common by about 80 mV when the amplifier's input
 switches open, and their difference stays within 21 mV; RD crosses VDD/2 once, with no glitch.
 
+## Circuit description
+
+Each block is a hand-written SPICE subcircuit in circuits/, one block a file, on sg13_lv devices.
+Each MOS carries the junction areas of 0.28 um of contacted diffusion on each side (ad = as =
+W x 0.28 um, pd = ps = 2 (W + 0.28 um)), and the cell's are shared in the layout.
+
+### rf_cell
+
+rf_cell is a ten-transistor cell made of two rf_half, cross-coupled. An rf_half holds one inverter
+(IN to OUT) and three NMOS pass devices on OUT: the write pass device to WBL (gate WWL) and the read
+pass devices to RBLA (gate RWLA) and RBLB (gate RWLB). Q is the output of X0 and QB that of X1, so
+RBLA and RBLB sit on the Q side and RBLAB and RBLBB on the QB side.
+
+A write drives WBL to the data and WBLB to its inverse. The side driven to 0 flips the cell through
+one write pass device, so Q takes the data. In a read, the side that stores 0 sinks the cell
+current from its read bitline, which the clamps of rf_sense hold near VDD. Both read ports may read
+the same cell at once, so the pull-down is sized against both read pass devices together.
+
+The ports of rf_cell are listed below.
+
+| port | direction | meaning |
+|---|---|---|
+| WWL | in | write wordline |
+| WBL, WBLB | in | write bitlines, the data and its inverse |
+| RWLA, RWLB | in | read wordlines of ports A and B |
+| RBLA, RBLAB | inout | port A's read bitlines, Q side and QB side |
+| RBLB, RBLBB | inout | port B's read bitlines, Q side and QB side |
+| VDD, VSS | supply | |
+
+### rf_sense
+
+rf_sense is the sense path of one read port in one column: two clamps, the equalizer, the sense
+amplifier, an SR latch and the RD driver.
+
+The clamps are PMOS from VDD to RBL and RBLB with their gates on VBP. Each has 12 times the W/L of
+rf_bias's master, so the clamps sit in deep triode as resistors of about 1 kOhm that track the PMOS
+corner. They hold the read bitlines near VDD and supply the cell current during a read and the
+amplifier's current while it decides. The equalizer is a PMOS between RBL and RBLB and is always
+on. With the clamps it sets the differential conductance (gc + 2 geq) that limits the bitline
+swing, while the amplifier's low input impedance takes part of the differential current.
+
+The sense amplifier is a cross-coupled, phase-controlled current-mode amplifier after Kristovski
+and Pogrebnoy (the five-port current-mode register file of the references, section III.A). Its
+phase node S is NOR(SAC, SAC delayed by two inverters), so S falls as soon as SAC rises and rises
+only after the latch, gated by SAC itself, has closed. While S is high, two NMOS hold SO and SOB at
+VSS, a third shorts them, and the PMOS input switches are off. When S falls, the switches connect
+RBL and RBLB to the sources of the cross-coupled PMOS pair, and the bitline currents charge SO and
+SOB. The side whose bitline the cell pulls down gets less current and rises more slowly, and the
+cross-coupled NMOS pair pulls it back to VSS. SO is on the RBL side, and RBL carries no cell current
+when Q is 1, so SO wins and RD is 1. After the decision the loser's PMOS is off, and no static
+current flows.
+
+The latch takes set_n = NAND(SAC, SO) and reset_n = NAND(SAC, SOB) into a NAND SR latch, so it
+listens only while SAC is high and holds RD until the port's next read. An inverter on the latch
+drives RD into a kit flip-flop's D pin and about 30 fF of wire. Matched devices are separate
+instances, so that each takes its own mismatch draw.
+
+The ports of rf_sense are listed below.
+
+| port | direction | meaning |
+|---|---|---|
+| RBL, RBLB | inout | the port's read bitlines, Q side and QB side |
+| SAC | in | sense enable from rf_timing, high while the amplifier senses and the latch listens |
+| VBP | in | clamp gate bias from rf_bias |
+| RD | out | read data |
+| VDD, VSS | supply | |
+
+### rf_bias
+
+rf_bias sets the clamp gate voltage VBP from the current iclamp that the chip's reference draws out
+of IBIAS. The current flows through a master PMOS from VDD, so VBP = VDD - VSG(iclamp), and VBP
+feeds the 64 clamp gates of the macro (16 columns, 2 ports, 2 bitlines). The master's gate is not
+tied to its drain. A level-shift PMOS, diode-connected in its own n-well from IBIAS down to VBP and
+in weak inversion at about 0.5 uA, holds the gate about 0.1 V less than |VTP| below the drain. The
+master therefore stays saturated, with its VSD about 0.1 V above VSG - |VTP|, while the pin sits
+0.34 to 0.43 V above VBP (section Pins gives the pin's voltage at each corner). An rhigh resistor
+of about 0.5 MOhm from VBP to VSS carries the level shift's current. VBP sits a few tens of
+millivolts off the value of a diode-connected master, from the master's channel-length modulation
+at its lower VSD and the level shift's current through it.
+
+The loop's feedback is negative, since a pin that rises lifts VBP and throttles the master. VBP is
+pulled up strongly but comes down only through the resistor, so the decoupling capacitor (a kit MIM
+capacitor of about 150 fF) goes from VBP to VSS and VBP starts low at power-up. The bias is set by
+the external current alone, with no start-up circuit. rf_bias_core is the same circuit with the
+master's gate on a pin of its own, G, where the loop is broken for AC by benches/biasloop.sp, and
+rf_bias ties G to VBP.
+
+The ports of rf_bias and rf_bias_core are listed below.
+
+| port | direction | meaning |
+|---|---|---|
+| IBIAS | in | clamp reference, iclamp drawn out of this pin |
+| VBP | out | clamp gate bias to the 64 clamps |
+| G | in | the master's gate (rf_bias_core only) |
+| VDD, VSS | supply | |
+
+### rf_wrdrv
+
+rf_wrdrv drives the write bitlines of one column (16 in the macro). While WEN is high, WBL follows D
+and WBLB its inverse, and otherwise both are high. The write wordline pulse alone decides when a row
+is written, and the bitlines settle before it opens. Each bitline comes from a NAND2, WBL =
+NAND(EN, DB) and WBLB = NAND(EN, DT), so the low bitline is pulled down through two NMOS in series
+and the high one is held by a PMOS.
+
+The ports of rf_wrdrv are listed below.
+
+| port | direction | meaning |
+|---|---|---|
+| D | in | the column's registered data bit, from a kit flip-flop's Q |
+| WEN | in | the registered write enable, a whole-cycle level shared by the 16 columns |
+| WBL, WBLB | out | write bitlines: 16 write pass drains and about 40 um of wire, about 14 fF each |
+| VDD, VSS | supply | |
+
+### rf_dec
+
+rf_dec is a static NAND-NOR four-to-sixteen row decoder, one for each port. Inverters make the
+address complements, NAND2 gates predecode (A1, A0) into the active-low lines L0 to L3 and (A3, A2)
+into H0 to H3 (Lj is low when A1A0 = j, Hi when A3A2 = i), and SELk = NOR(L[k mod 4], H[k div 4]).
+A select is at most three stages from an address pin. Each predecode line carries an estimated wire
+load of 8 fF until the decoder is drawn.
+
+The ports of rf_dec are listed below.
+
+| port | direction | meaning |
+|---|---|---|
+| A0 to A3 | in | the port's registered address, A0 the LSB |
+| SEL0 to SEL15 | out | SELk high for address k, each to one rf_wldrv SEL pin (about 2 fF) |
+| VDD, VSS | supply | |
+
+### rf_wldrv
+
+rf_wldrv drives one wordline (48 in the macro, 16 rows for each of 3 ports) with WL = P and SEL,
+a NAND2 followed by one inverter. It has two stages only, because the read path from the CLK pin
+to the far column's read wordline must take at most 0.75 ns at the worst corner. The sizes are
+parameters, so that the integrator can rescale the driver for the measured wordline load.
+
+The ports of rf_wldrv are listed below.
+
+| port | direction | meaning |
+|---|---|---|
+| P | in | the port's pulse (PW, PRA or PRB), active high |
+| SEL | in | row select from the port's rf_dec, active high, settled before P rises |
+| WL | out | wordline: 16 cells' pass gates (2 a cell) and about 65 um of wire, about 22 fF in all |
+| VDD, VSS | supply | |
+
+The size parameters and their defaults are listed below.
+
+| parameter | default | device |
+|---|---|---|
+| wnn | 0.8 um | NAND2 NMOS, each of the stack |
+| wpn | 1.2 um | NAND2 PMOS |
+| wni | 2.2 um | output inverter NMOS |
+| wpi | 3.6 um | output inverter PMOS |
+
+### rf_timing
+
+rf_timing makes the clock-derived pulses (one in the macro). It has a clock buffer of its own, apart
+from the registers' clock. CK1 (CLK inverted) starts a chain of seven long-channel inverters, D1 to
+D7, whose delay moves far less over the corners than that of short devices. Two taps of the chain,
+DWB (not D5) and DR (not D7), set the start of the write pulse and the length of the read pulses.
+
+The write pulse PW = NOR3(CK1, WEB, DWB) is WE and CLK and CLK delayed. It opens a delay after the
+rising edge, once the write address has decoded, and closes on the falling edge. Each read port's
+pulse PR = NOR3(CK2, DR, REXB), with CK2 the buffered CLK and REXB the inverted read enable, starts
+at the falling edge, lasts the chain's delay and is cut at the next rising edge in any case. Each
+port's SAC comes from a replica of rf_wldrv's NAND2 (its select tied high) on the port's pulse, a
+long-channel delay inverter and a two-inverter driver. SAC rises 0.10 to 0.25 ns after the far
+column's read wordline crosses 50% at every corner, and falls with the pulse. Each read port's PR
+and SAC come from one rf_timing_read.
+
+The ports of rf_timing are listed below.
+
+| port | direction | meaning |
+|---|---|---|
+| CLK | in | the macro's clock pin |
+| WE, REA, REB | in | registered enables, whole-cycle levels |
+| PW | out | write pulse to the 16 write wordline drivers' P pins and about 40 um of wire |
+| PRA, PRB | out | read pulses, each to 16 read wordline drivers' P pins and about 40 um of wire |
+| SACA, SACB | out | sense enables, each to 16 rf_sense SAC pins and about 60 um of wire (about 160 fF) |
+| VDD, VSS | supply | |
+
+### rf_rows
+
+rf_rows is the row periphery of the three ports: three rf_dec and 48 rf_wldrv. Each port's
+registered address feeds its decoder, whose select SELk goes with the port's pulse to row k's
+wordline driver. Rows are in address order, and the wordlines' loads (16 columns of cells and their
+wire) are the caller's. The block stands alone so that benches/rowsel.sp can check the row
+selection by itself, with every address of every port raising its own wordline and no other.
+
+The ports of rf_rows are listed below.
+
+| port | direction | meaning |
+|---|---|---|
+| WA0 to WA3, RAA0 to RAA3, RAB0 to RAB3 | in | registered addresses of the write port and ports A and B |
+| PW, PRA, PRB | in | the ports' pulses from rf_timing |
+| WWL0 to WWL15 | out | write wordlines |
+| RWLA0 to RWLA15, RWLB0 to RWLB15 | out | read wordlines of ports A and B |
+| VDD, VSS | supply | |
+
+### rf_colcore
+
+rf_colcore is the drawn core: one read column of 16 rf_cell on shared bitlines, with port A's
+rf_sense at the foot. Row 0 is nearest the sense amplifier and row 15 the farthest. Port A's
+bitlines RBLA (Q side) and RBLAB (QB side) stay inside, while port B's RBLB and RBLBB leave the core
+for port B's rf_sense outside it. The schematic carries no wire loads, because the benches simulate
+the column as extracted from its layout (layout/rf_colcore.py).
+
+The ports of rf_colcore are listed below.
+
+| port | direction | meaning |
+|---|---|---|
+| WWL0 to WWL15 | in | write wordlines |
+| RWLA0 to RWLA15, RWLB0 to RWLB15 | in | read wordlines of ports A and B |
+| WBL, WBLB | in | write bitlines from rf_wrdrv |
+| RBLB, RBLBB | inout | port B's read bitlines, to its rf_sense |
+| SACA | in | port A's sense enable |
+| VBP | in | clamp gate bias |
+| RDA | out | port A's read data bit |
+| VDD, VSS | supply | |
+
+### maprf_slice
+
+maprf_slice is the simulation top that the benches include, not a block of the macro. It holds one
+full column (the last, column 15, farthest from the wordline drivers) and the critical row (row 15,
+farthest from the sense amplifiers) with everything that acts on them. These are the column's 16
+registers (rf_ctrl_ctl and one bit of rf_ctrl_data, synthesised to kit cells), the register clock
+leaves, rf_timing, rf_rows, rf_colcore, port B's rf_sense, the column's rf_wrdrv and rf_bias. The
+other 15 columns are loads, as 15 real rf_cell with idle bitlines on row 15 and as kit cparasitic
+gate and wire loads elsewhere. Each shared net carries 15 times the pin capacitance of one column's
+receivers, measured by charge over swing at tt (tests/cases/pincap_core.sp and
+tests/cases/pincap_periph.sp).
+
+Its signal pins are the macro's with one data bit (WD, RDA and RDB). Its supplies are split as
+listed below, so that the power bench can scale one column to sixteen.
+
+| supply | feeds |
+|---|---|
+| VDDC | what repeats for each column: the core, port B's sense path, the write driver, the data register |
+| VDDP | the shared parts: register clock, control and address registers, timing, decoders and wordline drivers, and so the wordlines of all 16 columns |
+| VDDB | rf_bias |
+| VDDL | the 15 load cells of row 15, not counted in power since the column's own cells stand for them |
+| VSS | ground |
+
 ## Rows of the specification
 
 <!-- generated by scripts/datasheet.py: rows -->

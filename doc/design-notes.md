@@ -445,3 +445,50 @@ signoff/rf_colcore.toml`, netlists/rf_colcore.spice): 6.305 and 6.211 fF before,
 - `signoff run signoff/rf_colcore.toml`: DRC, LVS and extraction pass, column_swing met at five
   corners (worst 37.2 mV, ff_hot), the layout fault layout_switch_gate_open caught (LVS fails with
   XMIB's gate on a net of its own); SIGNOFF PASS.
+
+## Earlier sizes of the blocks
+
+The device comments of the circuits kept the sizes tried before the present ones, with their
+figures. They stand here, each with the run or corner as the comment gave it. The present sizes
+and their reasons stay beside the devices.
+
+### rf_cell
+- Pull-down: at 4x each read pass device (0.6 um) the read static noise margin was 140 mV at
+  fs_hot. At 5x (0.75 um) it is 156 mV there, against a 150 mV target.
+
+### rf_sense
+- Clamps: the decision at ss_cold, with the equalizer rebalanced, took 616 ps at 1 um, 456 ps at
+  2 um and 444 ps at 3 um, the width kept.
+- Cross-coupled PMOS pair: 2 um pairs added more capacitance than current, 616 ps against 456 ps
+  for 1 um at ss_cold. The clamps' comment gave the same two figures for 1 and 2 um clamps, and the
+  note "Sense decision slow at ss_cold" above gives 616 ps for the wider pairs, so one of the two
+  comments may carry the other's figures.
+- Equalizer: at 0.7 um the worst bitline differential was 49.2 mV (read on the extracted column at
+  ff_hot, largest cell current), and read at ss_cold gave 1.646 ns of access and 838 ps of decision
+  margin. At 1.2 um the differential is 37.3 mV and read at ss_cold gives 1.674 ns and 816 ps (53%
+  of the pulse). The shorter SO and SOB wiring of the redrawn sense path paid for that cost.
+- RD driver: 1.2/0.8 um took about 180 ps at ss_cold into its load of about 35 fF, and 2.4/1.6 um
+  take about 100 ps.
+
+### rf_bias
+- Level shift: 4/0.5 um gave 45 mV less shift and a faster start, but VBP 15 mV higher at ff_hot,
+  weaker clamps and more swing there. 2/1 um is kept.
+- Decoupling: in the first cut the MIM capacitor went from VBP to VDD. The supply ramp coupled VBP
+  to about 0.37 V, above its value, the master starved, and the pin sat near 0.1 V for over 100 ns.
+  From VBP to VSS, VBP is within 15 mV of its value 30 ns after the ramp and within 3 mV after
+  50 ns at fs_hot, the slowest corner.
+
+### rf_wldrv
+- NAND2 PMOS (wpn): 0.6 um, with 1.6 um of output inverter NMOS, left the written row's WWL falling
+  68 ps after its RWL rose at tt. 1.2 um and 2.2 um are kept.
+
+### rf_timing
+- Clock buffer CK1: with 2/4 um the written row's WWL fell after its RWL rose. 3/6 um is kept.
+- SAC delay inverter: L = 0.32 um gave a SAC lag of 258 ps at ss_cold in the slice (read bench, SAC
+  load about 160 fF). L = 0.26 um gives 223 ps there.
+- SAC pre-driver and driver: 2.5/5 and 9/20 um made the lag longer, 322 ps at ss_cold, as the
+  pre-driver slowed the delay inverter more than the driver sped SAC. 1.5/3 and 5/12 um are kept.
+
+### maprf_slice
+- Register clock: the first cut drove all 31 registers from one buf_8, a fanout the flow may not
+  build. Four buf_8 leaves of at most 8 registers each replace it.
