@@ -1,26 +1,26 @@
-# maprf build. `make` (or `make rtl`) synthesises the input registers, rtl/rf_ctrl.sv, to the
-# kit's sg13g2 standard cells and writes, under build/rtl/ (generated, never committed):
-#   rf_ctrl.sp   SPICE for ngspice: rf_ctrl_ctl (the 15 control and address registers) and
-#                rf_ctrl_data with DW = 1 (the simulated column's data register), supplies last
-#   rf_ctrl.v    gate-level Verilog of the whole rf_ctrl, DW = 16, for the logic's flow
-#   *.json, *.log, *.stat.txt   Yosys netlists, logs and cell statistics
-# Needs yosys (with read_slang built in), python3 and the kit under $PDK_ROOT.
+# ==================================================================================================
+# Makefile
+# Build, benches, tests and plots of maprf
+# ==================================================================================================
 
-YOSYS   ?= yosys
-PYTHON  ?= python3
-KIT     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-LIBERTY := $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+# --- registers ------------------------------------------------------------------------------------
+# build/rtl holds the synthesised registers (generated, never committed): rf_ctrl.sp for ngspice
+# (rf_ctrl_ctl and rf_ctrl_data with DW = 1, supplies last) and rf_ctrl.v, DW = 16, for the flow
+YOSYS    ?= yosys
+PYTHON   ?= python3
+KIT      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY  := $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KITSPICE := $(KIT)/spice/sg13g2_stdcell.spice
-DW      ?= 16
+DW       ?= 16
 
-RTL_SRC := rtl/rf_ctrl.sv scripts/synth_ctrl.tcl
-SYNTH   = TMPDIR=/tmp SYNTH_LIBERTY=$(LIBERTY) $(YOSYS) -q -l $@.log -c scripts/synth_ctrl.tcl
+RTL_SRC  := rtl/rf_ctrl.sv scripts/synth_ctrl.tcl
+SYNTH     = TMPDIR=/tmp SYNTH_LIBERTY=$(LIBERTY) $(YOSYS) -q -l $@.log -c scripts/synth_ctrl.tcl
 
 .PHONY: all rtl clean-rtl tools-synth
 all: rtl layout
 rtl: build/rtl/rf_ctrl.sp build/rtl/rf_ctrl.v
 
-# A clear stop when a tool or the kit is missing (order-only: it never forces a rebuild).
+# a clear stop when a tool or the kit is missing, order-only so it forces no rebuild
 tools-synth:
 	@command -v $(YOSYS) >/dev/null 2>&1 || { echo "make: '$(YOSYS)' not found: install Yosys (0.40 or later, read_slang built in) or set YOSYS=" >&2; exit 1; }
 	@$(YOSYS) -q -p 'help read_slang' >/dev/null 2>&1 || { echo "make: '$(YOSYS)' has no read_slang: a Yosys with the slang frontend built in is needed" >&2; exit 1; }
@@ -49,12 +49,9 @@ build/rtl/rf_ctrl.v: $(RTL_SRC) | tools-synth build/rtl
 clean-rtl:
 	rm -rf build/rtl
 
-# --- benches, demo, tests and the whole check ------------------------------------------------
-# `make benches` rewrites the generated slice benches (rw, read, power, leak) from
-# benches/gen_benches.py; they are committed, and `make test` checks they are current.
-# `make demo` builds the registers and the drawn column, runs the write-read bench at the typical
-# corner, then the read bench, and prints their rows; it fails when a run fails or measures nothing. `make test` runs the project's own tests (tests/run_tests.py).
-# `make check` is what CI runs: .ci/run.
+# --- benches, demo, tests and the whole check -----------------------------------------------------
+# The generated benches are committed, and make test checks that they are current. make demo fails
+# when a run fails or measures nothing. make check is what CI runs.
 .PHONY: benches demo blocks test check
 
 benches:
@@ -73,8 +70,7 @@ demo: rtl layout
 	  fi; \
 	done
 
-# the block decks of tests/cases at the typical corner: pin capacitances for the slice's loads
-# (F4), the periphery's stage timing and the registers' clock to output
+# block decks at tt: pin capacitances, periphery timing, registers' clock to output
 blocks: rtl
 	@command -v signoff >/dev/null 2>&1 || { echo "make: signoff not found (the project's sign-off command)" >&2; exit 1; }
 	signoff sim signoff/maprf.toml pincap_core pincap_periph periph ctrl --corner tt
@@ -85,18 +81,15 @@ test: rtl
 check:
 	bash .ci/run
 
-# `make sweeps` (design review F7, not in CI): read and rw at ss, 1.08 V, 100 C and at ff, 1.32 V,
-# -20 C on the column as signoff/maprf.toml gives it (extracted once it names the drawn layout),
-# two cores; scripts/sweeps.py writes doc/sweeps.md with the figures, failures and runs that did
-# not finish, and says whether the column ran extracted. About 45 minutes.
+# read and rw at ss, 1.08 V, 100 C and ff, 1.32 V, -20 C, into doc/sweeps.md, about 45 minutes on
+# two cores, not in CI
 .PHONY: sweeps
 sweeps: rtl layout
 	@command -v signoff >/dev/null 2>&1 || { echo "make: signoff not found (the project's sign-off command)" >&2; exit 1; }
 	$(PYTHON) scripts/sweeps.py
 
-# --- layout ------------------------------------------------------------------------------------
-# `make layout` draws the read column rf_colcore (layout/rf_colcore.py, one klayout.db script) and
-# writes build/layout/rf_colcore.gds (generated, never committed). Needs KLayout and the kit.
+# --- layout ---------------------------------------------------------------------------------------
+# the read column rf_colcore, build/layout/rf_colcore.gds (generated, never committed)
 KLAYOUT ?= klayout
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 .PHONY: layout tools-layout
@@ -113,17 +106,9 @@ build/layout/rf_colcore.gds: layout/rf_colcore.py | tools-layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/rf_colcore.py
 	@test -s $@ || { echo "make: layout/rf_colcore.py wrote no $@" >&2; exit 1; }
 
-# --- plots ---------------------------------------------------------------------------------------
-# `make plots` draws the datasheet's plots into doc/ (PNGs generated by the scripts; their runs,
-# decks and raw files stay under build/work/P). matplotlib and numpy come from PyPI into the venv
-# build/venv, made when missing.
-#   scripts/plot_access.py      access over the five corners from a signoff report folder's
-#                               spec/values.csv (ACCESS_FROM: CI's build/ci/maprf by default); seconds
-#   scripts/plot_butterfly.py   the read butterfly at tt and fs_hot: two short rsnm runs; seconds
-#   scripts/plot_read_wave.py   the read waveform at tt and ss_cold (doc/read_wave.png): the read
-#                               bench through signoff, then ngspice on a copy of its deck for the
-#                               waves, the two corners side by side on two cores: about 22 minutes
-#                               (ss_cold's two runs, 14 and 7 minutes)
+# --- plots ----------------------------------------------------------------------------------------
+# The datasheet's PNGs in doc/, their runs under build/work/P. The read waveform takes about 22
+# minutes on two cores, the others seconds. ACCESS_FROM is the signoff report folder to plot.
 VENV        ?= build/venv
 ACCESS_FROM ?= build/ci/maprf
 .PHONY: plots
@@ -136,10 +121,8 @@ $(VENV)/bin/python:
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install matplotlib numpy
 
-# --- flow ----------------------------------------------------------------------------------------
-# `make flow` takes rf_ctrl through the kit's stock OpenROAD flow (flow/run_flow.sh, work folder
-# build/flow) and prints its setup and hold slack (worst of slow and fast, 5% derate) and the
-# router's violations. Needs OpenROAD-flow-scripts ($FLOW_HOME), openroad and yosys.
+# --- flow -----------------------------------------------------------------------------------------
+# rf_ctrl through the stock OpenROAD flow in build/flow, printing slacks and routing violations
 .PHONY: flow
 flow:
 	bash flow/run_flow.sh

@@ -1,94 +1,85 @@
 * maprf mc: short read bench for mismatch (schematic): one cell, both read ports on at once (F5)
-*
-* One rf_cell; each read port's bitline pair carries the 15 neighbours' off pass devices, 40 um of
-* wire and its own rf_sense; one rf_bias with iclamp drawn out of IBIAS by the bench's NMOS mirror
-* (benches/ibias_sink.inc, design review R1), as the chip's reference would.
-* The cell is written through the write path (WWL, WBL, WBLB from kit buffers), then read on both
-* ports: write 1 / read 1 (unscored: the latch starts unknown), write 0 / read 0, write 1 / read 1,
-* so each scored read follows a read of the opposite value on that port (F3). Wordlines and SAC come
-* from kit buffers fed by PWL sources with 50 ps edges; SACA and SACB rise 0.10 ns after the
-* wordline at 50%, the earliest of their window (F12), and fall with the read pulse.
-* A read is wrong where SO/SOB have not split past VDD/2 (the right way) before SAC falls, or where
-* RD, as captured by its load flip-flop at the next rising edge, differs from the value written.
-* Prints errors (over both ports and both values), decision_ps (worst SAC rise at 50% to
-* |SO - SOB| = VDD/2), and for information sac_lag_ps, swing_mv, rd_ps (SAC rise to RD at 50%) and
-* write_ps (WWL at 50% to Q crossing VDD/2).
+* ==================================================================================================
+* mc.sp
+* Mismatch read bench, one cell, both ports
+* ==================================================================================================
 
-* vdd and iclamp come from the corner (signoff supplies them)
-* cycle 5 ns; CLK high (write) in the first half, low (read) in the second; cycle k starts at
-* t0 + k*tc. Read pulse: RWL driver input rises trd after the falling edge and lasts tpw
-* (1.5 ns, the typical pulse; ss_cold's is ~2 ns, so this is harsher there).
-* The scored run starts its cycles at t0 = 50 ns: rf_bias's level shift charges VBP from below after
-* the supply ramp, within 3 mV of its value after 50 ns at the slowest corner (design review R1; the
-* first cut's diode bias settled in a few ns). The SAC trim run, whose buffer delays owe nothing to
-* the bias, keeps t0 = 1 ns; the scored run sets t0 = 50 ns and stops at t0 + 16.5 ns.
+* --- timing ---------------------------------------------------------------------------------------
+* vdd and iclamp come from the corner
+* t0 first cycle, tc cycle, trd read driver input after the falling edge, tpw read pulse,
+* tsaca and tsacb SAC drivers' offsets, te PWL edges
+* tpw is the typical 1.5 ns pulse. ss_cold's is near 2 ns, so this is harsher there.
+* The trim run keeps t0 = 1 ns, because its buffer delays owe nothing to the bias. The scored run
+* sets t0 = 50 ns, when VBP has settled within 3 mV at the slowest corner.
 .param t0=1n tc=5n trd=0.35n tpw=1.5n tsaca=0.10n tsacb=0.10n te=50p
-* loads (F4, tests/cases/pincap_core.sp at tt): rwl_pin 0.41 fF, wwl_pin 0.88 fF, sac_pin 9.2 fF,
-* vbp_pin 9.7 fF (one rf_sense: two clamp gates)
-* a read wordline carries 15 other cells' RWL pins and ~65 um of wire (13 fF)
+
+* --- loads ----------------------------------------------------------------------------------------
+* pin capacitances at tt (tests/cases/pincap_core.sp), wire at 0.2 fF/um
+* read wordline: 15 other cells' RWL pins and 65 um
 .param cwlr='15*0.41f + 13f'
-* the write wordline: 15 other cells' WWL pins and wire
+* write wordline: 15 other cells' WWL pins and wire
 .param cwlw='15*0.88f + 13f'
-* SAC: 15 other columns' rf_sense SAC pins and ~60 um of wire (12 fF)
+* SAC: 15 other columns' rf_sense pins and 60 um
 .param csac='15*9.2f + 12f'
-* VBP: the macro's 32 rf_sense, 2 here: 30 others' VBP pins, plus ~200 um of wire (40 fF)
+* VBP: 30 other rf_sense pins and 200 um
 .param cvbp='30*9.7f + 40f'
 
 VDD vdd 0 PWL(0 0 0.3n {vdd})
 
-* --- bias ----------------------------------------------------------------------------------------
+* --- bias -----------------------------------------------------------------------------------------
 .include $ROOT/benches/ibias_sink.inc
 XBIAS ibias vbp vdd 0 rf_bias
-* the chip's reference: an NMOS mirror fed with {iclamp}; VMIB reads its current
+* mirror sink fed with {iclamp}, its current read by VMIB
 VMIB ibias ibs 0
 XSINK ibs vdd 0 ibias_sink
 XCVBP vbp 0 cparasitic c={cvbp}
 
-* --- the cell and its bitlines ---------------------------------------------------------------------
+* --- cell and bitlines ----------------------------------------------------------------------------
 * rf_cell: WWL WBL WBLB RWLA RBLA RBLAB RWLB RBLB RBLBB VDD VSS
 XCELL wwl wbl wblb rwla rbla rblab rwlb rblb rblbb vdd 0 rf_cell
-* 15 neighbours' off read pass devices on each read bitline (their storage node at 0, the leaking
-* case); they carry no mismatch that matters (off), so one instance of 15 copies each
+* 15 neighbours' off read pass devices on each read bitline, storage node at 0 (leaking). They
+* are off, so their mismatch does not matter, and one instance of m = 15 stands for them.
 XNA1 rbla  0 0 0 sg13_lv_nmos w=0.15u l=0.13u ad=0.042p as=0.042p pd=0.86u ps=0.86u m=15
 XNA2 rblab 0 0 0 sg13_lv_nmos w=0.15u l=0.13u ad=0.042p as=0.042p pd=0.86u ps=0.86u m=15
 XNB1 rblb  0 0 0 sg13_lv_nmos w=0.15u l=0.13u ad=0.042p as=0.042p pd=0.86u ps=0.86u m=15
 XNB2 rblbb 0 0 0 sg13_lv_nmos w=0.15u l=0.13u ad=0.042p as=0.042p pd=0.86u ps=0.86u m=15
-* 40 um of bitline wire each (16 rows x 2.5 um, 0.2 fF/um)
+* 40 um of wire on each read bitline
 XCBA1 rbla  0 cparasitic c=8f
 XCBA2 rblab 0 cparasitic c=8f
 XCBB1 rblb  0 cparasitic c=8f
 XCBB2 rblbb 0 cparasitic c=8f
-* write bitlines: 15 neighbours' write pass drains and wire
+* write bitlines: 15 neighbours' pass drains and wire
 XNW1 wbl  0 0 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.084p as=0.084p pd=1.16u ps=1.16u m=15
 XNW2 wblb 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.084p as=0.084p pd=1.16u ps=1.16u m=15
 XCW1 wbl  0 cparasitic c=8f
 XCW2 wblb 0 cparasitic c=8f
 
-* --- sense paths, one per port ---------------------------------------------------------------------
+* --- sense paths ----------------------------------------------------------------------------------
 * rf_sense: RBL RBLB SAC VBP RD VDD VSS
 XSA rbla rblab saca vbp rda vdd 0 rf_sense
 XSB rblb rblbb sacb vbp rdb vdd 0 rf_sense
-* RD loads: a kit flip-flop's D pin, 10 fF of wire and ~20 fF of route to the macro edge
+* RD loads: a flip-flop's D pin, 10 fF of wire and 20 fF of route to the macro's edge
 XCRA rda 0 cparasitic c=30f
 XCRB rdb 0 cparasitic c=30f
 XFA qa qan clkf rda rstn vdd 0 sg13g2_dfrbp_1
 XFB qb qbn clkf rdb rstn vdd 0 sg13g2_dfrbp_1
 
-* --- drivers: PWL (50 ps edges) through kit buffers --------------------------------------------------
-* write data for the whole cycle (WEN level): 1, 0, 1; WBLB its complement
+* --- drivers --------------------------------------------------------------------------------------
+* PWL sources with 50 ps edges through kit buffers
+* write data for the whole cycle: 1, 0, 1, and its complement
 VD  din  0 PWL(0 0  {t0+0.3n} 0 {t0+0.3n+te} {vdd}  {t0+tc+0.3n} {vdd} {t0+tc+0.3n+te} 0
 +             {t0+2*tc+0.3n} 0 {t0+2*tc+0.3n+te} {vdd})
 VDB dinb 0 PWL(0 0  {t0+0.3n} 0 {t0+0.3n+te} 0  {t0+tc+0.3n} 0 {t0+tc+0.3n+te} {vdd}
 +             {t0+2*tc+0.3n} {vdd} {t0+2*tc+0.3n+te} 0)
 XBD1 wbl  din  vdd 0 sg13g2_buf_2
 XBD2 wblb dinb vdd 0 sg13g2_buf_2
-* write wordline pulse: 1.3 ns to 2.5 ns of each cycle
+* write wordline, 1.3 to 2.5 ns of each cycle
 VWW ww 0 PWL(0 0 {t0+1.3n} 0 {t0+1.3n+te} {vdd} {t0+2.5n} {vdd} {t0+2.5n+te} 0
 +              {t0+tc+1.3n} 0 {t0+tc+1.3n+te} {vdd} {t0+tc+2.5n} {vdd} {t0+tc+2.5n+te} 0
 +              {t0+2*tc+1.3n} 0 {t0+2*tc+1.3n+te} {vdd} {t0+2*tc+2.5n} {vdd} {t0+2*tc+2.5n+te} 0)
 XBWW wwl ww vdd 0 sg13g2_buf_2
 XCWW wwl 0 cparasitic c={cwlw}
-* read wordlines, both ports on the same cell at once
+* read wordlines, both ports on the cell at once
 .param r0='t0+2.5n+trd' r1='t0+tc+2.5n+trd' r2='t0+2*tc+2.5n+trd'
 VRW rw 0 PWL(0 0 {r0} 0 {r0+te} {vdd} {r0+tpw} {vdd} {r0+tpw+te} 0
 +              {r1} 0 {r1+te} {vdd} {r1+tpw} {vdd} {r1+tpw+te} 0
@@ -97,9 +88,8 @@ XBRA rwla rw vdd 0 sg13g2_buf_2
 XBRB rwlb rw vdd 0 sg13g2_buf_2
 XCRWA rwla 0 cparasitic c={cwlr}
 XCRWB rwlb 0 cparasitic c={cwlr}
-* SAC: a kit buffer (buf_4: it serves 16 rf_sense and 60 um of wire) per port, its input tsaca
-* (tsacb) after the wordline's; both are trimmed by a first short run so that each port's SAC at 50%
-* follows its wordline at 50% by 0.10 ns, the earliest of the window (F12); SAC falls with the pulse
+* SAC: a buf_4 a port, trimmed to follow the wordline by 0.10 ns, the earliest of its window and
+* the worst case for the decision. It falls with the pulse.
 VSCA sca 0 PWL(0 0 {r0+tsaca} 0 {r0+tsaca+te} {vdd} {r0+tpw} {vdd} {r0+tpw+te} 0
 +              {r1+tsaca} 0 {r1+tsaca+te} {vdd} {r1+tpw} {vdd} {r1+tpw+te} 0
 +              {r2+tsaca} 0 {r2+tsaca+te} {vdd} {r2+tpw} {vdd} {r2+tpw+te} 0)
@@ -110,7 +100,7 @@ XBSA saca sca vdd 0 sg13g2_buf_4
 XBSB sacb scb vdd 0 sg13g2_buf_4
 XCSA saca 0 cparasitic c={csac}
 XCSB sacb 0 cparasitic c={csac}
-* the load flip-flops' clock: rising edges at the start of cycles 1, 2, 3; reset released at 0.6 ns
+* load flip-flops' clock, rising at the start of cycles 1, 2 and 3
 VCK ck 0 PWL(0 0 {t0+tc} 0 {t0+tc+te} {vdd} {t0+tc+2.5n} {vdd} {t0+tc+2.5n+te} 0
 +              {t0+2*tc} 0 {t0+2*tc+te} {vdd} {t0+2*tc+2.5n} {vdd} {t0+2*tc+2.5n+te} 0
 +              {t0+3*tc} 0 {t0+3*tc+te} {vdd})
@@ -118,6 +108,7 @@ XBCK clkf ck vdd 0 sg13g2_buf_2
 VRS rs 0 PWL(0 0 0.6n 0 {0.6n+te} {vdd})
 XBRS rstn rs vdd 0 sg13g2_buf_2
 
+* --- saves ----------------------------------------------------------------------------------------
 .save v(saca) v(sacb) v(rwla) v(rwlb) v(xsa.so) v(xsa.sob) v(xsb.so) v(xsb.sob) v(rda) v(rdb)
 + v(qa) v(qb) v(wwl) v(rbla) v(rblab) v(rblb) v(rblbb) v(xcell.q) v(xcell.qb) v(vbp)
 .csparam vsup={vdd}
@@ -127,8 +118,9 @@ XBRS rstn rs vdd 0 sg13g2_buf_2
 .csparam tc={tc}
 
 .control
-* first run, to the first read only: trim tsaca and tsacb so that each port's SAC lags its
-* wordline by 0.10 ns at 50%
+
+* --- SAC trim run ---------------------------------------------------------------------------------
+* to the first read only, so that each SAC lags its wordline by 0.10 ns at 50%
 let vh = vsup / 2
 tran 2p 4.8n 0 4p
 let m = (time gt t0 + 2.5e-9) and (v(rwla) gt vh)
@@ -145,6 +137,9 @@ alterparam tsaca = $&tsaca2
 alterparam tsacb = $&tsacb2
 alterparam t0 = 50e-9
 reset
+
+* --- scored run -----------------------------------------------------------------------------------
+* write 1 and read 1 (not scored, the latch starts unknown), write 0 and read 0, write 1 and read 1
 tran 2p 66.5n 0 4p
 let t0 = 50e-9
 let vh = vsup / 2
@@ -162,7 +157,7 @@ foreach k 1 2
   let tnext = t0 + ($k + 1) * tc
   let win = (time gt ts) and (time lt te2)
   foreach p a b
-    * this port's wordline at 50%
+    * wordline and SAC at 50%
     let m = win and (v(rwl{$p}) gt vh)
     let trwl = vecmin(time * m + 1 * (1 - m))
     let m = win and (v(sac{$p}) gt vh)
@@ -176,10 +171,11 @@ foreach k 1 2
     let tbad = vecmin(time * m + 1 * (1 - m))
     let m = (time ge tsr) and (time le tsf) and (sg * (v(rd{$p}) - vh) gt 0)
     let trd = vecmin(time * m + 1 * (1 - m))
-    * RD as captured by the load flip-flop after the next rising edge
+    * RD in the load flip-flop after the next rising edge
     let m = (time gt tnext + 0.7e-9) and (time lt tnext + 1.2e-9)
     let qcap = mean(v(q{$p}) * m) / mean(m)
     let qbit = qcap gt vh
+    * wrong: no split past VDD/2 the right way before SAC falls, or a wrong bit captured
     let wrong = 0
     if (tok ge tsf) or (tbad lt tok) or (qbit ne val) or (tsr ge 1) or (tsf ge 1)
       let wrong = 1
@@ -206,7 +202,9 @@ foreach k 1 2
     echo "read cycle $k port $p value $&val: decision $&tdp ps, wrong $&wrong"
   end
 end
-* write time, for information: WWL rising at 50% to Q crossing VDD/2 (cycles 1 and 2 flip the cell)
+
+* --- write time -----------------------------------------------------------------------------------
+* WWL rising at 50% to Q crossing VDD/2, cycles 1 and 2 flip the cell
 let wrworst = 0
 foreach k 1 2
   let tw0 = t0 + $k * tc
@@ -220,6 +218,9 @@ foreach k 1 2
     let wrworst = dw
   end
 end
+
+* --- figures --------------------------------------------------------------------------------------
+* decision: worst SAC rise at 50% to |SO - SOB| = VDD/2, rd: SAC rise to RD at 50%
 let write_ps = wrworst * 1e12
 echo "write_ps = $&write_ps"
 let decision_ps = dworst * 1e12

@@ -1,24 +1,13 @@
 * maprf rsnm: read static noise margin of the cell with both read ports on (schematic)
-*
-* Two rf_half open loop, each swept from its IN by one source: read wordlines RWLA = RWLB = VDD,
-* read bitlines held at VDD (the clamps hold them near VDD; a bitline at VDD is the worst case),
-* WWL = 0 and the write bitlines high (the write driver holds them high outside a write).
-* Seevinck's rotated-square method: curve 1 is (u, f1(u)), curve 2 (f2(u), u). Along every line of
-* slope +1 (c = x - y constant) the two curves are a distance apart whose half in x + y is the side
-* of the square between them; the noise margin is the smaller of the two lobes' largest squares.
-* Each lobe is bounded by the curves' crossings (design review R4): the gap d changes sign at each
-* crossing, and a cell that holds a bit gives three (two stable points and the metastable centre);
-* each lobe is the largest square between a stable point and its nearest crossing (the centre when
-* there are three; more appear where the curves lie within a few mV along the diagonal), on its own
-* side. The stable points sit at the ends of the curves' common range, so a crossing within one
-* sweep step beyond an end counts. A half whose gain is below one at its trip point gives one
-* crossing and no memory: the bench then prints a negative rsnm_mv, whatever gap the curves leave
-* elsewhere (read pass devices 20x the minimum: one crossing at ff_hot, -1000 mV, where the first
-* cut's bench printed 89 mV).
-* Prints rsnm_mv, the two lobes (rsnm_lobe1_mv, rsnm_lobe2_mv; -1000 where a lobe is not there) and
-* the number of crossings (rsnm_crossings).
+* ==================================================================================================
+* rsnm.sp
+* Read SNM of the cell, both read ports on
+* ==================================================================================================
 
-* vdd comes from the corner (signoff supplies it)
+* --- two open-loop halves -------------------------------------------------------------------------
+* vdd comes from the corner
+* Read wordlines and read bitlines at VDD (the worst case, the clamps hold them near VDD), WWL at
+* 0 and the write bitlines high, as the write driver holds them outside a write.
 VDD vdd 0 {vdd}
 VU u 0 0
 * rf_half: IN OUT WWL WBL RWLA RBLA RWLB RBLB VDD VSS
@@ -28,6 +17,10 @@ X1 u o2 0 vdd vdd vdd vdd vdd vdd 0 rf_half
 .csparam vsup={vdd}
 
 .control
+
+* --- butterfly ------------------------------------------------------------------------------------
+* Seevinck's squares: curve 1 is (u, f1(u)), curve 2 (f2(u), u). Along each line of slope +1
+* (c = x - y), half the gap d in x + y between the curves is the side of the square.
 set s = "$&vsup"
 dc VU 0 $s 0.002
 let c1 = v(u) - v(o1)
@@ -53,9 +46,10 @@ while i lt n
   let i = i + 1
 end
 let npts = mean(ok) * n
-* crossings of the two curves (design review R4): where d changes sign along c, over the points
-* where both curves are defined. A cell that holds a bit has three: the two stable points and the
-* metastable one between them. Flag each crossing at the first point of the new sign.
+
+* --- crossings ------------------------------------------------------------------------------------
+* where d changes sign along c, flagged at the first point of the new sign. A cell that holds a
+* bit has three, two stable points and the metastable one between them.
 let xs = 0 * c1
 let nx = 0
 let prev = 0
@@ -79,7 +73,7 @@ while i lt n
   end
   let i = i + 1
 end
-* the first and last crossings are the stable points (where the curves end, below, or inside)
+* first and last crossings, the stable points
 let xf = -1
 let xl = -1
 let i = 0
@@ -92,9 +86,8 @@ while i lt n
   end
   let i = i + 1
 end
-* A stable point lies where the curves end: their common range of c begins and ends within a
-* sweep step of it, so d reaches zero just outside. Count it where d, carried on by its last step,
-* changes sign within one step beyond the first (or last) point of the common range.
+* A stable point can lie just past the end of the curves' common range. Count it where d,
+* carried on by its last step, changes sign within one step beyond that end.
 let f0 = -1
 let l0 = -1
 let i = 0
@@ -118,8 +111,8 @@ if (f0 ge 0) and (l0 gt f0 + 1)
     let xl = l0 + 1
   end
 end
-* the crossings next to the stable points: the centre one when there are three; where there are
-* more (the curves lie close along the diagonal), each lobe ends at its own nearest crossing
+* crossings next to the stable points, the centre one when there are three. Where the curves lie
+* close along the diagonal there are more, and each lobe ends at its own nearest crossing.
 let x2 = -1
 let x4 = -1
 let i = 0
@@ -132,8 +125,9 @@ while i lt n
   end
   let i = i + 1
 end
-* each lobe is the largest square between a stable point and its next crossing, with the sign d
-* takes there; the two lobes lie on opposite sides of the diagonal
+
+* --- lobes ----------------------------------------------------------------------------------------
+* largest square between a stable point and its next crossing, on opposite sides of the diagonal
 let lobe1 = -1
 let lobe2 = -1
 if (nx ge 3) and (x2 gt xf) and (x4 lt xl) and (x2 gt 0)
@@ -164,8 +158,8 @@ let rsnm = lobe1
 if lobe2 lt lobe1
   let rsnm = lobe2
 end
-* a sweep that did not see the butterfly (too few points inside, fewer than three crossings, or
-* a lobe that is not on its side of the centre) prints a failing, negative figure
+* A sweep that did not see the butterfly prints a negative rsnm_mv: too few points inside, fewer
+* than three crossings (a half with gain below one gives one), or a lobe on the wrong side.
 if (npts lt 10) or (nx lt 3)
   let rsnm = -1
 end

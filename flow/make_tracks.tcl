@@ -1,5 +1,10 @@
-# Routing tracks for rf_ctrl on ihp-sg13g2: the platform's tracks miss the cells' grid, so Metal1 to
-# Metal5 get 0.48 um in x and 0.42 um in y (`signoff help closing`); the top metals as the platform.
+# ==================================================================================================
+# make_tracks.tcl
+# Routing tracks of rf_ctrl
+# ==================================================================================================
+
+# The platform's tracks miss the cells' grid, so Metal1 to Metal5 get 0.48 um in x and 0.42 um in
+# y, as signoff help closing gives. The top metals keep the platform's.
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
     make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }

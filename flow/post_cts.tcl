@@ -1,20 +1,15 @@
-# rf_ctrl, after clock tree synthesis (ORFS POST_CTS_TCL, with SKIP_CTS_REPAIR_TIMING = 1).
-#
-# 1. A one-level register clock. The tree builder gives 31 registers a root buffer and a level of
-#    leaves (Liberty's fanout limit of 8): two buffer delays, 0.28 ns of the 0.65 ns output budget
-#    at the slow corner. Here every instance it inserted goes, the registers are split by
-#    position into groups of at most RF_CLK_FANOUT (halving the longer side each time: 31 gives
-#    8, 8, 8 and 7), and each group gets one RF_CLK_LEAF buffer at its centre, driven straight
-#    from the CLK pin: one buffer delay from the pin to every register, no pin over the limit.
-# 2. The SDC read again with the tree built (propagated clock), setup and hold repair, and
-#    legalisation.
+# ==================================================================================================
+# post_cts.tcl
+# One-level clock for rf_ctrl, then timing repair
+# ==================================================================================================
+
 set rf_block [ord::get_db_block]
 set rf_leaf_master [[ord::get_db] findMaster $::env(RF_CLK_LEAF)]
 if {$rf_leaf_master eq "NULL"} { error "post_cts: no master $::env(RF_CLK_LEAF)" }
 set rf_clk_net [[$rf_block findBTerm CLK] getNet]
 
-# Walk the clock network from the CLK pin: registers' clock pins end it, any other instance on it
-# was inserted by the tree builder.
+# --- built tree -----------------------------------------------------------------------------------
+# walked from the CLK pin, ending at the registers, every other instance inserted by the builder
 set rf_sinks {}
 set rf_tree {}
 set rf_todo [list $rf_clk_net]
@@ -43,7 +38,7 @@ if {[llength $rf_sinks] != $rf_nregs} {
     error "post_cts: [llength $rf_sinks] register clock pins on the tree, $rf_nregs registers"
 }
 
-# Remove the built tree.
+# --- removal --------------------------------------------------------------------------------------
 set rf_old_nets {}
 foreach inst $rf_tree {
     foreach o [$inst getITerms] {
@@ -60,7 +55,11 @@ foreach it $rf_sinks {
 foreach inst $rf_tree { odb::dbInst_destroy $inst }
 foreach net $rf_old_nets { odb::dbNet_destroy $net }
 
-# Split by position: halve along the longer side until each group has at most RF_CLK_FANOUT.
+# --- leaves ---------------------------------------------------------------------------------------
+# Each group of at most RF_CLK_FANOUT registers gets one RF_CLK_LEAF buffer at its centre, driven
+# from the CLK pin. One buffer delay replaces the builder's two, which took 0.28 ns of the 0.65 ns
+# output budget at the slow corner.
+# groups by position, halved along the longer side (31 registers give 8, 8, 8 and 7)
 proc rf_split {items limit} {
     if {[llength $items] <= $limit} { return [list $items] }
     set xs [lmap i $items {lindex $i 0}]
@@ -99,7 +98,7 @@ puts "post_cts: removed [llength $rf_tree] tree instances; CLK pin drives $n lea
 global_connect
 detailed_placement
 
-# Repair with the tree built.
+# --- repair ---------------------------------------------------------------------------------------
 set ::clock_tree_built 1
 source $::env(RF_CTRL_SDC)
 estimate_parasitics -placement

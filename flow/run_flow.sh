@@ -1,17 +1,8 @@
 #!/usr/bin/env bash
-# rf_ctrl (rtl/rf_ctrl.sv, DW = 16) through the kit's stock OpenROAD flow to a routed block, then
-# timed at the slow and the fast corner with a 5% derate. Run from the project's root:
-#   bash flow/run_flow.sh            (or `make flow`; signoff runs it as the command bench "flow")
-# Prints, worst of both corners:
-#   setup_slack_ns = X    hold_slack_ns = Y    route_violations = N
-# and "info:" lines (corner figures, worst paths, clock latency, each output's arrival against
-# 0.65 ns, what the flow inserted, cells, die, run time). Exits non-zero when a step fails, a
-# figure can't be read, any input, output or register pin is unconstrained, any pin breaks
-# Liberty's max slew, max capacitance or max fanout after routing (OpenSTA's report_check_types),
-# or a register differs from the synthesised netlist's (build/rtl/rf_ctrl.v, the slice's).
-# Parasitics: the flow's OpenRCX SPEF. The platform has one set of extraction rules
-# (rcx_patterns.rules, one corner, no slow or fast variant), so both corners read the same SPEF.
-# Needs $FLOW_HOME (OpenROAD-flow-scripts' flow folder), $PDK_ROOT, make, yosys and openroad.
+# ==================================================================================================
+# run_flow.sh
+# rf_ctrl through the stock flow, timed at two corners
+# ==================================================================================================
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -27,7 +18,8 @@ fast_lib=$lib_dir/sg13g2_stdcell_fast_1p32V_m40C.lib
 for f in "$slow_lib" "$fast_lib"; do [ -f "$f" ] || fail "missing Liberty $f"; done
 command -v openroad >/dev/null || fail "openroad not found"
 
-# The work folder: under signoff's run folder, else build/flow; always a fresh run.
+# --- work folder ----------------------------------------------------------------------------------
+# under signoff's run folder, else build/flow, always a fresh run
 if [ -n "${SIGNOFF_DIR:-}" ]; then work=$SIGNOFF_DIR/flow; else work=$root/build/flow; fi
 rm -rf "$work"
 mkdir -p "$work"
@@ -35,7 +27,8 @@ variant=maprf
 res=$work/results/ihp-sg13g2/rf_ctrl/$variant
 logs=$work/logs/ihp-sg13g2/rf_ctrl/$variant
 
-# The netlist: the project's synthesis (scripts/synth_ctrl.tcl), the registers the slice holds.
+# --- netlist and flow -----------------------------------------------------------------------------
+# the project's synthesis, the registers the slice holds
 make -C "$root" --no-print-directory build/rtl/rf_ctrl.v >"$work/synth.log" 2>&1 \
     || { tail -n 20 "$work/synth.log" >&2; fail "synthesis failed (see $work/synth.log)"; }
 
@@ -47,7 +40,9 @@ if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work"
 fi
 for f in 6_final.odb 6_final.spef; do [ -s "$res/$f" ] || fail "the flow wrote no $f"; done
 
-# Timing of the routed block, once with each corner's Liberty (the flow's extraction, 5% derate).
+# --- timing ---------------------------------------------------------------------------------------
+# Both corners read the flow's one OpenRCX SPEF, because the platform has one set of extraction
+# rules.
 for corner in slow fast; do
     lib=$slow_lib; [ $corner = fast ] && lib=$fast_lib
     RF_TAG=$corner RF_LIB=$lib RF_ODB=$res/6_final.odb RF_SPEF=$res/6_final.spef \
@@ -57,7 +52,7 @@ for corner in slow fast; do
     grep -q '^\[ERROR' "$work/sta_$corner.log" && fail "timing at $corner reported an error ($work/sta_$corner.log)"
 done
 
-# fig CORNER NAME: a figure that sta.tcl printed as "sta CORNER NAME = VALUE"
+# fig CORNER NAME, from sta.tcl's "sta CORNER NAME = VALUE"
 fig() {
     local v
     v=$(sed -n "s/^sta $1 $2 = \([-+0-9.eE]*\)\$/\1/p" "$work/sta_$1.log" | tail -n 1)
@@ -65,6 +60,8 @@ fig() {
     echo "$v"
 }
 
+# --- checks ---------------------------------------------------------------------------------------
+# any unconstrained port or register pin fails the run
 unconstrained=0
 for corner in slow fast; do
     n=$(fig $corner unconstrained)
@@ -75,7 +72,7 @@ for corner in slow fast; do
 done
 [ $unconstrained = 0 ] || fail "unconstrained inputs, outputs or register pins (listed above)"
 
-# Design rules after routing, at both corners: all three checks ran, no violator.
+# design rules after routing, all three checks run and no violator
 for corner in slow fast; do
     [ "$(fig $corner drv_checks_ran)" = 3 ] || fail "report_check_types did not report max slew, capacitance and fanout at $corner"
     if [ "$(fig $corner drv_violations)" != 0 ]; then
@@ -84,6 +81,7 @@ for corner in slow fast; do
     fi
 done
 
+# --- information ----------------------------------------------------------------------------------
 s_slow=$(fig slow setup_slack_ns); s_fast=$(fig fast setup_slack_ns)
 h_slow=$(fig slow hold_slack_ns); h_fast=$(fig fast hold_slack_ns)
 for c in slow fast; do
@@ -98,7 +96,8 @@ echo "info: each output at the slow corner, from the CLK pin (budget 0.65 ns), a
 sed -n 's/^sta slow out \([^ ]*\) = /info:   \1 /p' "$work/sta_slow.log"
 sed -n 's/^sta slow what-if = /info: what-if at slow: /p' "$work/sta_slow.log"
 
-# Routing: the detailed router's violation count (its metrics), checked against its report.
+# --- routing --------------------------------------------------------------------------------------
+# the detailed router's violation count, checked against its report
 drc=$(sed -n 's/.*"detailedroute__route__drc_errors": *\([0-9]*\).*/\1/p' "$logs/5_2_route.json" | tail -n 1)
 [ -n "$drc" ] || fail "no violation count in $logs/5_2_route.json"
 rpt=$work/reports/ihp-sg13g2/rf_ctrl/$variant/5_route_drc.rpt
@@ -106,7 +105,8 @@ rpt=$work/reports/ihp-sg13g2/rf_ctrl/$variant/5_route_drc.rpt
 in_rpt=$(grep -c 'violation type' "$rpt" || true)
 [ "$in_rpt" = "$drc" ] || fail "the router's count ($drc) and its report ($in_rpt) disagree"
 
-# What the flow built; its registers must be the synthesised netlist's (instance and cell).
+# --- what the flow built --------------------------------------------------------------------------
+# registers must be the synthesised netlist's, instance and cell
 python3 - "$logs/6_report.json" "$res/6_final.v" "$root/build/rtl/rf_ctrl.v" <<'EOF'
 import json, re, sys
 regs = lambda f: dict((i, c) for c, i in re.findall(r"^\s*(sg13g2_\w*df\w+)\s+(\S+)\s*\(", open(f).read(), re.M))
@@ -126,7 +126,8 @@ print("info: cells (no fill): " + ", ".join(f"{n} {c}" for c, n in sorted(cells.
 EOF
 echo "info: run time $(( $(date +%s) - start )) s"
 
-# The figures: worst of the slow and the fast corner.
+# --- figures --------------------------------------------------------------------------------------
+# worst of the slow and the fast corner
 worst() { awk -v a="$1" -v b="$2" 'BEGIN { printf "%.4f\n", (a < b) ? a : b }'; }
 echo "setup_slack_ns = $(worst "$s_slow" "$s_fast")"
 echo "hold_slack_ns = $(worst "$h_slow" "$h_fast")"

@@ -1,9 +1,10 @@
-# Timing of the routed rf_ctrl at one corner (flow/run_flow.sh runs it once with the slow and once
-# with the fast Liberty): openroad -exit sta.tcl, with in the environment
-#   RF_LIB   the kit's Liberty of the corner     RF_ODB   6_final.odb
-#   RF_SPEF  6_final.spef (OpenRCX, the flow's)  RF_SDC   flow/constraint.sdc
-#   RF_TAG   slow or fast
-# It prints "sta TAG NAME = VALUE" lines for the script, and the worst paths.
+# ==================================================================================================
+# sta.tcl
+# Timing of the routed rf_ctrl at one corner
+# ==================================================================================================
+
+# RF_LIB the corner's Liberty, RF_ODB and RF_SPEF the routed block, RF_SDC the constraints,
+# RF_TAG slow or fast
 set tag $::env(RF_TAG)
 read_liberty $::env(RF_LIB)
 read_db $::env(RF_ODB)
@@ -11,10 +12,12 @@ read_spef $::env(RF_SPEF)
 set ::clock_tree_built 1
 source $::env(RF_SDC)
 
+# a figure for run_flow.sh
 proc fig {name value} { puts "sta $::tag $name = $value" }
 
-# Anything unconstrained: every data input and output port and every register D and RESET_B pin
-# must have a finite setup (max) and hold (min) slack; an infinite one has no check at all.
+# --- unconstrained pins ---------------------------------------------------------------------------
+# Every data port and register D and RESET_B pin needs a finite max and min slack, because an
+# infinite one has no check at all.
 set unconstrained 0
 set ports [concat [get_ports -quiet [all_inputs -no_clocks]] [get_ports -quiet [all_outputs]]]
 set reg_pins [concat [all_registers -data_pins] [all_registers -async_pins]]
@@ -33,7 +36,8 @@ foreach obj [concat $ports $reg_pins] {
 }
 fig unconstrained $unconstrained
 
-# Worst slack of every check (setup, recovery and output paths; hold, removal).
+# --- slacks ---------------------------------------------------------------------------------------
+# worst of every check, setup, recovery and outputs, or hold and removal
 proc worst {kind} {
     set ends [find_timing_paths -path_delay $kind -sort_by_slack -group_path_count 1]
     if {[llength $ends] == 0} { return "none" }
@@ -50,8 +54,9 @@ foreach {kind name} {max setup min hold} {
     }
 }
 
-# Design rules (Liberty's max slew, max capacitance, max fanout; OpenSTA's report_check_types):
-# the worst pin of each check, which shows that it ran, then the number of violators.
+# --- design rules ---------------------------------------------------------------------------------
+# Liberty's max slew, capacitance and fanout. The worst pin of each shows that the check ran. The
+# violators are counted from the report, because sta::max_fanout_violation_count crashed OpenROAD.
 with_output_to_variable drv_all { report_check_types -max_slew -max_capacitance -max_fanout }
 puts "design rules ($tag), worst pin of each:\n$drv_all"
 set drv_ran 0
@@ -63,8 +68,8 @@ with_output_to_variable drv_viol { report_check_types -max_slew -max_capacitance
 fig drv_violations [regexp -all {\(VIOLATED\)} $drv_viol]
 if {[string trim $drv_viol] ne ""} { puts "design-rule violators ($tag):\n$drv_viol" }
 
-# The clock: latency from the CLK pin's edge to each register's clock pin (rising), and what the
-# CLK pin drives.
+# --- clock ----------------------------------------------------------------------------------------
+# latency from the CLK pin to each register, and what the pin drives
 set lat {}
 foreach pin [all_registers -clock_pins] {
     lappend lat [list [get_property $pin arrival_max_rise] [get_full_name $pin]]
@@ -81,6 +86,7 @@ fig "clock pin drives" "[llength $clk_loads]: [join $clk_loads {, }]"
 puts "clock latency at each register ($tag):"
 foreach l $lat { puts [format "  %.3f %s" {*}$l] }
 
+# --- worst paths and outputs ----------------------------------------------------------------------
 puts "worst setup path ($tag):"
 report_checks -path_delay max -format full_clock_expanded -fields {slew cap fanout} -digits 3
 puts "worst output path ($tag):"
@@ -88,8 +94,7 @@ report_checks -path_delay max -to [all_outputs] -format full_clock_expanded -fie
 puts "worst hold path ($tag):"
 report_checks -path_delay min -format full_clock_expanded -fields {slew cap fanout} -digits 3
 
-# Each output's arrival after the CLK pin's edge (clock tree, register, buffers, wire).
-# Required time is the budget (0.65 ns, from the SDC's output delay), so arrival = budget - slack.
+# each output's arrival after the CLK pin's edge, the 0.65 ns budget less its slack
 foreach port [all_outputs] {
     set end [lindex [find_timing_paths -to $port -path_delay max] 0]
     set sl [get_property $end slack]
@@ -108,10 +113,9 @@ foreach port [all_outputs] {
     fig "out [get_full_name $port]" [format "arrival %.3f slack %.3f through %s" $arr $sl [join $cells ,]]
 }
 
-# What if the CLK pin were driven as the slice's benches drive it, through an sg13g2_buf_8 (50 ps at
-# its input), instead of the ideal 50 ps edge (informative; the figures above are printed already):
-# the edge at the leaves' inputs and the worst output, from the pin (the driver's own delay, up to
-# the leaves' inputs, taken off).
+# --- what-if --------------------------------------------------------------------------------------
+# The CLK pin driven through an sg13g2_buf_8, as the slice's benches drive it, for information after
+# the figures. The driver's own delay to the leaves is taken off the worst output.
 set_driving_cell -lib_cell sg13g2_buf_8 -pin X -input_transition_rise 0.05 -input_transition_fall 0.05 [get_ports CLK]
 set pin_arr 1e9; set pin_slew 0
 foreach pin [get_pins -of_objects [get_nets CLK]] {

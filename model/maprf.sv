@@ -1,45 +1,12 @@
-// maprf: timed SystemVerilog model of the maprf register file macro (16 words x 16 bits, one
-// write port, two read ports, IHP SG13G2, 200 MHz), for the chip's own simulations.
-//
-// What it is
-//   - The real input registers: rtl/rf_ctrl.sv (DW = 16) samples every input pin at the rising
-//     CLK edge; RST_N clears them asynchronously, so while it is low no write or read is issued.
-//   - The core behind them, at the level the pins see it. The write port writes while CLK is
-//     high; each read port reads at the falling edge, so a read returns the word written earlier
-//     in the same cycle. RD goes X at falling edge + rd_hold_ns() and takes the word read at
-//     falling edge + access_ns(); it holds until that port's next read (a cycle with the read
-//     enable low leaves it alone, as does a reset).
-//   - Timing from model/maprf_timing.svh: access_ns() and rd_hold_ns() for the corner CORNER, the
-//     stage parameters loaded once at time 0 by load_params() from the table `MAPRF_PARAMS
-//     (model/maprf_params.svh unless the compile defines another). Compile with
-//     `iverilog -g2012 -I model model/maprf.sv rtl/rf_ctrl.sv ...`.
-//
-// Unknowns (X or Z)
-//   - RD is X from power-up until the port's first read: the sense latch of the silicon starts
-//     in an unknown state, and nothing but a read sets it.
-//   - The array is X from power-up until written.
-//   - A read with an unknown registered enable or address: RD goes X (and stays X until the next
-//     read). A registered enable of 0 is a cycle without a read, whatever the address.
-//   - A write with an unknown registered enable or address makes the whole array X. Pessimistic:
-//     the silicon would corrupt at most the rows whose decode is in doubt, but a chip that writes
-//     with an unknown address has a bug worth seeing loudly. A write with unknown data stores X
-//     in those bits only.
-//   - CLK unknown while a write may be enabled counts as a write with an unknown enable; a CLK
-//     edge through X counts as an edge (Verilog's posedge and negedge).
-//
-// What it is not
-//   - No power, no leakage, no IBIAS current or its compliance, no supply or bias start-up (the
-//     macro needs 1 us after the supply is up before the first read: not modelled).
-//   - No analog failure mode: no read disturb, no write or sense margin, no mismatch.
-//   - No timing check on the pins: setup and hold of the inputs to rising CLK, the RST_N
-//     removal time and the clock's pulse widths are the chip's static timing's job (rf_ctrl
-//     is timed by the flow), and nothing here flags them.
-//   - The exact time of the write inside the high phase is not modelled: no pin can see it.
+// =================================================================================================
+// maprf.sv
+// Timed model of the maprf register file macro
+// =================================================================================================
 /* verilator lint_off DECLFILENAME */
 `timescale 1ns / 1ps
 
 module maprf #(
-    parameter string CORNER = "tt"  // a corner of the `MAPRF_PARAMS table
+    parameter string CORNER = "tt"  // an entry of `MAPRF_PARAMS
 ) (
     input  wire         CLK,
     input  wire         RST_N,
@@ -52,8 +19,7 @@ module maprf #(
     input  wire  [ 3:0] RAB,
     output logic [15:0] RDA,
     output logic [15:0] RDB,
-    // The clamp reference pin, so that the chip's netlist connects it as in the silicon. The
-    // model draws no current and reads nothing from it.
+    // clamp reference, connected as in the silicon but unused here
     /* verilator lint_off UNUSEDSIGNAL */
     input  wire         IBIAS
     /* verilator lint_on UNUSEDSIGNAL */
@@ -61,6 +27,7 @@ module maprf #(
 
   `include "maprf_timing.svh"
 
+  // stage parameters of the corner, loaded once at time 0
   initial begin
     load_params();
     if (!(rd_hold_ns() >= 0.0 && access_ns() >= rd_hold_ns()))
@@ -68,6 +35,7 @@ module maprf #(
              rd_hold_ns(), access_ns());
   end
 
+  // --- input registers ---------------------------------------------------------------------------
   logic        we_q, rea_q, reb_q;
   logic [ 3:0] wa_q, raa_q, rab_q;
   logic [15:0] wd_q;
@@ -93,12 +61,15 @@ module maprf #(
       .rab_q(rab_q)
   );
 
+  // --- array -------------------------------------------------------------------------------------
+  // X from power-up until written
   logic [15:0] mem[16];
 
-  // The write wordline is open while CLK is high, so the row follows the write registers for the
-  // whole phase. At the rising edge this block runs once with the previous cycle's registers
-  // (rewriting the word that row already holds) and again once they take the new values. A reset
-  // in the phase clears we_q and ends the write, keeping what was written.
+  // The row follows the write registers while CLK is high. At the rising edge this block runs once
+  // with the old registers, rewriting the word the row holds, and again with the new ones. A reset
+  // in the phase clears we_q and keeps what was written.
+  // An unknown enable, address or CLK makes the whole array X. This is pessimistic, because the
+  // silicon would corrupt only the rows in doubt, but such a write is a bug worth seeing.
   always_latch begin
     if (CLK !== 1'b0 && we_q !== 1'b0) begin
       if (CLK !== 1'b1 || we_q !== 1'b1 || $isunknown(wa_q)) begin
@@ -109,15 +80,15 @@ module maprf #(
     end
   end
 
-  // The word a port reads at the falling edge, or X when the port may or may not read, or its
-  // address is in doubt.
+  // --- read ports --------------------------------------------------------------------------------
+  // the word read at the falling edge, X with an unknown enable or address
   function automatic logic [15:0] read_word(input logic re, input logic [3:0] ra);
     if (CLK !== 1'b0 || $isunknown(re) || $isunknown(ra)) read_word = 'x;
     else read_word = mem[ra];
   endfunction
 
-  // Each port reads at the falling edge: RD goes X at the earliest change and takes the word at
-  // the access time. Without a read, RD keeps the last word read.
+  // RD goes X at rd_hold_ns and takes the word at access_ns after the falling edge. It holds until
+  // the port's next read, so RD is X from power-up until the first read, as the sense latch is.
   /* verilator lint_off ZERODLY */  // the delays come from the corner's table at run time
   always @(negedge CLK) begin
     if (rea_q !== 1'b0) begin

@@ -1,7 +1,9 @@
-// maprf_params.svh: the stage parameters of the maprf model (model/maprf_timing.svh), one
-// entry a corner. Generated: `python3 benches/model/run.py --table RUN...` copies each corner's
-// entry from the model bench's block runs in the signoff run folders RUN; do not edit by hand.
-// Taken from the model bench's runs (`signoff sim signoff/maprf.toml model --corner C`):
+// =================================================================================================
+// maprf_params.svh
+// Stage parameters of the maprf model, one entry a corner
+// =================================================================================================
+// Written by python3 benches/model/run.py --table RUN... from the model bench's runs. Do not
+// edit by hand. Runs (signoff sim signoff/maprf.toml model --corner C):
 //   tt: build/me/model
 //   ss_cold: build/me/model
 //   ff_hot: build/me/model

@@ -1,16 +1,13 @@
-/* verilator lint_off DECLFILENAME */  // three modules in one file, by design (see below)
-// rf_ctrl: the input registers of the maprf register file macro.
-//
-// Every input pin is sampled at the rising edge of CLK. RST_N is an asynchronous, active-low
-// reset: while it is low every register holds 0, so no write (we_q = 0) and no read
-// (rea_q = reb_q = 0) is issued, and the addresses and data are 0 as well.
-//
-// The registers are split in two modules so that a simulation of one column can put the
-// column's data register on the column's own supply:
-//   rf_ctrl_ctl        the 15 control and address registers, shared by all columns
-//   rf_ctrl_data #(DW) the DW data registers, one for each column
-// rf_ctrl instantiates both. Synthesis maps every register to the kit's sg13g2_dfrbp_1.
+// =================================================================================================
+// rf_ctrl.sv
+// Input registers of the maprf register file
+// =================================================================================================
+/* verilator lint_off DECLFILENAME */  // three modules in one file
 
+// The registers are split in two modules, so that a simulation of one column can put the column's
+// data register on the column's own supply.
+
+// --- control and address registers, shared by all columns ----------------------------------------
 module rf_ctrl_ctl (
     input  logic       CLK,
     input  logic       RST_N,
@@ -28,6 +25,8 @@ module rf_ctrl_ctl (
     output logic [3:0] rab_q
 );
 
+  // RST_N is asynchronous and active low. While it is low every register holds 0, so no write or
+  // read is issued.
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
       we_q  <= 1'b0;
@@ -48,6 +47,7 @@ module rf_ctrl_ctl (
 
 endmodule
 
+// --- data registers, one a column ----------------------------------------------------------------
 module rf_ctrl_data #(
     parameter int DW = 16
 ) (
@@ -64,6 +64,7 @@ module rf_ctrl_data #(
 
 endmodule
 
+// --- whole register set --------------------------------------------------------------------------
 module rf_ctrl #(
     parameter int DW = 16
 ) (

@@ -1,18 +1,8 @@
 #!/usr/bin/env python3
-"""Write Yosys JSON netlists of kit-cell logic as SPICE subcircuits for ngspice.
-
-Usage: json2spice.py --kit KIT.spice --out OUT.sp [--note TEXT] MODULE.json [MODULE.json ...]
-
-Each JSON holds one synthesised top module (Yosys write_json after mapping to the kit's
-sg13g2 cells). Each becomes `.subckt NAME <ports in declaration order> VDD VSS`, every bus
-bit a port of its own named NAME<index> (WA[2] -> WA2; a one-bit port keeps its bare name).
-
-The instances call the kit's SPICE subcircuits, whose pin order (outputs first, then inputs,
-then VDD VSS) differs from Liberty's and Verilog's: the order is read from the kit's SPICE
-netlist and every pin is connected by NAME. An unused output (Q_N) gets a net of its own,
-nc_<instance>_<pin>. A pin left unconnected, a pin the kit's subcircuit lacks, a constant
-left untied, or an unknown cell stops the writer.
-"""
+# ==================================================================================================
+# json2spice.py
+# Yosys JSON netlists of kit cells to SPICE subcircuits
+# ==================================================================================================
 
 import argparse
 import io
@@ -24,7 +14,8 @@ SUPPLY_PINS = ("VDD", "VSS")
 
 
 def kit_pin_orders(path):
-    """Map each kit subcircuit name to its list of pins, from .subckt lines (with + lines)."""
+    # The kit's SPICE pin order (outputs, inputs, VDD, VSS) differs from Liberty's and Verilog's,
+    # so it is read from the .subckt lines and every pin is connected by name.
     orders = {}
     with open(path) as f:
         lines = f.read().splitlines()
@@ -43,10 +34,13 @@ def kit_pin_orders(path):
 
 
 def spice_name(text):
-    """A node or instance name that ngspice reads as one word."""
+    # a node or instance name that ngspice reads as one word
     return re.sub(r"[^A-Za-z0-9_]", "_", text)
 
 
+# A top module becomes .subckt NAME <ports in declaration order> VDD VSS, a bus bit as
+# NAME<index>. An unconnected pin, a pin the kit lacks, an untied constant or an unknown cell stops
+# the writer.
 def write_module(name, mod, kit, out):
     bit_name = {}  # net bit number -> SPICE node name
     port_list = []
@@ -67,7 +61,7 @@ def write_module(name, mod, kit, out):
         if p in port_list:
             sys.exit(f"json2spice: {name} already has a port named {p}")
 
-    # Internal nets: a public name where Yosys has one, else n<bit>.
+    # internal nets: Yosys's public name, else n<bit>
     for nname, net in sorted(mod["netnames"].items(), key=lambda kv: kv[1]["hide_name"]):
         for k, bit in enumerate(net["bits"]):
             if isinstance(bit, int) and bit not in bit_name and not net["hide_name"]:
@@ -80,7 +74,7 @@ def write_module(name, mod, kit, out):
                      "the synthesis must tie it with sg13g2_tiehi/tielo")
         return bit_name.setdefault(bit, f"n{bit}")
 
-    # A net that touches one cell pin and no port is an unused output (Q_N): name it so.
+    # a net on one cell pin and no port is an unused output (Q_N), named nc_<instance>_<pin>
     touches = {}
     for cell in mod["cells"].values():
         for bits in cell["connections"].values():
@@ -99,7 +93,7 @@ def write_module(name, mod, kit, out):
         extra = set(conns) - set(pins)
         if extra:
             sys.exit(f"json2spice: {ctype} has no pins {sorted(extra)} in the kit's SPICE netlist")
-        # Instance name: the port net it drives where there is one (Xwa_q2), else a count.
+        # instance name: the port net it drives (Xwa_q2), else a count
         base = None
         for pin, bits in conns.items():
             if cell["port_directions"].get(pin) == "output" and len(bits) == 1 \
@@ -145,7 +139,8 @@ def counts_by_type(mod):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="Write Yosys JSON netlists of kit-cell logic as SPICE "
+                                 "subcircuits for ngspice.")
     ap.add_argument("--kit", required=True, help="the kit's standard-cell SPICE netlist")
     ap.add_argument("--out", required=True)
     ap.add_argument("--note", default="", help="a line for the header (how it was made)")

@@ -1,10 +1,7 @@
-"""Shared parts of the datasheet's plot scripts (scripts/plot_*.py): a reader of ngspice raw
-files, the runs of `signoff sim` and of ngspice on a copy of a run folder's deck, and the
-figure's corner note.
-
-Nothing here writes outside build/ but the PNG each script names; the raw files and the deck
-copies stay in the run folders under build/work/P (generated, never committed).
-"""
+# ==================================================================================================
+# plot_common.py
+# Shared parts of the datasheet plot scripts
+# ==================================================================================================
 
 import os
 import re
@@ -14,26 +11,27 @@ from pathlib import Path
 
 import numpy as np
 
+# Nothing here writes outside build/ but the PNG each script names. Raw files and deck copies stay
+# in the run folders under build/work/P.
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/maprf.toml"
 
 
 def run_dir(out, bench, corner):
-    """The folder where `signoff sim` leaves a bench's deck (run.sp) and log (run.log)."""
+    # where signoff sim leaves a bench's run.sp and run.log
     return Path(out) / "spec" / bench / corner
 
 
 def start_signoff_sim(bench, corner, out, log):
-    """`signoff sim` on one bench at one corner, one core, into its own folder; returns the
-    process (run it beside others, then wait)."""
+    # one bench at one corner on one core, into its own folder, not waited for
     cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out), "-j", "1"]
     print("run:", " ".join(cmd), flush=True)
     return subprocess.Popen(cmd, cwd=ROOT, stdout=open(log, "w"), stderr=subprocess.STDOUT)
 
 
 def start_ngspice(out, deck, raw, log):
-    """ngspice in batch mode on a deck copied into a run folder, with the start-up file signoff
-    wrote for that run (the kit's OSDI models, one thread), writing the raw file `raw`."""
+    # batch ngspice on a deck copied into a run folder, with that run's start-up file (the kit's
+    # OSDI models, one thread)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(Path(out).resolve() / "spice"))
     cmd = ["ngspice", "-b"] + (["-r", str(Path(raw).resolve())] if raw else []) + [str(Path(deck).resolve())]
     print("run:", " ".join(cmd), flush=True)
@@ -42,9 +40,8 @@ def start_ngspice(out, deck, raw, log):
 
 
 def wait_all(procs, what, usable=None):
-    """Wait for (name, process) pairs; stop with the names of those that failed. `usable(name)`,
-    where given, tells whether a run that exited non-zero still left what the plot needs (signoff
-    sim may exit non-zero for a row the bench misses at a corner; the plot still shows it)."""
+    # Stops with the names of the runs that failed. signoff sim exits non-zero for a row the bench
+    # misses, and usable(name) tells whether such a run still left what the plot needs.
     bad = []
     for name, p in procs:
         rc = p.wait()
@@ -58,9 +55,8 @@ def wait_all(procs, what, usable=None):
 
 
 def netlist_kind(out, cell="rf_colcore", extracted="extracted column"):
-    """`extracted` when the run simulated the cell from its layout, else 'schematic'. signoff
-    copies each listed cell's netlist into the run's netlists/: NAME.spice is the extracted one,
-    NAME.schematic.spice the schematic."""
+    # In the run's netlists/, NAME.spice is the extracted cell and NAME.schematic.spice the
+    # schematic.
     nl = Path(out) / "netlists"
     if (nl / f"{cell}.spice").exists() and not (nl / f"{cell}.schematic.spice").exists():
         return extracted
@@ -68,14 +64,14 @@ def netlist_kind(out, cell="rf_colcore", extracted="extracted column"):
 
 
 def corner_line(deck):
-    """The deck's first line as signoff writes it: '* run at tt, 1.2 V, 27 C' -> 'tt, 1.2 V, 27 C'."""
+    # '* run at tt, 1.2 V, 27 C', the first line signoff writes, to 'tt, 1.2 V, 27 C'
     first = Path(deck).read_text().splitlines()[0]
     m = re.match(r"\*\s*run at\s+(.*)", first)
     return m.group(1).strip() if m else "?"
 
 
 def deck_param(deck, name):
-    """A .param of the deck (signoff writes vdd and the like as plain numbers)."""
+    # signoff writes vdd and the like as plain numbers
     m = re.search(rf"^\.param\s+{name}\s*=\s*([0-9.eE+-]+)", Path(deck).read_text(), re.M)
     if not m:
         sys.exit(f"{deck}: no .param {name}")
@@ -83,7 +79,6 @@ def deck_param(deck, name):
 
 
 def read_meas(log):
-    """The measures ngspice printed in a log: name -> value."""
     vals = {}
     for line in Path(log).read_text(errors="replace").splitlines():
         m = re.match(r"^(\w+)\s+=\s+([-+0-9.eE]+)", line)
@@ -96,7 +91,7 @@ def read_meas(log):
 
 
 def read_raw(path):
-    """An ngspice raw file (binary or ascii, real data) -> {vector name (lower case): array}."""
+    # binary or ascii ngspice raw file, real data, to {lower-case vector name: array}
     data = Path(path).read_bytes()
     names, npts, nvar, i = [], None, None, 0
     lines_end = None
@@ -127,7 +122,7 @@ def read_raw(path):
         tok = data[pos:].decode("latin-1").split()
         vals, k = [], 0
         for _ in range(npts):
-            k += 1                              # the point's index
+            k += 1                              # point index
             vals.append([float(t) for t in tok[k:k + nvar]])
             k += nvar
         arr = np.array(vals)
@@ -135,8 +130,7 @@ def read_raw(path):
 
 
 def crossing(t, v, level, rising, after):
-    """The first time after `after` at which v crosses level in the given direction (linear
-    interpolation), or None."""
+    # first crossing after `after`, interpolated, or None
     idx = np.nonzero(t >= after)[0]
     if len(idx) < 2:
         return None
@@ -150,13 +144,11 @@ def crossing(t, v, level, rising, after):
 
 
 def corner_note(fig, script):
-    """The generated-by note in the figure's lower right corner."""
     fig.text(0.995, 0.004, f"generated by {script}", ha="right", va="bottom", fontsize=6, color="0.4")
 
 
 def save_png(fig, path, dpi=None):
-    """The figure as a small PNG: drawn by matplotlib, then reduced to a 128-colour palette
-    (Pillow, which matplotlib itself needs), so each datasheet plot stays well under 200 kB."""
+    # 128-colour palette (Pillow, which matplotlib needs), so each plot stays well under 200 kB
     import io
     from PIL import Image
     buf = io.BytesIO()

@@ -1,19 +1,8 @@
 #!/usr/bin/env python3
-"""maprf sweeps (design review F7): read and rw at ss, 1.08 V, 100 C and at ff, 1.32 V, -20 C.
-
-`make sweeps` runs this from the project's root. For each sweep point, all at once, it runs one
-`signoff sim signoff/maprf.toml read rw --corner C --at temp=T --out build/sweeps/NAME -j 2`
-(the corner of signoff/corners.toml gives the process, res, cap and hbt corners, the supply and
-iclamp; --at replaces only its temperature), then writes doc/sweeps.md: the command, the date, the
-commit, what each point ran on (read back from the run decks signoff wrote), and every figure that
-read and rw printed, with the specification's limit where a row holds that figure. Runs that fail
-or do not finish are written down as such. Not part of CI.
-
-For trying the script only: SWEEPS_BENCHES (e.g. "read") and SWEEPS_POINTS (e.g. "ss_1v08_100c")
-narrow the run. A narrowed run is partial: it writes build/sweeps/partial.md, never doc/sweeps.md.
-Exit status: 0 when every run finished and every figure with a limit is within it, 1 otherwise
-(the record is written either way).
-"""
+# ==================================================================================================
+# sweeps.py
+# Benches read and rw off the signoff corners
+# ==================================================================================================
 
 import concurrent.futures
 import datetime
@@ -30,17 +19,19 @@ CONFIG = "signoff/maprf.toml"
 LIMITS = "signoff/maprf.limits.toml"
 CORNERS = "signoff/corners.toml"
 BENCHES = ["read", "rw"]
-# name, corner of signoff/corners.toml, --at, words
+# Each point is a corner of signoff/corners.toml with only its temperature replaced (--at).
+# name, corner, --at, words
 POINTS = [
     ("ss_1v08_100c", "ss_cold", "temp=100", "ss, 1.08 V, 100 C"),
     ("ff_1v32_m20c", "ff_hot", "temp=-20", "ff, 1.32 V, -20 C"),
 ]
 CORES = 2
-# rw takes about 20 minutes a corner on one core (design review F9) and its bench allows 30;
-# a point that has not ended after this long is stopped and recorded as not finished
+# A point still running after this long is stopped and recorded as not finished. rw takes about 20
+# minutes a corner on one core, and its bench allows 30.
 TIMEOUT_S = 75 * 60
 OUT_ROOT = "build/sweeps"
 DOC = "doc/sweeps.md"
+# SWEEPS_BENCHES and SWEEPS_POINTS narrow a trial run, which writes PARTIAL_DOC, never DOC
 PARTIAL_DOC = "build/sweeps/partial.md"
 
 
@@ -52,7 +43,7 @@ def git(*args):
 
 
 def spec_rows():
-    """The specification's rows that hold at every corner, by figure: [(row, min, max, unit)]."""
+    # rows that hold at every corner, by figure: [(row, min, max, unit)]
     with open(LIMITS, "rb") as f:
         limits = tomllib.load(f)
     rows = {}
@@ -69,9 +60,8 @@ def corner_table():
 
 
 def parse_output(text, benches):
-    """signoff sim's line for each bench, 'BENCH WHERE: name=value, ...': did the run give figures
-    (signoff cuts the line short, so the figures themselves come from the run's log), or what
-    went wrong."""
+    # Whether signoff sim's line for each bench ('BENCH WHERE: name=value, ...') gave figures, or
+    # what went wrong. signoff cuts the line short, so the figures come from the run's log.
     valid, notes = {}, {}
     for line in text.splitlines():
         m = re.match(r"^(\w+) ([^:]+): (.*)$", line)
@@ -87,16 +77,15 @@ def parse_output(text, benches):
 
 
 def log_figures(out, bench):
-    """Every 'name = value' the bench's run printed (measures and echoes), in order, last value of
-    a name kept. Intermediate measures (names ending in a digit: one per read, or a partial
-    maximum) are counted, not listed."""
+    # every 'name = value' the run printed, the last of a name kept, and the count of intermediate
+    # measures (names ending in a digit)
     figs, inner = {}, 0
     for path in sorted(glob.glob(os.path.join(out, "spec", bench, "*", "run.log"))):
         with open(path, errors="replace") as f:
             for line in f:
                 m = re.match(r"^([A-Za-z_]\w*)\s*=\s*([-+]?(?:[0-9.]+(?:[eE][-+]?[0-9]+)?|nan|inf))(.*)$", line)
-                # a figure's line ends there or goes on with its measure's from=, at=, targ= ...
-                # (ngspice's own statistics, 'Stack = 0 bytes.', are not figures)
+                # A figure's line ends there or goes on with its measure's from=, at=, targ= and so
+                # on. ngspice's own statistics ('Stack = 0 bytes.') are not figures.
                 if not m or not re.match(r"^\s*($|\w+=)", m.group(3)):
                     continue
                 name = m.group(1).lower()
@@ -108,7 +97,7 @@ def log_figures(out, bench):
 
 
 def deck_facts(out):
-    """What each run deck signoff wrote ran on: model libraries, temperature, supply, iclamp."""
+    # model libraries, temperature, supply and iclamp of each run deck signoff wrote
     facts = {}
     for path in sorted(glob.glob(os.path.join(out, "spec", "*", "*", "run.sp"))):
         bench = path.split(os.sep)[-3]
@@ -160,7 +149,7 @@ def run_point(name, corner, at, benches):
     print("sweeps: " + " ".join(cmd), flush=True)
     start = time.time()
     try:
-        # its own process group, so that a point stopped at the time-out takes its ngspice runs along
+        # own process group, so that a point stopped at the time-out takes its ngspice runs along
         p = subprocess.Popen(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                              start_new_session=True)
         try:
@@ -178,6 +167,8 @@ def run_point(name, corner, at, benches):
             "text": text, "rc": rc, "finished": finished, "secs": secs}
 
 
+# Exit status 0 when every run finished and every figure with a limit is within it. The record is
+# written either way.
 def main():
     benches = os.environ.get("SWEEPS_BENCHES", "").split() or BENCHES
     only = os.environ.get("SWEEPS_POINTS", "").split()
@@ -192,7 +183,7 @@ def main():
     commit = git("rev-parse", "HEAD") or "unknown"
     dirty = git("status", "--porcelain", "--untracked-files=no", "--", "circuits", "benches", "signoff", "layout", "rtl")
 
-    # the points run at once, each on its own cores and its own --out folder
+    # points at once, each on its own cores and --out folder
     with concurrent.futures.ThreadPoolExecutor(len(points)) as pool:
         results = list(pool.map(lambda pt: run_point(pt[0], pt[1], pt[2], benches), points))
 

@@ -1,32 +1,11 @@
-// logic_tb: the self-checking bench of the logic around the model. model/maprf.sv instantiates
-// the real input registers (rtl/rf_ctrl.sv); this bench drives the macro's pins as a chip would,
-// and checks RD against a scoreboard: a plain array that holds what the macro should hold.
-//
-// The chip's side: inputs launched 1 ns after the rising edge (a flip-flop's clock to Q), RD
-// sampled at the next rising edge (where a chip's flip-flop takes it), 5 ns cycle. The scoreboard
-// samples the pins at each rising edge, as the macro should: with RST_N high, the write lands
-// first and then both reads, so a read of the row written in the same cycle returns the new word;
-// a port without read enable keeps RD; with RST_N low at the edge nothing happens.
-//
-// Checked at each rising edge, for the cycle that ends there:
-//   RD === the expected word (X bits included: RD is X until a port's first read)
-//   RD changed no earlier than falling edge + rd_hold_ns() and no later than falling edge +
-//   access_ns(); it did not change at all in a cycle without read
-// Directed cases before the random traffic: every row written and read back, a read of the row
-// written in the same cycle (both ports, alternating data), both ports on one row, back-to-back
-// reads of opposite data, reads with the enable low while the addressed row and the last-read row
-// change. Random traffic: N_RANDOM cycles of seeded writes and reads, biased to collide, with
-// resets in the middle of it (asserted after the cycle's read, traffic presented throughout,
-// released at a falling edge). Last, the model's rules for unknowns: X data bits are stored, an
-// X read enable or address makes RD X, an X write address makes the whole array X.
-//
-// The case counts must reach their minimums, or the bench counts a failure for each one that did
-// not: a bench that saw no read shows nothing.
-// Prints logic_failures N and logic_reads N (run.sh reads them), and the counts.
+// =================================================================================================
+// logic_tb.sv
+// Self-checking bench of the logic around the model
+// =================================================================================================
 `timescale 1ns / 1ps
 
-// The model's corner, a macro (-DLOGIC_CORNER='"ss_cold"'): Icarus 13 binds a string parameter
-// override only to a literal, not to the bench's own parameter.
+// The corner is a macro (-DLOGIC_CORNER='"ss_cold"'), because Icarus 13 binds a string parameter
+// override only to a literal.
 `ifndef LOGIC_CORNER
 `define LOGIC_CORNER "tt"
 `endif
@@ -35,9 +14,9 @@ module logic_tb;
 
   parameter int N_RANDOM = 4000;
 
-  localparam real T_CLK = 5.0;  // 200 MHz
-  localparam real T_LAUNCH = 1.0;  // the chip's input flops: clock to Q after the rising edge
-  localparam real EPS = 0.0015;  // the model's delays are rounded to 1 ps
+  localparam real T_CLK    = 5.0;     // 200 MHz
+  localparam real T_LAUNCH = 1.0;     // chip's input flops, clock to Q
+  localparam real EPS      = 0.0015;  // model delays rounded to 1 ps
 
   int seed = 1;
 
@@ -67,7 +46,7 @@ module logic_tb;
 
   always #(T_CLK / 2) CLK = ~CLK;  // rising edges at 2.5 + 5k ns
 
-  // ---- scoreboard ---------------------------------------------------------------------------
+  // --- scoreboard --------------------------------------------------------------------------------
   logic [15:0] sb[16];  // the array as the macro should hold it
   logic [15:0] exp_a = 'x, exp_b = 'x;  // RD as it should be at the next rising edge
   bit read_a = 0, read_b = 0;  // the cycle now running reads that port
@@ -77,7 +56,7 @@ module logic_tb;
   int n_hold_a = 0, n_hold_b = 0, n_reset_cycles = 0, n_reset_blocked = 0, n_powerup = 0;
   int n_x_reads = 0;
 
-  // When RD changed in the cycle now running (first and last change) and its falling edge.
+  // first and last change of RD in the running cycle, and its falling edge
   realtime t_fall = 0, first_a, last_a, first_b, last_b;
   bit chg_a = 0, chg_b = 0;
   always @(negedge CLK) t_fall = $realtime;
@@ -97,6 +76,8 @@ module logic_tb;
     if (failures <= 20) $display("logic_tb: FAIL at %0t ps: %s", $time, what);
   endtask
 
+  // RD against the expected word, X bits included, changing between rd_hold_ns and access_ns
+  // after the falling edge, and not at all in a cycle without read
   task automatic check_port(input string p, input logic [15:0] rd, input logic [15:0] want,
                             input bit was_read, input bit chg, input realtime first,
                             input realtime last);
@@ -113,7 +94,10 @@ module logic_tb;
       fail($sformatf("RD%s changed at %.3f ns in a cycle without read", p, last));
   endtask
 
-  // At each rising edge: check the cycle that ends, then take the pins as the macro should.
+  // At each rising edge the cycle that ends is checked, then the pins are taken as the macro
+  // should take them. The write lands before both reads, so a read of the row written in the same
+  // cycle returns the new word. A port without read enable keeps RD, and nothing happens with
+  // RST_N low at the edge.
   always @(posedge CLK) begin
     check_port("A", RDA, exp_a, read_a, chg_a, first_a, last_a);
     check_port("B", RDB, exp_b, read_b, chg_b, first_b, last_b);
@@ -130,7 +114,7 @@ module logic_tb;
       // cases the traffic covers, counted where they can tell a wrong macro from a right one
       if (WE && REA && RAA == WA && WD !== sb[WA]) n_same_cycle++;
       if (WE && REB && RAB == WA && WD !== sb[WA]) n_same_cycle++;
-      // an unknown write enable or address may write any row: the whole array goes X
+      // an unknown write enable or address may write any row, so the whole array goes X
       if (WE === 1'b1 && !$isunknown(WA)) begin
         sb[WA] = WD;
         writes++;
@@ -142,7 +126,7 @@ module logic_tb;
       if (REB && read_b && sb[RAB] === ~exp_b) n_opposite_b++;
       if (!REA && !$isunknown(exp_a) && sb[RAA] !== exp_a) n_hold_a++;
       if (!REB && !$isunknown(exp_b) && sb[RAB] !== exp_b) n_hold_b++;
-      // an unknown read enable or address may read anything: RD goes X
+      // an unknown read enable or address may read anything, so RD goes X
       read_a = REA !== 1'b0;
       read_b = REB !== 1'b0;
       if (read_a) exp_a = REA === 1'b1 && !$isunknown(RAA) ? sb[RAA] : 'x;
@@ -158,8 +142,8 @@ module logic_tb;
     end
   end
 
-  // ---- driver -------------------------------------------------------------------------------
-  // One operation presented for one cycle: launched after a rising edge, taken at the next.
+  // --- driver ------------------------------------------------------------------------------------
+  // one operation, launched after a rising edge and taken at the next
   task automatic put(input logic we, input logic [3:0] wa, input logic [15:0] wd,
                      input logic rea, input logic [3:0] raa, input logic reb,
                      input logic [3:0] rab);
@@ -176,8 +160,7 @@ module logic_tb;
     rnd = int'($unsigned($random(seed)) % n);
   endfunction
 
-  // A random operation, biased so that writes and reads meet on a row, and written data is often
-  // the complement of the row's word (every bit flips).
+  // random operation, biased so that writes and reads meet on a row and data often flips every bit
   task automatic put_random(input bit enables_on);
     logic we, rea, reb;
     logic [3:0] wa, raa, rab;
@@ -192,9 +175,8 @@ module logic_tb;
     put(we, wa, wd, rea, raa, reb, rab);
   endtask
 
-  // Reset in the middle of traffic: asserted once the running cycle's read is done (so its
-  // write and read are complete), held for n cycles with writes and reads presented on every
-  // pin, released at a falling edge.
+  // reset asserted after the running cycle's read, held n cycles under traffic, released at a
+  // falling edge
   task automatic reset_in_traffic(input int n);
     @(negedge CLK);
     if (dut.access_ns() + 0.1 >= T_CLK / 2) $fatal(1, "logic_tb: access_ns leaves no room");
@@ -207,6 +189,7 @@ module logic_tb;
 
   localparam logic [15:0] ONES = 16'hffff, ZEROS = 16'h0000, A5 = 16'ha5a5, C3 = 16'hc3c3;
 
+  // --- cases -------------------------------------------------------------------------------------
   initial begin
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     {WE, WA, WD, REA, RAA, REB, RAB} = '0;
@@ -218,23 +201,23 @@ module logic_tb;
     repeat (2) @(posedge CLK);
     @(negedge CLK) RST_N = 1'b1;
 
-    // RD stays X until a port's first read (checked while nothing is read).
+    // RD X until a port's first read
     put(1, 0, A5, 0, 0, 0, 0);
     idle();
     idle();
 
-    // Every row written with its own word, then read back on both ports.
+    // every row written, then read back on both ports
     for (int r = 0; r < 16; r++) put(1, 4'(r), 16'h1111 * 16'(r) ^ A5, 0, 0, 0, 0);
     for (int r = 0; r < 16; r++) put(0, 0, 0, 1, 4'(r), 1, 4'(15 - r));
 
-    // A read of the row written in the same cycle, both ports on that row, alternating data.
+    // read of the row written in the same cycle, alternating data
     for (int i = 0; i < 8; i++) put(1, 3, i % 2 != 0 ? ONES : ZEROS, 1, 3, 1, 3);
     for (int i = 0; i < 8; i++) put(1, 4'(i), i % 2 != 0 ? C3 : ~C3, 1, 4'(i), 1, 4'(i));
 
-    // Both ports on one row, no write.
+    // both ports on one row, no write
     for (int r = 0; r < 16; r++) put(0, 0, 0, 1, 4'(r), 1, 4'(r));
 
-    // Back-to-back reads of opposite data on both ports.
+    // back-to-back reads of opposite data
     put(1, 6, ONES, 0, 0, 0, 0);
     put(1, 7, ZEROS, 0, 0, 0, 0);
     put(1, 8, A5, 0, 0, 0, 0);
@@ -244,23 +227,22 @@ module logic_tb;
     // and the same row rewritten with the opposite word every cycle, read in that cycle
     for (int i = 0; i < 6; i++) put(1, 10, i % 2 != 0 ? ~C3 : C3, 1, 10, 1, 10);
 
-    // Enable low: RD holds while the last-read row is rewritten and the address points elsewhere.
+    // enable low, RD holds while its row is rewritten and the address moves
     put(0, 0, 0, 1, 6, 1, 7);  // A reads ONES, B reads ZEROS
     for (int i = 0; i < 4; i++) put(1, 6, i % 2 != 0 ? ONES : ZEROS, 0, 7, 0, 6);
     put(1, 7, ONES, 0, 7, 0, 6);
     for (int i = 0; i < 4; i++) put(1, 4'(i), 16'(rnd(65536)), 0, 4'(i), 0, 4'(i + 1));
     put(0, 0, 0, 1, 6, 1, 7);
 
-    // Random traffic, with resets in the middle of it.
+    // random traffic, with resets in it
     for (int i = 0; i < N_RANDOM; i++) begin
       if (i == N_RANDOM / 3) reset_in_traffic(4);
       if (i == 2 * N_RANDOM / 3) reset_in_traffic(2);
       put_random(0);
     end
 
-    // Unknowns, last (the final one makes the whole array X): data with X bits stored and read
-    // back, an X read address, an X read enable, then an X write address.
-    // Each X read follows a read of a known word on that port, so RD must change to show it.
+    // Unknowns come last, because the X write address makes the whole array X. Each X read follows
+    // a read of a known word on that port, so RD must change to show it.
     put(1, 11, 16'b0101_xxxx_0101_xxxx, 0, 0, 0, 0);
     put(0, 0, 0, 1, 11, 1, 3);
     put(0, 0, 0, 1, 3, 1'bx, 3);
@@ -274,7 +256,8 @@ module logic_tb;
     idle();
     @(posedge CLK);
 
-    // Each case must have been met, or the bench did not test it.
+    // Each case must reach its count, or the bench counts a failure, because a bench that saw no
+    // read shows nothing.
     need("writes", writes, 1000);
     need("reads checked on port A", reads_a, 1000);
     need("reads checked on port B", reads_b, 1000);
@@ -298,6 +281,7 @@ module logic_tb;
     $display("logic_tb: cycles in reset %0d (%0d with a write or read that would show)",
              n_reset_cycles, n_reset_blocked);
     $display("logic_tb: reads expecting X bits %0d", n_x_reads);
+    // read by run.sh
     $display("logic_reads %0d", reads_a + reads_b);
     $display("logic_failures %0d", failures);
     $finish;

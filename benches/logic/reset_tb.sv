@@ -1,27 +1,12 @@
-// reset_tb: the reset test of rf_ctrl, the input registers of maprf.
-//
-// The point: RST_N alone makes every output known. The inputs are X from power-up and through
-// the reset, so a register that reset does not reach keeps its X and is counted. The same bench
-// runs on the RTL (rtl/rf_ctrl.sv) and on the gate-level netlist of the kit's cells
-// (build/rtl/rf_ctrl.v with the kit's Verilog models); benches/logic/run.sh compiles both.
-//
-// Sequence (CLK driven by hand, so no edge comes by accident), twice: from power-up, and from a
-// running state made unknown by clocking X inputs:
-//   outputs unknown before reset (precondition: else the test can't show what reset does)
-//   RST_N low, inputs X: sampled before any clock edge and after two clock pulses
-//   inputs driven, RST_N released (with CLK low the first time, high the second): sampled
-//   before the next rising edge and after it
-// Prints (run.sh reads them):
-//   reset_unknowns N   output bits X or Z summed over the samples after reset, plus the bits
-//                      already known before a reset (a test that saw no X shows nothing)
-//   reset_wrong N      known bits with the wrong value: not 0 in reset, not the driven input after
-//                      the first rising edge
-//   reset_samples N    samples taken
+// =================================================================================================
+// reset_tb.sv
+// Reset test of the input registers rf_ctrl
+// =================================================================================================
 `timescale 1ns / 1ps
 
 module reset_tb;
 
-  localparam int NB = 31;  // output bits: we_q 1, wa_q 4, wd_q 16, rea_q 1, raa_q 4, reb_q 1, rab_q 4
+  localparam int NB = 31;  // we_q 1, wa_q 4, wd_q 16, rea_q 1, raa_q 4, reb_q 1, rab_q 4
 
   logic CLK, RST_N, WE, REA, REB;
   logic [3:0] WA, RAA, RAB;
@@ -30,7 +15,7 @@ module reset_tb;
   wire [3:0] wa_q, raa_q, rab_q;
   wire [15:0] wd_q;
 
-  // No parameter override: the netlist has none, and the RTL's default DW is 16.
+  // no parameter override, because the netlist has none and the RTL's default DW is 16
   rf_ctrl dut (
       .CLK  (CLK),
       .RST_N(RST_N),
@@ -52,6 +37,10 @@ module reset_tb;
 
   wire [NB-1:0] outs = {we_q, wa_q, wd_q, rea_q, raa_q, reb_q, rab_q};
 
+  // The inputs are X from power-up and through the reset, so a register that reset does not reach
+  // keeps its X and is counted.
+  // unknowns: X or Z bits after reset, plus bits already known before it
+  // wrong: known bits not 0 in reset, or not the driven input after the first rising edge
   int unknowns = 0, wrong = 0, samples = 0;
 
   function automatic int count_unknown(input logic [NB-1:0] v);
@@ -64,6 +53,7 @@ module reset_tb;
     for (int i = 0; i < NB; i++) if ((v[i] === 1'b0 || v[i] === 1'b1) && v[i] !== want[i]) count_wrong++;
   endfunction
 
+  // outputs must be unknown before reset, or the test cannot show what reset does
   task automatic precondition(input string where);
     int known;
     known = NB - count_unknown(outs);
@@ -93,16 +83,17 @@ module reset_tb;
     #1 CLK = 1'b0;
   endtask
 
-  // Two input patterns of opposite bits, so that each register shows it took its own pin.
+  // opposite bits, so each register shows it took its own pin
   localparam logic [NB-1:0] P1 = 31'h5A5A_C3A5;
   localparam logic [NB-1:0] P2 = ~P1;
 
+  // CLK is driven by hand, so that no edge comes by accident
   initial begin
     CLK   = 1'b0;
     RST_N = 1'bx;
     drive_x();
 
-    // Round 1: from power-up, released with CLK low.
+    // round 1: from power-up, released with CLK low
     #1 precondition("power-up, before reset");
     #1 RST_N = 1'b0;
     #1 sample("in reset, inputs X, no clock edge yet", '0);
@@ -117,7 +108,7 @@ module reset_tb;
     #1 sample("after the first rising edge", P1);
     #1 CLK = 1'b0;
 
-    // Round 2: from a running state made unknown, released with CLK high.
+    // round 2: from a running state made unknown, released with CLK high
     drive_x();
     pulse();
     #1 precondition("X inputs clocked in, before reset");

@@ -1,21 +1,12 @@
 #!/usr/bin/env bash
-# benches/logic/run.sh: the logic's command bench (signoff/maprf.toml, bench "logic").
-#
-#   bash benches/logic/run.sh            from the project's root, or anywhere
-#
-# Compiles and runs with Icarus (iverilog -g2012, vvp -n):
-#   logic_tb.sv   the self-checking bench around the model (model/maprf.sv with rtl/rf_ctrl.sv),
-#                 corner tt, seeds 1 and 2
-#   reset_tb.sv   the reset test, on the RTL (rtl/rf_ctrl.sv) and on the gate-level netlist
-#                 build/rtl/rf_ctrl.v with the kit's cell models (brought up to date by make first)
-# and prints the figures
-#   failures = N        the bench's failures, plus the reset test's known-but-wrong output bits
-#   reset_unknowns = N  output bits X or Z after reset, RTL and gates summed over their samples
-# Works in $SIGNOFF_DIR when set, else build/logic. Exits non-zero when a compile or a run fails
-# or a figure can't be read.
+# ==================================================================================================
+# run.sh
+# The logic's command bench, in Icarus
+# ==================================================================================================
 set -euo pipefail
 
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+# signoff's run folder, else build/logic
 WORK=${SIGNOFF_DIR:-$ROOT/build/logic}
 mkdir -p "$WORK"
 cd "$ROOT"
@@ -30,22 +21,22 @@ CELLS=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 [ -f "$CELLS/sg13g2_stdcell.v" ] && [ -f "$CELLS/sg13g2_udp.v" ] ||
   die "the kit's cell models are missing under $CELLS"
 
-# The netlist must be the synthesis of the rf_ctrl.sv under test (a planted fault edits it).
+# The netlist must be the synthesis of the rf_ctrl.sv under test, because a planted fault edits it.
 make -s build/rtl/rf_ctrl.v >"$WORK/make.log" 2>&1 || { tail -20 "$WORK/make.log" >&2; die "make build/rtl/rf_ctrl.v failed"; }
 [ ! build/rtl/rf_ctrl.v -ot rtl/rf_ctrl.sv ] || die "build/rtl/rf_ctrl.v is older than rtl/rf_ctrl.sv"
 
-# compile NAME FILES...: iverilog into $WORK/NAME.vvp, log in $WORK/NAME.compile.log
+# compile NAME FILES..., into $WORK/NAME.vvp
 compile() {
   local name=$1; shift
   iverilog -g2012 -o "$WORK/$name.vvp" "$@" >"$WORK/$name.compile.log" 2>&1 ||
     { grep -v 'sorry: ifnone' "$WORK/$name.compile.log" | tail -20 >&2; die "compile of $name failed"; }
 }
-# run NAME LOG [PLUSARGS]: vvp $WORK/NAME.vvp, log in $WORK/LOG.log
+# run NAME LOG [PLUSARGS], log in $WORK/LOG.log
 run() {
   local name=$1 log=$2; shift 2
   vvp -n "$WORK/$name.vvp" "$@" >"$WORK/$log.log" 2>&1 || { tail -20 "$WORK/$log.log" >&2; die "run of $log failed"; }
 }
-# figure LOG KEY: the number after KEY at the start of a line, exactly once
+# figure LOG KEY, the number after KEY at the start of a line, exactly once
 figure() {
   local v
   v=$(awk -v k="$2" '$1 == k && NF == 2 && $2 ~ /^[0-9]+$/ { print $2 }' "$1")
@@ -53,11 +44,13 @@ figure() {
   echo "$v"
 }
 
+# --- compile --------------------------------------------------------------------------------------
 compile logic_tt -I model benches/logic/logic_tb.sv model/maprf.sv rtl/rf_ctrl.sv
 compile reset_rtl benches/logic/reset_tb.sv rtl/rf_ctrl.sv
 # The kit's models draw 'sorry: ifnone' from Icarus for cells this netlist does not use.
 compile reset_gates benches/logic/reset_tb.sv build/rtl/rf_ctrl.v "$CELLS/sg13g2_stdcell.v" "$CELLS/sg13g2_udp.v"
 
+# --- bench around the model, corner tt, seeds 1 and 2 ---------------------------------------------
 failures=0
 reads=0
 for seed in 1 2; do
@@ -72,6 +65,8 @@ for seed in 1 2; do
   reads=$((reads + r))
 done
 
+# --- reset test on the RTL and the gates ----------------------------------------------------------
+# its wrong output bits count as failures
 unknowns=0
 for net in rtl gates; do
   run reset_$net reset_$net
@@ -85,6 +80,8 @@ for net in rtl gates; do
   failures=$((failures + w))
 done
 
+# --- figures --------------------------------------------------------------------------------------
+# reset_unknowns: output bits X or Z after reset, RTL and gates summed over their samples
 echo "logic: $reads reads checked in all"
 echo "failures = $failures"
 echo "reset_unknowns = $unknowns"

@@ -1,60 +1,49 @@
-* maprf model parameters, column: the read current of the critical cell and the clamp and
-* equalizer conductances of port A, on the extracted column rf_colcore
-*
-* A block run of the model bench (benches/model/run.py; signoff's cells come in by its
-* $SIGNOFF_NETLIST, the corner by $SIGNOFF_HEADER). rf_colcore (extracted) with rf_bias (IBIAS drawn
-* by the chip-like mirror of benches/ibias_sink.inc), the column's rf_wrdrv, and the loads of
-* colread.sp (the 15 other columns on row 15's wordlines; the other rows held low by kit inverters).
-* Port B's read bitlines RBLB/RBLBB carry no rf_sense here: 0 V sources (VMB, VMBB) hold them at
-* VDD and read the current the cell draws through port B's pass device.
-*
-* Sequence: row 15 written with 0 through the write path (Q = 0: the cell pulls RBLA and RBLB),
-* SACA low throughout (port A's amplifier off, its input switches open), then three 3 ns windows
-*   A   RWLA15 alone           port A's bitlines settle under the cell current
-*   AB  RWLA15 and RWLB15      both ports on the row (the read access case)
-*   B   RWLB15 alone           port B's current with port A off
-* Prints (each window's value at its end, less the value before any wordline rose):
-*   d1_a_mv, d2_a_mv, d1_ab_mv, d2_ab_mv   drops of RBLA (cell side) and RBLAB below VDD
-*   icell_ab_ua, icell_b_ua                port B's cell current, both ports on and alone
-*   tau_bl_ps                              RWLA15 at 50% to RBLAB - RBLA at 63% of its final value
-*   vbl_ab_v                               RBLA and RBLAB's mean in window AB (the bitlines' level)
+* maprf model parameters, column: cell current, clamp and equalizer conductances of port A
+* ==================================================================================================
+* colchar.sp
+* Cell current and bitline conductances, extracted column
+* ==================================================================================================
+
+* --- timing and loads -----------------------------------------------------------------------------
+* A block run of benches/model/run.py, which adds the corner and the cells.
 .param t0=45n tc=5n trd=0.35n tpw=1.5n te=50p lag=0.24n
-* loads of the 15 other columns (F4; pin capacitances at tt from tests/cases/pincap_core.sp:
-* rwl 0.41 fF, wwl 0.88 fF, sac 9.2 fF, vbp 9.7 fF; 0.2 fF/um of wire), as in maprf_slice.sp
-* a read wordline: 15 cells' RWL pins and ~65 um of wire
+* loads of the other 15 columns as in colread.sp, pin capacitances at tt (pincap_core.sp)
+* read wordline: 15 RWL pins and 65 um
 .param cwlr='15*0.41f + 13f'
-* a write wordline: 15 cells' WWL pins and ~65 um of wire
+* write wordline: 15 WWL pins and 65 um
 .param cwlw='15*0.88f + 13f'
-* SAC: 15 rf_sense SAC pins and ~64 um of wire (151 fF in the slice)
+* SAC: 15 rf_sense pins and 64 um
 .param csac='15*9.2f + 13f'
-* VBP: 30 more rf_sense VBP pins (60 clamp gates) and ~100 um of wire (311 fF in the slice)
+* VBP: 30 more rf_sense pins (60 clamp gates) and 100 um
 .param cvbp='30*9.7f + 20f'
-* WEN: 15 more rf_wrdrv WEN pins (1.58 fF, tests/cases/pincap_periph.sp) and 60 um of wire
+* WEN: 15 more rf_wrdrv pins (pincap_periph.sp) and 60 um
 .param cwen='15*1.58f + 12f'
 
 .include $ROOT/benches/ibias_sink.inc
 
 VDD vdd 0 PWL(0 0 0.3n {vdd})
-* the bias reference's own supply (the chip's reference, outside the IP)
+* the bias reference's own supply, outside the IP
 VREF vref 0 PWL(0 0 0.3n {vdd})
 
+* --- column ---------------------------------------------------------------------------------------
 * rf_colcore: WWL0..15 RWLA0..15 RWLB0..15 WBL WBLB RBLB RBLBB SACA VBP RDA VDD VSS
 XCORE wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwla0 rwla1 rwla2 rwla3 rwla4 rwla5 rwla6 rwla7 rwla8 rwla9 rwla10 rwla11 rwla12 rwla13 rwla14
 + rwla15 rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13
 + rwlb14 rwlb15 wbl wblb rblb rblbb saca vbp rda vdd 0 rf_colcore
-* port B's bitlines held at VDD; the sources read the currents
+* port B's bitlines held at VDD with no rf_sense, the sources reading the cell current
 VMB rblb vdd 0
 VMBB rblbb vdd 0
 XWD d wen wbl wblb vdd 0 rf_wrdrv
 XBIAS ibias vbp vdd 0 rf_bias
 XSINK ibias vref 0 ibias_sink
 XCVBP vbp 0 cparasitic c={cvbp}
-* RDA's load: a kit flip-flop's D pin (clock held low) and 10 fF of wire
+* RDA's load: a flip-flop's D pin (clock held low) and 10 fF of wire
 XFA qa qan 0 rda vdd vdd 0 sg13g2_dfrbp_1
 XCRA rda 0 cparasitic c=10f
 
-* --- the other 15 rows: wordlines held low by kit inverters (input at VDD), with their loads --------
+* --- other 15 rows --------------------------------------------------------------------------------
+* wordlines held low by kit inverters, with their loads
 XLW0 wwl0 vdd vdd 0 sg13g2_inv_2
 XLW1 wwl1 vdd vdd 0 sg13g2_inv_2
 XLW2 wwl2 vdd vdd 0 sg13g2_inv_2
@@ -146,9 +135,9 @@ XCB12 rwlb12 0 cparasitic c={cwlr}
 XCB13 rwlb13 0 cparasitic c={cwlr}
 XCB14 rwlb14 0 cparasitic c={cwlr}
 
-
-* --- drivers: PWL (50 ps edges) through kit buffers ----------------------------------------------
-* write 0 into row 15 in the first cycle: WEN and D held, WWL15 from 1.3 to 2.5 ns of the cycle
+* --- drivers --------------------------------------------------------------------------------------
+* PWL sources with 50 ps edges through kit buffers
+* row 15 written with 0 in the first cycle, so the cell pulls RBLA and RBLB
 VWEN wen_in 0 PWL(0 0 {t0+0.3n} 0 {t0+0.3n+te} {vdd} {t0+3n} {vdd} {t0+3n+te} 0)
 XBWEN wen wen_in vdd 0 sg13g2_buf_2
 XCWEN wen 0 cparasitic c={cwen}
@@ -157,7 +146,7 @@ XBD d d_in vdd 0 sg13g2_buf_2
 VWW ww_in 0 PWL(0 0 {t0+1.3n} 0 {t0+1.3n+te} {vdd} {t0+2.5n} {vdd} {t0+2.5n+te} 0)
 XBWW wwl15 ww_in vdd 0 sg13g2_buf_2
 XCWW wwl15 0 cparasitic c={cwlw}
-* the three windows: A from ta, AB from tab, B from tb, 3 ns each
+* three 3 ns read windows: A alone from ta, A and B from tab, B alone from tb
 .param ta='t0+5n' tab='t0+10n' tb='t0+15n' tw=3n
 VRA rwa_in 0 PWL(0 0 {ta} 0 {ta+te} {vdd} {ta+tw} {vdd} {ta+tw+te} 0
 + {tab} 0 {tab+te} {vdd} {tab+tw} {vdd} {tab+tw+te} 0)
@@ -167,7 +156,7 @@ VRB rwb_in 0 PWL(0 0 {tab} 0 {tab+te} {vdd} {tab+tw} {vdd} {tab+tw+te} 0
 + {tb} 0 {tb+te} {vdd} {tb+tw} {vdd} {tb+tw+te} 0)
 XBRB rwlb15 rwb_in vdd 0 sg13g2_buf_2
 XCRWB rwlb15 0 cparasitic c={cwlr}
-* SACA held low (its driver's input at 0), loaded as in the macro
+* SACA held low, port A's amplifier off and its input switches open
 VSCA sca_in 0 0
 XBSA saca sca_in vdd 0 sg13g2_buf_4
 XCSA saca 0 cparasitic c={csac}
@@ -180,13 +169,14 @@ XCSA saca 0 cparasitic c={csac}
 .csparam tw={tw}
 
 .control
+
+* --- run and window values ------------------------------------------------------------------------
 let tstop = tb + tw + 0.2e-9
 tran 2p $&tstop 0 10p
 let d1 = (v(vdd) - v(xcore.rbla)) * 1000
 let d2 = (v(vdd) - v(xcore.rblab)) * 1000
 let icb = (-i(vmb) + i(vmbb)) * 1e6
-* each value: the mean over the last 0.2 ns of its window; the baseline before ta
-* window ends: before ta (the baseline), and the ends of A, AB and B
+* mean over the last 0.2 ns of each window, and the baseline before ta
 let tends = vector(4)
 let tends[0] = ta - 0.1e-9
 let tends[1] = ta + tw
@@ -209,6 +199,11 @@ foreach k 0 1 2 3
   let wib[$k] = mean(icb * m) / n
   let wvb[$k] = mean((v(xcore.rbla) + v(xcore.rblab)) * m) / (2 * n)
 end
+
+* --- figures --------------------------------------------------------------------------------------
+* d1, d2: drops of RBLA (cell side) and RBLAB below VDD, less the baseline
+* icell_ab_ua, icell_b_ua: port B's cell current with both ports on and alone
+* vbl_ab_v: the bitlines' mean level with both ports on
 let d1_base = wd1[0]
 let d2_base = wd2[0]
 let d1_a = wd1[1]
@@ -226,7 +221,7 @@ let d2_ab_mv = d2_ab - d2_base
 let icell_ab_ua = icb_ab - icb_base
 let icell_b_ua = icb_b - icb_base
 let vbl_ab_v = vbl_ab
-* the bitline time constant: RWLA15 at 50% to (RBLAB - RBLA) at 63% of its final value, window A
+* tau_bl_ps: RWLA15 at 50% to the bitline split at 63% of its final value, window A
 let vh = vsup / 2
 let mw = (time gt ta) and (time lt ta + tw) and (v(rwla15) gt vh)
 let twl = vecmin(time * mw + 1 * (1 - mw))

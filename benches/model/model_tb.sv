@@ -1,12 +1,7 @@
-// benches/model/model_tb.sv: the model's read access, measured on the model as a chip would see it
-// (run by benches/model/run.py in Icarus, with the corner's table from the block runs).
-//
-// model/maprf.sv at corner MODEL_CORNER: row 15 (the critical cell of the transistor benches) is
-// written with a word and its inverse in turn, and read in the same cycle by both ports on that
-// row (the access case of the read bench), so that each scored read follows a read of the
-// opposite word. Access is the time from the falling CLK edge to RDA or RDB's last change before
-// the next rising edge; the word read is checked too. Prints the worst access, the stage times
-// of the equations (model/maprf_timing.svh) and the number of wrong or missing reads.
+// =================================================================================================
+// model_tb.sv
+// Read access of the model, as a chip sees it
+// =================================================================================================
 `timescale 1ns / 1ps
 `ifndef MODEL_CORNER
 `define MODEL_CORNER "tt"
@@ -25,6 +20,7 @@ module model_tb;
 
   always #2.5 CLK = ~CLK;  // 200 MHz, rising edges at 2.5, 7.5, ... ns
 
+  // access: falling CLK to RD's last change before the next rising edge
   realtime t_fall, t_a, t_b;
   always @(negedge CLK) t_fall = $realtime;
   always @(RDA) t_a = $realtime;
@@ -34,11 +30,13 @@ module model_tb;
   real worst = 0.0;
   logic [15:0] word;
 
+  // Row 15, the critical cell of the transistor benches, is written with a word and its inverse in
+  // turn and read in the same cycle by both ports, so each scored read follows an opposite read.
   initial begin
     #6 RST_N = 1'b1;
     for (int k = 0; k < 6; k++) begin
       word = (k % 2 == 0) ? 16'h5aa5 : 16'ha55a;
-      // inputs change 1 ns after a rising edge; the registers take them at the next one
+      // inputs 1 ns after a rising edge, taken at the next one
       @(posedge CLK) #1;
       WE = 1'b1; WA = 4'd15; WD = word; REA = 1'b1; RAA = 4'd15; REB = 1'b1; RAB = 4'd15;
       @(posedge CLK) #0.001;  // registered: written in this high phase, read after the fall
@@ -55,6 +53,8 @@ module model_tb;
         end
       end
     end
+
+    // worst access, the stage times of maprf_timing.svh and the wrong or missing reads
     $display("model_reads = %0d", reads);
     $display("model_wrong = %0d", wrong);
     $display("model_access_ns = %0.4f", worst);

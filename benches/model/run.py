@@ -1,34 +1,8 @@
 #!/usr/bin/env python3
-"""The model bench (signoff/maprf.toml, bench "model"; row model_access): the timed model of
-model/maprf.sv against the transistors at one corner.
-
-Run by signoff as a command bench, from the project's root, once per corner, with SIGNOFF_DIR,
-SIGNOFF_HEADER (the corner's models and parameters), SIGNOFF_NETLIST (the cells the bench lists:
-rf_colcore extracted, the other blocks as schematics, the kit cells) and SIGNOFF_CORNER and
-SIGNOFF_VDD in the environment. In $SIGNOFF_DIR it:
-
-  1. runs the block runs that give the model's parameters, each a plain ngspice deck made of the
-     header, the netlist and the deck's own text (no cache, no figure from another run):
-       tests/cases/periph.sp       t_wl (rwl_far_ps), t_sac (the later port's sac_lag_ps)
-       benches/model/colchar.sp    the cell current and the clamp and equalizer conductances on
-                                   the extracted column
-       benches/model/sensechar.sp  the sense amplifier (its bitlines at colchar's level)
-     and reads the wiring capacitance of port A's SO and SOB from the extracted netlist;
-  2. writes the corner's table, params.svh (the form of model/maprf_params.svh), and solves the
-     decision equation for tau_r at sensechar's operating point;
-  3. runs the model in Icarus (benches/model/model_tb.sv with model/maprf.sv and rtl/rf_ctrl.sv):
-     the worst access it shows on RDA and RDB;
-  4. runs the access case of the read deck on transistors with the extracted column:
-     benches/model/access.sp, the read deck's first seven cycles (both ports on the critical
-     cell, at both values, written and read in one cycle and read again), as the model's bench
-     reads the model;
-  5. prints access_error_pct = 100 |model - transistors| / transistors, both accesses and the
-     parameters.
-
-It exits non-zero when a simulation fails, a figure is missing or a circuit did not act.
-`python3 benches/model/run.py --table RUN...` (outside signoff) rewrites model/maprf_params.svh
-from the params.svh files of signoff run folders: see table().
-"""
+# ==================================================================================================
+# run.py
+# The model bench, model against transistors at one corner
+# ==================================================================================================
 
 import math
 import os
@@ -39,7 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-DVC_MV = 20.0  # sensechar's differential (its .param dvc)
+DVC_MV = 20.0  # sensechar's .param dvc
 
 
 def fail(msg):
@@ -60,10 +34,10 @@ def figures(text):
 
 
 def spice(name, deck_path, work, params=None, need=()):
-    """Run one deck: its title line, the corner's header, the cells, then its own text."""
+    # title line, the corner's header, the cells, then the deck's own text
     lines = deck_path.read_text().replace("$ROOT", str(ROOT)).splitlines()
     body = lines[1:]
-    for key, val in (params or {}).items():  # set a .param the deck declares
+    for key, val in (params or {}).items():  # a .param the deck declares
         pat = re.compile(rf"(^\.param\b.*?\b{key}=)(\S+)")
         hits = [i for i, l in enumerate(body) if pat.search(l)]
         if not hits:
@@ -87,7 +61,7 @@ def spice(name, deck_path, work, params=None, need=()):
 
 
 def so_wiring_ff(netlist):
-    """Mean capacitance on port A's SO and SOB in the extracted rf_colcore, fF."""
+    # mean capacitance on port A's SO and SOB in the extracted rf_colcore, fF
     text = netlist.read_text()
     m = re.search(r"^\.subckt\s+rf_colcore\b.*?^\.ends", text, re.M | re.S | re.I)
     if not m:
@@ -105,7 +79,7 @@ def so_wiring_ff(netlist):
 
 
 def solve_tau(t_dec, c_ff, vdd, di_ua):
-    """tau_r (ns) with t_dec = tau ln(1 + c vdd/2 / (tau di)), by bisection (t_dec in ns)."""
+    # tau_r with t_dec = tau ln(1 + c vdd/2 / (tau di)), by bisection, in ns
     q = c_ff * vdd / 2
 
     def f(tau):
@@ -154,7 +128,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
 
-    # 1. block runs
+    # 1. block runs: periphery, extracted column, sense amplifier
     per = spice("periph", ROOT / "tests/cases/periph.sp", work,
                 need=("rwl_far_ps", "sac_lag_ps", "sac_lag_b_ps"))
     col = spice("colchar", ROOT / "benches/model/colchar.sp", work,
@@ -167,7 +141,7 @@ def main():
     if sen["t_dec_ps"] <= 0 or sen["disa_ua"] <= 0 or sen["dvso_vns"] <= 0:
         fail("sensechar: the amplifier did not decide")
 
-    # 2. the corner's parameters
+    # 2. the corner's parameters, tau_r solved at sensechar's operating point
     p = {"vdd_v": vdd,
          "t_wl_ns": per["rwl_far_ps"] / 1e3,
          "t_sac_ns": max(per["sac_lag_ps"], per["sac_lag_b_ps"]) / 1e3,
@@ -184,7 +158,7 @@ def main():
     p["c_so_w_ff"] = so_wiring_ff(netlist)
     p["tau_r_ns"] = solve_tau(sen["t_dec_ps"] / 1e3, p["c_so_ff"], vdd, sen["disa_ua"])
     p["t_out_ns"] = sen["t_out_ps"] / 1e3
-    # the decision equation at sensechar's second point (twice the differential), as a check
+    # decision equation at sensechar's second point (twice the differential), as a check
     q = p["c_so_ff"] * vdd / 2
     t2 = p["tau_r_ns"] * math.log(1 + q / (p["tau_r_ns"] * 2 * sen["disa_ua"])) * 1e3
     params = work / "params.svh"
@@ -192,7 +166,7 @@ def main():
                  [f"maprf model parameters at {corner}: written by benches/model/run.py from its "
                   "block runs in this folder"])
 
-    # 3. the model in Icarus
+    # 3. the model in Icarus, its worst access on RDA and RDB
     vvp = work / "model.vvp"
     r = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-I", str(ROOT / "model"),
                         f'-DMAPRF_PARAMS="{params}"', f'-DMODEL_CORNER="{corner}"',
@@ -209,13 +183,13 @@ def main():
     if mod.get("model_wrong", 1) != 0 or mod.get("model_reads", 0) < 10 or mod["model_access_ns"] <= 0:
         fail(f"the model read wrong or not at all ({mod})")
 
-    # 4. the read deck on transistors
+    # 4. the read deck's access case on transistors, extracted column
     rd = spice("access", ROOT / "benches/model/access.sp", work, need=("access_ns",))
     t_tr = rd["access_ns"]
     if t_tr <= 0:
         fail(f"the transistor read bench printed access_ns = {t_tr} (a wrong read)")
 
-    # 5. figures
+    # 5. figures, access_error_pct = 100 |model - transistors| / transistors
     t_mod = mod["model_access_ns"]
     for k in NAMES:
         print(f"{k} = {p[k]:.6g}")
@@ -225,8 +199,8 @@ def main():
     print(f"eq_t_dec2_ps = {t2:.4g}")
     if "swing_mv" in rd:
         print(f"transistor_swing_mv = {rd['swing_mv']}")
-    # the transistors' stages in the read that sets access_ns (the read deck prints, per read and
-    # port, ps from falling CLK: strwl the far wordline, stsac SAC, stdec the split past VDD/2)
+    # transistor stages of the read that sets access_ns, in ps from falling CLK (strwl wordline,
+    # stsac SAC, stdec split)
     reads = [(v, k[4:]) for k, v in rd.items() if re.fullmatch(r"accn[ab]\d+", k)]
     if reads:
         acc, key = max(reads)
@@ -245,9 +219,8 @@ def main():
 
 
 def table():
-    """Rewrite model/maprf_params.svh from the params.svh of each corner found in the signoff run
-    folders given (a whole run's out folder, e.g. build/ci/maprf, or one `signoff sim` folder a
-    corner): the committed table that the chip's simulations and the logic's bench use."""
+    # model/maprf_params.svh from each corner's params.svh in the run folders given (a whole run's
+    # out folder, or one signoff sim folder a corner)
     runs = [Path(a) for a in sys.argv[2:]]
     rows, found = [], []
     for corner in ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"):
@@ -261,10 +234,12 @@ def table():
         rows.append(m.group(0))
         found.append(f"{corner}: {hits[0]}")
     write_params(ROOT / "model/maprf_params.svh", rows, [
-        "maprf_params.svh: the stage parameters of the maprf model (model/maprf_timing.svh), one",
-        "entry a corner. Generated: `python3 benches/model/run.py --table RUN...` copies each corner's",
-        "entry from the model bench's block runs in the signoff run folders RUN; do not edit by hand.",
-        "Taken from the model bench's runs (`signoff sim signoff/maprf.toml model --corner C`):"]
+        "=" * 97,
+        "maprf_params.svh",
+        "Stage parameters of the maprf model, one entry a corner",
+        "=" * 97,
+        "Written by python3 benches/model/run.py --table RUN... from the model bench's runs. Do not",
+        "edit by hand. Runs (signoff sim signoff/maprf.toml model --corner C):"]
         + [f"  {x}" for x in found])
 
 

@@ -1,41 +1,33 @@
-* maprf model parameters, sense amplifier: rf_sense's phase delay, input conductance, node
-* capacitance, regeneration and latch-and-driver delay
-*
-* A block run of the model bench (benches/model/run.py; cells by $SIGNOFF_NETLIST, the corner by
-* $SIGNOFF_HEADER). One rf_sense (schematic: SO and SOB without the wiring that the drawn column
-* adds; run.py adds that capacitance in the equations, from the extracted netlist). Its read bitlines are held by 0 V-referenced
-* sources at vbl (the bitlines' level under the read, from colchar.sp) plus or minus half a
-* differential dv, so the sources read the currents the amplifier draws; SAC comes from a kit
-* buf_4 loaded as in the macro (15 other rf_sense and the wire); VBP from rf_bias with IBIAS drawn
-* by benches/ibias_sink.inc; RD drives a kit flip-flop's D pin and 10 fF, as in the benches.
-*
-* Four sensing pulses, SAC high 1.5 ns each, 3 ns apart:
-*   p1  dv = -dvc                 RD to 0
-*   p2  dv = +dvc                 RD to 1: the figures below
-*   p3  dv = 0                    not scored (the amplifier resolves on its own offset)
-*   p4  dv = -2 dvc               a second decision, to check the decision equation
-* Prints (p2 unless said; times from edges at VDD/2; currents and rates while the mean of SO and
-* SOB rises from 0.1 V to 0.3 V after S falls):
-*   t_s_ps      SAC rising to S falling (the phase node)
-*   t_dec_ps    S falling to |SO - SOB| = VDD/2
-*   t_dec2_ps   the same in p4
-*   t_out_ps    |SO - SOB| = VDD/2 to RD at VDD/2
-*   isa_ua      mean current the amplifier draws from each bitline (p2)
-*   disa_ua     its difference, RBL side less RBLB side (the differential input current, p2)
-*   dvso_vns    the mean rate of rise of SO and SOB's mean over the same window (V/ns)
+* maprf model parameters, sense amplifier: phase delay, input conductance, node capacitance, delays
+* ==================================================================================================
+* sensechar.sp
+* Sense amplifier parameters of the model
+* ==================================================================================================
+
+* --- sense path -----------------------------------------------------------------------------------
+* A block run of benches/model/run.py, which adds the corner and the cells and sets vbl from
+* colchar.sp. One rf_sense schematic, without the drawn column's wiring on SO and SOB (run.py adds
+* it in the equations). Its bitlines are sources at vbl plus or minus half a differential, so they
+* read the currents the amplifier draws.
 .param dvc=20m vbl=1.17 te=50p csac='15*9.2f + 13f'
 
 .include $ROOT/benches/ibias_sink.inc
 
 VDD vdd 0 PWL(0 0 0.3n {vdd})
 VREF vref 0 PWL(0 0 0.3n {vdd})
+* VBP from rf_bias and the mirror sink, RD into a flip-flop's D pin and 10 fF
 XS rbl rblb sac vbp rd vdd 0 rf_sense
 XBIAS ibias vbp vdd 0 rf_bias
 XSINK ibias vref 0 ibias_sink
 XFA qa qan 0 rd vdd vdd 0 sg13g2_dfrbp_1
 XCRD rd 0 cparasitic c=10f
 
-* pulse k: SAC's driver input rises at tp + (k-1) * 3 ns; the bitlines step 1 ns before it
+* --- sensing pulses -------------------------------------------------------------------------------
+* SAC high 1.5 ns from tp + (k-1) * 3 ns, the bitlines stepping 1 ns before it
+*   p1  dv = -dvc     RD to 0
+*   p2  dv = +dvc     RD to 1, the figures
+*   p3  dv = 0        not scored, the amplifier resolves on its own offset
+*   p4  dv = -2 dvc   a second decision, to check the decision equation
 .param tp=40n tq=3n tsw=1.5n
 VBL1 rbl 0 PWL(0 {vbl} {tp-1n} {vbl} {tp-1n+te} {vbl-dvc/2}
 + {tp+tq-1n} {vbl-dvc/2} {tp+tq-1n+te} {vbl+dvc/2}
@@ -50,6 +42,7 @@ VSC sc_in 0 PWL(0 0
 + {tp+tq} 0 {tp+tq+te} {vdd} {tp+tq+tsw} {vdd} {tp+tq+tsw+te} 0
 + {tp+2*tq} 0 {tp+2*tq+te} {vdd} {tp+2*tq+tsw} {vdd} {tp+2*tq+tsw+te} 0
 + {tp+3*tq} 0 {tp+3*tq+te} {vdd} {tp+3*tq+tsw} {vdd} {tp+3*tq+tsw+te} 0)
+* SAC's buf_4 loaded as in the macro, 15 other rf_sense and the wire
 XBSC sac sc_in vdd 0 sg13g2_buf_4
 XCSC sac 0 cparasitic c={csac}
 
@@ -61,6 +54,8 @@ XCSC sac 0 cparasitic c={csac}
 .csparam dvc={dvc}
 
 .control
+
+* --- pulses ---------------------------------------------------------------------------------------
 let tstop = tp + 4 * tq
 tran 1p $&tstop 0 5p
 let vh = vsup / 2
@@ -78,12 +73,12 @@ foreach k 0 1 2 3
   let ta = tp + $k * tq
   let tb = ta + tq
   let win = (time gt ta) and (time lt tb)
-  * SAC rising at VDD/2; S falling at VDD/2 after it
+  * SAC rising and then S falling, at VDD/2
   let m = win and (v(sac) gt vh)
   let tsac = vecmin(time * m + 1 * (1 - m))
   let m = win and (time gt tsac) and (v(xs.s) lt vh)
   let ts = vecmin(time * m + 1 * (1 - m))
-  * the split past VDD/2 either way, and RD's next crossing of VDD/2 after it
+  * split past VDD/2 either way, then RD's next crossing of VDD/2
   let m = win and (time gt ts) and (abs(dso) gt vh)
   let tdec = vecmin(time * m + 1 * (1 - m))
   let rd0 = mean(v(rd) * win * (time lt tsac)) / mean(win * (time lt tsac))
@@ -95,9 +90,9 @@ foreach k 0 1 2 3
   let tsv[$k] = ts - tsac
   let tdv[$k] = tdec - ts
   let tov[$k] = tout - tdec
-  * the amplifier's currents and SO and SOB's mean rate of rise while their mean climbs from
-  * 0.1 V to 0.3 V after S falls (below the cross-coupled NMOS pair's threshold: the bitline
-  * currents charge the nodes), less the currents 0.1 ns before SAC (the clamps' share)
+  * Currents and the rate of rise while SO and SOB's mean climbs from 0.1 to 0.3 V after S falls,
+  * below the NMOS pair's threshold, where the bitline currents alone charge the nodes. The
+  * currents 0.1 ns before SAC, the clamps' share, are taken off.
   let vc = (v(xs.so) + v(xs.sob)) / 2
   let m = win and (time gt ts) and (vc gt 0.1)
   let tc1 = vecmin(time * m + 1 * (1 - m))
@@ -113,11 +108,15 @@ foreach k 0 1 2 3
   let ibv[$k] = mean(ib * m1) / mean(m1) - mean(ib * m0) / mean(m0)
   let slv[$k] = 0.2 / (tc2 - tc1) * 1e-9
 end
-* p2 (index 1) must have decided the right way (SO high) and RD must have risen; p4 too (RD low)
+
+* --- figures --------------------------------------------------------------------------------------
+* p2 (index 1) must decide the right way with SO high and RD rising, and p4 with RD falling
 let so2 = mean(v(xs.so) * (time gt tp + tq + tsw - 0.1e-9) * (time lt tp + tq + tsw)) / mean((time gt tp + tq + tsw - 0.1e-9) * (time lt tp + tq + tsw))
 if (tdv[1] gt tq) or (tov[1] gt tq) or (tov[1] lt -tq) or (tdv[3] gt tq) or (so2 lt vh)
   let ok = 0
 end
+* t_s: SAC to S, t_dec: S to |SO - SOB| = VDD/2, t_out: then to RD at VDD/2
+* isa: mean current from each bitline, disa: RBL side less RBLB side, dvso: V/ns
 let t_s_ps = tsv[1] * 1e12
 let t_dec_ps = tdv[1] * 1e12
 let t_dec2_ps = tdv[3] * 1e12
