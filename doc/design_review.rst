@@ -1,0 +1,277 @@
+==============================
+maprf design review findings
+==============================
+
+1. Scope
+========
+
+The plan and each landed step were reviewed by readers who had no part in them, working concrete
+cases through the design. The table below keeps one row for each finding: the failing case, its
+severity, the fix (or the reason for none) and the test or run that covers it. F1 to F12 come from
+the review of the plan, cases 1 and 2 from its second round, R1 to R6 from the review of the first
+cut, R7 to R11 from the review of the drawn column and the model, S1 to S5 from the review of the
+standby and layout plan, and R12 to R18 from the review of the budgets and the release.
+
+Severity is high where the case breaks a read, a write or a binding row, medium where a row or the
+project's own checks could pass on a wrong design or CI could not land, and low where only the
+reading of the project suffers. The release run is ``RELEASE=1 bash .ci/run`` on a clean clone;
+its commit, its time and every figure are in the run records (doc/runs.md), which this table does
+not repeat.
+
+2. Findings
+===========
+
+The status column says whether the fix is built and shown (closed) or waits for later work (open).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 22 5
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - F1
+     - IBIAS flowed both ways: the bench sourced iclamp while rf_bias sank it, so VBP sat at a rail
+       and every read was wrong or had no swing.
+     - high
+     - The chip draws iclamp out of IBIAS; benches draw it through a kit NMOS mirror.
+     - read prints clamp_ua, ibias_v and isink_ua at every corner (release run).
+     - closed
+   * - F2
+     - Read data was not held: the amplifier balances at the pulse end and RD collapsed before its
+       load flip-flop sampled it.
+     - high
+     - An SR latch in rf_sense that listens only while SAC is high; RD held until the next read.
+     - rw scores RD as captured by a kit flip-flop at the next rising edge (rows function_tt and
+       function_corners).
+     - closed
+   * - F3
+     - A stale latch hid a failed decision when the same value was read twice.
+     - high
+     - Every scored read follows a read of the opposite value; a read is wrong unless SO and SOB
+       split past VDD/2 before the wordline falls.
+     - rw, read, mc and sense; the planted fault sense_switch_on_sac, caught by row
+       sense_decision.
+     - closed
+   * - F4
+     - One simulated column put 1/16 of the real load on SAC, VBP and WEN.
+     - medium
+     - The shared nets carry 15 columns' measured pin capacitance as kit cparasitic.
+     - tests/cases/pincap_core.sp and pincap_periph.sp (``make blocks``); loads quoted in
+       circuits/maprf_slice.sp.
+     - closed
+   * - F5
+     - A one-port mismatch bench never saw both read ports pulling on one cell.
+     - high
+     - mc reads one cell on both ports at once, each with its own bitlines and rf_sense.
+     - mismatch_read, 40 samples at ss_cold.
+     - closed
+   * - F6
+     - The leakage figure measured the clamp reference, a hundred times the stretch row.
+     - medium
+     - Leakage taken from the supplies less I(IBIAS), after a known pattern, from a transient,
+       printed by part.
+     - leak at ff_hot (stretch row leakage, missed, printed).
+     - closed
+   * - F7
+     - The worst corner was assumed: at 1.08 V the devices sit near their zero-temperature point.
+     - medium
+     - ``make sweeps`` runs read and rw at ss, 1.08 V, 100 C and at ff, 1.32 V, -20 C.
+     - doc/sweeps.md, rerun on the redrawn column (R13).
+     - closed
+   * - F8
+     - At the slow corners the read pulse could end before the decision.
+     - high
+     - read prints the margin from decision to the wordline's fall; the plan keeps 30% of the
+       pulse.
+     - read and rw print margin_ps and margin_pct at every corner.
+     - closed
+   * - F9
+     - The first slice (about 2,400 devices, 40 cycles) ran past CI's aim.
+     - medium
+     - The slice keeps at most 1,700 devices and 16 registers; rw keeps a short pattern.
+     - tests/devcount.py (``make test``); CI's time in the run records.
+     - closed
+   * - F10
+     - Clock buffer, gates, decoder and wordline ate most of the 2.2 ns access.
+     - high
+     - rf_timing has its own clock buffer and folds the enable into a NOR3; far RWL within
+       0.75 ns.
+     - access at every corner; wordline_timing (tests/cases/periph.sp).
+     - closed
+   * - F11
+     - The write window was too short at sf_cold and could open before the row select settled.
+     - high
+     - Register outputs within 0.65 ns, selects within 1.15 ns, PW opening 0.15 ns after the
+       slowest select.
+     - rw prints wsel_margin_ps at every corner; the flow's slack (flow_setup, flow_hold).
+     - closed
+   * - F12
+     - The sense amplifier could fire before the cell current at the far column.
+     - high
+     - SAC rises 0.10 to 0.25 ns after the far-column RWL, from drivers matched to the wordline
+       path; mc fires at the earliest.
+     - read prints sac_lag_ps at every corner.
+     - closed
+   * - Case 1
+     - A 33-cycle rw could not show that a write leaves the other rows alone.
+     - medium
+     - rw reads old values after writes to each row's address partner; the row periphery has its
+       own bench.
+     - rw (function rows); rowsel (row row_select) catches the planted fault
+       write_row8_on_row0_select.
+     - closed
+   * - Case 2
+     - The logic's slack did not hold the 0.65 ns from clock to register output.
+     - medium
+     - rf_ctrl goes through the stock OpenROAD flow with its real loads; every output checked
+       against 0.65 ns at the slow corner.
+     - flow (rows flow_setup, flow_hold, flow_routing).
+     - closed
+   * - R1
+     - rf_bias's diode left the chip's sink 0.17 V at fs_hot, in triode.
+     - high
+     - A level-shifted PMOS master; the benches' sink is a cascoded kit NMOS mirror.
+     - read prints ibias_v and the sink's error at every corner.
+     - closed
+   * - R2
+     - The leakage was blamed on the wordline drivers; the cells alone are seven times the row.
+     - low
+     - leak prints cells, column periphery and shared periphery apart; a standby mode is needed.
+     - leak at ff_hot.
+     - closed
+   * - R3
+     - One fault reran rw and took most of CI's time.
+     - medium
+     - The fault aimed at a short bench that sees a write landing on the wrong row.
+     - Superseded by R12; CI's time in the run records.
+     - closed
+   * - R4
+     - The read SNM bench could pass a cell that holds nothing (one crossing).
+     - high
+     - Each lobe bounded by the three crossings, else a negative figure.
+     - rsnm at every corner; the fault read_pass_as_pulldown.
+     - closed
+   * - R5
+     - Swing was measured only with both ports on one row, its easiest case.
+     - high
+     - read adds single-port reads and reads with the ports on different rows.
+     - read and colread at every corner (rows swing, column_swing).
+     - closed
+   * - R6
+     - The decision was timed against SAC's fall, not the wordline's.
+     - high
+     - Margin and split measured where the read wordline falls through VDD/2.
+     - read, rw, colread, mc and sense at every corner.
+     - closed
+   * - R7
+     - The release was not signed off: the tables named a FAIL run.
+     - medium
+     - ``signoff run --release`` on each configuration, tables rewritten from that run.
+     - The release run (R17).
+     - closed
+   * - R8
+     - CI took 79 minutes against its aim of 30.
+     - medium
+     - Solver options, shorter decks and faults aimed at short benches, no row eased.
+     - Superseded by R12; CI's time in the run records.
+     - closed
+   * - R9
+     - The drawn sense path's SO and SOB wiring (6.3 fF) ate the decision margin.
+     - high
+     - Sense path redrawn to 1.29 fF a side; the time won spent on a 1.2 um equalizer.
+     - read and colread at every corner; the extracted netlist's capacitors.
+     - closed
+   * - R10
+     - Project files spoke of the tracker and credited runs to people.
+     - low
+     - Sections named by their work, runs by their command and commit.
+     - Reading the documents.
+     - closed
+   * - R11
+     - The bias takes 254 to 552 ns to recover after a supply ramp, and standby will lean on it.
+     - medium
+     - Standby keeps VBP or gives the bias a wake path within the wake budget.
+     - biasup (row bias_startup) now; the standby bench's first reads after wake once standby is
+       built.
+     - open until standby
+   * - R12
+     - The sense fault reran mc's 40 samples one at a time, about 25 minutes of CI's time.
+     - medium
+     - sense_switch_on_sac aimed at benches/sense.sp (rf_sense alone, a real cell's current, five
+       corners, under a minute each) and its row sense_decision.
+     - The faults check of CI's run and of the release run.
+     - closed
+   * - R13
+     - The crossings were not rerun after the sense path's redraw; 41.1 mV at ff, 1.32 V, -20 C.
+     - medium
+     - ``make sweeps`` rerun and recorded; the worst swing point in the datasheet; sense and
+       colread at the crossings.
+     - doc/sweeps.md; the crossing runs in the run records.
+     - closed
+   * - R14
+     - The review table was mixed with run records written while runs were going.
+     - low
+     - This table; the run records in one document written from finished runs; documents in
+       doc/.
+     - Reading doc/.
+     - closed
+   * - R15
+     - Files opened with summaries, carried no banner and kept the history of earlier sizes.
+     - low
+     - A style pass: one banner a file, label comments, sizing history moved to the design notes.
+     - The read bench at tt before and after, the same to the digit (run records).
+     - closed
+   * - R16
+     - Two areas were given for one drawing (414.36 and 378 um2).
+     - low
+     - Both stated, each with what it counts.
+     - README and the datasheet, section Layout.
+     - closed
+   * - R17
+     - README's table named no verdict and the text below it an old one.
+     - medium
+     - scripts/datasheet.py stops on a run with no report.json or no verdict; tables rewritten
+       from the finished release run.
+     - ``make test`` (test_datasheet_needs_verdict); the release run.
+     - closed
+   * - R18
+     - ``make demo`` in a fresh clone simulated nothing and exited 0.
+     - medium
+     - The target builds the drawn column and fails when a run fails or measures nothing.
+     - ``make demo`` in a fresh clone (run records).
+     - closed
+   * - S1
+     - No sg13_lv switch serves the periphery within the leakage budget.
+     - high
+     - A thick-oxide switch sized by a two-point deck.
+     - The switch study deck, once standby is built.
+     - open until standby
+   * - S2
+     - With the periphery cut the bitlines fall and each cell leaks 2,751 pA.
+     - high
+     - Bitlines held at VDD in standby; VSSA raised to at least 0.47 V at ff_hot.
+     - leak in standby; the retention bench.
+     - open until standby
+   * - S3
+     - SLP switched footer, pulses and registers at once: VSSA past 0.7 V, stale writes on exit.
+     - high
+     - An always-on sequencer and the pin rule that SLP changes only in an idle cycle.
+     - The standby bench at five corners with SLP against PW and RWL.
+     - open until standby
+   * - S4
+     - A 100 ns wake ignored the bias's recovery.
+     - medium
+     - t_wake measured at every corner, at most 1 us, with a wake path for VBP.
+     - The standby bench's first reads after wake.
+     - open until standby
+   * - S5
+     - The whole extracted macro cannot run its write-read in CI.
+     - medium
+     - Function rows stay on the slice with its leaves extracted; the macro's DRC, LVS and LEF in
+       CI; its extracted write-read a make target.
+     - CI's time after the periphery is drawn.
+     - open until the macro is drawn
