@@ -145,6 +145,7 @@ let t0 = 50e-9
 let vh = vsup / 2
 let errors = 0
 let dworst = 0
+let marginworst = 100
 let lagworst = 0
 let rdworst = 0
 let swing = 0
@@ -164,10 +165,15 @@ foreach k 1 2
     let tsr = vecmin(time * m + 1 * (1 - m))
     let m = (time gt tsr) and (time lt te2) and (v(sac{$p}) lt vh)
     let tsf = vecmin(time * m + 1 * (1 - m))
+    let m = (time gt trwl) and (time lt te2) and (v(rwl{$p}) lt vh)
+    let trwf = vecmin(time * m + 1 * (1 - m))
+
+    * split before the wordline falls: after it, the cell current stops and the amplifier would
+    * resolve on its offset alone
     let dif = sg * (v(xs{$p}.so) - v(xs{$p}.sob))
-    let m = (time ge tsr) and (time le tsf) and (dif gt vh)
+    let m = (time ge tsr) and (time lt trwf) and (dif gt vh)
     let tok = vecmin(time * m + 1 * (1 - m))
-    let m = (time ge tsr) and (time le tsf) and (dif lt -vh)
+    let m = (time ge tsr) and (time lt trwf) and (dif lt -vh)
     let tbad = vecmin(time * m + 1 * (1 - m))
     let m = (time ge tsr) and (time le tsf) and (sg * (v(rd{$p}) - vh) gt 0)
     let trd = vecmin(time * m + 1 * (1 - m))
@@ -175,15 +181,19 @@ foreach k 1 2
     let m = (time gt tnext + 0.7e-9) and (time lt tnext + 1.2e-9)
     let qcap = mean(v(q{$p}) * m) / mean(m)
     let qbit = qcap gt vh
-    * wrong: no split past VDD/2 the right way before SAC falls, or a wrong bit captured
+    * wrong: no split past VDD/2 the right way before the wordline falls, or a wrong bit captured
     let wrong = 0
-    if (tok ge tsf) or (tbad lt tok) or (qbit ne val) or (tsr ge 1) or (tsf ge 1)
+    if (tok ge trwf) or (tbad lt tok) or (qbit ne val) or (tsr ge 1) or (trwf ge 1)
       let wrong = 1
     end
     let errors = errors + wrong
     let dt = tok - tsr
     if dt gt dworst
       let dworst = dt
+    end
+    let mp = 100 * (trwf - tok) / (trwf - trwl)
+    if mp lt marginworst
+      let marginworst = mp
     end
     let lag = tsr - trwl
     if lag gt lagworst
@@ -221,6 +231,7 @@ end
 
 * --- figures --------------------------------------------------------------------------------------
 * decision: worst SAC rise at 50% to |SO - SOB| = VDD/2, rd: SAC rise to RD at 50%
+* margin: least share of the wordline pulse left after the decision
 let write_ps = wrworst * 1e12
 echo "write_ps = $&write_ps"
 let decision_ps = dworst * 1e12
@@ -231,6 +242,7 @@ echo "sac_lag_ps = $&sac_lag_ps"
 echo "swing_mv = $&swing_mv"
 echo "rd_ps = $&rd_ps"
 echo "decision_ps = $&decision_ps"
+echo "margin_pct = $&marginworst"
 echo "errors = $&errors"
 .endc
 .end

@@ -39,6 +39,7 @@ SOURCE = {
     "bias_stability": "schematic (rf_bias, 64 clamp gates)",
     "row_select": "schematic (rf_rows alone)",
     "wordline_timing": "schematic (periphery block deck)",
+    "sense_decision": "schematic (rf_sense alone, one rf_cell)",
 }
 
 
@@ -190,7 +191,7 @@ def power_block(run):
 
 def mc_block(run):
     d = run / "spec/mc"
-    dec, sw, err, n = [], [], 0, 0
+    dec, sw, mar, err, n = [], [], [], 0, 0
     for k in range(1, 41):
         f = figures(d / f"ss_cold_sample_{k}" / "run.log")
         if "errors" in f:
@@ -198,8 +199,10 @@ def mc_block(run):
             err += f["errors"]
             dec.append(f.get("decision_ps"))
             sw.append(f.get("swing_mv"))
+            mar.append(f.get("margin_pct"))
     dec = [x for x in dec if x is not None]
     sw = [x for x in sw if x is not None]
+    mar = [x for x in mar if x is not None]
     if not n:
         return f"Run: `{run}`: the mismatch bench mc did not run."
     mean = sum(dec) / len(dec)
@@ -207,7 +210,8 @@ def mc_block(run):
     return (f"Run: `{run}`, bench mc, ss_cold (ss, 1.08 V, -20 C), {n} mismatch samples with fixed "
             f"seeds, schematic: {int(err)} wrong reads; decision (SAC at 50% to the split past VDD/2) "
             f"{min(dec):.0f} to {max(dec):.0f} ps, mean {mean:.0f} ps, sigma {sd:.0f} ps; bitline "
-            f"swing {min(sw):.1f} to {max(sw):.1f} mV.")
+            f"swing {min(sw):.1f} to {max(sw):.1f} mV; least share of the wordline pulse left "
+            f"after the decision " + (f"{min(mar):.1f}%." if mar else "not printed."))
 
 
 def other_block(run, colrun):
@@ -215,12 +219,15 @@ def other_block(run, colrun):
     for c in CORNERS:
         rw = bench(run, "rw", c)
         cr = bench(colrun, "colread", c)
+        se = bench(run, "sense", c)
         rows.append([c, fmt(rw.get("errors")), fmt(rw.get("reads")), fmt(rw.get("wsel_margin_ps")),
-                     fmt(cr.get("swing_mv")), fmt(cr.get("decision_ps"))])
-    return (f"Runs: `{run}` (rw, extracted column in the slice) and `{colrun}` (colread, the "
-            "extracted column alone).\n\n" + table(
+                     fmt(cr.get("swing_mv")), fmt(cr.get("decision_ps")),
+                     fmt(se.get("errors")), fmt(se.get("decision_ps"))])
+    return (f"Runs: `{run}` (rw, extracted column in the slice; sense, rf_sense alone on its "
+            f"schematic) and `{colrun}` (colread, the extracted column alone).\n\n" + table(
                 ["corner", "rw wrong reads", "rw reads", "write select margin ps",
-                 "colread swing mV", "colread decision ps"], rows))
+                 "colread swing mV", "colread decision ps", "sense wrong reads",
+                 "sense decision ps"], rows))
 
 
 def logic_block(run):
