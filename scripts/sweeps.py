@@ -220,10 +220,10 @@ def main():
                  f"{k.get('params', {}).get('iclamp', 0) * 1e6:g} uA |")
     L.append("")
 
-    for r in results:
+    for number, r in enumerate(results, 1):
         n, c, a = r["name"], r["corner"], r["at"]
         words = next(p[3] for p in POINTS if p[0] == n)
-        L.append(f"## {n}: {words}")
+        L.append(f"## {number}. {n}: {words}")
         L.append("")
         L.append(f"`{r['cmd']}`")
         L.append("")
@@ -244,10 +244,10 @@ def main():
             L.append(f"- The column rf_colcore ran from: {', '.join(core)}")
         facts = deck_facts(r["out"])
         valid, notes = parse_output(r["text"], benches)
-        for b in benches:
+        for sub, b in enumerate(benches, 1):
             f = facts.get(b)
             L.append("")
-            L.append(f"### {b}")
+            L.append(f"### {number}.{sub} {b}")
             L.append("")
             if f:
                 t = f"{f['secs']:.0f} s" if f["secs"] is not None else "unknown"
@@ -302,7 +302,7 @@ def main():
         if not r["finished"]:
             bad.append(f"{n}: signoff sim did not finish")
 
-    L.append("## Summary")
+    L.append(f"## {len(results) + 1}. Summary")
     L.append("")
     if bad:
         L.append("Failures and runs that did not finish:")

@@ -17,7 +17,7 @@ every other block as its hand-written schematic with junction areas and estimate
 --release --out build/ci/maprf` and `signoff run signoff/rf_colcore.toml --release --out
 build/ci/rf_colcore`, 2026-12-23; doc/review.md, section Release); the rest is written by hand.
 
-## Pins
+## 1. Pins
 
 | pin | dir | meaning |
 |---|---|---|
@@ -42,7 +42,7 @@ at fs_hot and 552 ns at ss_cold).
 macro's inputs are the D pins of kit sg13g2_dfrbpq_1/_2 registers (rf_ctrl), and CLK drives four
 kit sg13g2_buf_8 clock leaves of the registers and the timing chain's own buffer.
 
-## The cycle
+## 2. The cycle
 
 ```
             0            2.5 ns           5 ns
@@ -76,13 +76,13 @@ the bench's own measure. What it shows at ss_cold: the losing sense output climb
 before the winner takes over; the bitlines dip in common by about 80 mV when the amplifier's input
 switches open, and their difference stays within 21 mV; RD crosses VDD/2 once, with no glitch.
 
-## Circuit description
+## 3. Circuit description
 
 Each block is a hand-written SPICE subcircuit in circuits/, one block a file, on sg13_lv devices.
 Each MOS carries the junction areas of 0.28 um of contacted diffusion on each side (ad = as =
 W x 0.28 um, pd = ps = 2 (W + 0.28 um)), and the cell's are shared in the layout.
 
-### rf_cell
+### 3.1 rf_cell
 
 rf_cell is a ten-transistor cell made of two rf_half, cross-coupled. An rf_half holds one inverter
 (IN to OUT) and three NMOS pass devices on OUT: the write pass device to WBL (gate WWL) and the read
@@ -105,7 +105,7 @@ The ports of rf_cell are listed below.
 | RBLB, RBLBB | inout | port B's read bitlines, Q side and QB side |
 | VDD, VSS | supply | |
 
-### rf_sense
+### 3.2 rf_sense
 
 rf_sense is the sense path of one read port in one column: two clamps, the equalizer, the sense
 amplifier, an SR latch and the RD driver.
@@ -143,7 +143,7 @@ The ports of rf_sense are listed below.
 | RD | out | read data |
 | VDD, VSS | supply | |
 
-### rf_bias
+### 3.3 rf_bias
 
 rf_bias sets the clamp gate voltage VBP from the current iclamp that the chip's reference draws out
 of IBIAS. The current flows through a master PMOS from VDD, so VBP = VDD - VSG(iclamp), and VBP
@@ -172,7 +172,7 @@ The ports of rf_bias and rf_bias_core are listed below.
 | G | in | the master's gate (rf_bias_core only) |
 | VDD, VSS | supply | |
 
-### rf_wrdrv
+### 3.4 rf_wrdrv
 
 rf_wrdrv drives the write bitlines of one column (16 in the macro). While WEN is high, WBL follows D
 and WBLB its inverse, and otherwise both are high. The write wordline pulse alone decides when a row
@@ -189,7 +189,7 @@ The ports of rf_wrdrv are listed below.
 | WBL, WBLB | out | write bitlines: 16 write pass drains and about 40 um of wire, about 14 fF each |
 | VDD, VSS | supply | |
 
-### rf_dec
+### 3.5 rf_dec
 
 rf_dec is a static NAND-NOR four-to-sixteen row decoder, one for each port. Inverters make the
 address complements, NAND2 gates predecode (A1, A0) into the active-low lines L0 to L3 and (A3, A2)
@@ -205,7 +205,7 @@ The ports of rf_dec are listed below.
 | SEL0 to SEL15 | out | SELk high for address k, each to one rf_wldrv SEL pin (about 2 fF) |
 | VDD, VSS | supply | |
 
-### rf_wldrv
+### 3.6 rf_wldrv
 
 rf_wldrv drives one wordline (48 in the macro, 16 rows for each of 3 ports) with WL = P and SEL,
 a NAND2 followed by one inverter. It has two stages only, because the read path from the CLK pin
@@ -230,7 +230,7 @@ The size parameters and their defaults are listed below.
 | wni | 2.2 um | output inverter NMOS |
 | wpi | 3.6 um | output inverter PMOS |
 
-### rf_timing
+### 3.7 rf_timing
 
 rf_timing makes the clock-derived pulses (one in the macro). It has a clock buffer of its own, apart
 from the registers' clock. CK1 (CLK inverted) starts a chain of seven long-channel inverters, D1 to
@@ -257,7 +257,7 @@ The ports of rf_timing are listed below.
 | SACA, SACB | out | sense enables, each to 16 rf_sense SAC pins and about 60 um of wire (about 160 fF) |
 | VDD, VSS | supply | |
 
-### rf_rows
+### 3.8 rf_rows
 
 rf_rows is the row periphery of the three ports: three rf_dec and 48 rf_wldrv. Each port's
 registered address feeds its decoder, whose select SELk goes with the port's pulse to row k's
@@ -275,7 +275,7 @@ The ports of rf_rows are listed below.
 | RWLA0 to RWLA15, RWLB0 to RWLB15 | out | read wordlines of ports A and B |
 | VDD, VSS | supply | |
 
-### rf_colcore
+### 3.9 rf_colcore
 
 rf_colcore is the drawn core: one read column of 16 rf_cell on shared bitlines, with port A's
 rf_sense at the foot. Row 0 is nearest the sense amplifier and row 15 the farthest. Port A's
@@ -296,7 +296,7 @@ The ports of rf_colcore are listed below.
 | RDA | out | port A's read data bit |
 | VDD, VSS | supply | |
 
-### maprf_slice
+### 3.10 maprf_slice
 
 maprf_slice is the simulation top that the benches include, not a block of the macro. It holds one
 full column (the last, column 15, farthest from the wordline drivers) and the critical row (row 15,
@@ -319,7 +319,7 @@ listed below, so that the power bench can scale one column to sixteen.
 | VDDL | the 15 load cells of row 15, not counted in power since the column's own cells stand for them |
 | VSS | ground |
 
-## Rows of the specification
+## 4. Rows of the specification
 
 <!-- generated by scripts/datasheet.py: rows -->
 Run: `build/ci/maprf` (signoff's verdict: no report.json) and `build/ci/rf_colcore` (PASS).
@@ -361,7 +361,7 @@ standby mode (array source bias, gated periphery) is later work.
 Access over the five corners, transistors and model (scripts/plot_access.py, from the run named
 in the table above).
 
-## Read path
+## 5. Read path
 
 <!-- generated by scripts/datasheet.py: read -->
 Run: `build/ci/maprf`, bench read (extracted column).
@@ -379,7 +379,7 @@ Run: `build/ci/maprf`, bench read (extracted column).
 wordline falling through VDD/2, after which the cell's current stops (design review R6); the plan
 asks 30% of the read pulse there at every corner.
 
-## Function at every corner
+## 6. Function at every corner
 
 <!-- generated by scripts/datasheet.py: function -->
 Runs: `build/ci/maprf` (rw, extracted column in the slice) and `build/ci/rf_colcore` (colread, the extracted column alone).
@@ -393,7 +393,7 @@ Runs: `build/ci/maprf` (rw, extracted column in the slice) and `build/ci/rf_colc
 | fs_hot | 0 | 66 | 910.1 | 32.71 | 334.5 |
 <!-- end function -->
 
-## Power and leakage
+## 7. Power and leakage
 
 <!-- generated by scripts/datasheet.py: power -->
 Run: `build/ci/maprf`, benches power (tt) and leak (ff_hot), extracted column.
@@ -416,7 +416,7 @@ holds one full column; the other 15 are their measured pin loads). Leakage is (1
 I(VDDP) + I(VDDB) - I(IBIAS)) / 256 in standby, with the reference current drawn out of IBIAS
 printed apart.
 
-## Mismatch
+## 8. Mismatch
 
 <!-- generated by scripts/datasheet.py: mismatch -->
 Run: `build/ci/maprf`, bench mc, ss_cold (ss, 1.08 V, -20 C), 40 mismatch samples with fixed seeds, schematic: 0 wrong reads; decision (SAC at 50% to the split past VDD/2) 540 to 728 ps, mean 612 ps, sigma 53 ps; bitline swing 21.8 to 27.3 mV.
@@ -427,14 +427,20 @@ Run: `build/ci/maprf`, bench mc, ss_cold (ss, 1.08 V, -20 C), 40 mismatch sample
 The read butterfly (scripts/plot_butterfly.py: the rsnm bench's two halves of a cell with both read
 ports on, schematic, at tt and fs_hot, the worst corner) with the largest square of each lobe.
 
-## Sweep corners
+## 9. Sweep corners
 
-doc/sweeps.md (`make sweeps`, extracted column, commit f570f7d): at ss, 1.08 V and 100 C, 0 wrong
-reads, access 1.716 ns and swing 31.8 mV; at ff, 1.32 V and -20 C, 0 wrong reads, access 0.672 ns
-and swing 55.4 mV (the largest swing met, against the 60 mV limit). At 1.08 V the devices sit
-near their zero-temperature-coefficient point, so the slow corner is as slow hot as cold.
+At 1.08 V the devices sit near their zero-temperature-coefficient point, so the slow corner is
+also run hot, and at 1.32 V cold is faster, so the fast corner is also run cold. doc/sweeps.md
+holds both points (`make sweeps` at commit 4ca3114, 2026-12-23, extracted column). At ss, 1.08 V
+and 100 C the slice reads with 0 wrong reads, 1.605 ns of access and 24.7 mV of swing. At ff,
+1.32 V and -20 C it reads with 0 wrong reads, 0.636 ns of access and 41.1 mV of swing.
 
-## Stability and start-up
+The worst bitline swing of the macro is therefore 41.1 mV, at ff, 1.32 V and -20 C, where the
+cell current is largest and the clamps are strongest. It is within the 60 mV limit and 1.1 mV
+above the design plan's 40 mV. The drawn column alone gives 40.7 mV there (colread, commit
+ecb5a2e, doc/runs.md, section Crossings).
+
+## 10. Stability and start-up
 
 The macro has no feedback amplifier and no self-biased block: the clamps' bias is set by the
 external IBIAS current alone, and rf_bias has no start-up circuit. So no stability or start-up row
@@ -442,7 +448,7 @@ applies. rf_bias does close a local two-transistor loop (its master's gate is ta
 level-shift PMOS from the pin, design review R1); it is not an amplifier, and its settling after a
 fast supply ramp is shown by tests/cases/biasup.sp (section Pins), not by a row.
 
-## The model
+## 11. The model
 
 model/maprf.sv is a timed SystemVerilog model of the macro for the chip's own simulations. It
 holds the real input registers (rtl/rf_ctrl.sv), the 16 x 16 array written in the high phase, the
@@ -487,7 +493,7 @@ The model has no power, no analog failure mode (read disturb, write or sense mar
 and no timing check on the pins; the chip's static timing checks the inputs against rf_ctrl's
 registers.
 
-## Logic
+## 12. Logic
 
 <!-- generated by scripts/datasheet.py: logic -->
 Run: `build/ci/maprf`, benches logic and flow.
@@ -508,10 +514,21 @@ on one row; the reset test runs in Icarus on the RTL and on the kit-cell netlist
 and the fast corner with a 5% derate, every output constrained to 0.65 ns after CLK with its real
 load.
 
-## Layout
+## 13. Layout
 
 ![rf_colcore layout](rf_colcore_layout.png)
 
-rf_colcore, the read column drawn by layout/rf_colcore.py: 7.20 x 56.37 um, 16 cells of 7.20 x
-1.60 um and port A's sense path at the foot, DRC clean and LVS matched
-(`signoff run signoff/rf_colcore.toml`, the run named in the rows table).
+rf_colcore, the read column drawn by layout/rf_colcore.py, holds the 16 cells of 7.20 x 1.60 um
+and port A's sense path at its foot. It is DRC clean and LVS matched (`signoff run
+signoff/rf_colcore.toml`, the run named in the rows table). Its area is given two ways, because
+they count different things:
+
+| figure | size | area | what it counts |
+|---|---|---|---|
+| pitch area | 7.20 x 52.45 um | 377.6 um2 | the column as placed at its 7.20 um pitch, 16 columns abutted; 23.6 um2 a bit for the cells and port A's sense path |
+| bounding box | 7.90 x 52.45 um | 414.36 um2 | every shape of the GDS, as signoff reports it; the NWell reaches 0.35 um past each side and is shared by abutted columns |
+
+Two columns at the 7.20 um pitch, side by side and mirrored, pass the kit's DRC decks (run at
+the review of the budgets and the release; an 8.5 um pitch flags NW.b). Whether abutted edges
+join nets that must stay apart is shown only by LVS of the assembled array, which comes with the
+drawn periphery.

@@ -3,16 +3,16 @@
 Each design failure met while building maprf: what failed, the cause, the fix. Figures are from
 schematic simulations (signoff sim at the corner named), unless a note says otherwise.
 
-## The whole macro, first cut on transistors
+## 1. The whole macro, first cut on transistors
 
-### Read bitline swing too large (rf_sense)
+### 1.1 Read bitline swing too large (rf_sense)
 - What failed: the bitline differential during a read was 78 mV at tt (limit 60, plan 40), in the
   mc bench.
 - Cause: 1 um clamps and a 0.5 um equalizer gave too little differential conductance for the
   cell current.
 - Fix: clamps to 3 um and the equalizer to 0.7 um: 36 mV at tt and 41 mV at ff_hot (mc bench).
 
-### Sense decision slow at ss_cold (rf_sense)
+### 1.2 Sense decision slow at ss_cold (rf_sense)
 - What failed: SAC rising to |SO-SOB| > VDD/2 took 532 to 564 ps at ss_cold, up to 748 ps over
   40 mismatch samples.
 - Cause: the amplifier's latch draws its supply from the bitline through the input switches; the
@@ -21,7 +21,7 @@ schematic simulations (signoff sim at the corner named), unless a note says othe
 - Fix: 3 um clamps to keep the bitline up, minimum-size balance devices to cut the charge kicked in
   when S falls.
 
-### RD slow after the decision (rf_sense)
+### 1.3 RD slow after the decision (rf_sense)
 - What failed: up to 440 ps from the decision to RD at ss_cold.
 - Cause: a weak SR latch and RD driver, and set/reset NAND gates switching late on the slowly
   rising winning output.
@@ -29,18 +29,18 @@ schematic simulations (signoff sim at the corner named), unless a note says othe
   drives RD, and a 2.4/1.6 um RD inverter; SAC to RD went from 980 to 852 ps at ss_cold under the
   measured SAC load.
 
-### Read SNM below plan at fs_hot (rf_cell)
+### 1.4 Read SNM below plan at fs_hot (rf_cell)
 - What failed: with the pull-down at 4x each read pass device (0.6 um), rsnm was 140 mV at fs_hot
   (plan 150, limit 120).
 - Cause: at fs_hot the strong NMOS read pass devices, both ports on, lift the stored 0 further.
 - Fix: pull-down 0.75 um (5x): rsnm 156 mV at fs_hot.
 
-### mc bench fired SAC late (benches/mc.sp)
+### 1.5 mc bench fired SAC late (benches/mc.sp)
 - What failed: SAC came 146 ps after the wordline instead of at the earliest of its window, 100 ps.
 - Cause: a fixed PWL offset did not make up for the different loads of SAC and the wordline.
 - Fix: the bench trims each port's SAC delay from a short first run (alterparam, then reset).
 
-### Register test deck stopped on a time step (tests/cases/ctrl.sp)
+### 1.6 Register test deck stopped on a time step (tests/cases/ctrl.sp)
 - What failed: the first version (tran 2p) stopped at tt with 'timestep too small' at a clock
   edge, on the drivers' supply branch.
 - Cause: not found; an ngspice step-control failure at the clock breakpoint with method=gear and a
@@ -48,7 +48,7 @@ schematic simulations (signoff sim at the corner named), unless a note says othe
 - Fix: tran 5p. It ran at all five corners; its checker counted every sample of the aborted run as
   wrong, so the failure could not pass silently.
 
-### Written row's write wordline fell after its read wordline rose (rf_timing, rf_wldrv)
+### 1.7 Written row's write wordline fell after its read wordline rose (rf_timing, rf_wldrv)
 - What failed: in the periphery block test (tests/cases/periph.sp) at tt, the written row's WWL
   fell 68 ps after the same row's RWL rose; a read of the row written in the same cycle would have
   seen the write still open.
@@ -59,29 +59,29 @@ schematic simulations (signoff sim at the corner named), unless a note says othe
   PMOS 1.2 um and inverter NMOS 2.2 um: WWL now falls 71 to 207 ps before RWL rises over the
   five corners.
 
-### Write wordline fall over budget at ss_cold (rf_timing, rf_wldrv)
+### 1.8 Write wordline fall over budget at ss_cold (rf_timing, rf_wldrv)
 - What failed: WWL fell 405 ps after the falling edge at ss_cold (budget 400 ps).
 - Cause: the same slow close path.
 - Fix: the same sizes; 366 ps at ss_cold in the block test.
 
-### SAC lag out of its window at the slice's load (rf_timing)
+### 1.9 SAC lag out of its window at the slice's load (rf_timing)
 - What failed: raising the SAC driver for the slice's SAC load pushed the lag behind the far
   wordline to 265 ps at ss_cold (window 100 to 250 ps).
 - Cause: the delay inverter was loaded by the larger pre-driver.
 - Fix: delay inverter 0.6/1.2 um at L = 0.32 um: 136 to 217 ps over the corners at an 85 fF SAC
   load in the block test.
 
-### Periphery block test too slow to iterate (tests/cases/periph.sp)
+### 1.10 Periphery block test too slow to iterate (tests/cases/periph.sp)
 - What failed: the block test took 4.5 minutes a corner.
 - Cause: `.tran 2p` caps ngspice's largest step at 2 ps.
 - Fix: `.tran 10p`, with real drivers only on rows 0 and 15: about 50 s.
 
-### Leak bench measured no reference current (benches/gen_benches.py)
+### 1.11 Leak bench measured no reference current (benches/gen_benches.py)
 - What failed: leak at ff_hot stopped: the measure of i(iref) found no vector.
 - Cause: ngspice keeps no branch current for a current source.
 - Fix: the current out of IBIAS is taken as iclamp plus v(IBIAS) over the 1 MOhm in parallel.
 
-### SAC lag out of its window at ss_cold in the slice (rf_timing)
+### 1.12 SAC lag out of its window at ss_cold in the slice (rf_timing)
 - What failed: in the read bench on maprf_slice (2026-12-22), SAC rose 258 ps after the
   far-column RWL at 50% at ss_cold (window 100 to 250 ps, F12); 154 ps at ff_hot.
 - Cause: the slice loads SACA and SACB with 16 measured SAC pins of 9.2 fF plus wire, about
@@ -93,7 +93,7 @@ schematic simulations (signoff sim at the corner named), unless a note says othe
 - Fix: the first driver sizes kept, the delay inverter's channel shortened from 0.32 to 0.26 um:
   lag 128 ps at ff_hot, 160 tt, 185 sf_cold, 208 fs_hot, 223 ss_cold (read bench on the slice).
 
-### wsel_margin_ps read 10 ns at tt (benches/gen_benches.py)
+### 1.13 wsel_margin_ps read 10 ns at tt (benches/gen_benches.py)
 - What failed: rw at tt printed wsel_margin_ps = 10,288 ps, where the other corners gave 574 to
   828 ps.
 - Cause: the measures found the k-th edge of each select line counted from time 0; at tt the
@@ -102,17 +102,17 @@ schematic simulations (signoff sim at the corner named), unless a note says othe
 - Fix: each edge is the first after the cycle's rising CLK edge (td), for PW, the select lines
   and SAC alike. A short rw of 7 cycles then gave 604 ps at tt and 574 ps at ss_cold.
 
-## The drawn column and the repairs of the first cut's review
+## 2. The drawn column and the repairs of the first cut's review
 
 Notes from drawing rf_colcore (layout/rf_colcore.py), each found by the kit's DRC deck or by LVS
 as signoff runs them (`signoff run signoff/rf_colcore.toml --only drc,lvs,pex`).
 
-### rf_cell failed LVS: a supply joined only through the substrate (layout)
+### 2.1 rf_cell failed LVS: a supply joined only through the substrate (layout)
 - What failed: LVS of one cell: the two halves' VSS tracks were separate nets in the extraction.
 - Cause: they met only through their substrate taps, which Magic does not count as a wire.
 - Fix: full-width Metal3 VDD and VSS rails in the tie rows above row 15 and below row 0.
 
-### Via end caps (V1.c1, V2.c1) and Metal1 spacing in the cell (layout)
+### 2.2 Via end caps (V1.c1, V2.c1) and Metal1 spacing in the cell (layout)
 - What failed: DRC: Metal1 and Metal2 pads ended less than 0.05 um past their vias on every side;
   M1.b between the Q and QB wires in the cell's middle.
 - Cause: pads drawn at the via's size plus the minimum enclosure on two sides only; the QB gate
@@ -120,13 +120,13 @@ as signoff runs them (`signoff run signoff/rf_colcore.toml --only drc,lvs,pex`).
 - Fix: each pad gets 0.05 um on one axis; the QB gate contact moved by 0.03 um; short Metal2 jogs
   get a stub under the via.
 
-### The equalizer's gate floated (layout, sense path)
+### 2.3 The equalizer's gate floated (layout, sense path)
 - What failed: LVS of the sense path: the equalizer's gate was a net of its own.
 - Cause: its via was placed at the clamps' gate-pad height, but the equalizer's diffusion is
   shorter, so the via missed its pad.
 - Fix: the via takes the equalizer's own gate-pad position.
 
-### NWell enclosure at the column's sides (NW.c, NW.e)
+### 2.4 NWell enclosure at the column's sides (NW.c, NW.e)
 - What failed: DRC: the outermost PMOS of the sense path's rows sit near the column's side, and
   their NWell could not enclose them by 0.31 um inside the 7.2 um pitch.
 - Cause: the pitch is set by the cell; the sense rows use its whole width.
@@ -134,7 +134,7 @@ as signoff runs them (`signoff run signoff/rf_colcore.toml --only drc,lvs,pex`).
   NWells of the same rows (two columns side by side: DRC clean). pSD.b between neighbouring PMOS
   of a logic row: one pSD drawn across the row.
 
-### SO and SOB loaded unequally (layout, sense path)
+### 2.5 SO and SOB loaded unequally (layout, sense path)
 - What failed: the first extraction gave SO 5.4 fF of wiring and SOB 7.7 fF: an offset of the
   amplifier built into the drawing.
 - Cause: the phase node S ran beside SOB only, and the single VSS strap sat on SO's side.
@@ -144,7 +144,7 @@ as signoff runs them (`signoff run signoff/rf_colcore.toml --only drc,lvs,pex`).
 Notes from the repairs R1 to R6 (schematic runs of `signoff sim signoff/maprf.toml BENCH --corner
 C`, 2026-12-22, unless named otherwise).
 
-### The starved bias made the swing miss (rf_bias, design review R1)
+### 2.6 The starved bias made the swing miss (rf_bias, design review R1)
 - What failed: with IBIAS drawn through a kit NMOS sink instead of the ideal source, colread on
   the schematic gave 63 mV at tt, 79.6 at ss_cold and 78.2 at fs_hot (limit 60); the sink
   delivered 9.9 uA against 18 uA at ss, 1.08 V, 100 C with the pin at 0.09 V.
@@ -157,7 +157,7 @@ C`, 2026-12-22, unless named otherwise).
   0.80 V over the corners; VBP moves from the diode's value by -30 to +8 mV. colread then gave
   30 to 51 mV over the corners (schematic).
 
-### A plain mirror sink could not hold 2% (benches/ibias_sink.inc)
+### 2.7 A plain mirror sink could not hold 2% (benches/ibias_sink.inc)
 - What failed: a plain NMOS mirror (W/L = 20, L = 2 um) copied 0.94 to 1.16 of iclamp over the
   corners.
 - Cause: the kit's sg13_lv NMOS keeps a large output conductance even at L = 8 um.
@@ -165,7 +165,7 @@ C`, 2026-12-22, unless named otherwise).
   cascode gate): within 1% for the pin between 0.40 and 0.80 V; 0.17 to 0.89% from iclamp in read
   at the five corners. At four times that area it drew up to 33 uA for 20 ns at start-up: shrunk.
 
-### The level-shifted bias started starved (rf_bias)
+### 2.8 The level-shifted bias started starved (rf_bias)
 - What failed: after the supply ramp, the pin sat near 0.1 V for over 100 ns.
 - Cause: the MIM capacitor from VBP to VDD coupled VBP up to about 0.37 V with the supply; the
   loop pulls VBP up strongly but down only through the rhigh (about 1 uA).
@@ -176,7 +176,7 @@ C`, 2026-12-22, unless named otherwise).
   after a fast supply ramp. No bench shows that case yet (the slice models those gates as
   capacitance to VSS).
 
-### rsnm lost a stable crossing (benches/rsnm.sp, R4)
+### 2.9 rsnm lost a stable crossing (benches/rsnm.sp, R4)
 - What failed: bounding each lobe by the crossings, the bench first found two crossings at some
   corners.
 - Cause: the stable crossing at the end of the curves' common range lay just past the last sweep
@@ -184,25 +184,25 @@ C`, 2026-12-22, unless named otherwise).
 - Fix: a crossing within one sweep step beyond either end counts. With fewer than three
   crossings the bench prints -1000 mV.
 
-### Leakage parts: the write bitline counted the wrong way (benches/gen_benches.py, R2)
+### 2.10 Leakage parts: the write bitline counted the wrong way (benches/gen_benches.py, R2)
 - What failed: the cells' part came out too small.
 - Cause: the write bitline driven low carries cell current out of the core, which is already in
   the core's supply current; subtracting it counted it twice.
 - Fix: only the write bitline flowing into the core is added.
 
-### colread read an unsettled bias and a coarse SAC trim (benches/colread.sp)
+### 2.11 colread read an unsettled bias and a coarse SAC trim (benches/colread.sp)
 - What failed: early reads gave 39.8 mV at fs_hot against 42.5 mV once settled; the SAC trim on a
   20 ps step landed at 222 ps instead of 240.
 - Cause: VBP still rising tens of ns after the supply ramp; the trim's edges found on the step's
   grid.
 - Fix: cycles start at 45 ns; the trim interpolates the edges (240 +/- 1 ps).
 
-### colread failed on the extracted column (benches/colread.sp)
+### 2.12 colread failed on the extracted column (benches/colread.sp)
 - What failed: "unknown subckt rf_sense" for port B's sense path.
 - Cause: the extraction is flat; signoff supplies rf_sense only through the core's schematic.
 - Fix: the deck includes circuits/rf_sense.sp itself (in schematic runs signoff's copy stands).
 
-### The slice benches found no operating point on the extracted column (benches/gen_benches.py)
+### 2.13 The slice benches found no operating point on the extracted column (benches/gen_benches.py)
 - What failed: read, rw and the sweeps stopped at every corner with "singular matrix: check node
   xs.xcore.xsa.so" and "Transient op failed" once signoff/maprf.toml gave rf_colcore its layout.
 - Cause: the extraction is flat and names the sense amplifier's outputs xsa_so and xsa_sob;
@@ -212,9 +212,9 @@ C`, 2026-12-22, unless named otherwise).
 - Fix: the generated benches probe port A's SO and SOB by their extracted names
   (xs.xcore.xsa_so, xs.xcore.xsa_sob); a --schematic run of read or rw no longer finds them.
 
-## The model, the logic's bench, reset test and flow, the datasheet
+## 3. The model, the logic's bench, reset test and flow, the datasheet
 
-### The model's node capacitance read from a moving window (benches/model/sensechar.sp)
+### 3.1 The model's node capacitance read from a moving window (benches/model/sensechar.sp)
 - Failed: the first sense characterisation took the amplifier's current and SO's rate of rise 40
   to 60 ps after S fell. At ff_hot S falls fastest and SO was already past the cross-coupled
   NMOS pair's threshold there, so the "capacitance" came out 16 fF (6 to 9 fF elsewhere) and the
@@ -225,7 +225,7 @@ C`, 2026-12-22, unless named otherwise).
   threshold, where the bitline currents alone charge the nodes: 6.2 to 8.2 fF at every corner,
   and the model within 0.8 to 5.1% of those read figures.
 
-### The model's input conductance taken in common mode (benches/model/sensechar.sp)
+### 3.2 The model's input conductance taken in common mode (benches/model/sensechar.sp)
 - Failed: the first cut took the amplifier's input conductance from its mean current at two
   bitline levels: 0.019 mS at tt, while the difference of the two sides' currents gave 0.48 mS
   for 20 mV of differential.
@@ -235,7 +235,7 @@ C`, 2026-12-22, unless named otherwise).
 - Fix: g_in is the differential current per volt of differential, and the division is
   dv_in = i_cell / (g_c + 2 g_eq + g_in) (model/maprf_timing.svh).
 
-### The model splits the read differently from the transistors (model/maprf_timing.svh)
+### 3.3 The model splits the read differently from the transistors (model/maprf_timing.svh)
 - Seen: at tt the model's decision (S falling to the split past VDD/2) is longer and its latch
   and RD stage (160 ps) shorter than the read deck's (253 ps from the split to RD), while the sums
   agree within 2.5%.
@@ -245,39 +245,39 @@ C`, 2026-12-22, unless named otherwise).
 - Kept: the model bench prints both sets of stages (tr_t_* beside the model's) so the difference
   stays visible; the row holds the sum.
 
-### The bench could not hand its corner to the model (benches/logic/logic_tb.sv)
+### 3.4 The bench could not hand its corner to the model (benches/logic/logic_tb.sv)
 - Failed: Icarus 13 would not bind the bench's own parameter to the model's `string CORNER`
   ("Unable to bind variable"); it takes a literal only.
 - Fix: the bench takes the corner as a macro, LOGIC_CORNER, and passes it as a literal.
 
-### The logic fault crashed its build instead of failing the bench (tests/faults)
+### 3.5 The logic fault crashed its build instead of failing the bench (tests/faults)
 - Failed: the fault port_b_address_from_port_a with build = "make rtl" stopped in the build:
   Yosys merges the two identical address registers, and scripts/json2spice.py then stops on
   "ports raa_q0 and rab_q0 of rf_ctrl_ctl are one net". signoff counts a crash as no catch.
 - Fix: the fault's build remakes only the gate-level netlist (make build/rtl/rf_ctrl.v) that the
   reset test runs; the bench catches it (5,777 failures in a patched copy).
 
-### An unknown read enable passed unseen (benches/logic/logic_tb.sv)
+### 3.6 An unknown read enable passed unseen (benches/logic/logic_tb.sv)
 - Failed: a model copy that treated an X read enable as 0 passed the first X cases, because RD
   was already X from the read before.
 - Fix: each X read follows a read of a known word.
 
-### The flow's first run missed by 0.34 ns (flow/)
+### 3.7 The flow's first run missed by 0.34 ns (flow/)
 - Failed: setup -0.34 ns at the slow corner: the default clock buffers (buf_2) made a 0.39 ns
   tree, and the default port buffering put a buf_8 in series on every output, which repair then
   doubled.
 - Fix: clock buffers limited to sg13g2_buf_16 and port buffering off: -0.14 ns.
 
-### The power grid failed at 50% utilisation (flow/config.mk)
+### 3.8 The power grid failed at 50% utilisation (flow/config.mk)
 - Failed: PDN-0185, the TopMetal2 stripes need about 54 um of core width.
 - Fix: 35% utilisation.
 
-### The 5% derate dropped in the flow's later stages (flow/)
+### 3.9 The 5% derate dropped in the flow's later stages (flow/)
 - Failed: each stage rewrites its SDC without the derate, so global-route repair and the final
   report timed without it (we_q 0.754 ns without, 0.792 ns with).
 - Fix: the post-CTS step and the script re-read the committed SDC.
 
-### The read bench voided its run when RD never moved (benches/gen_benches.py)
+### 3.10 The read bench voided its run when RD never moved (benches/gen_benches.py)
 - Failed: with the planted fault wordline_driver_pmos_decimal (the wordline driver's PMOS at
   0.36 um), the read bench at ss_cold (a patched copy) counted 8 wrong reads, but RD never
   switched, the access measures (CLK falling to RD crossing VDD/2) found no crossing, and signoff
@@ -290,7 +290,7 @@ C`, 2026-12-22, unless named otherwise).
   2.5 ns, beyond the row) or at the falling edge, and with any wrong read the figure is printed
   negative as before; a read that works is measured as before.
 
-### rf_ctrl's outputs 0.73 to 0.79 ns after CLK against 0.65 (flow/, scripts/synth_ctrl.tcl)
+### 3.11 rf_ctrl's outputs 0.73 to 0.79 ns after CLK against 0.65 (flow/, scripts/synth_ctrl.tcl)
 - Failed: with the stock clock tree the flow's setup slack was -0.14 ns at the slow corner
   (flow/run_flow.sh, 5% derate): a root buf_16 and a leaf buf_16 (Liberty's fanout limit of 8
   for 31 registers) took 0.28 ns, and dfrbp registers 0.45 to 0.51 ns into the real loads.
@@ -307,17 +307,17 @@ C`, 2026-12-22, unless named otherwise).
   plan's 0.2 ns of slack is not reached: a leaf costs 0.12 to 0.13 ns and the fastest kit
   register 0.41 ns into we_q's 56 fF, about 0.11 ns of slack at best.
 
-### The flow chose its own registers (flow/config.mk)
+### 3.12 The flow chose its own registers (flow/config.mk)
 - Failed: the first flow ran its own synthesis, and the floorplan's timing repair, which ignores
   the don't-use list, upsized 7 registers to dfrbp_2: the flow's netlist was not the slice's.
 - Fix: the flow places build/rtl/rf_ctrl.v, that repair is skipped, and the script fails when a
   routed register differs from the netlist.
 
-### OpenROAD crashed on a violation count (flow/sta.tcl)
+### 3.13 OpenROAD crashed on a violation count (flow/sta.tcl)
 - Failed: sta::max_fanout_violation_count stopped OpenROAD 26Q2 with signal 11.
 - Fix: the script counts the violations from report_check_types' output.
 
-### Two faults on the read bench ran past signoff's hour (signoff/maprf.toml)
+### 3.14 Two faults on the read bench ran past signoff's hour (signoff/maprf.toml)
 - Failed: in the release run of 2026-12-23, wordline_driver_pmos_decimal (aimed at access) and
   write_row8_on_row0_select each reran read at five corners; beside three other faults, signoff
   gave each planted copy about two cores, and neither finished within its 60 minutes for a fault:
@@ -331,9 +331,9 @@ C`, 2026-12-22, unless named otherwise).
   runs cannot fit signoff's hour; its first aim, rw at tt (design review R3), is one run of about
   27 minutes.
 
-## The clamp bias loop's stability
+## 4. The clamp bias loop's stability
 
-### The loop bench measured nothing for its row (benches/biasloop.sp)
+### 4.1 The loop bench measured nothing for its row (benches/biasloop.sp)
 - What failed: the first biasloop deck held only rf_bias_core, broken at G, and `signoff sim
   signoff/maprf.toml biasloop --corner tt` printed row bias_stability as not measured: the row
   is about rf_bias, and the bench did not hold it.
@@ -349,7 +349,7 @@ C`, 2026-12-22, unless named otherwise).
   VBP node (0.52 pF against XMS's 9 uS) is the one pole below the crossing; the IBIAS node's pole
   (~175 MHz) sits beside the zero of XMS's own gate capacitance (~130 MHz). rf_bias unchanged.
 
-## The sense path redrawn, the wider equalizer
+## 5. The sense path redrawn, the wider equalizer
 
 Port A's sense path in layout/rf_colcore.py (draw_sense) is drawn again so that SO and SOB carry
 little wire: SO's drains are one Metal1 strap on lane -1 and its gates one poly line on lane 2 from
@@ -360,7 +360,7 @@ signoff/rf_colcore.toml`, netlists/rf_colcore.spice): 6.305 and 6.211 fF before,
 1.285 fF after. The column is 52.45 um tall (56.37 before), 7.20 um wide. The equalizer XMEQ is
 1.2 um (0.7 before), in circuits/rf_sense.sp and in the drawing.
 
-### The balance stems bypassed their gate (layout/rf_colcore.py)
+### 5.1 The balance stems bypassed their gate (layout/rf_colcore.py)
 - Failed: the first redraw's LVS found SO joined to VSS on the left and SOB to VSS on the right,
   and the SO and SOB nets of the schematic unmatched.
 - Cause: XMB1 and XMB2 are drawn as 0.15 um stems down from the SO and SOB columns under one
@@ -368,13 +368,13 @@ signoff/rf_colcore.toml`, netlists/rf_colcore.spice): 6.305 and 6.211 fF before,
   end, so diffusion ran from the column round the gate to the VSS contact.
 - Fix: the stems sit on the columns' inner side, wholly under the gate (0.18 um of end cap).
 
-### The right half's VSS was left floating (layout/rf_colcore.py)
+### 5.2 The right half's VSS was left floating (layout/rf_colcore.py)
 - Failed: LVS then found a net of three NMOS sources (XMN2, XMB2, XGS4) apart from VSS.
 - Cause: the new VSS wire at the NMOS pair's foot is split by the balance gates' S contact on the
   centre line; only its left half had a via stack to the VSS strap (lane -6).
 - Fix: a second stack on lane 6, the mirror image, so both halves reach the Metal4 VSS strap.
 
-### The read deck stopped in ngspice while the equalizer was sized (benches/read.sp)
+### 5.3 The read deck stopped in ngspice while the equalizer was sized (benches/read.sp)
 - Failed: `signoff sim signoff/maprf.toml read` at every corner: "More than 99 function calls to
   par()", no figure; the generated deck of 12:41 on 2026-12-23 added per-read margin percentages
   (the kdc/kwr/kwf/kpc measures), which took the deck past ngspice's 99 par() calls in one file.
@@ -384,7 +384,7 @@ signoff/rf_colcore.toml`, netlists/rf_colcore.spice): 6.305 and 6.211 fF before,
   within the limit (one par() call), read was rerun through `signoff sim` at five corners: access,
   swing, margin and errors came out the same to the last digit.
 
-### The equalizer sized on the extracted column
+### 5.4 The equalizer sized on the extracted column
 - 0.7 um on the redrawn column: read at ff_hot swing 49.2 mV (plan 40), at ss_cold access
   1.646 ns and margin 838 ps; colread at ff_hot 48.3 mV, tt 44.4, fs_hot 41.0. The shorter SO/SOB
   wiring alone took access at ss_cold from 1.914 to 1.646 ns and the margin from 372 to 838 ps.
@@ -409,9 +409,9 @@ signoff/rf_colcore.toml`, netlists/rf_colcore.spice): 6.305 and 6.211 fF before,
   corners (worst 37.2 mV, ff_hot), the layout fault layout_switch_gate_open caught (LVS fails with
   XMIB's gate on a net of its own); SIGNOFF PASS.
 
-## The budgets and CI's time (R8)
+## 6. The budgets and CI's time (R8)
 
-### ngspice stopped on the decision margins of rw
+### 6.1 ngspice stopped on the decision margins of rw
 - What failed: with the decision margin as a share of the wordline pulse added to every scored read
   (margin_pct in rw and read), `signoff sim signoff/maprf.toml rw --corner tt` stopped at once:
   "More than 99 function calls to par()".
@@ -421,7 +421,7 @@ signoff/rf_colcore.toml`, netlists/rf_colcore.spice): 6.305 and 6.211 fF before,
   B sources on nodes of their own (loading nothing), and the measures read those nodes
   (benches/gen_benches.py, the frame's measuring nodes).
 
-### CI's time: where the slice's run time went
+### 6.2 CI's time: where the slice's run time went
 - What failed: CI's whole run took 79 minutes (aim 30): rw about 26 minutes a corner, read 10 to 14,
   the model bench rerunning the whole read deck, two faults rerunning rw at tt.
 - Cause, measured on the first 80 ns of rw at tt on one core (the run folder's deck, options varied
@@ -446,17 +446,74 @@ signoff/rf_colcore.toml`, netlists/rf_colcore.spice): 6.305 and 6.211 fF before,
   corners (worst 37.2 mV, ff_hot), the layout fault layout_switch_gate_open caught (LVS fails with
   XMIB's gate on a net of its own); SIGNOFF PASS.
 
-## Earlier sizes of the blocks
+## 7. CI inside its aim, the review's repairs (R12 to R18)
+
+### 7.1 The sense fault reran 40 mismatch samples (signoff/maprf.toml)
+- What failed: the faults check took 1,572 s of the release run of commit 7d67f75 and 1,819 s of
+  a clean-clone rerun of commit 6f00524, about 25 minutes of it for sense_switch_on_sac.
+- Cause: the fault was aimed at mismatch_read, so signoff reran mc's 40 samples in the planted
+  copy, one at a time on the one core that copy gets.
+- Fix: a read bench of rf_sense alone (benches/sense.sp): one rf_cell written through its write
+  path, the column's extracted bitline wiring (14.1 fF a bitline) and 15 neighbours' off pass
+  devices, VBP from rf_bias with the benches' sink, SAC 0.10 ns after the wordline, reads of 0, 1
+  and 0 each after the opposite value. Its row sense_decision (sense.errors, max 0) catches the
+  fault with 3 wrong reads at every corner; the bench takes 26 to 33 s a corner on one core
+  (`signoff sim signoff/maprf.toml sense --corner C`, commit dafa8c1's deck). mismatch_read keeps
+  its 40 samples.
+
+### 7.2 mc judged the split at SAC's fall (benches/mc.sp)
+- What failed: mc counted a read right when SO and SOB split before SAC fell, which comes one
+  buffer delay after the read wordline falls; read, rw, colread and sense judge the split before
+  the wordline falls (review R6).
+- Cause: the R6 repair reached the generated slice benches and colread, not the hand-written mc.
+- Fix: mc finds the wordline's fall through VDD/2 and judges the split before it, and prints
+  margin_pct, the least share of the pulse left after the decision.
+  `signoff sim signoff/maprf.toml mc --corner ss_cold` (commit ecb5a2e's deck, schematic): 40
+  samples, 0 wrong reads, decision 540 to 728 ps, margin 45.2 to 57.3% of the pulse (plan 30%).
+
+### 7.3 The tables were written from an unfinished run (scripts/datasheet.py)
+- What failed: README's rows table read "signoff's verdict: no report.json", and the text under it
+  named the verdict of an older attempt.
+- Cause: the script was run while the release run was in its faults check, and it wrote a table
+  whatever the verdict file held.
+- Fix: the script stops with an error when report.json is missing, unreadable or holds no verdict
+  (`make test`, test_datasheet_needs_verdict).
+
+### 7.4 make demo passed a run that measured nothing (Makefile)
+- What failed: in a fresh clone `make demo` printed "not measured: there is no file
+  build/layout/rf_colcore.gds" for both runs and exited 0.
+- Cause: the target built the registers but not the layout, and the recipe piped signoff through
+  grep, whose status hid signoff's.
+- Fix: the target builds the layout too, keeps each run's log under build/demo, and fails when
+  signoff sim exits non-zero or prints "not measured".
+
+### 7.5 The slice's wordline wire assumed a 4 um column (circuits/maprf_slice.sp)
+- What failed: nothing yet; the style pass found the estimate stale. The wordline, SAC and WEN
+  wire loads of the other 15 columns assume a 4 um column pitch and 0.2 fF/um, older than the
+  drawn column's 7.20 um pitch.
+- Cause: the loads were estimated for the first cut, before the column was drawn.
+- Effect, measured on a throwaway copy with the loads at the drawn pitch (WWL 26 to 35 fF, RWLA
+  and RWLB 19 to 28 fF, row 15's wire 13 to 22 fF, SAC 151 to 161 fF, WEN 36 to 47 fF):
+  `signoff sim signoff/maprf.toml read --corner ss_cold` on the copy (tree of commit ecb5a2e with
+  those loads, extracted column) gave access 1.677 ns against 1.674 ns with the committed loads
+  (the spec-only run of commit 3a4ca87), the far read wordline at 50% 552 ps against 536 ps after
+  the falling edge, SAC's lag 207 ps against 220 ps, swing 25.1 against 25.4 mV, and 53.5% of the
+  pulse left after the decision against 53.0%. The stale estimate moves no row by more than
+  3 ps.
+- Fix: none in this step. The periphery's drawing replaces these estimates with floorplan
+  figures and extraction (the plan's step 3), and the slice then runs on those.
+
+## 8. Earlier sizes of the blocks
 
 The device comments of the circuits kept the sizes tried before the present ones, with their
 figures. They stand here, each with the run or corner as the comment gave it. The present sizes
 and their reasons stay beside the devices.
 
-### rf_cell
+### 8.1 rf_cell
 - Pull-down: at 4x each read pass device (0.6 um) the read static noise margin was 140 mV at
   fs_hot. At 5x (0.75 um) it is 156 mV there, against a 150 mV target.
 
-### rf_sense
+### 8.2 rf_sense
 - Clamps: the decision at ss_cold, with the equalizer rebalanced, took 616 ps at 1 um, 456 ps at
   2 um and 444 ps at 3 um, the width kept.
 - Cross-coupled PMOS pair: 2 um pairs added more capacitance than current, 616 ps against 456 ps
@@ -470,7 +527,7 @@ and their reasons stay beside the devices.
 - RD driver: 1.2/0.8 um took about 180 ps at ss_cold into its load of about 35 fF, and 2.4/1.6 um
   take about 100 ps.
 
-### rf_bias
+### 8.3 rf_bias
 - Level shift: 4/0.5 um gave 45 mV less shift and a faster start, but VBP 15 mV higher at ff_hot,
   weaker clamps and more swing there. 2/1 um is kept.
 - Decoupling: in the first cut the MIM capacitor went from VBP to VDD. The supply ramp coupled VBP
@@ -478,17 +535,17 @@ and their reasons stay beside the devices.
   From VBP to VSS, VBP is within 15 mV of its value 30 ns after the ramp and within 3 mV after
   50 ns at fs_hot, the slowest corner.
 
-### rf_wldrv
+### 8.4 rf_wldrv
 - NAND2 PMOS (wpn): 0.6 um, with 1.6 um of output inverter NMOS, left the written row's WWL falling
   68 ps after its RWL rose at tt. 1.2 um and 2.2 um are kept.
 
-### rf_timing
+### 8.5 rf_timing
 - Clock buffer CK1: with 2/4 um the written row's WWL fell after its RWL rose. 3/6 um is kept.
 - SAC delay inverter: L = 0.32 um gave a SAC lag of 258 ps at ss_cold in the slice (read bench, SAC
   load about 160 fF). L = 0.26 um gives 223 ps there.
 - SAC pre-driver and driver: 2.5/5 and 9/20 um made the lag longer, 322 ps at ss_cold, as the
   pre-driver slowed the delay inverter more than the driver sped SAC. 1.5/3 and 5/12 um are kept.
 
-### maprf_slice
+### 8.6 maprf_slice
 - Register clock: the first cut drove all 31 registers from one buf_8, a fanout the flow may not
   build. Four buf_8 leaves of at most 8 registers each replace it.

@@ -18,7 +18,7 @@ corner's. The limits are the specification's rows that hold at every corner
 | ss_1v08_100c | ss_cold | temp=100 | ss | wcs | wcs | wcs | 1.08 V | 100 C (corner: -20 C) | 18 uA |
 | ff_1v32_m20c | ff_hot | temp=-20 | ff | bcs | bcs | bcs | 1.32 V | -20 C (corner: 100 C) | 22 uA |
 
-## ss_1v08_100c: ss, 1.08 V, 100 C
+## 1. ss_1v08_100c: ss, 1.08 V, 100 C
 
 `signoff sim signoff/maprf.toml read rw --corner ss_cold --at temp=100 --out build/sweeps/ss_1v08_100c -j 2`
 
@@ -26,7 +26,7 @@ corner's. The limits are the specification's rows that hold at every corner
 - signoff: Not a sign-off. Schematic of sg13g2_buf_8, sg13g2_buf_2, sg13g2_dfrbp_1, rf_timing, rf_rows and 6 more; runs in build/sweeps/ss_1v08_100c/spec
 - The column rf_colcore ran from: rf_colcore.spice
 
-### read
+### 1.1 read
 
 - Ran on (run at ss, 1.08 V, 100 C, res wcs, cap wcs, hbt wcs): cornerMOSlv.lib mos_ss; cornerMOShv.lib mos_ss; cornerRES.lib res_wcs; cornerCAP.lib cap_wcs; cornerHBT.lib hbt_wcs; cornerDIO.lib dio_ss; .temp 100.0; vdd 1.08 V; iclamp 1.8e-05 A (read from its run.sp); run time about 267 s
 - 18 figures below; 588 intermediate measures (one per read) in its run.log
@@ -52,7 +52,7 @@ corner's. The limits are the specification's rows that hold at every corner
 | read.isink_ua | 18.0166 | none (information) | |
 | read.sink_err_pct | 0.0922558 | none (information) | |
 
-### rw
+### 1.2 rw
 
 - Ran on (run at ss, 1.08 V, 100 C, res wcs, cap wcs, hbt wcs): cornerMOSlv.lib mos_ss; cornerMOShv.lib mos_ss; cornerRES.lib res_wcs; cornerCAP.lib cap_wcs; cornerHBT.lib hbt_wcs; cornerDIO.lib dio_ss; .temp 100.0; vdd 1.08 V; iclamp 1.8e-05 A (read from its run.sp); run time about 479 s
 - 4 figures below; 609 intermediate measures (one per read) in its run.log
@@ -77,7 +77,7 @@ row access_typ, missed on the schematic: 1.60486 ns (at most 1.6) at ss_cold tem
 Not a sign-off. Schematic of sg13g2_buf_8, sg13g2_buf_2, sg13g2_dfrbp_1, rf_timing, rf_rows and 6 more; runs in build/sweeps/ss_1v08_100c/spec
 ```
 
-## ff_1v32_m20c: ff, 1.32 V, -20 C
+## 2. ff_1v32_m20c: ff, 1.32 V, -20 C
 
 `signoff sim signoff/maprf.toml read rw --corner ff_hot --at temp=-20 --out build/sweeps/ff_1v32_m20c -j 2`
 
@@ -85,7 +85,7 @@ Not a sign-off. Schematic of sg13g2_buf_8, sg13g2_buf_2, sg13g2_dfrbp_1, rf_timi
 - signoff: Not a sign-off. Schematic of sg13g2_buf_8, sg13g2_buf_2, sg13g2_dfrbp_1, rf_timing, rf_rows and 6 more; runs in build/sweeps/ff_1v32_m20c/spec
 - The column rf_colcore ran from: rf_colcore.spice
 
-### read
+### 2.1 read
 
 - Ran on (run at ff, 1.32 V, -20 C, res bcs, cap bcs, hbt bcs): cornerMOSlv.lib mos_ff; cornerMOShv.lib mos_ff; cornerRES.lib res_bcs; cornerCAP.lib cap_bcs; cornerHBT.lib hbt_bcs; cornerDIO.lib dio_ff; .temp -20.0; vdd 1.32 V; iclamp 2.2e-05 A (read from its run.sp); run time about 239 s
 - 18 figures below; 588 intermediate measures (one per read) in its run.log
@@ -111,7 +111,7 @@ Not a sign-off. Schematic of sg13g2_buf_8, sg13g2_buf_2, sg13g2_dfrbp_1, rf_timi
 | read.isink_ua | 22.1222 | none (information) | |
 | read.sink_err_pct | 0.555669 | none (information) | |
 
-### rw
+### 2.2 rw
 
 - Ran on (run at ff, 1.32 V, -20 C, res bcs, cap bcs, hbt bcs): cornerMOSlv.lib mos_ff; cornerMOShv.lib mos_ff; cornerRES.lib res_bcs; cornerCAP.lib cap_bcs; cornerHBT.lib hbt_bcs; cornerDIO.lib dio_ff; .temp -20.0; vdd 1.32 V; iclamp 2.2e-05 A (read from its run.sp); run time about 445 s
 - 4 figures below; 609 intermediate measures (one per read) in its run.log
@@ -136,6 +136,6 @@ row access_typ, met on the schematic: 0.635807 ns (at most 1.6) at ff_hot temp=-
 Not a sign-off. Schematic of sg13g2_buf_8, sg13g2_buf_2, sg13g2_dfrbp_1, rf_timing, rf_rows and 6 more; runs in build/sweeps/ff_1v32_m20c/spec
 ```
 
-## Summary
+## 3. Summary
 
 Every run finished; every figure with a limit is within it.
