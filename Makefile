@@ -51,7 +51,7 @@ clean-rtl:
 
 # --- benches, demo, tests and the whole check -----------------------------------------------------
 # The generated benches are committed, and make test checks that they are current. make demo fails
-# when a run fails or measures nothing. make check is what CI runs.
+# when a run fails, misses a row or measures nothing. make check is what CI runs.
 .PHONY: benches demo blocks test check
 
 benches:
@@ -65,7 +65,7 @@ demo: rtl layout
 	  echo "signoff sim signoff/maprf.toml $$b --corner tt (log: $(DEMO_OUT)/$$b.log)"; \
 	  signoff sim signoff/maprf.toml $$b --corner tt --out $(DEMO_OUT)/$$b > $(DEMO_OUT)/$$b.log 2>&1; rc=$$?; \
 	  grep -E '^row |not measured' $(DEMO_OUT)/$$b.log; \
-	  if [ $$rc -ne 0 ] || grep -q 'not measured' $(DEMO_OUT)/$$b.log; then \
+	  if [ $$rc -ne 0 ] || grep -qE 'not measured|missed' $(DEMO_OUT)/$$b.log; then \
 	    echo "make: $$b failed at tt (signoff sim exit $$rc): see $(DEMO_OUT)/$$b.log" >&2; exit 1; \
 	  fi; \
 	done
