@@ -119,8 +119,8 @@ The status column says whether the fix is built and shown (closed) or waits for 
    * - Case 1
      - A 33-cycle rw could not show that a write leaves the other rows alone.
      - medium
-     - rw reads old values after writes to each row's address partner; the row periphery has its
-       own bench.
+     - rw's port B reads rows written in earlier cycles, and row 8's old value right after row 0
+       (its partner in A3) is written; the row periphery has its own bench.
      - rw (function rows); rowsel (row row_select) catches the planted fault
        write_row8_on_row0_select.
      - closed

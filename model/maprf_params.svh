@@ -1,6 +1,6 @@
 // =================================================================================================
 // maprf_params.svh
-// Stage parameters of the maprf model, one entry a corner
+// Model stage parameters, one entry a corner
 // =================================================================================================
 // Written by python3 benches/model/run.py --table RUN... from the model bench's runs. Do not
 // edit by hand. Runs (signoff sim signoff/maprf.toml model --corner C):

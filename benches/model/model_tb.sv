@@ -1,6 +1,6 @@
 // =================================================================================================
 // model_tb.sv
-// Read access of the model, as a chip sees it
+// Model read access, as a chip sees it
 // =================================================================================================
 `timescale 1ns / 1ps
 `ifndef MODEL_CORNER

@@ -146,18 +146,19 @@ The everyday commands are these:
 ```
 make          # synthesises the input registers to kit cells (build/rtl/) and draws the core
               # (build/layout/rf_colcore.gds): a few seconds
-make demo     # builds both, then the write-read bench and the read bench at tt: DEMO_TIME
+make demo     # builds both, then the write-read bench and the read bench at tt: 10 minutes
 make test     # the project's own tests: a few seconds
 make check    # the whole CI (.ci/run): CI_TIME on 8 cores
 ```
 
-`make demo` prints each bench's rows and keeps its logs in build/demo; it fails when a run fails
-or measures nothing. `make test` runs tests/run_tests.py: the generated benches are current, the
+`make demo` prints each bench's rows and keeps its logs in build/demo; it fails when a run fails,
+misses a row or measures nothing. Its 10 minutes were measured on a fresh clone (doc/runs.md,
+section First command on a fresh clone). `make test` runs tests/run_tests.py: the generated benches are current, the
 slice holds at most 1,700 devices and 16 registers, every planted fault's patch applies, and the
 datasheet script refuses an unfinished run. `make blocks` runs the block decks of tests/cases (pin
 capacitances, periphery timing, registers; a few minutes). `make benches` rewrites the generated
 slice benches from benches/gen_benches.py. `make sweeps` runs read and rw at the two sweep corners
-and writes doc/sweeps.md (about 10 minutes on four cores, not in CI). `make flow` takes rf_ctrl
+and writes doc/sweeps.md (about 12 minutes on four cores, not in CI). `make flow` takes rf_ctrl
 through the stock OpenROAD flow and prints its slack and routing violations (about a minute on two
 cores). `make plots` draws the datasheet's plots (matplotlib in a venv under build/; about 30
 minutes for the read waveforms). `bash benches/logic/run.sh` runs the logic's bench and reset test

@@ -74,7 +74,14 @@ met anywhere is 41.1 mV at ff, 1.32 V, -20 C, within the 60 mV limit and 1.1 mV 
 
 ## 7. First command on a fresh clone
 
-DEMO_SECTION
+`make demo` is the first command the README gives. It was run in a fresh clone of commit ecb5a2e
+(`git clone`, then `HOME=<an empty folder> make demo`, 2026-12-23, 8 cores, beside one other
+simulation for its first minutes). It built the registers and the drawn column, ran rw at tt
+(function_tt and function_corners met) and read at tt (access 0.971 ns, swing 34.47 mV, extracted
+column), and exited 0 after 600 s. Its failure path was checked in a second clone with a stand-in
+signoff on PATH: one that prints a "not measured" row makes the target fail whether it exits 0 or
+1, and one that prints a met row lets it pass. The commit after it adds a missed row to what fails
+the target.
 
 ## 8. Device count
 
