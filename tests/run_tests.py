@@ -88,8 +88,8 @@ def test_datasheet_needs_verdict():
             return f"datasheet.verdict accepted a run with {what}"
         run = Path(tmp) / "finished"
         (run / "spec").mkdir(parents=True)
-        (run / "report.json").write_text('{"verdict": "SIGNOFF PASS"}')
-        if datasheet.verdict(run) != "SIGNOFF PASS":
+        (run / "report.json").write_text('{"verdict": "PASS"}')
+        if datasheet.verdict(run) != "PASS":
             return "datasheet.verdict misread a finished run's verdict"
     return None
 
