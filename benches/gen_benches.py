@@ -26,6 +26,7 @@ CRIT_ROW = 15         # farthest row from the sense amplifiers
 SO = {"a": ("xs.xcore.xsa_so", "xs.xcore.xsa_sob"), "b": ("xs.xsb.so", "xs.xsb.sob")}
 CLAMP_B = "xs.xsb.xmcl"  # port B's clamp on RBLB
 RBL = {"a": ("xs.xcore.rbla", "xs.xcore.rblab"), "b": ("xs.rblb", "xs.rblbb")}
+VSSA = "xs.xcore.vssa"   # the column's raised source rail, a labelled net of the drawn core
 
 
 def checker(row):
@@ -103,17 +104,40 @@ def power_sequence(seed=20261222, cycles=12):
 
 
 def leak_sequence():
-    return [Op(write=(r, checker(r))) for r in range(ROWS)]
+    # the checkerboard, then an idle cycle in which SLP rises (the pin rule) and the entry edge
+    return [Op(write=(r, checker(r))) for r in range(ROWS)] + [Op(), Op()]
+
+
+def standby_sequence():
+    # the checkerboard, standby, every row read back on both ports, standby again from a read
+    # cycle, every row read back again. Each read-back opens with an unscored read on each port,
+    # because RD is held low in standby and the latch wakes in no set state.
+    ops = [Op(write=(r, checker(r))) for r in range(ROWS)]
+    entries = []
+    for _ in range(2):
+        ops.append(Op())                                    # entry edge, SLP sampled high
+        entries.append(len(ops) - 1)
+        ops.append(Op(a=(ROWS - 1, False), b=(0, False)))   # first cycle after the wake
+        for r in range(ROWS):
+            ops.append(Op(a=(r, True), b=(ROWS - 1 - r, True)))
+    return ops, entries
 
 
 # --- the slice deck -------------------------------------------------------------------------------
 
 class Deck:
-    def __init__(self, title, ops, stop_clock=False, tail_ns=0.0):
+    def __init__(self, title, ops, stop_clock=False, tail_ns=0.0, tmax=TMAX):
         self.title = title
         self.ops = ops
         self.stop_clock = stop_clock
         self.tail_ns = tail_ns
+        self.tmax = tmax
+        self.gaps = {}         # cycle: clock stopped low for this long (ns) before its rising edge
+        self.clock_high = []   # (from, to) ns: CLK held high inside a gap
+        self.slp = []          # (rise, fall) ns of the SLP pin
+        self.pulses = {}       # pin: [(from, to)] ns held high over its cycle value
+        self.rd_low = set()    # cycles after a standby: the ports' RD was held low before them
+        self.control = None    # control-language lines run after the transient, if any
         self.lines = []
         self.meas = []
         self.saves = set()
@@ -121,7 +145,7 @@ class Deck:
 
     # --- stimulus ---------------------------------------------------------------------------------
     def t(self, n):
-        return T0 + PERIOD * n
+        return T0 + PERIOD * n + sum(g for m, g in self.gaps.items() if m <= n)
 
     def pwl(self, name, values, initial=0):
         # inputs of cycle n change at the falling edge before it, 2.5 ns from setup and hold
@@ -133,6 +157,10 @@ class Deck:
                 pts.append((tc, cur))
                 pts.append((tc + EDGE, v))
                 cur = v
+        for t1, t2 in self.pulses.get(name, []):
+            # a pulse inside a gap, where the cycle value is 0
+            pts += [(t1, 0), (t1 + EDGE, 1), (t2, 1), (t2 + EDGE, 0)]
+        pts.sort(key=lambda p: p[0])
         text = " ".join(f"{tt:.3f}n {'{vdd}' if v else '0'}" for tt, v in pts)
         return f"V{name} {name}_in 0 PWL({text})"
 
@@ -191,10 +219,14 @@ class Deck:
         errs = []
         last = {"a": None, "b": None}
         nreads = 0
+        woken = None
         for n, port, row, exp, scored in self.scored_reads():
             so, sob = SO[port]
             rwl = f"xs.rwl{port}{row}"
             q = f"q{port}"
+            if n in self.rd_low and n != woken:
+                woken = n
+                last = {"a": None, "b": None}
             prev = last[port]
             last[port] = exp
             if not scored:
@@ -292,22 +324,28 @@ class Deck:
         # the clock starts one cycle before cycle 0: while the bias settles nothing else moves,
         # and the solver takes long steps
         t_ck = T0 - PERIOD
-        if clk_stop is None:
+        if clk_stop is None and not self.gaps:
             L.append(f"VCLK clk_in 0 PULSE(0 {{vdd}} {t_ck:.3f}n 50p 50p 2.45n 5n)")
         else:
+            # one pulse a cycle, none in a gap but the windows CLK is held high in
+            edges = [t_ck] + [self.t(k) for k in range(n + (0 if clk_stop is not None else 1))]
+            highs = sorted([(t, t + PERIOD / 2) for t in edges] + self.clock_high)
             pts = ["0 0"]
-            t = t_ck
-            while t < clk_stop - 1e-9:
-                pts.append(f"{t:.3f}n 0 {t + EDGE:.3f}n {{vdd}} {t + PERIOD / 2:.3f}n {{vdd}} {t + PERIOD / 2 + EDGE:.3f}n 0")
-                t += PERIOD
+            for t1, t2 in highs:
+                pts.append(f"{t1:.3f}n 0 {t1 + EDGE:.3f}n {{vdd}} {t2:.3f}n {{vdd}} {t2 + EDGE:.3f}n 0")
             L.append(f"VCLK clk_in 0 PWL({' '.join(pts)})")
         L.append("XBCLK clk clk_in vio 0 sg13g2_buf_8")
         L.append("VRST rst_in 0 PWL(0 0 7.5n 0 7.55n {vdd})")
         L.append("XBRST rst_n rst_in vio 0 sg13g2_buf_2")
+        pts = ["0 0"]
+        for t1, t2 in self.slp:
+            pts.append(f"{t1:.3f}n 0 {t1 + EDGE:.3f}n {{vdd}} {t2:.3f}n {{vdd}} {t2 + EDGE:.3f}n 0")
+        L.append(f"VSLP slp_in 0 PWL({' '.join(pts)})")
+        L.append("XBSLP slp slp_in vio 0 sg13g2_buf_2")
         L.extend(stim)
         L.append("")
         L.append(rule("slice and its loads"))
-        L.append("XS clk rst_n we wa0 wa1 wa2 wa3 wd rea raa0 raa1 raa2 raa3 reb rab0 rab1 rab2 rab3")
+        L.append("XS clk rst_n slp we wa0 wa1 wa2 wa3 wd rea raa0 raa1 raa2 raa3 reb rab0 rab1 rab2 rab3")
         L.append("+ ibias rda rdb vddc vddp vddb vddl 0 maprf_slice")
         L.append("* RD loads: a flip-flop's D pin and 10 fF of wire")
         L.append("XLA qa qan clk rda vio vio 0 sg13g2_dfrbp_1")
@@ -329,13 +367,21 @@ class Deck:
         L.append(rule("transient"))
         # TMAX: with the default, the 10 ps output step, the quiet part of each cycle about
         # doubled the run time
-        L.append(f".tran 10p {t_end:.3f}n 0 {TMAX}")
+        L.append(f".tran 10p {t_end:.3f}n 0 {self.tmax}")
         return t_end
 
     def write(self, path):
         saves = sorted(f".save {s}" for s in self.saves)
-        Path(path).write_text("\n".join(self.lines + ["", rule("saves and measures")] + saves + self.meas
-                                        + [".end", ""]))
+        lines = list(self.lines)
+        tail = []
+        if self.control is not None:
+            # The transient runs from the control block, so that its figures can use the
+            # waveforms; a .tran line as well would run it twice.
+            i = next(i for i, line in enumerate(lines) if line.startswith(".tran "))
+            tran = lines.pop(i)
+            tail = [".control", tran[1:]] + self.control + [".endc"]
+        Path(path).write_text("\n".join(lines + ["", rule("saves and measures")] + saves + self.meas
+                                        + tail + [".end", ""]))
 
 
 def rule(title):
@@ -356,6 +402,7 @@ BANNER = {
     "leak": "Standby leakage by parts",
     "access": "The read deck's access case, for the model",
     "rowsel": "Row periphery alone, one-hot wordline check",
+    "standby": "Standby entry, retention and wake on the slice",
 }
 
 
@@ -483,12 +530,23 @@ def power_deck():
     return d
 
 
+# standby timing, ns
+HOLD = 1000.0         # standby hold in the standby bench
+LEAK_HOLD = 4000.0    # standby before the leak bench's average, for VSSA to settle at ff_hot
+T_WAKE = 600.0        # SLP falling to the next rising CLK edge
+SLP_AFTER_PW = 1.7    # SLP rising after the rising edge: >= 0.2 ns after PW opens at every corner
+SLP_AFTER_RWL = 3.5   # SLP rising after the rising edge: >= 0.2 ns after RWL rises at every corner
+STANDBY_TMAX = "200p"
+
+
 def leak_deck():
-    d = Deck("leak: standby after a known pattern, clock stopped low, enables low (F6), by parts (R2)",
-             leak_sequence(), stop_clock=True, tail_ns=30.0)
+    d = Deck("leak: standby leakage after a checkerboard, SLP high, clock stopped low, by parts",
+             leak_sequence(), stop_clock=True, tail_ns=LEAK_HOLD, tmax=STANDBY_TMAX)
+    entry = len(d.ops) - 1
+    d.slp.append((d.t(entry) - PERIOD + 1.0, d.t(entry) + LEAK_HOLD + 100.0))
     t_end = d.frame()
-    # from 20 ns after the clock stopped to the end
-    t1, t2 = t_end - 10.0, t_end
+    # the last 100 ns of the hold
+    t1, t2 = t_end - 100.0, t_end
     for s in ("vddc", "vddp", "vddb"):
         d.add(f".meas tran i{s} avg i(v{s}) from={t1:.3f}n to={t2:.3f}n")
     # current drawn out of IBIAS, read by VMIB in series with the sink
@@ -499,7 +557,7 @@ def leak_deck():
     # Supply currents are negative in ngspice's sign. The reference current, drawn from VDDB
     # through rf_bias and out of IBIAS, is taken off (F6).
     d.add(".meas tran leakage_pa_per_bit param='(-(16*ivddc+ivddp+ivddb)-iibias)/256*1e12'")
-    # Parts (R2), from 0 V sources in series inside maprf_slice, in pA a bit and summing to the
+    # Parts, from 0 V sources in series inside maprf_slice, in pA a bit and summing to the
     # figure. The extracted core's inner devices cannot be read by name.
     #   cells   I(core) less port A's rf_sense, plus the clamps' and the write driver's feed:
     #           I(core) - (I(SB) - Ibl_B) + Ibl_B + Iwbl_in, over 16 bits. Port A's rf_sense
@@ -507,7 +565,7 @@ def leak_deck():
     #           Only the write bitline that flows into the core counts.
     #   column  the rest of VDDC, over 16 bits
     #   shared  VDDP and VDDB less the IBIAS current, over 256 bits
-    #   bias    VDDB less the IBIAS current (the level shift), over 256 bits
+    #   bias    VDDB less the IBIAS current, over 256 bits
     for n, src in (("icore", "vmcore"), ("isb", "vmsb"), ("iblb", "vmrblb"), ("iblbb", "vmrblbb"),
                    ("iwbl", "vmwbl"), ("iwblb", "vmwblb")):
         d.add(f".meas tran {n} avg i(v.xs.{src}) from={t1:.3f}n to={t2:.3f}n")
@@ -516,6 +574,129 @@ def leak_deck():
     d.add(".meas tran leak_column_pa_per_bit param='(-ivddc-icells)/16*1e12'")
     d.add(".meas tran leak_shared_pa_per_bit param='(-ivddp-ivddb-iibias)/256*1e12'")
     d.add(".meas tran leak_bias_pa_per_bit param='(-ivddb-iibias)/256*1e12'")
+    # the standby state: VSSA and its drift over the last 100 ns, the rails, the bitlines, the
+    # highest wordline and RD
+    d.add(f".meas tran vssa_v find v({VSSA}) at={t2:.3f}n")
+    d.add(f".meas tran vssa_t1 find v({VSSA}) at={t1:.3f}n")
+    d.add(".meas tran vssa_drift_mv_per_us param='(vssa_v-vssa_t1)*1e4'")
+    d.saves.add(f"v({VSSA})")
+    for name, node in (("vsspp", "xs.vsspp"), ("vddvp", "xs.vddvp"), ("vsspc", "xs.vsspc"),
+                       ("vddvc", "xs.vddvc"), ("vbp", "xs.vbp")):
+        d.add(f".meas tran {name}_v find v({node}) at={t2:.3f}n")
+        d.saves.add(f"v({node})")
+    bls = [RBL["a"][0], RBL["a"][1], RBL["b"][0], RBL["b"][1], "xs.wbl", "xs.wblb"]
+    for i, node in enumerate(bls):
+        d.add(f".meas tran bl{i} find v({node}) at={t2:.3f}n")
+        d.saves.add(f"v({node})")
+    d.sum_param("bitline_min_v", [f"bl{i}" for i in range(len(bls))], fn="min")
+    t_quiet = d.t(entry) + 20.0
+    wls = [f"xs.{w}{r}" for w in ("wwl", "rwla", "rwlb") for r in range(ROWS)]
+    for w in wls:
+        d.add(f".meas tran mx_{w.split('.')[1]} max v({w}) from={t_quiet:.3f}n to={t2:.3f}n")
+        d.saves.add(f"v({w})")
+    d.sum_param("wordline_max_v", [f"mx_{w.split('.')[1]}" for w in wls], fn="max")
+    for p in ("a", "b"):
+        d.add(f".meas tran rd{p}_max max v(rd{p}) from={t_quiet:.3f}n to={t2:.3f}n")
+        d.saves.add(f"v(rd{p})")
+    d.add(".meas tran rd_max_v param='max(rda_max,rdb_max)'")
+    return d
+
+
+def standby_deck():
+    ops, entries = standby_sequence()
+    d = Deck("standby: checkerboard, standby, every row read back on both ports, twice (S3 cases)",
+             ops, tmax=STANDBY_TMAX)
+    e1, e2 = entries
+    # gap before the first cycle after each entry: the hold and the wake
+    d.gaps[e1 + 1] = HOLD + T_WAKE - PERIOD
+    d.gaps[e2 + 1] = HOLD + T_WAKE - PERIOD
+    # first entry: SLP rises 0.2 ns or more after PW opens in the last write. The exit comes with
+    # CLK high, RST_N high and WE high, so a register waking at 1 would write a row.
+    t_fall1 = d.t(e1) + HOLD
+    d.slp.append((d.t(e1 - 1) + SLP_AFTER_PW, t_fall1))
+    d.clock_high.append((t_fall1 - 5.0, t_fall1 + 20.0))
+    d.pulses["we"] = [(t_fall1 - 10.0, t_fall1 + 20.0)]
+    # second entry: SLP rises 0.2 ns or more after the read wordlines rise; the exit with CLK low
+    t_fall2 = d.t(e2) + HOLD
+    d.slp.append((d.t(e2 - 1) + SLP_AFTER_RWL, t_fall2))
+    d.rd_low.update({e1 + 1, e2 + 1})
+    t_end = d.frame()
+    errs, nreads = d.check_reads()
+    d.sum_param("errors", errs)
+    d.add(f".meas tran reads param='{nreads}'")
+    # per standby: VSSA's peak over the entry, VSSA at the end of the hold, the highest wordline
+    # and RD and the lowest bitline over the hold, the first reads' swing and access
+    wls = [f"xs.{w}{r}" for w in ("wwl", "rwla", "rwlb") for r in range(ROWS)]
+    bls = [RBL["a"][0], RBL["a"][1], RBL["b"][0], RBL["b"][1], "xs.wbl", "xs.wblb"]
+    d.saves.update({f"v({w})" for w in wls} | {f"v({b})" for b in bls} | {f"v({VSSA})", "v(xs.vbp)",
+                    "v(slp)", "v(rda)", "v(rdb)"})
+    peaks, holds, wlmax, rdmax, blmin, first_sw, first_acc = [], [], [], [], [], [], []
+    for k, (e, tf) in enumerate(((e1, t_fall1), (e2, t_fall2)), 1):
+        te = d.t(e)
+        tq = te + 20.0
+        d.add(f".meas tran vpk{k} max v({VSSA}) from={te - PERIOD:.3f}n to={te + 20.0:.3f}n")
+        d.add(f".meas tran vssa_peak{k}_mv param='vpk{k}*1e3'")
+        peaks.append(f"vssa_peak{k}_mv")
+        d.add(f".meas tran vssa_hold{k}_v find v({VSSA}) at={tf:.3f}n")
+        holds.append(f"vssa_hold{k}_v")
+        for w in wls:
+            n = f"w{k}_{w.split('.')[1]}"
+            d.add(f".meas tran {n} max v({w}) from={tq:.3f}n to={tf:.3f}n")
+            wlmax.append(n)
+        for p in ("a", "b"):
+            d.add(f".meas tran r{k}{p} max v(rd{p}) from={tq:.3f}n to={tf:.3f}n")
+            rdmax.append(f"r{k}{p}")
+        for i, b in enumerate(bls):
+            d.add(f".meas tran b{k}_{i} min v({b}) from={tq:.3f}n to={tf:.3f}n")
+            blmin.append(f"b{k}_{i}")
+        # the first two read cycles after the wake: swing of each, access of the scored one
+        for n in (e + 1, e + 2):
+            for p in ("a", "b"):
+                t1 = d.t(n) + PERIOD / 2
+                d.add(f".meas tran fs{p}{n} max v(bld{p}) from={t1:.3f}n to={t1 + PERIOD / 2:.3f}n")
+                d.add(f".meas tran fsm{p}{n} param='fs{p}{n}*1e3'")
+                first_sw.append(f"fsm{p}{n}")
+        n = e + 2
+        for p, exp in (("a", checker(0)), ("b", checker(ROWS - 1))):
+            tf2 = d.t(n) + PERIOD / 2
+            te2 = tf2 + PERIOD / 2
+            if exp:
+                expr = f"(time>={tf2:.3f}n)*((time<{te2:.3f}n)*v(rd{p})+(time>={te2:.3f}n)*{{vdd}})"
+            else:
+                expr = f"(time<{tf2:.3f}n)*{{vdd}}+(time>={tf2:.3f}n)*(time<{te2:.3f}n)*v(rd{p})"
+            d.lines.append(f"Bfacc{p}{n} facc{p}{n} 0 V={expr}")
+            edge = "rise" if exp else "fall"
+            d.add(f".meas tran fa{p}{n} trig v(clk) val={{vdd/2}} fall=1 td={tf2 - 1.0:.3f}n "
+                  f"targ v(facc{p}{n}) val={{vdd/2}} {edge}=1 td={tf2 - 1.0:.3f}n")
+            d.add(f".meas tran fan{p}{n} param='fa{p}{n}*1e9'")
+            first_acc.append(f"fan{p}{n}")
+    d.sum_param("vssa_peak_mv", peaks, fn="max")
+    d.sum_param("vssa_hold_v", holds, fn="max")
+    d.sum_param("wordline_max_v", wlmax, fn="max")
+    d.sum_param("rd_max_v", rdmax, fn="max")
+    d.sum_param("bitline_min_v", blmin, fn="min")
+    d.sum_param("first_swing_mv", first_sw, fn="max")
+    d.sum_param("first_access_ns", first_acc, fn="max")
+    # t_wake: VBP back within 5 mV of its awake value (taken just before each entry, in cycles
+    # with no read) after SLP falls; a VBP still outside the band at the next rising edge prints
+    # the whole wait, which the row fails
+    d.control = []
+    for k, (e, tf) in enumerate(((e1, t_fall1), (e2, t_fall2)), 1):
+        tn = d.t(e + 1)
+        d.control += [
+            f"meas tran vref{k} find v(xs.vbp) at={d.t(e) - 0.5:.3f}n",
+            f"let dv{k} = abs(v(xs.vbp) - vref{k})",
+            f"let out{k} = time * (dv{k} gt 0.005) * (time gt {tf:.3f}e-9) * (time lt {tn:.3f}e-9)",
+            f"let tw{k} = (vecmax(out{k}) - {tf:.3f}e-9) * 1e9",
+            f"if tw{k} lt 0",
+            f"  let tw{k} = 0",
+            "end",
+            f"meas tran vend{k} find v(xs.vbp) at={tn:.3f}n",
+            f"if abs(vend{k} - vref{k}) gt 0.005",
+            f"  let tw{k} = {tn - tf:.3f} * 2",
+            "end",
+        ]
+    d.control += ["let t_wake_ns = max(tw1, tw2)", 'echo "t_wake_ns = $&t_wake_ns"']
     return d
 
 
@@ -604,7 +785,7 @@ def rowsel_deck():
 def main():
     here = Path(__file__).resolve().parent
     for name, make in (("rw", rw_deck), ("read", read_deck), ("power", power_deck), ("leak", leak_deck),
-                       ("model/access", access_deck), ("rowsel", rowsel_deck)):
+                       ("model/access", access_deck), ("rowsel", rowsel_deck), ("standby", standby_deck)):
         make().write(here / f"{name}.sp")
 
 

@@ -27,6 +27,8 @@ VCLK clk_in 0 PULSE(0 {vdd} 35.000n 50p 50p 2.45n 5n)
 XBCLK clk clk_in vio 0 sg13g2_buf_8
 VRST rst_in 0 PWL(0 0 7.5n 0 7.55n {vdd})
 XBRST rst_n rst_in vio 0 sg13g2_buf_2
+VSLP slp_in 0 PWL(0 0)
+XBSLP slp slp_in vio 0 sg13g2_buf_2
 Vwe we_in 0 PWL(0.000n 0 37.500n 0 37.550n {vdd} 52.500n {vdd} 52.550n 0 57.500n 0 57.550n {vdd} 67.500n {vdd} 67.550n 0 72.500n 0 72.550n {vdd} 77.500n {vdd} 77.550n 0 102.500n 0 102.550n {vdd} 112.500n {vdd} 112.550n 0)
 XBwe we we_in vio 0 sg13g2_buf_2
 Vwd wd_in 0 PWL(0.000n 0 42.500n 0 42.550n {vdd} 47.500n {vdd} 47.550n 0 62.500n 0 62.550n {vdd} 102.500n {vdd} 102.550n 0 107.500n 0 107.550n {vdd})
@@ -61,7 +63,7 @@ Vrab3 rab3_in 0 PWL(0.000n 0 37.500n 0 37.550n {vdd} 62.500n {vdd} 62.550n 0 67.
 XBrab3 rab3 rab3_in vio 0 sg13g2_buf_2
 
 * --- slice and its loads --------------------------------------------------------------------------
-XS clk rst_n we wa0 wa1 wa2 wa3 wd rea raa0 raa1 raa2 raa3 reb rab0 rab1 rab2 rab3
+XS clk rst_n slp we wa0 wa1 wa2 wa3 wd rea raa0 raa1 raa2 raa3 reb rab0 rab1 rab2 rab3
 + ibias rda rdb vddc vddp vddb vddl 0 maprf_slice
 * RD loads: a flip-flop's D pin and 10 fF of wire
 XLA qa qan clk rda vio vio 0 sg13g2_dfrbp_1

@@ -5,35 +5,44 @@
 
 * Never listed in signoff: the benches .include it.
 
-.subckt maprf_slice CLK RST_N WE WA0 WA1 WA2 WA3 WD REA RAA0 RAA1 RAA2 RAA3 REB RAB0 RAB1 RAB2
-+ RAB3 IBIAS RDA RDB VDDC VDDP VDDB VDDL VSS
+.subckt maprf_slice CLK RST_N SLP WE WA0 WA1 WA2 WA3 WD REA RAA0 RAA1 RAA2 RAA3 REB RAB0 RAB1
++ RAB2 RAB3 IBIAS RDA RDB VDDC VDDP VDDB VDDL VSS
+
+* --- standby sequencer and switches ---------------------------------------------------------------
+* Always on. The shared periphery has one switch pair, VDDVP and VSSPP. Every column has its own
+* pair, VDDVC and VSSPC, on VDDC, so that the leak and power benches scale it with the column.
+XSEQ CLK SLP RST_N SLEEP WAKE PEN RSTI_N VDDP VSS rf_sleep
+XPSP SLEEP WAKE VDDVP VSSPP VDDP VSS rf_pswitch SHARED_SWITCH
+XPSC SLEEP WAKE VDDVC VSSPC VDDC VSS rf_pswitch COLUMN_SWITCH
+* the other 15 columns' footers, switches and keepers on WAKE and SLEEP
+OTHER_COLUMN_GATES
 
 * --- register clock -------------------------------------------------------------------------------
 * Four kit buf_8 leaves on CLK, each serving at most 8 of the macro's 31 registers (Liberty's
 * fanout limit), as the stock flow places them (flow/post_cts.tcl). The timing chain has a buffer
 * of its own (F10).
 * two leaves for the 16 registers here, with ~70 um of wire
-XCKB1 CKR CLK VDDP VSS sg13g2_buf_8
-XCKB2 CKR CLK VDDP VSS sg13g2_buf_8
+XCKB1 CKR CLK VDDVP VSS sg13g2_buf_8
+XCKB2 CKR CLK VDDVP VSS sg13g2_buf_8
 XCCK CKR VSS cparasitic c=14f
 * two leaves for the 15 other data registers: 15 CLK pins of sg13g2_dfrbpq_1 (2.8 fF, Liberty)
 * and 12 fF of wire
-XCKB3 CKL CLK VDDP VSS sg13g2_buf_8
-XCKB4 CKL CLK VDDP VSS sg13g2_buf_8
+XCKB3 CKL CLK VDDVP VSS sg13g2_buf_8
+XCKB4 CKL CLK VDDVP VSS sg13g2_buf_8
 XCCL CKL VSS cparasitic c=54f
 * ~65 um of wire from CLK to the four leaves
 XCCW CLK VSS cparasitic c=13f
 
 * --- input registers ------------------------------------------------------------------------------
 * 15 control and address registers on VDDP (build/rtl/rf_ctrl.sp, from rtl/rf_ctrl.sv)
-XCTL CKR RST_N WE WA0 WA1 WA2 WA3 REA RAA0 RAA1 RAA2 RAA3 REB RAB0 RAB1 RAB2 RAB3 WE_Q WA_Q0
-+ WA_Q1 WA_Q2 WA_Q3 REA_Q RAA_Q0 RAA_Q1 RAA_Q2 RAA_Q3 REB_Q RAB_Q0 RAB_Q1 RAB_Q2 RAB_Q3 VDDP VSS
+XCTL CKR RSTI_N WE WA0 WA1 WA2 WA3 REA RAA0 RAA1 RAA2 RAA3 REB RAB0 RAB1 RAB2 RAB3 WE_Q WA_Q0
++ WA_Q1 WA_Q2 WA_Q3 REA_Q RAA_Q0 RAA_Q1 RAA_Q2 RAA_Q3 REB_Q RAB_Q0 RAB_Q1 RAB_Q2 RAB_Q3 VDDVP VSS
 + rf_ctrl_ctl
 * this column's data register, on VDDC
-XDAT CKR RST_N WD WD_Q VDDC VSS rf_ctrl_data
+XDAT CKR RSTI_N WD WD_Q VDDVC VSS rf_ctrl_data
 
 * --- timing chain ---------------------------------------------------------------------------------
-XTIM CLK WE_Q REA_Q REB_Q PW PRA PRB SACA SACB VDDP VSS rf_timing
+XTIM CLK WE_Q REA_Q REB_Q PEN PW PRA PRB SACA SACB VDDP VSSPP VSS rf_timing
 * pulse lines along 16 rows (~40 um of wire)
 XCPW PW   VSS cparasitic c=8f
 XCPA PRA  VSS cparasitic c=8f
@@ -47,7 +56,8 @@ XCSB SACB VSS cparasitic c=151f
 XROWS WA_Q0 WA_Q1 WA_Q2 WA_Q3 RAA_Q0 RAA_Q1 RAA_Q2 RAA_Q3 RAB_Q0 RAB_Q1 RAB_Q2 RAB_Q3 PW PRA PRB
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWLA0 RWLA1 RWLA2 RWLA3 RWLA4 RWLA5 RWLA6 RWLA7 RWLA8 RWLA9 RWLA10 RWLA11 RWLA12 RWLA13 RWLA14 RWLA15
-+ RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15 VDDP VSS rf_rows
++ RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15 VDDP VDDVP VSSPP
++ VSS rf_rows
 
 * --- column ---------------------------------------------------------------------------------------
 * 0 V sources in the core's and port B's supplies, port B's bitlines and the write bitlines. They
@@ -62,15 +72,15 @@ VMWBLB  WBLB  WBLBC   0
 XCORE WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWLA0 RWLA1 RWLA2 RWLA3 RWLA4 RWLA5 RWLA6 RWLA7 RWLA8 RWLA9 RWLA10 RWLA11 RWLA12 RWLA13 RWLA14
 + RWLA15 RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13
-+ RWLB14 RWLB15 WBLC WBLBC RBLBC RBLBBC SACA VBP RDA VDDCORE VSS rf_colcore
-XSB RBLB RBLBB SACB VBP RDB VDDSB VSS rf_sense
-XWD WD_Q WE_Q WBL WBLB VDDC VSS rf_wrdrv
++ RWLB14 RWLB15 WBLC WBLBC RBLBC RBLBBC SACA VBP RDA SLEEP WAKE VDDCORE VDDVC VSSPC VSS rf_colcore
+XSB RBLB RBLBB SACB VBP RDB SLEEP VDDSB VDDVC VSSPC VSS rf_sense
+XWD WD_Q WE_Q WBL WBLB SLEEP VDDC VDDVC VSSPC VSS rf_wrdrv
 * WEN across 16 columns: 15 more write driver pins of 1.58 fF (tests/cases/pincap_periph.sp) and
 * 60 um of wire, 36 fF (F4)
 XCWE WE_Q VSS cparasitic c=36f
 
 * --- clamp bias -----------------------------------------------------------------------------------
-XBIAS IBIAS VBP VDDB VSS rf_bias
+XBIAS IBIAS VBP SLEEP VDDB VSS rf_bias
 * VBP to 64 clamp gates, 60 more than here: 30 rf_sense VBP pins of 9.7 fF (two clamp gates each,
 * tests/cases/pincap_core.sp) and ~100 um of wire, 311 fF (F4)
 XCVB VBP VSS cparasitic c=311f
@@ -130,19 +140,19 @@ XCLRWLB14 RWLB14 VSS cparasitic c=19f
 XCLWWL15  WWL15  VSS cparasitic c=13f
 XCLRWLA15 RWLA15 VSS cparasitic c=13f
 XCLRWLB15 RWLB15 VSS cparasitic c=13f
-XL0  WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS rf_cell
-XL1  WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS rf_cell
-XL2  WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS rf_cell
-XL3  WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS rf_cell
-XL4  WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS rf_cell
-XL5  WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS rf_cell
-XL6  WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS rf_cell
-XL7  WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS rf_cell
-XL8  WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS rf_cell
-XL9  WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS rf_cell
-XL10 WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS rf_cell
-XL11 WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS rf_cell
-XL12 WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS rf_cell
-XL13 WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS rf_cell
-XL14 WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS rf_cell
+XL0  WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS VSS rf_cell
+XL1  WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS VSS rf_cell
+XL2  WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS VSS rf_cell
+XL3  WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS VSS rf_cell
+XL4  WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS VSS rf_cell
+XL5  WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS VSS rf_cell
+XL6  WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS VSS rf_cell
+XL7  WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS VSS rf_cell
+XL8  WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS VSS rf_cell
+XL9  WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS VSS rf_cell
+XL10 WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS VSS rf_cell
+XL11 WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS VSS rf_cell
+XL12 WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS VSS rf_cell
+XL13 WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS VSS rf_cell
+XL14 WWL15 VDDL VDDL RWLA15 VDDL VDDL RWLB15 VDDL VDDL VDDL VSS VSS rf_cell
 .ends maprf_slice

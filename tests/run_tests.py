@@ -26,7 +26,8 @@ def test_benches_current():
     with tempfile.TemporaryDirectory() as tmp:
         for name, make in (("rw", gen_benches.rw_deck), ("read", gen_benches.read_deck),
                            ("power", gen_benches.power_deck), ("leak", gen_benches.leak_deck),
-                           ("model/access", gen_benches.access_deck), ("rowsel", gen_benches.rowsel_deck)):
+                           ("model/access", gen_benches.access_deck), ("rowsel", gen_benches.rowsel_deck),
+                           ("standby", gen_benches.standby_deck)):
             fresh = Path(tmp) / f"{name.replace('/', '_')}.sp"
             make().write(fresh)
             committed = ROOT / "benches" / f"{name}.sp"
