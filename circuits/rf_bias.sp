@@ -6,7 +6,7 @@
 * --- bias with its loop open at G -----------------------------------------------------------------
 * The master's gate has a pin of its own, G, so that benches/biasloop.sp can break the loop there
 * for AC alone. G is a MOS gate, so the break loads nothing.
-.subckt rf_bias_core IBIAS VBP G VDD VSS
+.subckt rf_bias_core IBIAS VBP G SLEEP VDD VSS
 * master: VSG ~0.9 V at 20 uA (VBP ~0.30 V at tt), 1/12 of a clamp's W/L, so that VBP is a strong,
 * corner-tracking clamp drive; long channel for a steadier ratio against the clamps' drain voltage
 XMD IBIAS G   VDD   VDD   sg13_lv_pmos w=0.5u l=0.26u ad=0.14p as=0.14p pd=1.56u ps=1.56u
@@ -14,7 +14,7 @@ XMD IBIAS G   VDD   VDD   sg13_lv_pmos w=0.5u l=0.26u ad=0.14p as=0.14p pd=1.56u
 * inversion at ~0.5 uA, so its VSG stays ~0.1 V below |VTP| and the master stays saturated
 * VBP from a diode master's value, with the benches' sink: ss_cold -30, sf_cold -22, fs_hot -16,
 * tt -10, ff_hot +8 mV
-XMS VBP   VBP IBIAS IBIAS sg13_lv_pmos w=2u   l=1u    ad=0.56p as=0.56p pd=4.56u ps=4.56u
+XMS LS    LS  IBIAS IBIAS sg13_lv_pmos w=2u   l=1u    ad=0.56p as=0.56p pd=4.56u ps=4.56u
 * level shift current: ~0.5 MOhm of rhigh, 0.3 to 1.3 uA (1.2% of iclamp at ss_cold to 5.9% at
 * ff_hot), small against iclamp and enough for a stiff shift
 XR2 VBP VSS VSS rhigh w=0.5u l=200u
@@ -22,9 +22,21 @@ XR2 VBP VSS VSS rhigh w=0.5u l=200u
 * clamps' gate-drain coupling. It must go to VSS, never VDD: the loop pulls VBP up hard but down
 * only through XR2 (~1 uA), so VBP must start low at power-up or the master starves.
 XC VBP VSS cap_cmim w=10u l=10u
+
+* --- standby ---------------------------------------------------------------------------------------
+* park: VBP at VSS, so the clamps hold the read bitlines at VDD with no current; the master's gate
+* follows, and the chip's reference keeps drawing iclamp through it
+XPK VBP   SLEEP VSS VSS sg13_hv_nmos w=2u   l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* cut: an NMOS from the level shift to VBP, on WK (SLEEP inverted here), since a PMOS on SLEEP would
+* see only IBIAS's 0.5 to 0.8 V of drive. Thick oxide, because in standby it holds off IBIAS less
+* a threshold (a thin one would leak ~3 nA/um from the reference). Its drop at ~1 uA moves IBIAS,
+* not VBP, which the master's current sets.
+XSW LS    WK    VBP VSS sg13_hv_nmos w=2u   l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XWN WK    SLEEP VSS VSS sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XWP WK    SLEEP VDD VDD sg13_hv_pmos w=0.3u l=0.4u  ad=0.102p as=0.102p pd=1.28u ps=1.28u
 .ends rf_bias_core
 
 * --- bias as the macro uses it --------------------------------------------------------------------
-.subckt rf_bias IBIAS VBP VDD VSS
-XCORE IBIAS VBP VBP VDD VSS rf_bias_core
+.subckt rf_bias IBIAS VBP SLEEP VDD VSS
+XCORE IBIAS VBP VBP SLEEP VDD VSS rf_bias_core
 .ends rf_bias
