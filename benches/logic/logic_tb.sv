@@ -20,7 +20,7 @@ module logic_tb;
 
   int seed = 1;
 
-  logic CLK = 1'b0;
+  logic CLK = 1'b0, SLP = 1'b0;
   logic RST_N, WE, REA, REB;
   logic [3:0] WA, RAA, RAB;
   logic [15:0] WD;
@@ -32,6 +32,7 @@ module logic_tb;
   ) dut (
       .CLK  (CLK),
       .RST_N(RST_N),
+      .SLP  (SLP),
       .WE   (WE),
       .WA   (WA),
       .WD   (WD),
@@ -55,6 +56,14 @@ module logic_tb;
   int n_same_cycle = 0, n_same_row = 0, n_opposite_a = 0, n_opposite_b = 0;
   int n_hold_a = 0, n_hold_b = 0, n_reset_cycles = 0, n_reset_blocked = 0, n_powerup = 0;
   int n_x_reads = 0;
+  int n_standby_cycles = 0, n_standby_blocked = 0, n_rd_low = 0, n_kept = 0, n_wake_x = 0;
+  int n_rule_x = 0;
+
+  // standby as the pins ask for it: taken at the edge that sees SLP high, left when SLP falls,
+  // no access until t_wake after that
+  bit sb_standby = 0, sb_waking = 0, rd_free = 0, last_access = 0, rule_broken = 0;
+  int standby_edges = 0;
+  realtime t_exit = 0;
 
   // first and last change of RD in the running cycle, and its falling edge
   realtime t_fall = 0, first_a, last_a, first_b, last_b;
@@ -90,9 +99,28 @@ module logic_tb;
         fail($sformatf("RD%s changed %.3f ns after the falling edge, after access_ns %.3f", p,
                        last - t_fall, dut.access_ns()));
     end
-    if (!was_read && chg)
+    if (!was_read && chg && !rd_free)
       fail($sformatf("RD%s changed at %.3f ns in a cycle without read", p, last));
   endtask
+
+  // the whole array as the macro must show it once the pin rule is broken
+  task automatic lose_all();
+    for (int i = 0; i < 16; i++) sb[i] = 'x;
+    rule_broken = 1;
+  endtask
+
+  // SLP may change only in a cycle whose edge took no access
+  always @(SLP) begin
+    if (last_access) lose_all();
+    if (SLP === 1'b0 && sb_standby) begin
+      sb_standby = 0;
+      sb_waking = 1;
+      t_exit = $realtime;
+      exp_a = 'x;  // the sense latches wake in any state
+      exp_b = 'x;
+      rd_free = 1;
+    end
+  end
 
   // At each rising edge the cycle that ends is checked, then the pins are taken as the macro
   // should take them. The write lands before both reads, so a read of the row written in the same
@@ -106,11 +134,40 @@ module logic_tb;
     // RD X before the first read, checked once a word is in the array (a model that read it
     // anyway would show)
     if (!read_a && $isunknown(exp_a) && !$isunknown(sb[0])) n_powerup++;
+    if (sb_standby && standby_edges > 1) begin
+      if (RDA === '0) n_rd_low++;
+      if (RDB === '0) n_rd_low++;
+    end
     chg_a = 0;
     chg_b = 0;
+    rd_free = 0;
     cycles++;
+    if (sb_waking && $realtime > t_exit + dut.T_WAKE_NS) sb_waking = 0;
 
-    if (RST_N === 1'b1) begin
+    if (SLP === 1'b1 || sb_standby) begin
+      // Standby: no write and no read, whatever the pins ask. RD goes unknown, then low once SLEEP
+      // has risen (dut.T_SLEEP_MAX_NS, within the next cycle but one).
+      if (!sb_standby) begin
+        sb_standby = 1;
+        standby_edges = 0;
+      end
+      standby_edges++;
+      n_standby_cycles++;
+      if ((WE === 1'b1 && WD !== sb[WA]) || REA === 1'b1 || REB === 1'b1) n_standby_blocked++;
+      read_a = 0;
+      read_b = 0;
+      exp_a = standby_edges == 1 ? 'x : '0;
+      exp_b = standby_edges == 1 ? 'x : '0;
+      rd_free = standby_edges <= 2;
+      last_access = 0;
+    end else if (sb_waking) begin
+      // an access sooner than t_wake after SLP fell may land anywhere
+      if ({WE, REA, REB} !== 3'b000) lose_all();
+      read_a = 0;
+      read_b = 0;
+      last_access = 0;
+    end else if (RST_N === 1'b1) begin
+      last_access = {WE, REA, REB} !== 3'b000;
       // cases the traffic covers, counted where they can tell a wrong macro from a right one
       if (WE && REA && RAA == WA && WD !== sb[WA]) n_same_cycle++;
       if (WE && REB && RAB == WA && WD !== sb[WA]) n_same_cycle++;
@@ -133,7 +190,10 @@ module logic_tb;
       if (read_b) exp_b = REB === 1'b1 && !$isunknown(RAB) ? sb[RAB] : 'x;
       if (read_a && $isunknown(exp_a) && writes > 16) n_x_reads++;
       if (read_b && $isunknown(exp_b) && writes > 16) n_x_reads++;
+      if (rule_broken && read_a && $isunknown(exp_a)) n_rule_x++;
+      if (rule_broken && read_b && $isunknown(exp_b)) n_rule_x++;
     end else begin
+      last_access = 0;
       n_reset_cycles++;
       if ((WE && WD !== sb[WA]) || (REA && sb[RAA] !== exp_a) || (REB && sb[RAB] !== exp_b))
         n_reset_blocked++;
@@ -187,6 +247,36 @@ module logic_tb;
     RST_N = 1'b1;
   endtask
 
+  // SLP up in a cycle whose edge took no access, taken at the next edge
+  task automatic enter_standby();
+    idle();
+    @(posedge CLK);
+    #(T_LAUNCH);
+    {WE, REA, REB} = '0;
+    SLP = 1'b1;
+  endtask
+
+  // n cycles of standby under random traffic, SLP down at `delay` after a rising edge (in the high
+  // or the low phase), then idle cycles past t_wake
+  task automatic standby_cycles(input int n, input real delay);
+    repeat (n) put_random(1);
+    idle();
+    @(posedge CLK);
+    #(delay);
+    SLP = 1'b0;
+    #(T_LAUNCH > delay ? T_LAUNCH - delay : 0.0);
+    {WE, REA, REB} = '0;
+    repeat (int'(dut.T_WAKE_NS / T_CLK) + 2) idle();
+  endtask
+
+  // every row read back on both ports, RD checked at the next edge against the array
+  task automatic read_back(input bit count_kept);
+    for (int r = 0; r < 16; r++) begin
+      put(0, 0, 0, 1, 4'(r), 1, 4'(15 - r));
+      if (count_kept && !$isunknown(sb[r])) n_kept++;
+    end
+  endtask
+
   localparam logic [15:0] ONES = 16'hffff, ZEROS = 16'h0000, A5 = 16'ha5a5, C3 = 16'hc3c3;
 
   // --- cases -------------------------------------------------------------------------------------
@@ -234,12 +324,50 @@ module logic_tb;
     for (int i = 0; i < 4; i++) put(1, 4'(i), 16'(rnd(65536)), 0, 4'(i), 0, 4'(i + 1));
     put(0, 0, 0, 1, 6, 1, 7);
 
+    // Standby: data kept across it, no access in it (random traffic on the pins), RD low in it and
+    // unknown after it until the port's next read. SLP falls in the high phase, then in the low.
+    for (int r = 0; r < 16; r++) put(1, 4'(r), 16'(rnd(65536)), 0, 0, 0, 0);
+    read_back(0);
+    enter_standby();
+    standby_cycles(8, 2.0);
+    read_back(1);
+    enter_standby();
+    standby_cycles(12, 3.7);
+    read_back(1);
+    // a read right after t_wake shows the word, on the port read first, and X words are seen only
+    // where the pin rule breaks
+    n_wake_x = n_x_reads;
+
     // random traffic, with resets in it
     for (int i = 0; i < N_RANDOM; i++) begin
       if (i == N_RANDOM / 3) reset_in_traffic(4);
       if (i == 2 * N_RANDOM / 3) reset_in_traffic(2);
       put_random(0);
     end
+
+    // Broken pin rule, seen as X: SLP up in the cycle of a write, then an access sooner than t_wake
+    // after SLP falls. Each ends with the whole array X, read back, and every row written again.
+    read_back(0);
+    put(1, 5, A5, 0, 0, 0, 0);
+    @(posedge CLK);
+    #(T_LAUNCH);
+    {WE, REA, REB} = '0;
+    SLP = 1'b1;
+    standby_cycles(3, 1.5);
+    read_back(0);
+    for (int r = 0; r < 16; r++) put(1, 4'(r), 16'(rnd(65536)), 0, 0, 0, 0);
+    read_back(0);
+    enter_standby();
+    repeat (3) put_random(1);
+    idle();
+    @(posedge CLK);
+    #(1.5);
+    SLP = 1'b0;
+    put(1, 9, C3, 0, 0, 0, 0);
+    repeat (int'(dut.T_WAKE_NS / T_CLK) + 2) idle();
+    read_back(0);
+    for (int r = 0; r < 16; r++) put(1, 4'(r), 16'h1111 * 16'(r), 0, 0, 0, 0);
+    rule_broken = 0;
 
     // Unknowns come last, because the X write address makes the whole array X. Each X read follows
     // a read of a known word on that port, so RD must change to show it.
@@ -271,6 +399,12 @@ module logic_tb;
     need("cycles in reset where a write or read would show", n_reset_blocked, 5);
     need("cycles with RD X before the first read", n_powerup, 2);
     need("reads of X words or with an X enable or address", n_x_reads, 6);
+    need("cycles in standby", n_standby_cycles, 20);
+    need("accesses in standby that would show", n_standby_blocked, 5);
+    need("RD bits low in standby (words, both ports)", n_rd_low, 10);
+    need("words kept across standby", n_kept, 32);
+    need("reads of X words once the pin rule was broken", n_rule_x, 8);
+    if (n_wake_x != 0) fail($sformatf("%0d X reads before the pin rule was broken", n_wake_x));
 
     $display("logic_tb: %0d cycles, %0d writes, reads checked %0d on A and %0d on B", cycles,
              writes, reads_a, reads_b);
@@ -281,6 +415,10 @@ module logic_tb;
     $display("logic_tb: cycles in reset %0d (%0d with a write or read that would show)",
              n_reset_cycles, n_reset_blocked);
     $display("logic_tb: reads expecting X bits %0d", n_x_reads);
+    $display("logic_tb: standby cycles %0d (%0d with an access that would show), RD low %0d",
+             n_standby_cycles, n_standby_blocked, n_rd_low);
+    $display("logic_tb: words kept across standby %0d, X reads after a broken pin rule %0d", n_kept,
+             n_rule_x);
     // read by run.sh
     $display("logic_reads %0d", reads_a + reads_b);
     $display("logic_failures %0d", failures);

@@ -8,17 +8,34 @@ module reset_tb;
 
   localparam int NB = 31;  // we_q 1, wa_q 4, wd_q 16, rea_q 1, raa_q 4, reb_q 1, rab_q 4
 
-  logic CLK, RST_N, WE, REA, REB;
+  logic CLK, RST_N, SLP, WE, REA, REB;
   logic [3:0] WA, RAA, RAB;
   logic [15:0] WD;
   wire we_q, rea_q, reb_q;
   wire [3:0] wa_q, raa_q, rab_q;
   wire [15:0] wd_q;
 
+  // The registers' clear comes from the standby sequencer's model, as in the macro, so that
+  // standby alone must clear them too. Its wait is this bench's own.
+  localparam real T_WAKE_NS = 20.0;
+  wire rsti_n;
+
+  maprf_sleep #(
+      .T_WAKE_NS(T_WAKE_NS)
+  ) seq (
+      .CLK    (CLK),
+      .SLP    (SLP),
+      .RST_N  (RST_N),
+      .standby(),
+      .waking (),
+      .PEN    (),
+      .RSTI_N (rsti_n)
+  );
+
   // no parameter override, because the netlist has none and the RTL's default DW is 16
   rf_ctrl dut (
       .CLK  (CLK),
-      .RST_N(RST_N),
+      .RST_N(rsti_n),
       .WE   (WE),
       .WA   (WA),
       .WD   (WD),
@@ -91,6 +108,7 @@ module reset_tb;
   initial begin
     CLK   = 1'b0;
     RST_N = 1'bx;
+    SLP   = 1'b0;
     drive_x();
 
     // round 1: from power-up, released with CLK low
@@ -122,6 +140,43 @@ module reset_tb;
     #1 sample("released, CLK high, before a rising edge", '0);
     #1 CLK = 1'b0;
     #1 sample("released, CLK low, before a rising edge", '0);
+    #1 CLK = 1'b1;
+    #1 sample("after the first rising edge", P2);
+    #1 CLK = 1'b0;
+
+    // round 3: from a running state made unknown, through standby with RST_N high all along, left
+    // with CLK high
+    drive_x();
+    pulse();
+    #1 precondition("X inputs clocked in, before standby");
+    #1 SLP = 1'b1;
+    #1 CLK = 1'b1;
+    #1 sample("in standby, CLK high, inputs X", '0);
+    #1 CLK = 1'b0;
+    {WE, WA, WD, REA, RAA, REB, RAB} = P1;
+    pulse();
+    #1 sample("in standby, inputs driven, after a clock pulse", '0);
+    #1 CLK = 1'b1;
+    #1 SLP = 1'b0;
+    #1 sample("SLP low, CLK high, waking", '0);
+    #(T_WAKE_NS) sample("released, CLK high, before a rising edge", '0);
+    #1 CLK = 1'b0;
+    #1 sample("released, CLK low, before a rising edge", '0);
+    #1 CLK = 1'b1;
+    #1 sample("after the first rising edge", P1);
+
+    // round 4: the same, left with CLK low
+    #1 CLK = 1'b0;
+    drive_x();
+    pulse();
+    #1 precondition("X inputs clocked in, before standby");
+    #1 SLP = 1'b1;
+    pulse();
+    #1 sample("in standby, inputs X", '0);
+    {WE, WA, WD, REA, RAA, REB, RAB} = P2;
+    #1 SLP = 1'b0;
+    #1 sample("SLP low, CLK low, waking", '0);
+    #(T_WAKE_NS) sample("released, CLK low, before a rising edge", '0);
     #1 CLK = 1'b1;
     #1 sample("after the first rising edge", P2);
 

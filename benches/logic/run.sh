@@ -46,9 +46,12 @@ figure() {
 
 # --- compile --------------------------------------------------------------------------------------
 compile logic_tt -I model benches/logic/logic_tb.sv model/maprf.sv rtl/rf_ctrl.sv
-compile reset_rtl benches/logic/reset_tb.sv rtl/rf_ctrl.sv
+# The reset test takes the standby sequencer's model from model/maprf.sv; -s keeps the macro's own
+# model, whose register instance has a parameter that the netlist lacks, out of the elaboration.
+compile reset_rtl -s reset_tb -I model benches/logic/reset_tb.sv model/maprf.sv rtl/rf_ctrl.sv
 # The kit's models draw 'sorry: ifnone' from Icarus for cells this netlist does not use.
-compile reset_gates benches/logic/reset_tb.sv build/rtl/rf_ctrl.v "$CELLS/sg13g2_stdcell.v" "$CELLS/sg13g2_udp.v"
+compile reset_gates -s reset_tb -I model benches/logic/reset_tb.sv model/maprf.sv build/rtl/rf_ctrl.v \
+  "$CELLS/sg13g2_stdcell.v" "$CELLS/sg13g2_udp.v"
 
 # --- bench around the model, corner tt, seeds 1 and 2 ---------------------------------------------
 failures=0

@@ -14,7 +14,7 @@ module model_tb;
   wire [15:0] RDA, RDB;
 
   maprf #(.CORNER(`MODEL_CORNER)) dut (
-      .CLK(CLK), .RST_N(RST_N), .WE(WE), .WA(WA), .WD(WD), .REA(REA), .RAA(RAA), .REB(REB),
+      .CLK(CLK), .RST_N(RST_N), .SLP(1'b0), .WE(WE), .WA(WA), .WD(WD), .REA(REA), .RAA(RAA), .REB(REB),
       .RAB(RAB), .RDA(RDA), .RDB(RDB), .IBIAS(1'b0)
   );
 
