@@ -337,8 +337,12 @@ if leak_clk_low_pa gt leak_pa
   let leak_pa = leak_clk_low_pa
 end
 * a leakage from a run that never stood by, or a supply that delivered nothing, fails
-if leak_pa le 0
+meas tran lk_hi min v(sleep) from=1520n to=2520n
+meas tran lk_lo min v(sleep) from=4090n to=5090n
+if leak_pa le 0 | lk_hi lt vhi | lk_lo lt vhi
+  echo "* no settled standby to take the leakage from"
   let leak_pa = 1e9
+  let errors = errors + 1
 end
 
 echo "pen_fall_ps = $&pen_fall_ps"
