@@ -4,12 +4,13 @@
 * ==================================================================================================
 
 * --- half cell ------------------------------------------------------------------------------------
-.subckt rf_half IN OUT WWL WBL RWLA RBLA RWLB RBLB VDD VSS
-* pull-up: minimum PMOS, weak enough for one write pass device to overpower it at sf_cold
-XMP  OUT IN   VDD  VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.042p as=0.042p pd=0.86u ps=0.86u
-* pull-down: 5x each read pass device, as both read ports pull on it at once (2.5x the pair):
-* read static noise margin 156 mV at fs_hot against a 150 mV target
-XMN  OUT IN   VSS  VSS sg13_lv_nmos w=0.75u l=0.13u ad=0.21p  as=0.21p  pd=2.06u ps=2.06u
+.subckt rf_half IN OUT WWL WBL RWLA RBLA RWLB RBLB VDD VSSA VSS
+* pull-up: minimum width, 0.5 um long for its off current in standby, when the cell sees only
+* VDD - VSSA; still weak enough for one write pass device to overpower it at sf_cold
+XMP  OUT IN   VDD  VDD sg13_lv_pmos w=0.15u l=0.5u  ad=0.042p as=0.042p pd=0.86u ps=0.86u
+* pull-down: 5x each read pass device, as both read ports pull on it at once (2.5x the pair).
+* Source on the array's raised rail VSSA, bulk on VSS, so that standby also back-biases it
+XMN  OUT IN   VSSA VSS sg13_lv_nmos w=0.75u l=0.13u ad=0.21p  as=0.21p  pd=2.06u ps=2.06u
 * write pass: 2x a read pass device, flips the cell from a 1.08 V driver within ~0.5 ns at
 * sf_cold; WWL is low in the read half of the cycle, so it costs no read margin
 XMW  OUT WWL  WBL  VSS sg13_lv_nmos w=0.30u l=0.13u ad=0.084p as=0.084p pd=1.16u ps=1.16u
@@ -21,7 +22,7 @@ XMRB OUT RWLB RBLB VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.042p as=0.042p pd=0.86u
 
 * --- cell -----------------------------------------------------------------------------------------
 * Q is the output of X0, QB that of X1
-.subckt rf_cell WWL WBL WBLB RWLA RBLA RBLAB RWLB RBLB RBLBB VDD VSS
-X0 QB Q  WWL WBL  RWLA RBLA  RWLB RBLB  VDD VSS rf_half
-X1 Q  QB WWL WBLB RWLA RBLAB RWLB RBLBB VDD VSS rf_half
+.subckt rf_cell WWL WBL WBLB RWLA RBLA RBLAB RWLB RBLB RBLBB VDD VSSA VSS
+X0 QB Q  WWL WBL  RWLA RBLA  RWLB RBLB  VDD VSSA VSS rf_half
+X1 Q  QB WWL WBLB RWLA RBLAB RWLB RBLBB VDD VSSA VSS rf_half
 .ends rf_cell
