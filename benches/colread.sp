@@ -42,13 +42,14 @@ VDD vdd 0 PWL(0 0 0.3n {vdd})
 VREF vref 0 PWL(0 0 0.3n {vdd})
 
 * --- column under test ----------------------------------------------------------------------------
-* rf_colcore: WWL0..15 RWLA0..15 RWLB0..15 WBL WBLB RBLB RBLBB SACA VBP RDA VDD VSS
+* Awake: SLEEP low, WAKE high, the switched rails VDDV and VSSP at VDD and VSS
+* rf_colcore: WWL0..15 RWLA0..15 RWLB0..15 WBL WBLB RBLB RBLBB SACA VBP RDA SLEEP WAKE VDD VDDV VSSP VSS
 XCORE wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwla0 rwla1 rwla2 rwla3 rwla4 rwla5 rwla6 rwla7 rwla8 rwla9 rwla10 rwla11 rwla12 rwla13 rwla14
 + rwla15 rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13
-+ rwlb14 rwlb15 wbl wblb rblb rblbb saca vbp rda vdd 0 rf_colcore
-* port B's sense path: RBL RBLB SAC VBP RD VDD VSS
-XSB rblb rblbb sacb vbp rdb vdd 0 rf_sense
++ rwlb14 rwlb15 wbl wblb rblb rblbb saca vbp rda 0 vdd vdd vdd 0 0 rf_colcore
+* port B's sense path: RBL RBLB SAC VBP RD SLEEP VDD VDDV VSSP VSS
+XSB rblb rblbb sacb vbp rdb 0 vdd vdd 0 0 rf_sense
 * write driver: D WEN WBL WBLB VDD VSS
 XWD d wen wbl wblb vdd 0 rf_wrdrv
 * clamp bias, IBIAS drawn by the mirror sink
@@ -219,7 +220,8 @@ VRS rs_in 0 PWL(0 0 0.6n 0 {0.6n+te} {vdd})
 XBRS rstn rs_in vdd 0 sg13g2_buf_2
 
 * --- saves ----------------------------------------------------------------------------------------
-* probes inside the core: RBLA, RBLAB, XSA.SO and XSA.SOB only, labelled in the layout
+* probes inside the core: RBLA, RBLAB, VSSA, XSA.SO and XSA.SOB only, labelled in the layout
+.save v(xcore.vssa)
 .save v(rwla15) v(rwlb15) v(saca) v(sacb) v(xcore.rbla) v(xcore.rblab) v(xcore.xsa.so)
 + v(xcore.xsa.sob) v(xsb.so) v(xsb.sob) v(rda) v(qa) v(qb) v(ibias) i(visnk)
 .csparam iclamp0={iclamp}
@@ -281,6 +283,7 @@ let lagworst = 0
 let rdworst = 0
 let sw_alone = 0
 let sw_both = 0
+let vssa_both = 0
 
 * --- scored reads ---------------------------------------------------------------------------------
 * cycles 1 to 4, value 0 in odd cycles and 1 in even, port B in cycles 3 and 4
@@ -385,6 +388,10 @@ foreach k 1 2 3 4
           if sw gt sw_both
             let sw_both = sw
           end
+          let vs = vecmax(v(xcore.vssa) * m)
+          if vs gt vssa_both
+            let vssa_both = vs
+          end
         end
         let m = (time ge tsr) and (time lt te2) and (sg * (v(rda) - vh) gt 0)
         let trd = vecmin(time * m + 1 * (1 - m))
@@ -425,6 +432,12 @@ let decision_ps = dworst * 1e12
 let margin_ps = mworst * 1e12
 let sac_lag_ps = lagworst * 1e12
 let rd_ps = rdworst * 1e12
+* VSSA's rise over the footer, both ports reading row 15
+let vssa_read_mv = vssa_both * 1000
+if nodec gt 0
+  let vssa_read_mv = 999
+end
+echo "vssa_read_mv = $&vssa_read_mv"
 echo "a_alone_swing_mv = $&a_alone_swing_mv"
 echo "both_ports_swing_mv = $&both_ports_swing_mv"
 echo "sac_lag_ps = $&sac_lag_ps"

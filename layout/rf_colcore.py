@@ -13,7 +13,7 @@ OUT = "build/layout/rf_colcore.gds"
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "TGO": (44, 0),
     "Metal1.pin": (8, 2), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2), "Metal4.pin": (50, 2),
     "Metal1.text": (8, 25), "Metal2.text": (10, 25), "Metal3.text": (30, 25), "Metal4.text": (50, 25),
     "prBoundary": (189, 4),
@@ -63,8 +63,13 @@ XP = 2.92                   # pull-up PMOS (0.3 contact pads, 0.15 channel)
 XWL = 0.25                  # read wordline contact stacks
 XWW = 2.45                  # write wordline contact stack
 # Metal2 tracks of the left half, mirrored in the right
-M2X = {"RBLA": 0.75, "RBLB": 1.16, "VSS": 1.58, "WBL": 1.995, "VDD": XP}
-MIRROR_NAME = {"RBLA": "RBLAB", "RBLB": "RBLBB", "WBL": "WBLB", "VSS": "VSS", "VDD": "VDD"}
+M2X = {"RBLA": 0.75, "RBLB": 1.16, "VSSA": 1.58, "WBL": 1.995, "VDD": XP}
+MIRROR_NAME = {"RBLA": "RBLAB", "RBLB": "RBLBB", "WBL": "WBLB", "VSSA": "VSSA", "VDD": "VDD"}
+# the pull-up: 0.5 um long, its drain pad above the storage node's contact row
+LPU = 0.5
+YPG = (0.22, 0.22 + LPU)    # its gate, 0.07 from the VDD pad
+YQP = YPG[1] + 0.22         # its drain contact, 0.07 from the gate to the pad's edge
+X_VSS_TIE = 2.45            # the tie rows' VSS stub, between the WBL and VDD tracks
 
 
 def mx(x):
@@ -125,8 +130,8 @@ def draw_cell():
         contact(c, xc, YQ)
     xw = (XWP[0] + XWP[1]) / 2
     contact(c, xw, CH)
-    both(c, "Metal1", 1.45, -0.145, 2.09, 0.145)                             # VSS, shared below
-    via(c, "Via1", M2X["VSS"], 0.0)
+    both(c, "Metal1", 1.45, -0.145, 2.09, 0.145)                             # VSSA, shared below
+    via(c, "Via1", M2X["VSSA"], 0.0)
     both(c, "Metal1", xw - 0.13, CH - 0.175, xw + 0.13, CH + 0.175)          # WBL, shared above
     via(c, "Via1", M2X["WBL"], CH)
     # write wordline: gate on the narrow part, contact stack to Metal3 beside it
@@ -139,12 +144,14 @@ def draw_cell():
     both(c, "Metal2", XWW - 0.105, TRK["WWL"] - 0.15, XWW + 0.105, yw + 0.145)
     via(c, "Via2", XWW, TRK["WWL"])
 
-    # pull-up PMOS: VDD pad (lower edge) - gate - Q pad, in the NWell stripe
-    for yc in (0.0, YQ):
+    # pull-up PMOS: VDD pad (lower edge) - 0.5 um gate - drain pad above the Q row, in the NWell
+    # stripe; the gate widens the inverter's poly line locally
+    for yc in (0.0, YQP):
         both(c, "Activ", XP - 0.15, yc - 0.15, XP + 0.15, yc + 0.15)
         contact(c, XP, yc)
-    both(c, "Activ", XP - 0.075, 0.15, XP + 0.075, YQ - 0.15)
-    both(c, "pSD", XP - 0.375, -0.33, XP + 0.375, YQ + 0.33)
+    both(c, "Activ", XP - 0.075, 0.15, XP + 0.075, YQP - 0.15)
+    both(c, "GatPoly", XP - 0.255, YPG[0], XP + 0.255, YPG[1])
+    both(c, "pSD", XP - 0.375, -0.33, XP + 0.375, YQP + 0.33)
     box(c, "NWell", XS1[1] + 0.31, -0.5, mx(XS1[1] + 0.31), CH + 0.5)
     both(c, "Metal1", XP - 0.13, -0.175, XP + 0.13, 0.175)                   # VDD, shared below
     via(c, "Via1", M2X["VDD"], 0.0)
@@ -155,6 +162,7 @@ def draw_cell():
     xlp, xrp = XP + 0.45, mx(XP) - 0.40
     box(c, "GatPoly", XS1[0] - 0.18, GLO[0], xlp + 0.065, GLO[1])
     box(c, "GatPoly", xlp - 0.15, GLO[0], xlp + 0.15, YQ + 0.15)
+    box(c, "GatPoly", XP + 0.25, GLO[0], xlp, YPG[1])          # no notch to the pull-up's gate
     contact(c, xlp, YQ, both_halves=False)
     box(c, "GatPoly", xrp - 0.065, GLO[0], mx(XS1[0] - 0.18), GLO[1])
     yrp = 0.445
@@ -162,10 +170,11 @@ def draw_cell():
     contact(c, xrp, yrp, both_halves=False)
     # Q wire: read pair, pull-down and pull-up contacts, under the QB wire to the QB half's gate
     box(c, "Metal1", XS2 - 0.13, YQ - 0.08, XP + 0.13, YQ + 0.08)
-    box(c, "Metal1", XP - 0.08, 0.355, XP + 0.08, YQ + 0.08)
+    box(c, "Metal1", XP - 0.08, 0.355, XP + 0.08, YQP + 0.13)
     box(c, "Metal1", XP - 0.08, 0.355, xrp + 0.13, 0.535)
     # QB wire: its mirror, on to the Q half's gate contact
     box(c, "Metal1", xlp - 0.13, YQ - 0.08, mx(XS2 - 0.13), YQ + 0.08)
+    box(c, "Metal1", mx(XP) - 0.08, YQ - 0.08, mx(XP) + 0.08, YQP + 0.13)
 
     # Metal2 bitlines and supplies, Metal3 wordlines, edge to edge: rows join by abutment, and so do
     # the wordlines of 16 columns side by side
@@ -192,8 +201,8 @@ def draw_tie():
     both(c, "pSD", XS1[0] - 0.03, yt - 0.18, XS1[1] + 0.03, yt + 0.18)
     for xc in (1.58, 1.96):
         contact(c, xc, yt)
-    both(c, "Metal1", 1.45, yt - 0.145, 2.09, yt + 0.145)
-    via(c, "Via1", M2X["VSS"], yt)
+    both(c, "Metal1", 1.45, yt - 0.145, X_VSS_TIE + 0.105, yt + 0.145)
+    via(c, "Via1", X_VSS_TIE, yt)
     box(c, "NWell", XS1[1] + 0.31, 0.0, mx(XS1[1] + 0.31), TH)
     box(c, "Activ", 3.25, yt - 0.15, mx(3.25), yt + 0.15)
     for xc in (3.40, 3.80):
@@ -203,8 +212,10 @@ def draw_tie():
     for name, x in M2X.items():
         both(c, "Metal2", x - 0.1, 0.0, x + 0.1, TH)
     # Metal3 supply rails across the column, joining the next column's; VSS joins the halves' ties
+    # through their own Metal2 stubs, because the VSSA tracks pass through apart from the ties
+    both(c, "Metal2", X_VSS_TIE - 0.1, 0.09, X_VSS_TIE + 0.1, TH)
     box(c, "Metal3", 0.0, 0.15, CW, 0.45)
-    via(c, "Via2", M2X["VSS"], 0.30)
+    via(c, "Via2", X_VSS_TIE, 0.30)
     box(c, "Metal3", 0.0, 0.66, CW, 0.96)
     via(c, "Via2", M2X["VDD"], 0.81)
     box(c, "prBoundary", 0.0, 0.0, CW, TH)
@@ -345,17 +356,21 @@ class Sense:
         box(self.c, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
         box(self.c, "Metal1", x - 0.12, y - 0.19, x + 0.12, y + 0.19)
 
-    def rail(self, net, y):
-        """A Metal1 supply rail across the column, on a tap: N+ in the NWell for VDD, P+ for VSS."""
+    def rail(self, net, y, x1=0.0, x2=CW):
+        """A Metal1 supply rail from x1 to x2: on a tap for VDD (N+ in the NWell) and VSS (P+), bare
+        for the switched rails VDDV and VSSP, which must not touch the wells."""
         c = self.c
-        box(c, "Metal1", 0.0, y - 0.15, CW, y + 0.15)
-        box(c, "Activ", 0.15, y - 0.15, CW - 0.15, y + 0.15)
-        xk = 0.35
-        while xk + 0.16 <= CW - 0.22:
+        box(c, "Metal1", x1, y - 0.15, x2, y + 0.15)
+        if net not in ("VDD", "VSS"):
+            return
+        a1, a2 = max(x1, 0.15), min(x2, CW - 0.15)
+        box(c, "Activ", a1, y - 0.15, a2, y + 0.15)
+        xk = a1 + 0.2
+        while xk + 0.16 <= a2 - 0.07:
             box(c, "Cont", xk, y - 0.08, xk + 0.16, y + 0.08)
             xk += 0.5
         if net == "VSS":
-            box(c, "pSD", 0.0, y - 0.18, CW, y + 0.18)
+            box(c, "pSD", a1 - 0.15, y - 0.18, a2 + 0.15, y + 0.18)
 
     def strap(self, k, y1, y2):
         box(self.c, "Metal1", X(k) - 0.105, min(y1, y2), X(k) + 0.105, max(y1, y2))
@@ -512,12 +527,20 @@ def draw_sense():
     for k in (-5, -1, 1, 5):
         s.strap(k, cp[k][1], yvn)
 
-    def logic_rails(yg, wp, wn):
-        """A logic row's VDD and VSS rails (above its PMOS of width wp, below its NMOS of width wn)
-        and its NWell across the column, reaching 0.35 um past each side; returns the rails' y."""
+    def logic_rails(yg, wp, wn, split=None):
+        """A logic row's supply rails above its PMOS (width wp) and below its NMOS (width wn), and its
+        NWell across the column, reaching 0.35 um past each side; returns the rails' y. The NMOS
+        sources are on VSSP. With split, both rails part at that x: right of it the PMOS rail is
+        VDDV and the NMOS rail VSS on a tap (the RD driver's)."""
         yv, yvs = yg + 0.36 + wp + 0.49, yg - 0.36 - wn - 0.50
-        s.rail("VDD", yv)
-        s.rail("VSS", yvs)
+        if split is None:
+            s.rail("VDD", yv)
+            s.rail("VSSP", yvs)
+        else:
+            s.rail("VDD", yv, 0.0, split - 0.1)
+            s.rail("VDDV", yv, split + 0.1, CW)
+            s.rail("VSSP", yvs, 0.0, split - 0.1)
+            s.rail("VSS", yvs, split + 0.1, CW)
         box(c, "NWell", -0.35, yg, CW + 0.35, yv + 0.45)
         return yv, yvs
 
@@ -579,7 +602,7 @@ def draw_sense():
                   (-2, ["VSS", "SAC", "S", "SACD", "VSS"], [0.8, 0.3]),
                   (4, ["VSS", "QLB", "RD", "QLB", "VSS"], [0.8, 0.8])],
                  {-7: 0.3, -5: 0.3, -1: 0.13, 1: 0.13, 5: 0.13, 7: 0.13})
-    yv3, yvs3 = logic_rails(yg3, 1.2, 0.8)
+    yv3, yvs3 = logic_rails(yg3, 1.2, 0.8, split=X(3))
     for k in (-6, -2, 4, 8):
         s.strap(k, L3[("p", k)][2], yv3)
     for k in (-6, -2, 2, 4, 8):
@@ -606,25 +629,41 @@ def draw_sense():
     s.m2h("S", yn, 0, 2)
     s.v1(X(2), mid(L3, "p", 2))
     s.m2("S", 2, yn, t5["S"])
-    # RD
-    ybot = yvs3 - 0.5
+    # --- RD keeper ------------------------------------------------------------------------------
+    # XRK (0.15) under the VSS tap: RD on lane 6, SLEEP's gate on lane 7, VSS on lane 8 up to the tap
+    ykt = yvs3 - 0.6
+    ck, gk = s.chain("n", 6, ykt, ["RD", "SLEEP", "VSS"], [0.15], align="top", pads="below")
+    s.strap(8, ck[8][2], yvs3)
+    ybot = gk[7][1] - 0.8
     s.v1(X(6), mid(L3, "n", 6))
+    s.v1(X(6), (ck[6][1] + ck[6][2]) / 2)
     s.m2("RD", 6, mid(L3, "n", 6), ybot + 0.145)
+    s.v1(X(7), gk[7][1])
+    s.m2("SLEEP", 7, gk[7][1], ybot + 0.145)
     # --- supplies ---------------------------------------------------------------------------------
-    # Metal4 straps, VDD on lane 0 and VSS on lanes -6 and 6, to every rail (VSS's from lane -6) and
-    # to the tie row's Metal3 rails above (at y 0.19 and 0.70 in this cell's frame)
-    box(c, "Metal4", X(0) - 0.15, ybot, X(0) + 0.15, TH)
-    for k in (-6, 6):                  # VSS twice, mirror images, so SO and SOB see the same
-        box(c, "Metal4", X(k) - 0.15, ybot, X(k) + 0.15, TH)
-        s.v3(X(k), TH - 0.30)
+    # Metal4 straps: VDD on lane 0, VSS on lanes -4 and 4, VSSP on lanes -6 and 6 (both pairs mirror
+    # images, so that SO and SOB see the same), VDDV on lane 8 to the RD driver's rail alone. VDD and
+    # VSS go on up through the foot to the tie row (layout of the foot).
+    box(c, "Metal4", X(0) - 0.15, ybot, X(0) + 0.15, 0.0)
+    for k in (-4, 4):
+        box(c, "Metal4", X(k) - 0.15, ybot, X(k) + 0.15, 0.0)
         s.v3(X(k), t[1])
-    s.v3(X(0), TH - 0.81)
-    for name, k, ys in (("VDD", 0, (yr_top, yvn, yv2, yv3)), ("VSS", -6, (yvp, yvs2, yvs3)), ("VSS", 6, (yvp,))):
+    for k in (-6, 6):
+        box(c, "Metal4", X(k) - 0.15, ybot, X(k) + 0.15, yvp + 0.3)
+    box(c, "Metal4", X(8) - 0.15, ybot, X(8) + 0.15, yv3 + 0.3)
+    for name, k, ys in (("VDD", 0, (yr_top, yvn, yv2, yv3)), ("VSSP", -6, (yvp, yvs2, yvs3)),
+                        ("VSSP", 6, (yvp, yvs2)), ("VSS", 4, (yvs3,))):
         for yy in ys:
             s.v1(X(k), yy)
             s.m2(name, k, yy, yy)
             s.v2(X(k), yy)
             s.v3(X(k), yy)
+    # VDDV: its Metal3 pad kept inside the column, clear of the next column's
+    s.v1(X(8), yv3)
+    s.m2("VDDV", 8, yv3, yv3)
+    s.v2(X(8), yv3)
+    box(c, "Via3", X(8) - VIA / 2, yv3 - VIA / 2, X(8) + VIA / 2, yv3 + VIA / 2)
+    box(c, "Metal3", X(8) - 0.5, yv3 - 0.1, CW - 0.1, yv3 + 0.1)
     # the bitlines come down from the column's tracks (x 0.75 and 6.45) to lanes -8 and 8
     for sg in (-1, 1):
         xa = XC + sg * (XC - M2X["RBLA"])
@@ -633,10 +672,108 @@ def draw_sense():
     box(c, "prBoundary", 0.0, ybot, CW, 0.0)
     PORTS = {"RBL": (X(-8), -0.6, "Metal2"), "RBLB": (X(8), -0.6, "Metal2"),
              "SAC": (0.3, ygn, "Metal3"), "VBP": (0.3, t[0], "Metal3"),
-             "RD": (X(6), ybot + 0.1, "Metal2"), "VDD": (X(0), ybot + 0.3, "Metal4"),
-             "VSS": (X(-6), ybot + 0.3, "Metal4")}
+             "RD": (X(6), ybot + 0.1, "Metal2"), "SLEEP": (X(7), ybot + 0.1, "Metal2"),
+             "VDD": (X(0), ybot + 0.3, "Metal4"), "VSS": (X(-4), ybot + 0.3, "Metal4"),
+             "VSSP": (X(-6), ybot + 0.3, "Metal4"), "VDDV": (X(8), ybot + 0.3, "Metal4")}
     YSO = (ya + yb) / 2                # where the SO and SOB straps are labelled
     return c, s, locals()
+
+
+# --- footer and VSSA clamp ------------------------------------------------------------------------
+# Between the lower tie row and the sense path, so that the VSSA tracks come straight down into it.
+# Thick-oxide NMOS: the footer as 16 horizontal fingers of 6 um under one poly comb (gate WAKE),
+# source and drain rows alternating (VSS on Metal2 at x 2.45 and 4.75, VSSA on the VSSA tracks),
+# and below it the clamp, two 5.7 um long devices in series on two strips, gates on VSSA. The
+# bitlines pass through on their tracks, and the VDD and VSS straps on Metal4 reach the tie row.
+NF, WF, LF = 16, 6.0, 0.45      # footer fingers, their width and length (rf_foot.sp)
+LCL = 5.7                       # each of the clamp's two devices
+XF = (0.75, 0.75 + WF)          # footer diffusion
+X_VSS_FOOT = (X_VSS_TIE, CW - X_VSS_TIE)
+
+
+def draw_foot():
+    c = ly.create_cell("rf_foot")
+    ya = -0.75                                   # 0.62 clear of the tie row's NWell above
+    pitch = 0.38 + LF
+    rows = [ya - 0.19 - i * pitch for i in range(NF + 1)]
+    yb = ya - 0.38 - NF * pitch
+    box(c, "Activ", XF[0], yb, XF[1], ya)
+    # gates, joined by a poly spine on the left with a contact at each finger
+    for i in range(NF):
+        g1 = ya - 0.38 - i * pitch
+        box(c, "GatPoly", 0.27, g1 - LF, XF[1] + 0.18, g1)
+        box(c, "Cont", 0.34, g1 - LF / 2 - 0.08, 0.50, g1 - LF / 2 + 0.08)
+    box(c, "GatPoly", 0.27, yb + 0.38, 0.57, ya - 0.38)
+    box(c, "Metal1", 0.32, yb + 0.38, 0.52, -0.205)
+    # source and drain rows: even rows VSS, odd rows VSSA
+    for i, yc in enumerate(rows):
+        box(c, "Metal1", XF[0] + 0.08, yc - 0.145, XF[1] - 0.08, yc + 0.145)
+        xk = XF[0] + 0.17
+        while xk + 0.16 <= XF[1] - 0.1:
+            box(c, "Cont", xk, yc - 0.08, xk + 0.16, yc + 0.08)
+            xk += 0.34
+        for x in (X_VSS_FOOT if i % 2 == 0 else (M2X["VSSA"], mx(M2X["VSSA"]))):
+            box(c, "Via1", x - VIA / 2, yc - VIA / 2, x + VIA / 2, yc + VIA / 2)
+    # WAKE: the spine's Metal1 to the port's Metal3 track across the column
+    yw = -0.35
+    box(c, "Metal1", 0.32, yw - 0.145, XC + 0.105, yw + 0.145)
+    box(c, "Via1", XC - VIA / 2, yw - VIA / 2, XC + VIA / 2, yw + VIA / 2)
+    box(c, "Metal2", XC - 0.4, yw - 0.1, XC + 0.4, yw + 0.1)
+    box(c, "Via2", XC - VIA / 2, yw - VIA / 2, XC + VIA / 2, yw + VIA / 2)
+    box(c, "Metal3", 0.0, yw - 0.1, CW, yw + 0.1)
+
+    # clamp: VSSA pad - gate - MID pad on the upper strip, MID pad - gate - VSS pad on the lower
+    c1, c2 = yb - 1.3, yb - 2.3
+    xp = (0.37, 0.75, 0.75 + LCL, 1.13 + LCL)
+    for yc in (c1, c2):
+        box(c, "Activ", xp[0], yc - 0.15, xp[3], yc + 0.15)
+        box(c, "GatPoly", xp[1], yc - 0.33, xp[2], yc + 0.33)
+        for x in ((xp[0] + xp[1]) / 2, (xp[2] + xp[3]) / 2):
+            box(c, "Cont", x - 0.08, yc - 0.08, x + 0.08, yc + 0.08)
+    xl, xr = (xp[0] + xp[1]) / 2, (xp[2] + xp[3]) / 2
+    box(c, "GatPoly", XC - 0.15, c2 + 0.33, XC + 0.15, c1 - 0.33)            # the gates joined
+    ytab = c1 + 0.53
+    box(c, "GatPoly", XC - 0.15, c1 + 0.33, XC + 0.15, ytab + 0.15)          # VSSA contact
+    box(c, "Cont", XC - 0.08, ytab - 0.08, XC + 0.08, ytab + 0.08)
+    box(c, "Metal1", xl - 0.1, ytab - 0.145, XC + 0.13, ytab + 0.145)
+    box(c, "Metal1", xl - 0.1, c1 - 0.13, xl + 0.1, ytab)
+    box(c, "Via1", M2X["VSSA"] - VIA / 2, ytab - VIA / 2, M2X["VSSA"] + VIA / 2, ytab + VIA / 2)
+    box(c, "Metal1", xr - 0.1, c2 - 0.13, xr + 0.1, c1 + 0.13)                 # MID
+    box(c, "TGO", 0.10, c2 - 0.5, CW - 0.10, ya + 0.34)
+
+    # substrate tie at the foot, 0.24 clear of the sense path's NWell below
+    yr = c2 - 1.0
+    box(c, "Metal1", 0.0, yr - 0.15, CW, yr + 0.15)
+    box(c, "Activ", 0.15, yr - 0.15, CW - 0.15, yr + 0.15)
+    xk = 0.35
+    while xk + 0.16 <= CW - 0.22:
+        box(c, "Cont", xk, yr - 0.08, xk + 0.16, yr + 0.08)
+        xk += 0.5
+    box(c, "pSD", 0.0, yr - 0.18, CW, yr + 0.18)
+    box(c, "Metal1", xl - 0.1, yr, xl + 0.1, c2 + 0.13)                       # clamp's VSS
+    ybot = yr - 0.45
+
+    # Metal2: bitlines through, VSSA tracks down to the last drain row (the left one on to the clamp)
+    # and VSS from the tie row down to the substrate tie
+    for x in (M2X["RBLA"], mx(M2X["RBLA"])):
+        box(c, "Metal2", x - 0.1, ybot, x + 0.1, 0.0)
+    box(c, "Metal2", M2X["VSSA"] - 0.1, ytab - 0.145, M2X["VSSA"] + 0.1, 0.0)
+    box(c, "Metal2", mx(M2X["VSSA"]) - 0.1, rows[-2] - 0.145, mx(M2X["VSSA"]) + 0.1, 0.0)
+    for x in X_VSS_FOOT:
+        box(c, "Metal2", x - 0.1, yr - 0.145, x + 0.1, 0.0)
+        box(c, "Via1", x - VIA / 2, yr - VIA / 2, x + VIA / 2, yr + VIA / 2)
+        box(c, "Via2", x - VIA / 2, yr - VIA / 2, x + VIA / 2, yr + VIA / 2)
+    # Metal4 straps on to the tie row's rails (VDD at y 0.19, VSS at 0.70 in this frame), VSS also
+    # to its Metal2 lines at the substrate tie
+    box(c, "Metal4", X(0) - 0.15, ybot, X(0) + 0.15, TH)
+    box(c, "Via3", X(0) - VIA / 2, 0.19 - VIA / 2, X(0) + VIA / 2, 0.19 + VIA / 2)
+    for k, x in ((-4, X_VSS_FOOT[0]), (4, X_VSS_FOOT[1])):
+        box(c, "Metal4", X(k) - 0.15, ybot, X(k) + 0.15, TH)
+        box(c, "Via3", X(k) - VIA / 2, 0.70 - VIA / 2, X(k) + VIA / 2, 0.70 + VIA / 2)
+        box(c, "Via3", X(k) - VIA / 2, yr - VIA / 2, X(k) + VIA / 2, yr + VIA / 2)
+        box(c, "Metal3", min(x, X(k)) - 0.2, yr - 0.1, max(x, X(k)) + 0.2, yr + 0.1)
+    box(c, "prBoundary", 0.0, ybot, CW, 0.0)
+    return c, ybot, yw
 
 
 # --- column ---------------------------------------------------------------------------------------
@@ -653,12 +790,15 @@ def row_y(r, name):
 cell = draw_cell()
 tie = draw_tie()
 sense, _, SV = draw_sense()
+foot, yfoot, ywake = draw_foot()
 
-# rf_colcore of circuits/rf_colcore.sp, port A's sense path at the foot next to row 0
+# rf_colcore of circuits/rf_colcore.sp: under row 0 the tie row, the footer and clamp, and port A's
+# sense path
 top = ly.create_cell("rf_colcore")
-ys = -TH                                   # the sense path's top edge
-place(top, sense, 0.0, ys)
 place(top, tie, 0.0, 0.0, mirror=True)     # ties below row 0
+place(top, foot, 0.0, -TH)
+ys = -TH + yfoot                           # the sense path's top edge
+place(top, sense, 0.0, ys)
 # rows 0 to 15 upwards, odd rows mirrored about their lower edge: each row shares its lower contacts
 # (RBLA, VSS, VDD) with one neighbour and its upper ones (RBLB, WBL) with the other
 for r in range(16):
@@ -678,11 +818,14 @@ P = SV["PORTS"]
 label(top, "Metal3", "SACA", P["SAC"][0], ys + P["SAC"][1])
 label(top, "Metal3", "VBP", P["VBP"][0], ys + P["VBP"][1])
 label(top, "Metal2", "RDA", P["RD"][0], ys + P["RD"][1])
-label(top, "Metal4", "VDD", P["VDD"][0], ys + P["VDD"][1])
-label(top, "Metal4", "VSS", P["VSS"][0], ys + P["VSS"][1])
+label(top, "Metal2", "SLEEP", P["SLEEP"][0], ys + P["SLEEP"][1])
+label(top, "Metal3", "WAKE", 0.3, -TH + ywake)
+for name in ("VDD", "VSS", "VSSP", "VDDV"):
+    label(top, "Metal4", name, P[name][0], ys + P[name][1])
 # inner nets that the benches probe: port A's bitlines and the sense amplifier's outputs
 label(top, "Metal2", "RBLA", M2X["RBLA"], 8 * CH)
 label(top, "Metal2", "RBLAB", mx(M2X["RBLA"]), 8 * CH)
+label(top, "Metal2", "VSSA", M2X["VSSA"], -TH - 0.5)
 label(top, "Metal1", "XSA/SO", X(-1), ys + SV["YSO"])
 label(top, "Metal1", "XSA/SOB", X(1), ys + SV["YSO"])
 
