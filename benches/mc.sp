@@ -35,8 +35,12 @@ XSINK ibs vdd 0 ibias_sink
 XCVBP vbp 0 cparasitic c={cvbp}
 
 * --- cell and bitlines ----------------------------------------------------------------------------
-* rf_cell: WWL WBL WBLB RWLA RBLA RBLAB RWLB RBLB RBLBB VDD VSS
-XCELL wwl wbl wblb rwla rbla rblab rwlb rblb rblbb vdd 0 rf_cell
+* Awake: the column's footer holds VSSA (WAKE high); the sense paths' SLEEP low, VDDV and VSSP at
+* VDD and VSS
+* rf_cell: WWL WBL WBLB RWLA RBLA RBLAB RWLB RBLB RBLBB VDD VSSA VSS
+XCELL wwl wbl wblb rwla rbla rblab rwlb rblb rblbb vdd vssa 0 rf_cell
+* rf_foot: VSSA WAKE VSS
+XFOOT vssa vdd 0 rf_foot
 * 15 neighbours' off read pass devices on each read bitline, storage node at 0 (leaking). They
 * are off, so their mismatch does not matter, and one instance of m = 15 stands for them.
 XNA1 rbla  0 0 0 sg13_lv_nmos w=0.15u l=0.13u ad=0.042p as=0.042p pd=0.86u ps=0.86u m=15
@@ -55,9 +59,9 @@ XCW1 wbl  0 cparasitic c=8f
 XCW2 wblb 0 cparasitic c=8f
 
 * --- sense paths ----------------------------------------------------------------------------------
-* rf_sense: RBL RBLB SAC VBP RD VDD VSS
-XSA rbla rblab saca vbp rda vdd 0 rf_sense
-XSB rblb rblbb sacb vbp rdb vdd 0 rf_sense
+* rf_sense: RBL RBLB SAC VBP RD SLEEP VDD VDDV VSSP VSS
+XSA rbla rblab saca vbp rda 0 vdd vdd 0 0 rf_sense
+XSB rblb rblbb sacb vbp rdb 0 vdd vdd 0 0 rf_sense
 * RD loads: a flip-flop's D pin, 10 fF of wire and 20 fF of route to the macro's edge
 XCRA rda 0 cparasitic c=30f
 XCRB rdb 0 cparasitic c=30f

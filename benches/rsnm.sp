@@ -10,9 +10,10 @@
 * 0 and the write bitlines high, as the write driver holds them outside a write.
 VDD vdd 0 {vdd}
 VU u 0 0
-* rf_half: IN OUT WWL WBL RWLA RBLA RWLB RBLB VDD VSS
-X0 u o1 0 vdd vdd vdd vdd vdd vdd 0 rf_half
-X1 u o2 0 vdd vdd vdd vdd vdd vdd 0 rf_half
+* VSSA at VSS, as the footer holds it while awake
+* rf_half: IN OUT WWL WBL RWLA RBLA RWLB RBLB VDD VSSA VSS
+X0 u o1 0 vdd vdd vdd vdd vdd vdd 0 0 rf_half
+X1 u o2 0 vdd vdd vdd vdd vdd vdd 0 0 rf_half
 .save v(u) v(o1) v(o2)
 .csparam vsup={vdd}
 
