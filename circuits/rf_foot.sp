@@ -16,9 +16,10 @@
 XMF  VSSA WAKE VSS  VSS sg13_hv_nmos w=96u l=0.45u ad=18.2p as=20.5p pd=102u ps=115u
 
 * --- clamp ----------------------------------------------------------------------------------------
-* Diode-connected thick-oxide NMOS, two 5.7 um devices in series on W = 0.3 um. Its subthreshold
-* current falls with temperature about as fast as the cells' leakage, unlike a gate-grounded device:
-* VSSA settles at 0.51 V at ff_hot (cells 575 pA a bit) and 0.46 to 0.48 V at the cold corners
-XMC1 VSSA VSSA MID  VSS sg13_hv_nmos w=0.3u l=5.7u ad=0.114p as=0.114p pd=1.36u ps=1.36u
-XMC2 MID  VSSA VSS  VSS sg13_hv_nmos w=0.3u l=5.7u ad=0.114p as=0.114p pd=1.36u ps=1.36u
+* Diode-connected thick-oxide NMOS, three 5.7 um devices in series on W = 0.3 um. Its subthreshold
+* current falls with temperature about as fast as the cells' leakage, unlike a gate-grounded device,
+* so VSSA stays within its window from ff_hot to the cold corners
+XMC1 VSSA VSSA MID1 VSS sg13_hv_nmos w=0.3u l=5.7u ad=0.114p as=0.114p pd=1.36u ps=1.36u
+XMC2 MID1 VSSA MID2 VSS sg13_hv_nmos w=0.3u l=5.7u ad=0.114p as=0.114p pd=1.36u ps=1.36u
+XMC3 MID2 VSSA VSS  VSS sg13_hv_nmos w=0.3u l=5.7u ad=0.114p as=0.114p pd=1.36u ps=1.36u
 .ends rf_foot

@@ -144,14 +144,13 @@ def draw_cell():
     both(c, "Metal2", XWW - 0.105, TRK["WWL"] - 0.15, XWW + 0.105, yw + 0.145)
     via(c, "Via2", XWW, TRK["WWL"])
 
-    # pull-up PMOS: VDD pad (lower edge) - 0.5 um gate - drain pad above the Q row, in the NWell
+    # pull-up PMOS (0.3 x 0.5): VDD pad (lower edge) - gate - drain pad above the Q row, in the NWell
     # stripe; the gate widens the inverter's poly line locally
+    both(c, "Activ", XP - 0.15, -0.15, XP + 0.15, YQP + 0.15)
     for yc in (0.0, YQP):
-        both(c, "Activ", XP - 0.15, yc - 0.15, XP + 0.15, yc + 0.15)
         contact(c, XP, yc)
-    both(c, "Activ", XP - 0.075, 0.15, XP + 0.075, YQP - 0.15)
-    both(c, "GatPoly", XP - 0.255, YPG[0], XP + 0.255, YPG[1])
-    both(c, "pSD", XP - 0.375, -0.33, XP + 0.375, YQP + 0.33)
+    both(c, "GatPoly", XP - 0.33, YPG[0], XP + 0.33, YPG[1])
+    both(c, "pSD", XP - 0.45, -0.18, XP + 0.45, YQP + 0.33)
     box(c, "NWell", XS1[1] + 0.31, -0.5, mx(XS1[1] + 0.31), CH + 0.5)
     both(c, "Metal1", XP - 0.13, -0.175, XP + 0.13, 0.175)                   # VDD, shared below
     via(c, "Via1", M2X["VDD"], 0.0)
@@ -162,7 +161,6 @@ def draw_cell():
     xlp, xrp = XP + 0.45, mx(XP) - 0.40
     box(c, "GatPoly", XS1[0] - 0.18, GLO[0], xlp + 0.065, GLO[1])
     box(c, "GatPoly", xlp - 0.15, GLO[0], xlp + 0.15, YQ + 0.15)
-    box(c, "GatPoly", XP + 0.25, GLO[0], xlp, YPG[1])          # no notch to the pull-up's gate
     contact(c, xlp, YQ, both_halves=False)
     box(c, "GatPoly", xrp - 0.065, GLO[0], mx(XS1[0] - 0.18), GLO[1])
     yrp = 0.445
@@ -214,6 +212,8 @@ def draw_tie():
     # Metal3 supply rails across the column, joining the next column's; VSS joins the halves' ties
     # through their own Metal2 stubs, because the VSSA tracks pass through apart from the ties
     both(c, "Metal2", X_VSS_TIE - 0.1, 0.09, X_VSS_TIE + 0.1, TH)
+    # the rows' pull-up pSD, on to 0.18 past their VDD pads (pSD.c) at the column's ends
+    both(c, "pSD", XP - 0.33, 0.0, XP + 0.33, 0.33)
     box(c, "Metal3", 0.0, 0.15, CW, 0.45)
     via(c, "Via2", X_VSS_TIE, 0.30)
     box(c, "Metal3", 0.0, 0.66, CW, 0.96)
@@ -683,8 +683,9 @@ def draw_sense():
 # Between the lower tie row and the sense path, so that the VSSA tracks come straight down into it.
 # Thick-oxide NMOS: the footer as 16 horizontal fingers of 6 um under one poly comb (gate WAKE),
 # source and drain rows alternating (VSS on Metal2 at x 2.45 and 4.75, VSSA on the VSSA tracks),
-# and below it the clamp, two 5.7 um long devices in series on two strips, gates on VSSA. The
+# and below it the clamp. The
 # bitlines pass through on their tracks, and the VDD and VSS straps on Metal4 reach the tie row.
+# The clamp is three 5.7 um devices in series on three strips, gates on VSSA.
 NF, WF, LF = 16, 6.0, 0.45      # footer fingers, their width and length (rf_foot.sp)
 LCL = 5.7                       # each of the clamp's two devices
 XF = (0.75, 0.75 + WF)          # footer diffusion
@@ -722,27 +723,29 @@ def draw_foot():
     box(c, "Via2", XC - VIA / 2, yw - VIA / 2, XC + VIA / 2, yw + VIA / 2)
     box(c, "Metal3", 0.0, yw - 0.1, CW, yw + 0.1)
 
-    # clamp: VSSA pad - gate - MID pad on the upper strip, MID pad - gate - VSS pad on the lower
-    c1, c2 = yb - 1.3, yb - 2.3
+    # clamp: VSSA - MID1 on the upper strip (left to right), MID1 - MID2 back on the middle one,
+    # MID2 - VSS on the lower
+    c1, c2, c3 = yb - 1.3, yb - 2.3, yb - 3.3
     xp = (0.37, 0.75, 0.75 + LCL, 1.13 + LCL)
-    for yc in (c1, c2):
+    for yc in (c1, c2, c3):
         box(c, "Activ", xp[0], yc - 0.15, xp[3], yc + 0.15)
         box(c, "GatPoly", xp[1], yc - 0.33, xp[2], yc + 0.33)
         for x in ((xp[0] + xp[1]) / 2, (xp[2] + xp[3]) / 2):
             box(c, "Cont", x - 0.08, yc - 0.08, x + 0.08, yc + 0.08)
     xl, xr = (xp[0] + xp[1]) / 2, (xp[2] + xp[3]) / 2
-    box(c, "GatPoly", XC - 0.15, c2 + 0.33, XC + 0.15, c1 - 0.33)            # the gates joined
+    box(c, "GatPoly", XC - 0.15, c3 + 0.33, XC + 0.15, c1 - 0.33)            # the gates joined
     ytab = c1 + 0.53
     box(c, "GatPoly", XC - 0.15, c1 + 0.33, XC + 0.15, ytab + 0.15)          # VSSA contact
     box(c, "Cont", XC - 0.08, ytab - 0.08, XC + 0.08, ytab + 0.08)
     box(c, "Metal1", xl - 0.1, ytab - 0.145, XC + 0.13, ytab + 0.145)
     box(c, "Metal1", xl - 0.1, c1 - 0.13, xl + 0.1, ytab)
     box(c, "Via1", M2X["VSSA"] - VIA / 2, ytab - VIA / 2, M2X["VSSA"] + VIA / 2, ytab + VIA / 2)
-    box(c, "Metal1", xr - 0.1, c2 - 0.13, xr + 0.1, c1 + 0.13)                 # MID
-    box(c, "TGO", 0.10, c2 - 0.5, CW - 0.10, ya + 0.34)
+    box(c, "Metal1", xr - 0.1, c2 - 0.13, xr + 0.1, c1 + 0.13)                 # MID1
+    box(c, "Metal1", xl - 0.1, c3 - 0.13, xl + 0.1, c2 + 0.13)                 # MID2
+    box(c, "TGO", 0.10, c3 - 0.5, CW - 0.10, ya + 0.34)
 
     # substrate tie at the foot, 0.24 clear of the sense path's NWell below
-    yr = c2 - 1.0
+    yr = c3 - 1.0
     box(c, "Metal1", 0.0, yr - 0.15, CW, yr + 0.15)
     box(c, "Activ", 0.15, yr - 0.15, CW - 0.15, yr + 0.15)
     xk = 0.35
@@ -750,7 +753,7 @@ def draw_foot():
         box(c, "Cont", xk, yr - 0.08, xk + 0.16, yr + 0.08)
         xk += 0.5
     box(c, "pSD", 0.0, yr - 0.18, CW, yr + 0.18)
-    box(c, "Metal1", xl - 0.1, yr, xl + 0.1, c2 + 0.13)                       # clamp's VSS
+    box(c, "Metal1", xr - 0.1, yr, xr + 0.1, c3 + 0.13)                       # clamp's VSS
     ybot = yr - 0.45
 
     # Metal2: bitlines through, VSSA tracks down to the last drain row (the left one on to the clamp)
