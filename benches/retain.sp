@@ -7,10 +7,10 @@
 * --- timing and standby level ---------------------------------------------------------------------
 * vdd comes from the corner. Each value is written through the write driver with VSSA at VSS, then
 * VSSA is raised to vssa_sb for thold and lowered again (wake), and the cell is checked.
-* vssa_sb is the highest VSSA that tests/cases/cellleak.sp found at the cold corners (0.484 V at
-* sf_cold, 0.459 V at ss_cold), rounded up. The bench holds VSSA as a rail condition, because the
+* vssa_sb is the highest VSSA that tests/cases/cellleak.sp found at the cold corners (0.506 V at
+* sf_cold, 0.480 V at ss_cold), rounded up. The bench holds VSSA as a rail condition, because the
 * cells' few pA take milliseconds to charge it through rf_foot at -20 C.
-.param vssa_sb=0.50 thold=1u tramp=10n te=50p
+.param vssa_sb=0.52 thold=1u tramp=10n te=50p
 .param tw1=1n tw2='tw1 + thold + 50n'
 .param ts1='tw1 + 9n' ts2='tw2 + 9n'
 
@@ -79,19 +79,19 @@ foreach k 1 2
   end
   let sg = 2 * val - 1
   let m = (time gt tw + 5e-9) and (time lt ts)
-  let npw = sum(m)
+  let npw = mean(m) * length(m)
   let wr = 0
   if npw gt 0
     let wr = mean(sg * d * m) * length(m) / npw
   end
   let m = (time gt ts + trp) and (time lt ts + trp + thp)
-  let nph = sum(m)
+  let nph = mean(m) * length(m)
   let held = vsup
   if nph gt 0
     let held = vecmin(sg * d * m + 10 * (1 - m))
   end
   let m = (time gt ts + 2 * trp + thp + 5e-9) and (time lt ts + 2 * trp + thp + 10e-9)
-  let npk = sum(m)
+  let npk = mean(m) * length(m)
   let woke = 0
   if npk gt 0
     let woke = mean(sg * d * m) * length(m) / npk
@@ -112,7 +112,7 @@ end
 * hold_mv: the smallest |Q - QB| while held, signed, so that a flipped cell prints below zero
 let hold_mv = dmin * 1000
 let m = (time gt ts1p + trp) and (time lt ts1p + trp + thp)
-let vssa_hold_v = mean(v(vssa) * m) * length(m) / sum(m)
+let vssa_hold_v = mean(v(vssa) * m) / mean(m)
 echo "vssa_hold_v = $&vssa_hold_v"
 echo "hold_mv = $&hold_mv"
 echo "errors = $&errors"
