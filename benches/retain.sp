@@ -105,7 +105,8 @@ foreach k 1 2
     let dmin = held
   end
   let hmv = held * 1000
-  echo "value $&val: written $&wr V, least |Q - QB| held $&hmv mV, after wake $&woke V, wrong $&wrong"
+  echo "value $&val: written $&wr V, least |Q - QB| held $&hmv mV, after wake $&woke V"
+  echo "value $&val: wrong $&wrong"
 end
 
 * --- figures --------------------------------------------------------------------------------------

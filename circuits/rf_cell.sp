@@ -5,8 +5,8 @@
 
 * --- half cell ------------------------------------------------------------------------------------
 .subckt rf_half IN OUT WWL WBL RWLA RBLA RWLB RBLB VDD VSSA VSS
-* pull-up: 0.5 um long for its off current in standby, and 0.3 um wide for the read SNM with
-* both ports on (0.15 um gave 100 mV at ff_hot); one write pass device still overpowers it at sf_cold
+* pull-up: 0.5 um long for its off current in standby, and 0.3 um wide for the read SNM with both
+* ports on (0.15 um gave 100 mV at ff_hot); one write pass device still overpowers it at sf_cold
 XMP  OUT IN   VDD  VDD sg13_lv_pmos w=0.3u  l=0.5u  ad=0.09p  as=0.09p  pd=1.2u  ps=1.2u
 * pull-down: 5x each read pass device, as both read ports pull on it at once (2.5x the pair).
 * Source on the array's raised rail VSSA, bulk on VSS, so that standby also back-biases it

@@ -29,7 +29,7 @@ XR13 WWL13 WBL WBLB RWLA13 RBLA RBLAB RWLB13 RBLB RBLBB VDD VSSA VSS rf_cell
 XR14 WWL14 WBL WBLB RWLA14 RBLA RBLAB RWLB14 RBLB RBLBB VDD VSSA VSS rf_cell
 XR15 WWL15 WBL WBLB RWLA15 RBLA RBLAB RWLB15 RBLB RBLBB VDD VSSA VSS rf_cell
 
-* --- footer and VSSA clamp -----------------------------------------------------------------------
+* --- footer and VSSA clamp ------------------------------------------------------------------------
 XFT VSSA WAKE VSS rf_foot
 
 * --- port A's sense path --------------------------------------------------------------------------

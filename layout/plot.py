@@ -34,7 +34,8 @@ def enlarged(name, box, mag, at):
 
 # enlarged parts on the right
 enlarged("cells", (-0.4, -1.0, 7.6, 3.2), 3.5, (11.0, 11.0))       # tie row, rows 0 and 1
-enlarged("sense", (-0.4, -13.6, 7.6, -1.0), 2.0, (14.0, 0.0))      # clamps to the set/reset NANDs
+enlarged("foot", (-0.4, -20.5, 7.6, -14.5), 2.5, (13.0, 39.25))    # last footer fingers, clamp
+enlarged("sense", (-0.4, -46.5, 7.6, -20.2), 1.2, (14.48, 8.8))    # sense path
 
 # the kit's layer colours, no text
 view = pya.LayoutView()
@@ -46,6 +47,6 @@ view.cellview(index).layout().assign(ly)
 view.load_layer_props(LYP)
 view.select_cell(view.cellview(index).layout().cell("sheet").cell_index(), index)
 view.max_hier()
-view.zoom_box(pya.DBox(-1.0, -30.5, 42.0, 27.5))
-view.save_image(PNG, 600, 810)
+view.zoom_box(pya.DBox(-1.0, -48.0, 40.0, 27.0))
+view.save_image(PNG, 560, 1024)
 print(f"wrote {PNG}")

@@ -630,7 +630,8 @@ def draw_sense():
     s.v1(X(2), mid(L3, "p", 2))
     s.m2("S", 2, yn, t5["S"])
     # --- RD keeper ------------------------------------------------------------------------------
-    # XRK (0.15) under the VSS tap: RD on lane 6, SLEEP's gate on lane 7, VSS on lane 8 up to the tap
+    # XRK (0.15) under the VSS tap: RD on lane 6, SLEEP's gate on lane 7, VSS on lane 8 up to the
+    # tap
     ykt = yvs3 - 0.6
     ck, gk = s.chain("n", 6, ykt, ["RD", "SLEEP", "VSS"], [0.15], align="top", pads="below")
     s.strap(8, ck[8][2], yvs3)
@@ -641,9 +642,9 @@ def draw_sense():
     s.v1(X(7), gk[7][1])
     s.m2("SLEEP", 7, gk[7][1], ybot + 0.145)
     # --- supplies ---------------------------------------------------------------------------------
-    # Metal4 straps: VDD on lane 0, VSS on lanes -4 and 4, VSSP on lanes -6 and 6 (both pairs mirror
-    # images, so that SO and SOB see the same), VDDV on lane 8 to the RD driver's rail alone. VDD and
-    # VSS go on up through the foot to the tie row (layout of the foot).
+    # Metal4 straps: VDD on lane 0, VSS on lanes -4 and 4, VSSP on lanes -6 and 6 (both pairs
+    # mirror images, so that SO and SOB see the same), VDDV on lane 8 to the RD driver's rail
+    # alone. VDD and VSS go on up through the foot to the tie row.
     box(c, "Metal4", X(0) - 0.15, ybot, X(0) + 0.15, 0.0)
     for k in (-4, 4):
         box(c, "Metal4", X(k) - 0.15, ybot, X(k) + 0.15, 0.0)
@@ -756,7 +757,8 @@ def draw_foot():
     box(c, "Metal1", xr - 0.1, yr, xr + 0.1, c3 + 0.13)                       # clamp's VSS
     ybot = yr - 0.45
 
-    # Metal2: bitlines through, VSSA tracks down to the last drain row (the left one on to the clamp)
+    # Metal2: bitlines through, VSSA tracks down to the last drain row (the left one on to the
+    # clamp)
     # and VSS from the tie row down to the substrate tie
     for x in (M2X["RBLA"], mx(M2X["RBLA"])):
         box(c, "Metal2", x - 0.1, ybot, x + 0.1, 0.0)

@@ -27,7 +27,8 @@ VREF vref 0 PWL(0 0 0.3n {vdd})
 
 * --- column ---------------------------------------------------------------------------------------
 * Awake: SLEEP low, WAKE high, the switched rails VDDV and VSSP at VDD and VSS
-* rf_colcore: WWL0..15 RWLA0..15 RWLB0..15 WBL WBLB RBLB RBLBB SACA VBP RDA SLEEP WAKE VDD VDDV VSSP VSS
+* rf_colcore: WWL0..15 RWLA0..15 RWLB0..15 WBL WBLB RBLB RBLBB SACA VBP RDA SLEEP WAKE VDD VDDV
+* VSSP VSS
 XCORE wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwla0 rwla1 rwla2 rwla3 rwla4 rwla5 rwla6 rwla7 rwla8 rwla9 rwla10 rwla11 rwla12 rwla13 rwla14
 + rwla15 rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13

@@ -33,10 +33,10 @@ XR15 wl vdd vdd wl vdd vdd wl vdd vdd vdd vssa 0 rf_cell
 * VIF reads the footer's current
 VIF vssa vssaf 0
 XFOOT vssaf wake 0 rf_foot
-* VSSA's wire along the column (~55 um at 0.2 fF/um)
-XCVSSA vssa 0 cparasitic c=11f
+* VSSA's wire along the column (two tracks, ~70 um at 0.2 fF/um)
+XCVSSA vssa 0 cparasitic c=28f
 
-* --- checkerboard --------------------------------------------------------------------------------
+* --- checkerboard ---------------------------------------------------------------------------------
 * even rows hold 1 (Q high), odd rows 0
 .nodeset v(xr0.q)={vdd} v(xr0.qb)=0.5
 .nodeset v(xr1.q)=0.5 v(xr1.qb)={vdd}
@@ -72,7 +72,7 @@ let qlo_max = 0
 let h = v(xr0.q)
 let l = v(xr0.qb)
 echo "row 0: Q $&v(xr0.q) V, QB $&v(xr0.qb) V"
-if (h lt vsup - 0.1) or (l gt vssa_v + 0.1)
+if (h lt vsup - 0.1) or (l gt vssa_v + 0.1) or (h - l lt (vsup - vssa_v) / 2)
   let wrong = wrong + 1
 end
 if h lt qhi_min
@@ -84,7 +84,7 @@ end
 let h = v(xr1.qb)
 let l = v(xr1.q)
 echo "row 1: Q $&v(xr1.q) V, QB $&v(xr1.qb) V"
-if (h lt vsup - 0.1) or (l gt vssa_v + 0.1)
+if (h lt vsup - 0.1) or (l gt vssa_v + 0.1) or (h - l lt (vsup - vssa_v) / 2)
   let wrong = wrong + 1
 end
 if h lt qhi_min
@@ -96,7 +96,7 @@ end
 let h = v(xr2.q)
 let l = v(xr2.qb)
 echo "row 2: Q $&v(xr2.q) V, QB $&v(xr2.qb) V"
-if (h lt vsup - 0.1) or (l gt vssa_v + 0.1)
+if (h lt vsup - 0.1) or (l gt vssa_v + 0.1) or (h - l lt (vsup - vssa_v) / 2)
   let wrong = wrong + 1
 end
 if h lt qhi_min
@@ -108,7 +108,7 @@ end
 let h = v(xr3.qb)
 let l = v(xr3.q)
 echo "row 3: Q $&v(xr3.q) V, QB $&v(xr3.qb) V"
-if (h lt vsup - 0.1) or (l gt vssa_v + 0.1)
+if (h lt vsup - 0.1) or (l gt vssa_v + 0.1) or (h - l lt (vsup - vssa_v) / 2)
   let wrong = wrong + 1
 end
 if h lt qhi_min
@@ -120,7 +120,7 @@ end
 let h = v(xr4.q)
 let l = v(xr4.qb)
 echo "row 4: Q $&v(xr4.q) V, QB $&v(xr4.qb) V"
-if (h lt vsup - 0.1) or (l gt vssa_v + 0.1)
+if (h lt vsup - 0.1) or (l gt vssa_v + 0.1) or (h - l lt (vsup - vssa_v) / 2)
   let wrong = wrong + 1
 end
 if h lt qhi_min
@@ -132,7 +132,7 @@ end
 let h = v(xr5.qb)
 let l = v(xr5.q)
 echo "row 5: Q $&v(xr5.q) V, QB $&v(xr5.qb) V"
-if (h lt vsup - 0.1) or (l gt vssa_v + 0.1)
+if (h lt vsup - 0.1) or (l gt vssa_v + 0.1) or (h - l lt (vsup - vssa_v) / 2)
   let wrong = wrong + 1
 end
 if h lt qhi_min
@@ -144,7 +144,7 @@ end
 let h = v(xr6.q)
 let l = v(xr6.qb)
 echo "row 6: Q $&v(xr6.q) V, QB $&v(xr6.qb) V"
-if (h lt vsup - 0.1) or (l gt vssa_v + 0.1)
+if (h lt vsup - 0.1) or (l gt vssa_v + 0.1) or (h - l lt (vsup - vssa_v) / 2)
   let wrong = wrong + 1
 end
 if h lt qhi_min
@@ -156,7 +156,7 @@ end
 let h = v(xr7.qb)
 let l = v(xr7.q)
 echo "row 7: Q $&v(xr7.q) V, QB $&v(xr7.qb) V"
-if (h lt vsup - 0.1) or (l gt vssa_v + 0.1)
+if (h lt vsup - 0.1) or (l gt vssa_v + 0.1) or (h - l lt (vsup - vssa_v) / 2)
   let wrong = wrong + 1
 end
 if h lt qhi_min
@@ -168,7 +168,7 @@ end
 let h = v(xr8.q)
 let l = v(xr8.qb)
 echo "row 8: Q $&v(xr8.q) V, QB $&v(xr8.qb) V"
-if (h lt vsup - 0.1) or (l gt vssa_v + 0.1)
+if (h lt vsup - 0.1) or (l gt vssa_v + 0.1) or (h - l lt (vsup - vssa_v) / 2)
   let wrong = wrong + 1
 end
 if h lt qhi_min
@@ -180,7 +180,7 @@ end
 let h = v(xr9.qb)
 let l = v(xr9.q)
 echo "row 9: Q $&v(xr9.q) V, QB $&v(xr9.qb) V"
-if (h lt vsup - 0.1) or (l gt vssa_v + 0.1)
+if (h lt vsup - 0.1) or (l gt vssa_v + 0.1) or (h - l lt (vsup - vssa_v) / 2)
   let wrong = wrong + 1
 end
 if h lt qhi_min
@@ -192,7 +192,7 @@ end
 let h = v(xr10.q)
 let l = v(xr10.qb)
 echo "row 10: Q $&v(xr10.q) V, QB $&v(xr10.qb) V"
-if (h lt vsup - 0.1) or (l gt vssa_v + 0.1)
+if (h lt vsup - 0.1) or (l gt vssa_v + 0.1) or (h - l lt (vsup - vssa_v) / 2)
   let wrong = wrong + 1
 end
 if h lt qhi_min
@@ -204,7 +204,7 @@ end
 let h = v(xr11.qb)
 let l = v(xr11.q)
 echo "row 11: Q $&v(xr11.q) V, QB $&v(xr11.qb) V"
-if (h lt vsup - 0.1) or (l gt vssa_v + 0.1)
+if (h lt vsup - 0.1) or (l gt vssa_v + 0.1) or (h - l lt (vsup - vssa_v) / 2)
   let wrong = wrong + 1
 end
 if h lt qhi_min
@@ -216,7 +216,7 @@ end
 let h = v(xr12.q)
 let l = v(xr12.qb)
 echo "row 12: Q $&v(xr12.q) V, QB $&v(xr12.qb) V"
-if (h lt vsup - 0.1) or (l gt vssa_v + 0.1)
+if (h lt vsup - 0.1) or (l gt vssa_v + 0.1) or (h - l lt (vsup - vssa_v) / 2)
   let wrong = wrong + 1
 end
 if h lt qhi_min
@@ -228,7 +228,7 @@ end
 let h = v(xr13.qb)
 let l = v(xr13.q)
 echo "row 13: Q $&v(xr13.q) V, QB $&v(xr13.qb) V"
-if (h lt vsup - 0.1) or (l gt vssa_v + 0.1)
+if (h lt vsup - 0.1) or (l gt vssa_v + 0.1) or (h - l lt (vsup - vssa_v) / 2)
   let wrong = wrong + 1
 end
 if h lt qhi_min
@@ -240,7 +240,7 @@ end
 let h = v(xr14.q)
 let l = v(xr14.qb)
 echo "row 14: Q $&v(xr14.q) V, QB $&v(xr14.qb) V"
-if (h lt vsup - 0.1) or (l gt vssa_v + 0.1)
+if (h lt vsup - 0.1) or (l gt vssa_v + 0.1) or (h - l lt (vsup - vssa_v) / 2)
   let wrong = wrong + 1
 end
 if h lt qhi_min
@@ -252,7 +252,7 @@ end
 let h = v(xr15.qb)
 let l = v(xr15.q)
 echo "row 15: Q $&v(xr15.q) V, QB $&v(xr15.qb) V"
-if (h lt vsup - 0.1) or (l gt vssa_v + 0.1)
+if (h lt vsup - 0.1) or (l gt vssa_v + 0.1) or (h - l lt (vsup - vssa_v) / 2)
   let wrong = wrong + 1
 end
 if h lt qhi_min
