@@ -12,10 +12,20 @@
 * Always on. The shared periphery has one switch pair, VDDVP and VSSPP. Every column has its own
 * pair, VDDVC and VSSPC, on VDDC, so that the leak and power benches scale it with the column.
 XSEQ CLK SLP RST_N SLEEP WAKE PEN RSTI_N VDDP VSS rf_sleep
-XPSP SLEEP WAKE VDDVP VSSPP VDDP VSS rf_pswitch SHARED_SWITCH
-XPSC SLEEP WAKE VDDVC VSSPC VDDC VSS rf_pswitch COLUMN_SWITCH
-* the other 15 columns' footers, switches and keepers on WAKE and SLEEP
-OTHER_COLUMN_GATES
+XPSP SLEEP WAKE VDDVP VSSPP VDDP VSS rf_pswitch wfoot=160u whead=200u wdec=400u wdecp=200u
+XPSC SLEEP WAKE VDDVC VSSPC VDDC VSS rf_pswitch wfoot=16u whead=12u wdec=20u wdecp=40u
+* The other 15 columns' gates on WAKE and SLEEP, as real devices with their channels on one rail:
+* array footers (rf_foot, 96 um) and switch footers (16 um) on WAKE; switch headers (12 um) and the
+* RD and EN keepers (0.15 um, three a column) on SLEEP. The keepers' gate current is real.
+XOAF VSS WAKE VSS VSS sg13_hv_nmos w=96u l=0.45u ng=16 m=15 ad=18.2p as=20.5p pd=102u ps=115u
+XOSF VSS WAKE VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2 m=15 ad=4.8p as=4.8p pd=16u ps=16u
+XOSH VDDP SLEEP VDDP VDDP sg13_hv_pmos w=12u l=0.4u ng=1 m=15 ad=3.6p as=3.6p pd=12u ps=12u
+XOKP VSS SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=45 ad=0.042p as=0.042p pd=0.86u ps=0.86u
+* WAKE and SLEEP along 16 columns and the row periphery (~150 um each); RSTI_N to the 15 other
+* data registers' RESET_B pins and ~70 um
+XCWK WAKE   VSS cparasitic c=30f
+XCSL SLEEP  VSS cparasitic c=30f
+XCRS RSTI_N VSS cparasitic c=50f
 
 * --- register clock -------------------------------------------------------------------------------
 * Four kit buf_8 leaves on CLK, each serving at most 8 of the macro's 31 registers (Liberty's
