@@ -560,10 +560,11 @@ def rowsel_deck():
     wl = {"wa": "wwl", "raa": "rwla", "rab": "rwlb"}
     L.append("")
     L.append(rule("row periphery"))
+    L.append("* awake on ideal rails: VDDV on vdd, VSSP on 0")
     L.append("XROWS wa0 wa1 wa2 wa3 raa0 raa1 raa2 raa3 rab0 rab1 rab2 rab3 pw pra prb")
     for port in ("wa", "raa", "rab"):
         L.append("+ " + " ".join(f"{wl[port]}{r}" for r in range(n)))
-    L.append("+ vdd 0 rf_rows")
+    L.append("+ vdd vdd 0 0 rf_rows")
     L.append("")
     L.append(rule("wordline loads"))
     L.append("* 16 pass gates and 13 fF of wire: WWL 16 x 0.88 fF, RWL 16 x 0.41 fF (pincap_core.sp)")

@@ -47,11 +47,12 @@ XBprb prb prb_in vdd 0 sg13g2_buf_4
 XCprb prb 0 cparasitic c=8f
 
 * --- row periphery --------------------------------------------------------------------------------
+* awake on ideal rails: VDDV on vdd, VSSP on 0
 XROWS wa0 wa1 wa2 wa3 raa0 raa1 raa2 raa3 rab0 rab1 rab2 rab3 pw pra prb
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwla0 rwla1 rwla2 rwla3 rwla4 rwla5 rwla6 rwla7 rwla8 rwla9 rwla10 rwla11 rwla12 rwla13 rwla14 rwla15
 + rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
-+ vdd 0 rf_rows
++ vdd vdd 0 0 rf_rows
 
 * --- wordline loads -------------------------------------------------------------------------------
 * 16 pass gates and 13 fF of wire: WWL 16 x 0.88 fF, RWL 16 x 0.41 fF (pincap_core.sp)

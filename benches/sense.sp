@@ -44,8 +44,9 @@ XNW1 wbl  0 0 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.084p as=0.084p pd=1.16u ps=1.16
 XNW2 wblb 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.084p as=0.084p pd=1.16u ps=1.16u m=15
 
 * --- sense path -----------------------------------------------------------------------------------
-* rf_sense: RBL RBLB SAC VBP RD VDD VSS
-XSA rbla rblab sac vbp rd vdd 0 rf_sense
+* awake behind a column's rf_pswitch (its column sizes), whose footer and header carry this path
+XSW 0 vdd vddv vssp vdd 0 rf_pswitch wfoot=16u whead=12u wdec=20u wdecp=40u
+XSA rbla rblab sac vbp rd 0 vdd vddv vssp 0 rf_sense
 
 * RD load: flip-flop D pin, wire and route to the macro edge
 XCRD rd 0 cparasitic c=30f
@@ -96,7 +97,7 @@ XBCK clkf ck vdd 0 sg13g2_buf_2
 VRS  rs 0 PWL(0 0 0.6n 0 {0.6n+te} {vdd})
 XBRS rstn rs vdd 0 sg13g2_buf_2
 
-.save v(sac) v(rwla) v(xsa.so) v(xsa.sob) v(rd) v(q) v(rbla) v(rblab)
+.save v(sac) v(rwla) v(xsa.so) v(xsa.sob) v(rd) v(q) v(rbla) v(rblab) v(vddv) v(vssp)
 .csparam vsup={vdd}
 .csparam tsac0={tsac}
 .csparam tc={tc}

@@ -11,15 +11,28 @@
 * tests/cases/pincap_periph.sp at tt.
 .param cwl=22f csac=160f cbl=14f cwen={15*1.51f} csel=3.9f cpl={14*4.0f+8f}
 
+* The periphery runs on its switched rails through the real switch (the shared periphery's
+* rf_pswitch, awake). The clock leaf and the registers sit on VDDV as in the macro; the bench's own
+* drivers, the write driver's stand-in cell and the loads stay on vdd and 0.
+.param tpen=0.5n
+
 * --- clock and reset ------------------------------------------------------------------------------
 * clk is the macro's CLK pin, the reference of every time below: 200 MHz, 50 ps edges, through a
 * buf_8. The registers have a buf_4 of their own, as in the macro.
-VDD vdd 0 pwl(0 0 0.5n {vdd})
+* A DC supply, so that the operating point starts VDDV and its decoupling charged (the header
+* would take several ns from a ramp); reset holds the registers until 2 ns.
+VDD vdd 0 {vdd}
 VCK cks 0 pulse(0 {vdd} 5n 50p 50p 2.45n 5n)
 XCKB clk  cks vdd 0 sg13g2_buf_8
-XRCK rclk clk vdd 0 sg13g2_buf_4
+XRCK rclk clk vddv 0 sg13g2_buf_4
 VRS rsts 0 pwl(0 0 2n 0 2.05n {vdd})
 XRSB rstn rsts vdd 0 sg13g2_buf_2
+
+* --- switch and pulse gate -----------------------------------------------------------------------
+* SLEEP low and WAKE high; PEN from a buf_2 as from the sequencer, falling tpen after the 25 ns edge
+XSW 0 vdd vddv vssp vdd 0 rf_pswitch wfoot=160u whead=200u wdec=400u wdecp=200u
+VPE pens 0 pwl(0 0 0.5n {vdd} {25n+tpen-60p} {vdd} {25n+tpen-10p} 0)
+XBPE pen pens vdd 0 sg13g2_buf_2
 
 * --- registers ------------------------------------------------------------------------------------
 * Sixteen kit sg13g2_dfrbp_1, their D inputs from PWL sources through buf_2, changing at the
@@ -29,64 +42,65 @@ XRSB rstn rsts vdd 0 sg13g2_buf_2
 *   c3  WE=1 WA=15 D=1  REA=1 RAA=15  REB=1 RAB=15   every address bit toggles; row 15 is
 *                                                     written and read in the same cycle
 *   c4  all enables 0                                no pulse may open
-Vwe wes 0 pwl(0 0 2.5n {0*vdd} 2.55n {1*vdd} 7.5n {1*vdd} 7.55n {1*vdd} 12.5n {1*vdd} 12.55n {1*vdd} 17.5n {1*vdd} 17.55n {0*vdd})
+*   c5  WE=1 REA=1 REB=1, PEN falling tpen after the edge: no pulse may open
+Vwe wes 0 pwl(0 0 2.5n {0*vdd} 2.55n {1*vdd} 7.5n {1*vdd} 7.55n {1*vdd} 12.5n {1*vdd} 12.55n {1*vdd} 17.5n {1*vdd} 17.55n {0*vdd} 22.5n {0*vdd} 22.55n {1*vdd})
 XBwe wed wes vdd 0 sg13g2_buf_2
-XFwe weq weqn rclk wed rstn vdd 0 sg13g2_dfrbp_1
+XFwe weq weqn rclk wed rstn vddv 0 sg13g2_dfrbp_1
 Vd ds 0 pwl(0 0 2.5n {0*vdd} 2.55n {0*vdd} 7.5n {0*vdd} 7.55n {0*vdd} 12.5n {0*vdd} 12.55n {1*vdd} 17.5n {1*vdd} 17.55n {0*vdd})
 XBd dd ds vdd 0 sg13g2_buf_2
-XFd dq dqn rclk dd rstn vdd 0 sg13g2_dfrbp_1
-Vrea reas 0 pwl(0 0 2.5n {0*vdd} 2.55n {1*vdd} 7.5n {1*vdd} 7.55n {1*vdd} 12.5n {1*vdd} 12.55n {1*vdd} 17.5n {1*vdd} 17.55n {0*vdd})
+XFd dq dqn rclk dd rstn vddv 0 sg13g2_dfrbp_1
+Vrea reas 0 pwl(0 0 2.5n {0*vdd} 2.55n {1*vdd} 7.5n {1*vdd} 7.55n {1*vdd} 12.5n {1*vdd} 12.55n {1*vdd} 17.5n {1*vdd} 17.55n {0*vdd} 22.5n {0*vdd} 22.55n {1*vdd})
 XBrea read reas vdd 0 sg13g2_buf_2
-XFrea reaq reaqn rclk read rstn vdd 0 sg13g2_dfrbp_1
-Vreb rebs 0 pwl(0 0 2.5n {0*vdd} 2.55n {1*vdd} 7.5n {1*vdd} 7.55n {1*vdd} 12.5n {1*vdd} 12.55n {1*vdd} 17.5n {1*vdd} 17.55n {0*vdd})
+XFrea reaq reaqn rclk read rstn vddv 0 sg13g2_dfrbp_1
+Vreb rebs 0 pwl(0 0 2.5n {0*vdd} 2.55n {1*vdd} 7.5n {1*vdd} 7.55n {1*vdd} 12.5n {1*vdd} 12.55n {1*vdd} 17.5n {1*vdd} 17.55n {0*vdd} 22.5n {0*vdd} 22.55n {1*vdd})
 XBreb rebd rebs vdd 0 sg13g2_buf_2
-XFreb rebq rebqn rclk rebd rstn vdd 0 sg13g2_dfrbp_1
+XFreb rebq rebqn rclk rebd rstn vddv 0 sg13g2_dfrbp_1
 Vwa0 wa0s 0 pwl(0 0 2.5n {0*vdd} 2.55n {1*vdd} 7.5n {1*vdd} 7.55n {0*vdd} 12.5n {0*vdd} 12.55n {1*vdd} 17.5n {1*vdd} 17.55n {0*vdd})
 XBwa0 wa0d wa0s vdd 0 sg13g2_buf_2
-XFwa0 wa0q wa0qn rclk wa0d rstn vdd 0 sg13g2_dfrbp_1
+XFwa0 wa0q wa0qn rclk wa0d rstn vddv 0 sg13g2_dfrbp_1
 Vwa1 wa1s 0 pwl(0 0 2.5n {0*vdd} 2.55n {1*vdd} 7.5n {1*vdd} 7.55n {0*vdd} 12.5n {0*vdd} 12.55n {1*vdd} 17.5n {1*vdd} 17.55n {0*vdd})
 XBwa1 wa1d wa1s vdd 0 sg13g2_buf_2
-XFwa1 wa1q wa1qn rclk wa1d rstn vdd 0 sg13g2_dfrbp_1
+XFwa1 wa1q wa1qn rclk wa1d rstn vddv 0 sg13g2_dfrbp_1
 Vwa2 wa2s 0 pwl(0 0 2.5n {0*vdd} 2.55n {1*vdd} 7.5n {1*vdd} 7.55n {0*vdd} 12.5n {0*vdd} 12.55n {1*vdd} 17.5n {1*vdd} 17.55n {0*vdd})
 XBwa2 wa2d wa2s vdd 0 sg13g2_buf_2
-XFwa2 wa2q wa2qn rclk wa2d rstn vdd 0 sg13g2_dfrbp_1
+XFwa2 wa2q wa2qn rclk wa2d rstn vddv 0 sg13g2_dfrbp_1
 Vwa3 wa3s 0 pwl(0 0 2.5n {0*vdd} 2.55n {1*vdd} 7.5n {1*vdd} 7.55n {0*vdd} 12.5n {0*vdd} 12.55n {1*vdd} 17.5n {1*vdd} 17.55n {0*vdd})
 XBwa3 wa3d wa3s vdd 0 sg13g2_buf_2
-XFwa3 wa3q wa3qn rclk wa3d rstn vdd 0 sg13g2_dfrbp_1
+XFwa3 wa3q wa3qn rclk wa3d rstn vddv 0 sg13g2_dfrbp_1
 Vraa0 raa0s 0 pwl(0 0 2.5n {0*vdd} 2.55n {1*vdd} 7.5n {1*vdd} 7.55n {0*vdd} 12.5n {0*vdd} 12.55n {1*vdd} 17.5n {1*vdd} 17.55n {0*vdd})
 XBraa0 raa0d raa0s vdd 0 sg13g2_buf_2
-XFraa0 raa0q raa0qn rclk raa0d rstn vdd 0 sg13g2_dfrbp_1
+XFraa0 raa0q raa0qn rclk raa0d rstn vddv 0 sg13g2_dfrbp_1
 Vraa1 raa1s 0 pwl(0 0 2.5n {0*vdd} 2.55n {1*vdd} 7.5n {1*vdd} 7.55n {0*vdd} 12.5n {0*vdd} 12.55n {1*vdd} 17.5n {1*vdd} 17.55n {0*vdd})
 XBraa1 raa1d raa1s vdd 0 sg13g2_buf_2
-XFraa1 raa1q raa1qn rclk raa1d rstn vdd 0 sg13g2_dfrbp_1
+XFraa1 raa1q raa1qn rclk raa1d rstn vddv 0 sg13g2_dfrbp_1
 Vraa2 raa2s 0 pwl(0 0 2.5n {0*vdd} 2.55n {1*vdd} 7.5n {1*vdd} 7.55n {0*vdd} 12.5n {0*vdd} 12.55n {1*vdd} 17.5n {1*vdd} 17.55n {0*vdd})
 XBraa2 raa2d raa2s vdd 0 sg13g2_buf_2
-XFraa2 raa2q raa2qn rclk raa2d rstn vdd 0 sg13g2_dfrbp_1
+XFraa2 raa2q raa2qn rclk raa2d rstn vddv 0 sg13g2_dfrbp_1
 Vraa3 raa3s 0 pwl(0 0 2.5n {0*vdd} 2.55n {1*vdd} 7.5n {1*vdd} 7.55n {0*vdd} 12.5n {0*vdd} 12.55n {1*vdd} 17.5n {1*vdd} 17.55n {0*vdd})
 XBraa3 raa3d raa3s vdd 0 sg13g2_buf_2
-XFraa3 raa3q raa3qn rclk raa3d rstn vdd 0 sg13g2_dfrbp_1
+XFraa3 raa3q raa3qn rclk raa3d rstn vddv 0 sg13g2_dfrbp_1
 Vrab0 rab0s 0 pwl(0 0 2.5n {0*vdd} 2.55n {1*vdd} 7.5n {1*vdd} 7.55n {0*vdd} 12.5n {0*vdd} 12.55n {1*vdd} 17.5n {1*vdd} 17.55n {0*vdd})
 XBrab0 rab0d rab0s vdd 0 sg13g2_buf_2
-XFrab0 rab0q rab0qn rclk rab0d rstn vdd 0 sg13g2_dfrbp_1
+XFrab0 rab0q rab0qn rclk rab0d rstn vddv 0 sg13g2_dfrbp_1
 Vrab1 rab1s 0 pwl(0 0 2.5n {0*vdd} 2.55n {1*vdd} 7.5n {1*vdd} 7.55n {0*vdd} 12.5n {0*vdd} 12.55n {1*vdd} 17.5n {1*vdd} 17.55n {0*vdd})
 XBrab1 rab1d rab1s vdd 0 sg13g2_buf_2
-XFrab1 rab1q rab1qn rclk rab1d rstn vdd 0 sg13g2_dfrbp_1
+XFrab1 rab1q rab1qn rclk rab1d rstn vddv 0 sg13g2_dfrbp_1
 Vrab2 rab2s 0 pwl(0 0 2.5n {0*vdd} 2.55n {1*vdd} 7.5n {1*vdd} 7.55n {0*vdd} 12.5n {0*vdd} 12.55n {1*vdd} 17.5n {1*vdd} 17.55n {0*vdd})
 XBrab2 rab2d rab2s vdd 0 sg13g2_buf_2
-XFrab2 rab2q rab2qn rclk rab2d rstn vdd 0 sg13g2_dfrbp_1
+XFrab2 rab2q rab2qn rclk rab2d rstn vddv 0 sg13g2_dfrbp_1
 Vrab3 rab3s 0 pwl(0 0 2.5n {0*vdd} 2.55n {1*vdd} 7.5n {1*vdd} 7.55n {0*vdd} 12.5n {0*vdd} 12.55n {1*vdd} 17.5n {1*vdd} 17.55n {0*vdd})
 XBrab3 rab3d rab3s vdd 0 sg13g2_buf_2
-XFrab3 rab3q rab3qn rclk rab3d rstn vdd 0 sg13g2_dfrbp_1
+XFrab3 rab3q rab3qn rclk rab3d rstn vddv 0 sg13g2_dfrbp_1
 
 * --- blocks under test ----------------------------------------------------------------------------
 * Rows 0 and 15 of each port have their rf_wldrv; the other 14 rows are loads, csel on each
 * select line and cpl on each pulse line.
-XT clk weq reaq rebq pw pra prb saca sacb vdd 0 rf_timing
-XDw wa0q  wa1q  wa2q  wa3q  ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 ws8 ws9 ws10 ws11 ws12 ws13 ws14 ws15 vdd 0 rf_dec
-XDa raa0q raa1q raa2q raa3q as0 as1 as2 as3 as4 as5 as6 as7 as8 as9 as10 as11 as12 as13 as14 as15 vdd 0 rf_dec
-XDb rab0q rab1q rab2q rab3q bs0 bs1 bs2 bs3 bs4 bs5 bs6 bs7 bs8 bs9 bs10 bs11 bs12 bs13 bs14 bs15 vdd 0 rf_dec
+XT clk weq reaq rebq pen pw pra prb saca sacb vdd vssp 0 rf_timing
+XDw wa0q  wa1q  wa2q  wa3q  ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 ws8 ws9 ws10 ws11 ws12 ws13 ws14 ws15 vdd vssp 0 rf_dec
+XDa raa0q raa1q raa2q raa3q as0 as1 as2 as3 as4 as5 as6 as7 as8 as9 as10 as11 as12 as13 as14 as15 vdd vssp 0 rf_dec
+XDb rab0q rab1q rab2q rab3q bs0 bs1 bs2 bs3 bs4 bs5 bs6 bs7 bs8 bs9 bs10 bs11 bs12 bs13 bs14 bs15 vdd vssp 0 rf_dec
 * write port
-XLw0 pw ws0 wwl0 vdd 0 rf_wldrv
+XLw0 pw ws0 wwl0 vdd vddv vssp 0 rf_wldrv
 XCLw0  wwl0 0 cparasitic c={cwl}
 XCSw1  ws1  0 cparasitic c={csel}
 XCSw2  ws2  0 cparasitic c={csel}
@@ -102,11 +116,11 @@ XCSw11 ws11 0 cparasitic c={csel}
 XCSw12 ws12 0 cparasitic c={csel}
 XCSw13 ws13 0 cparasitic c={csel}
 XCSw14 ws14 0 cparasitic c={csel}
-XLw15 pw ws15 wwl15 vdd 0 rf_wldrv
+XLw15 pw ws15 wwl15 vdd vddv vssp 0 rf_wldrv
 XCLw15 wwl15 0 cparasitic c={cwl}
 XCPw   pw    0 cparasitic c={cpl}
 * port A
-XLa0 pra as0 awl0 vdd 0 rf_wldrv
+XLa0 pra as0 awl0 vdd vddv vssp 0 rf_wldrv
 XCLa0  awl0 0 cparasitic c={cwl}
 XCSa1  as1  0 cparasitic c={csel}
 XCSa2  as2  0 cparasitic c={csel}
@@ -122,11 +136,11 @@ XCSa11 as11 0 cparasitic c={csel}
 XCSa12 as12 0 cparasitic c={csel}
 XCSa13 as13 0 cparasitic c={csel}
 XCSa14 as14 0 cparasitic c={csel}
-XLa15 pra as15 awl15 vdd 0 rf_wldrv
+XLa15 pra as15 awl15 vdd vddv vssp 0 rf_wldrv
 XCLa15 awl15 0 cparasitic c={cwl}
 XCPa   pra   0 cparasitic c={cpl}
 * port B
-XLb0 prb bs0 bwl0 vdd 0 rf_wldrv
+XLb0 prb bs0 bwl0 vdd vddv vssp 0 rf_wldrv
 XCLb0  bwl0 0 cparasitic c={cwl}
 XCSb1  bs1  0 cparasitic c={csel}
 XCSb2  bs2  0 cparasitic c={csel}
@@ -142,13 +156,13 @@ XCSb11 bs11 0 cparasitic c={csel}
 XCSb12 bs12 0 cparasitic c={csel}
 XCSb13 bs13 0 cparasitic c={csel}
 XCSb14 bs14 0 cparasitic c={csel}
-XLb15 prb bs15 bwl15 vdd 0 rf_wldrv
+XLb15 prb bs15 bwl15 vdd vddv vssp 0 rf_wldrv
 XCLb15 bwl15 0 cparasitic c={cwl}
 XCPb   prb   0 cparasitic c={cpl}
 * SAC lines, write driver and its loads
 XCSA   saca  0 cparasitic c={csac}
 XCSB   sacb  0 cparasitic c={csac}
-XWD dq weq wbl wblb vdd 0 rf_wrdrv
+XWD dq weq wbl wblb 0 vdd vddv vssp 0 rf_wrdrv
 XCWEN weq  0 cparasitic c={cwen}
 XCBL  wbl  0 cparasitic c={cbl}
 XCBLB wblb 0 cparasitic c={cbl}
@@ -165,9 +179,9 @@ XSW2 wblb wwl15 qb  0   sg13_lv_nmos w=0.3u  l=0.13u ad=0.084p as=0.084p pd=1.16
 
 .save v(clk) v(weq) v(dq) v(wa0q) v(wa3q) v(raa3q) v(rab0q) v(ws0) v(ws15) v(as0) v(as15)
 + v(bs0) v(bs15) v(pw) v(pra) v(prb) v(saca) v(sacb) v(wwl15) v(awl15) v(bwl15) v(wbl) v(wblb)
-+ v(q) v(qb)
++ v(q) v(qb) v(pen) v(vddv) v(vssp)
 
-.tran 10p 25n
+.tran 10p 30n
 
 * --- measures -------------------------------------------------------------------------------------
 * Figures from cycle c3 (rising edge at 15 ns, falling at 17.5 ns, next rising at 20 ns) in ps
@@ -246,4 +260,24 @@ XSW2 wblb wwl15 qb  0   sg13_lv_nmos w=0.3u  l=0.13u ad=0.084p as=0.084p pd=1.16
 .meas tran pra_idle max v(pra) from=20.8n to=24.9n
 .meas tran saca_idle max v(saca) from=20.8n to=24.9n
 .meas tran idle_pulse_mv param='max(max(pw_idle, pra_idle), saca_idle)*1e3'
+* c5, PEN falling tpen after the edge with every enable captured high: largest excursion of PW,
+* PRA, PRB and SACA (mV), no pulse; pen_fall_ps is PEN at VDD/2 after the CLK pin's edge
+.meas tran tck5 when v(clk)={vdd/2} rise=5
+.meas tran tpen_f when v(pen)={vdd/2} fall=1
+.meas tran pen_fall_ps param='(tpen_f-tck5)*1e12'
+.meas tran pw_pen max v(pw) from=25n to=29.9n
+.meas tran pra_pen max v(pra) from=25n to=29.9n
+.meas tran prb_pen max v(prb) from=25n to=29.9n
+.meas tran saca_pen max v(saca) from=25n to=29.9n
+.meas tran pen_block_mv param='max(max(pw_pen, pra_pen), max(prb_pen, saca_pen))*1e3'
+* the switch's drop: VDDV below vdd and VSSP above 0, averaged over c3, and their worst
+.meas tran vddv_avg avg v(vddv) from=15n to=20n
+.meas tran vssp_avg avg v(vssp) from=15n to=20n
+.meas tran vddv_min min v(vddv) from=15n to=20n
+.meas tran vssp_max max v(vssp) from=15n to=20n
+.meas tran vdd_c3 avg v(vdd) from=15n to=20n
+.meas tran vddv_drop_mv param='(vdd_c3-vddv_avg)*1e3'
+.meas tran vssp_drop_mv param='vssp_avg*1e3'
+.meas tran vddv_droop_mv param='(vdd_c3-vddv_min)*1e3'
+.meas tran vssp_bounce_mv param='vssp_max*1e3'
 .end

@@ -19,7 +19,8 @@ VRB  rbl  0 PWL(0 0 0.3n {vdd})
 VRBB rblb 0 PWL(0 0 0.3n {vdd})
 VSAC sac  0 PWL(0 0 2n 0 2.05n {vdd})
 VVBP vbp  0 PWL(0 0 0.3n {vdd-0.9} 4n {vdd-0.9} 4.05n {vdd-0.6})
-XSA rbl rblb sac vbp rd vdd 0 rf_sense
+* awake on ideal rails: SLEEP low, VDDV on vdd, VSSP on 0
+XSA rbl rblb sac vbp rd 0 vdd vdd 0 0 rf_sense
 XCRD rd 0 cparasitic c=30f
 
 * --- rf_cell: RWLA and WWL ------------------------------------------------------------------------
