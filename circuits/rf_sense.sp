@@ -8,8 +8,8 @@
 .subckt rf_sense RBL RBLB SAC VBP RD SLEEP VDD VDDV VSSP VSS
 
 * Supplies: clamps and equalizer on VDD, always on. Every other NMOS source is on VSSP, the
-* periphery's switched ground, with its bulk on VSS. The RD driver's PMOS is on VDDV, the switched
-* supply, and its NMOS on VSS, so that RD is pulled low in standby with no path from VDD.
+* periphery's switched ground, with its bulk on VSS. The RD stages sit on VDDV and VSS, their
+* well on VDDV, so that in standby RD is held low with no path from VDD.
 
 * --- clamps and equalizer -------------------------------------------------------------------------
 * clamp: 12x rf_bias's master W/L, deep triode near 1 kOhm (VSG ~0.9 V at tt). Wide, because the
@@ -62,20 +62,25 @@ XGR1 RSTN SOB  VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.14p as=0.14p pd=1.56u ps
 XGR2 RSTN SAC  VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.14p as=0.14p pd=1.56u ps=1.56u
 XGR3 RSTN SOB  GR  VSS sg13_lv_nmos w=1u   l=0.13u ad=0.28p as=0.28p pd=2.56u ps=2.56u
 XGR4 GR   SAC  VSSP VSS sg13_lv_nmos w=1u   l=0.13u ad=0.28p as=0.28p pd=2.56u ps=2.56u
-* QL NAND small, QLB NAND 2x: it drives the RD inverter
-XLA1 QL   SETN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.14p as=0.14p pd=1.56u ps=1.56u
-XLA2 QL   QLB  VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.14p as=0.14p pd=1.56u ps=1.56u
-XLA3 QL   SETN LA  VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.14p as=0.14p pd=1.56u ps=1.56u
-XLA4 LA   QLB  VSSP VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.14p as=0.14p pd=1.56u ps=1.56u
+* QL NAND 2x, as QL drives the RD path; QLB NAND 2x for equal latch loads
+XLA1 QL   SETN VDD VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p as=0.28p pd=2.56u ps=2.56u
+XLA2 QL   QLB  VDD VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p as=0.28p pd=2.56u ps=2.56u
+XLA3 QL   SETN LA  VSS sg13_lv_nmos w=1u   l=0.13u ad=0.28p as=0.28p pd=2.56u ps=2.56u
+XLA4 LA   QLB  VSSP VSS sg13_lv_nmos w=1u   l=0.13u ad=0.28p as=0.28p pd=2.56u ps=2.56u
 XLB1 QLB  RSTN VDD VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p as=0.28p pd=2.56u ps=2.56u
 XLB2 QLB  QL   VDD VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p as=0.28p pd=2.56u ps=2.56u
 XLB3 QLB  RSTN LB  VSS sg13_lv_nmos w=1u   l=0.13u ad=0.28p as=0.28p pd=2.56u ps=2.56u
 XLB4 LB   QL   VSSP VSS sg13_lv_nmos w=1u   l=0.13u ad=0.28p as=0.28p pd=2.56u ps=2.56u
 
 * --- RD driver ------------------------------------------------------------------------------------
+* QL goes through a small inverter first, because in standby QL floats up with VSSP: only that
+* inverter's 0.3 um NMOS then holds the full supply on its gate (about 0.1 nA at ff_hot), where
+* the RD driver's 1.6 um NMOS on QLB held 0.5 nA. RX and so the RD driver's gates sit low.
+XRIP RX QL  VDDV VDDV sg13_lv_pmos w=0.6u l=0.13u ad=0.168p as=0.168p pd=1.76u ps=1.76u
+XRIN RX QL  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.084p as=0.084p pd=1.16u ps=1.16u
 * RD = QL into ~35 fF (flip-flop D pin, 10 fF of wire, ~20 fF of route): ~100 ps at ss_cold
-XRP RD QLB VDDV VDD sg13_lv_pmos w=2.4u l=0.13u ad=0.672p as=0.672p pd=5.36u ps=5.36u
-XRN RD QLB VSS VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.448p as=0.448p pd=3.76u ps=3.76u
-* standby keeper: holds RD low from entry, while QLB may still be low from the last read of 1
-XRK RD SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.042p as=0.042p pd=0.86u ps=0.86u
+XRP  RD RX  VDDV VDDV sg13_lv_pmos w=2.4u l=0.13u ad=0.672p as=0.672p pd=5.36u ps=5.36u
+XRN  RD RX  VSS  VSS  sg13_lv_nmos w=1.6u l=0.13u ad=0.448p as=0.448p pd=3.76u ps=3.76u
+* standby keeper: RD floats once VDDV has collapsed, and this holds it low from entry on
+XRK  RD SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.042p as=0.042p pd=0.86u ps=0.86u
 .ends rf_sense

@@ -11,12 +11,13 @@
 * --- enable buffer --------------------------------------------------------------------------------
 * WEN is shared by 16 columns, so its pin sees one small inverter only (F4: 15 more pins load the
 * slice's WEN)
-XME1N ENB WEN   VSSP VSS sg13_lv_nmos w=0.3u  l=0.13u ad=0.084p as=0.084p pd=1.16u ps=1.16u
-XME1P ENB WEN   VDD  VDD sg13_lv_pmos w=0.45u l=0.13u ad=0.126p as=0.126p pd=1.46u ps=1.46u
-* EN's NMOS sits on VSS, not VSSP: on VSSP it would join VSSP to the keeper and so to VSS, and the
-* whole footer domain would leak as if awake. Its PMOS is on the switched supply.
-XME2N EN  ENB   VSS  VSS sg13_lv_nmos w=0.8u  l=0.13u ad=0.224p as=0.224p pd=2.16u ps=2.16u
-XME2P EN  ENB   VDDV VDD sg13_lv_pmos w=1.2u  l=0.13u ad=0.336p as=0.336p pd=2.96u ps=2.96u
+* Both stages on VDDV and VSS, their well on VDDV. On VSSP, EN's NMOS would join VSSP to the keeper
+* and so to VSS, and the whole footer domain would leak as if awake; ENB on VSSP would float up and
+* hold the full supply on that NMOS's gate (0.25 nA at ff_hot). Here ENB and EN both sit low.
+XME1N ENB WEN   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u ad=0.084p as=0.084p pd=1.16u ps=1.16u
+XME1P ENB WEN   VDDV VDDV sg13_lv_pmos w=0.45u l=0.13u ad=0.126p as=0.126p pd=1.46u ps=1.46u
+XME2N EN  ENB   VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u ad=0.224p as=0.224p pd=2.16u ps=2.16u
+XME2P EN  ENB   VDDV VDDV sg13_lv_pmos w=1.2u  l=0.13u ad=0.336p as=0.336p pd=2.96u ps=2.96u
 * standby keeper: EN low from entry on, whatever WEN and ENB do while VSSP and VDDV move
 XMEK  EN  SLEEP VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.042p as=0.042p pd=0.86u ps=0.86u
 

@@ -4,7 +4,7 @@
 * Periphery standby leakage and held levels
 * ==================================================================================================
 
-* The shared periphery (rf_rows, rf_timing, a clock leaf and 16 control registers) sits behind the
+* The shared periphery (rf_rows, rf_timing, a clock leaf and 15 control registers) sits behind the
 * shared rf_pswitch; one column's periphery (rf_wrdrv, the two rf_sense, the data register) behind
 * a column rf_pswitch. Each block takes VDD and VDDV through zero-volt sources of its own, so its
 * leakage is the sum of the two. The macro figure adds 15 more columns.
@@ -13,7 +13,9 @@
 * (femtoamperes at ss_cold into picofarads of decoupling, seconds), far beyond any transient. The
 * operating point solves the balance of each rail's leakage in and out directly, and the figures
 * are read from it. gmin is lowered, as the default would add a picoampere a junction, the size of
-* the currents balanced here at the cold corner.
+* the currents balanced here. The deck is meant for ff_hot, the leakage budget's corner: at
+* ss_cold the operating point does not converge (femtoampere currents, singular matrix), with
+* gmin at 1e-15, 1e-13 or the default, rshunt or a nodeset.
 .option gmin=1e-15
 
 .param wfoot_s=160u whead_s=200u wdec_s=400u wdecp_s=200u
