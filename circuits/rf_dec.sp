@@ -9,13 +9,13 @@
 * small, so that the address pin sees one inverter and two NAND inputs; each drives two NAND
 * inputs (~9 fF)
 XMI0N A0B A0 VSSP VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.14p  as=0.14p  pd=1.56u ps=1.56u
-XMI0P A0B A0 VDD VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.224p as=0.224p pd=2.16u ps=2.16u
+XMI0P A0B A0 VDD  VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.224p as=0.224p pd=2.16u ps=2.16u
 XMI1N A1B A1 VSSP VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.14p  as=0.14p  pd=1.56u ps=1.56u
-XMI1P A1B A1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.224p as=0.224p pd=2.16u ps=2.16u
+XMI1P A1B A1 VDD  VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.224p as=0.224p pd=2.16u ps=2.16u
 XMI2N A2B A2 VSSP VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.14p  as=0.14p  pd=1.56u ps=1.56u
-XMI2P A2B A2 VDD VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.224p as=0.224p pd=2.16u ps=2.16u
+XMI2P A2B A2 VDD  VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.224p as=0.224p pd=2.16u ps=2.16u
 XMI3N A3B A3 VSSP VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.14p  as=0.14p  pd=1.56u ps=1.56u
-XMI3P A3B A3 VDD VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.224p as=0.224p pd=2.16u ps=2.16u
+XMI3P A3B A3 VDD  VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.224p as=0.224p pd=2.16u ps=2.16u
 
 * --- predecode NAND2 ------------------------------------------------------------------------------
 * Each line carries four NOR inputs (~4 x 4 fF) and 8 fF of wire: the selecting (falling) edge
@@ -24,50 +24,50 @@ XMI3P A3B A3 VDD VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.224p as=0.224p pd=2.16u ps
 * L0 low for A1A0 = 00
 XML0N1 L0  A0B L0X VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.336p as=0.336p pd=2.96u ps=2.96u
 XML0N2 L0X A1B VSSP VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.336p as=0.336p pd=2.96u ps=2.96u
-XML0P1 L0  A0B VDD VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
-XML0P2 L0  A1B VDD VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
+XML0P1 L0  A0B VDD  VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
+XML0P2 L0  A1B VDD  VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
 XCL0 L0 VSS cparasitic c=8f
 * L1 low for A1A0 = 01
 XML1N1 L1  A0  L1X VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.336p as=0.336p pd=2.96u ps=2.96u
 XML1N2 L1X A1B VSSP VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.336p as=0.336p pd=2.96u ps=2.96u
-XML1P1 L1  A0  VDD VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
-XML1P2 L1  A1B VDD VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
+XML1P1 L1  A0  VDD  VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
+XML1P2 L1  A1B VDD  VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
 XCL1 L1 VSS cparasitic c=8f
 * L2 low for A1A0 = 10
 XML2N1 L2  A0B L2X VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.336p as=0.336p pd=2.96u ps=2.96u
 XML2N2 L2X A1  VSSP VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.336p as=0.336p pd=2.96u ps=2.96u
-XML2P1 L2  A0B VDD VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
-XML2P2 L2  A1  VDD VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
+XML2P1 L2  A0B VDD  VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
+XML2P2 L2  A1  VDD  VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
 XCL2 L2 VSS cparasitic c=8f
 * L3 low for A1A0 = 11
 XML3N1 L3  A0 L3X VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.336p as=0.336p pd=2.96u ps=2.96u
 XML3N2 L3X A1 VSSP VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.336p as=0.336p pd=2.96u ps=2.96u
-XML3P1 L3  A0 VDD VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
-XML3P2 L3  A1 VDD VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
+XML3P1 L3  A0 VDD  VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
+XML3P2 L3  A1 VDD  VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
 XCL3 L3 VSS cparasitic c=8f
 * H0 low for A3A2 = 00
 XMH0N1 H0  A2B H0X VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.336p as=0.336p pd=2.96u ps=2.96u
 XMH0N2 H0X A3B VSSP VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.336p as=0.336p pd=2.96u ps=2.96u
-XMH0P1 H0  A2B VDD VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
-XMH0P2 H0  A3B VDD VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
+XMH0P1 H0  A2B VDD  VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
+XMH0P2 H0  A3B VDD  VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
 XCH0 H0 VSS cparasitic c=8f
 * H1 low for A3A2 = 01
 XMH1N1 H1  A2  H1X VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.336p as=0.336p pd=2.96u ps=2.96u
 XMH1N2 H1X A3B VSSP VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.336p as=0.336p pd=2.96u ps=2.96u
-XMH1P1 H1  A2  VDD VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
-XMH1P2 H1  A3B VDD VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
+XMH1P1 H1  A2  VDD  VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
+XMH1P2 H1  A3B VDD  VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
 XCH1 H1 VSS cparasitic c=8f
 * H2 low for A3A2 = 10
 XMH2N1 H2  A2B H2X VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.336p as=0.336p pd=2.96u ps=2.96u
 XMH2N2 H2X A3  VSSP VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.336p as=0.336p pd=2.96u ps=2.96u
-XMH2P1 H2  A2B VDD VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
-XMH2P2 H2  A3  VDD VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
+XMH2P1 H2  A2B VDD  VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
+XMH2P2 H2  A3  VDD  VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
 XCH2 H2 VSS cparasitic c=8f
 * H3 low for A3A2 = 11
 XMH3N1 H3  A2 H3X VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.336p as=0.336p pd=2.96u ps=2.96u
 XMH3N2 H3X A3 VSSP VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.336p as=0.336p pd=2.96u ps=2.96u
-XMH3P1 H3  A2 VDD VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
-XMH3P2 H3  A3 VDD VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
+XMH3P1 H3  A2 VDD  VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
+XMH3P2 H3  A3 VDD  VDD sg13_lv_pmos w=1u   l=0.13u ad=0.28p  as=0.28p  pd=2.56u ps=2.56u
 XCH3 H3 VSS cparasitic c=8f
 
 * --- row NOR2 -------------------------------------------------------------------------------------

@@ -46,9 +46,8 @@ XMBRP DR  D7  VDD VDD sg13_lv_pmos w=4u   l=0.13u ad=1.12p  as=1.12p  pd=8.56u p
 
 * --- enable gates ---------------------------------------------------------------------------------
 * WEB = NAND(WE, PEN), and likewise REAB and REBB: PEN low holds every pulse shut from the edge at
-* which the sequencer takes SLP. PEN sits next to VSSP, as it moves only at entry and exit; the
-* registers' Q outputs keep their small load. The stack is 2x the old inverter's NMOS, for the same
-* pull-down.
+* which the sequencer takes SLP. PEN sits next to VSSP, as it moves only at entry and exit. Smallest
+* load on the registers' Q outputs; the 0.6 um stack pulls down as a 0.3 um inverter would.
 XMWEBN1 WEB  WE   WEX  VSS sg13_lv_nmos w=0.6u  l=0.13u ad=0.168p as=0.168p pd=1.76u ps=1.76u
 XMWEBN2 WEX  PEN  VSSP VSS sg13_lv_nmos w=0.6u  l=0.13u ad=0.168p as=0.168p pd=1.76u ps=1.76u
 XMWEBP1 WEB  WE   VDD  VDD sg13_lv_pmos w=0.45u l=0.13u ad=0.126p as=0.126p pd=1.46u ps=1.46u

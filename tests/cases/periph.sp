@@ -270,10 +270,9 @@ XSW2 wblb wwl15 qb  0   sg13_lv_nmos w=0.3u  l=0.13u ad=0.084p as=0.084p pd=1.16
 .meas tran prb_pen max v(prb) from=25n to=29.9n
 .meas tran saca_pen max v(saca) from=25n to=29.9n
 .meas tran pen_block_mv param='max(max(pw_pen, pra_pen), max(prb_pen, saca_pen))*1e3'
-* PEN's gate: WEB rising after PEN's fall; the latest PEN fall that still holds PW shut is about
-* pw_open_ps less pen_web_ps
-.meas tran tweb_r when v(xt.web)={vdd/2} rise=1 td=25n
-.meas tran pen_web_ps param='(tweb_r-tpen_f)*1e12'
+* WEB's lowest level in c5 (mV): PEN fell before WE_Q rose, so WEB never fell
+.meas tran web_min min v(xt.web) from=25n to=29.9n
+.meas tran web_low_mv param='web_min*1e3'
 * the switch's drop: VDDV below vdd and VSSP above 0, averaged over c3, and their worst
 .meas tran vddv_avg avg v(vddv) from=15n to=20n
 .meas tran vssp_avg avg v(vssp) from=15n to=20n
