@@ -3,11 +3,15 @@
 * Periphery power switch, footer and header
 * ==================================================================================================
 
-.subckt rf_pswitch SLEEP WAKE VDDV VSSP VDD VSS wfoot=200u whead=100u wdec=100u wdecp=100u
+* Sizes, by instance (drop at ss_cold under the power bench's average current, 20 mV at most):
+*   shared periphery  wfoot=160u whead=200u wdec=400u wdecp=200u  (261 and 156 uA: 11 and 18 mV)
+*   one column        wfoot=16u  whead=12u  wdec=20u  wdecp=40u   (22.8 and 10 uA: 9 and 19 mV)
+* The defaults are the shared periphery's.
+.subckt rf_pswitch SLEEP WAKE VDDV VSSP VDD VSS wfoot=160u whead=200u wdec=400u wdecp=200u
 
 * --- footer ---------------------------------------------------------------------------------------
-* Thick oxide, because an lv switch of the same drop leaks about 200 times more. 10 um fingers;
-* the junctions are those of shared source and drain stripes 0.6 um long.
+* Thick oxide, because an lv footer of the same drop leaks about 15 times more (36 nA for the
+* shared periphery at ff_hot). 10 um fingers; the junctions are those of shared stripes.
 XMF VSSP WAKE VSS VSS sg13_hv_nmos w={wfoot} l=0.45u ng={max(1, floor(wfoot/10u + 0.5))}
 + ad={wfoot*0.3u} as={wfoot*0.3u} pd={wfoot} ps={wfoot}
 
@@ -17,12 +21,12 @@ XMH VDDV SLEEP VDD VDD sg13_hv_pmos w={whead} l=0.4u ng={max(1, floor(whead/10u 
 + ad={whead*0.3u} as={whead*0.3u} pd={whead} ps={whead}
 
 * --- decoupling -----------------------------------------------------------------------------------
-* lv NMOS capacitor (about 10 fF/um2), ten times the density of cap_cmim. Its gate leakage costs
-* nothing in standby, where VDDV has collapsed. 2 um channels keep its series resistance low.
-XMC VSS VDDV VSS VSS sg13_lv_nmos w={wdec} l=2u ng={max(1, floor(wdec/5u + 0.5))}
+* lv NMOS capacitors, ten times the density of cap_cmim, with 2 um channels for a low series
+* resistance. They carry the edges' charge that the narrow switches cannot (VDDV droops 38 mV and
+* VSSP bounces 46 mV at ss_cold in the periphery deck). Both lose their voltage in standby, VDDV's
+* as VDDV collapses and VSSP's as VSSP rises towards VDD, so their gate leakage costs nothing there.
+XMC  VSS  VDDV VSS  VSS sg13_lv_nmos w={wdec} l=2u ng={max(1, floor(wdec/5u + 0.5))}
 + ad={wdec*0.3u} as={wdec*0.3u} pd={wdec} ps={wdec}
-* VSSP's decoupling from VDD: gate on VDD, channel on VSSP. VSSP rises towards VDD in standby,
-* so this capacitor too loses its voltage there.
-XMCP VSSP VDD VSSP VSS sg13_lv_nmos w={wdecp} l=2u ng={max(1, floor(wdecp/5u + 0.5))}
+XMCP VSSP VDD  VSSP VSS sg13_lv_nmos w={wdecp} l=2u ng={max(1, floor(wdecp/5u + 0.5))}
 + ad={wdecp*0.3u} as={wdecp*0.3u} pd={wdecp} ps={wdecp}
 .ends rf_pswitch
