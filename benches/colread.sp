@@ -52,7 +52,7 @@ XCORE wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 
 * port B's sense path: RBL RBLB SAC VBP RD SLEEP VDD VDDV VSSP VSS
 XSB rblb rblbb sacb vbp rdb 0 vdd vdd 0 0 rf_sense
 * write driver: D WEN WBL WBLB VDD VSS
-XWD d wen wbl wblb vdd 0 rf_wrdrv
+XWD d wen wbl wblb 0 vdd vdd 0 0 rf_wrdrv
 * clamp bias, IBIAS drawn by the mirror sink
 XBIAS ibias vbp 0 vdd 0 rf_bias
 * VISNK reads the sink's current

@@ -24,8 +24,8 @@ VSSA vssa 0 PWL(0 0 {ts1} 0 {ts1+tramp} {vssa_sb} {ts1+tramp+thold} {vssa_sb} {t
 * holds the write bitlines at VDD between writes, through its pull-ups.
 * rf_cell: WWL WBL WBLB RWLA RBLA RBLAB RWLB RBLB RBLBB VDD VSSA VSS
 XCELL wwl wbl wblb 0 vdd vdd 0 vdd vdd vdd vssa 0 rf_cell
-* rf_wrdrv: D WEN WBL WBLB VDD VSS
-XWD d wen wbl wblb vdd 0 rf_wrdrv
+* rf_wrdrv: D WEN WBL WBLB SLEEP VDD VDDV VSSP VSS
+XWD d wen wbl wblb 0 vdd vdd 0 0 rf_wrdrv
 * write bitlines: 15 neighbours' pass drains and 40 um of wire
 XNW1 wbl  0 0 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.084p as=0.084p pd=1.16u ps=1.16u m=15
 XNW2 wblb 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.084p as=0.084p pd=1.16u ps=1.16u m=15

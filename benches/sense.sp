@@ -19,15 +19,15 @@ VDD vdd 0 PWL(0 0 0.3n {vdd})
 
 * --- bias -----------------------------------------------------------------------------------------
 .include $ROOT/benches/ibias_sink.inc
-XBIAS ibias vbp vdd 0 rf_bias
+XBIAS ibias vbp 0 vdd 0 rf_bias
 VMIB  ibias ibs 0
 XSINK ibs vdd 0 ibias_sink
 XCVBP vbp 0 cparasitic c={cvbp}
 
 * --- cell and bitlines ----------------------------------------------------------------------------
-* rf_cell: WWL WBL WBLB RWLA RBLA RBLAB RWLB RBLB RBLBB VDD VSS
+* rf_cell: WWL WBL WBLB RWLA RBLA RBLAB RWLB RBLB RBLBB VDD VSSA VSS (VSSA at VSS, awake)
 * port B idle: wordline low, bitlines at VDD
-XCELL wwl wbl wblb rwla rbla rblab 0 vdd vdd vdd 0 rf_cell
+XCELL wwl wbl wblb rwla rbla rblab 0 vdd vdd vdd 0 0 rf_cell
 
 * neighbours' off read pass devices, storage node at 0 (the leaking case)
 XNA1 rbla  0 0 0 sg13_lv_nmos w=0.15u l=0.13u ad=0.042p as=0.042p pd=0.86u ps=0.86u m=15

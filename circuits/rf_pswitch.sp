@@ -12,12 +12,12 @@
 * --- footer ---------------------------------------------------------------------------------------
 * Thick oxide, because an lv footer of the same drop leaks about 15 times more (36 nA for the
 * shared periphery at ff_hot). 10 um fingers; the junctions are those of shared stripes.
-XMF VSSP WAKE VSS VSS sg13_hv_nmos w={wfoot} l=0.45u ng={max(1, floor(wfoot/10u + 0.5))}
+XMF VSSP WAKE VSS VSS sg13_hv_nmos w={wfoot} l=0.45u ng={max(1,floor(wfoot/10u+0.5))}
 + ad={wfoot*0.3u} as={wfoot*0.3u} pd={wfoot} ps={wfoot}
 
 * --- header ---------------------------------------------------------------------------------------
 * thick oxide; its well stays on VDD while VDDV collapses
-XMH VDDV SLEEP VDD VDD sg13_hv_pmos w={whead} l=0.4u ng={max(1, floor(whead/10u + 0.5))}
+XMH VDDV SLEEP VDD VDD sg13_hv_pmos w={whead} l=0.4u ng={max(1,floor(whead/10u+0.5))}
 + ad={whead*0.3u} as={whead*0.3u} pd={whead} ps={whead}
 
 * --- decoupling -----------------------------------------------------------------------------------
@@ -25,8 +25,8 @@ XMH VDDV SLEEP VDD VDD sg13_hv_pmos w={whead} l=0.4u ng={max(1, floor(whead/10u 
 * resistance. They carry the edges' charge that the narrow switches cannot (VDDV droops 38 mV and
 * VSSP bounces 46 mV at ss_cold in the periphery deck). Both lose their voltage in standby, VDDV's
 * as VDDV collapses and VSSP's as VSSP rises towards VDD, so their gate leakage costs nothing there.
-XMC  VSS  VDDV VSS  VSS sg13_lv_nmos w={wdec} l=2u ng={max(1, floor(wdec/5u + 0.5))}
+XMC  VSS  VDDV VSS  VSS sg13_lv_nmos w={wdec} l=2u ng={max(1,floor(wdec/5u+0.5))}
 + ad={wdec*0.3u} as={wdec*0.3u} pd={wdec} ps={wdec}
-XMCP VSSP VDD  VSSP VSS sg13_lv_nmos w={wdecp} l=2u ng={max(1, floor(wdecp/5u + 0.5))}
+XMCP VSSP VDD  VSSP VSS sg13_lv_nmos w={wdecp} l=2u ng={max(1,floor(wdecp/5u+0.5))}
 + ad={wdecp*0.3u} as={wdecp*0.3u} pd={wdecp} ps={wdecp}
 .ends rf_pswitch

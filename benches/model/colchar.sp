@@ -36,7 +36,7 @@ XCORE wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 
 * port B's bitlines held at VDD with no rf_sense, the sources reading the cell current
 VMB rblb vdd 0
 VMBB rblbb vdd 0
-XWD d wen wbl wblb vdd 0 rf_wrdrv
+XWD d wen wbl wblb 0 vdd vdd 0 0 rf_wrdrv
 XBIAS ibias vbp 0 vdd 0 rf_bias
 XSINK ibias vref 0 ibias_sink
 XCVBP vbp 0 cparasitic c={cvbp}

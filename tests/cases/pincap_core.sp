@@ -35,8 +35,8 @@ VRA   rbla  0 PWL(0 0 0.3n {vdd})
 VRAB  rblab 0 PWL(0 0 0.3n {vdd})
 VRBP  rblp  0 PWL(0 0 0.3n {vdd})
 VRBPB rblpb 0 PWL(0 0 0.3n {vdd})
-* rf_cell: WWL WBL WBLB RWLA RBLA RBLAB RWLB RBLB RBLBB VDD VSS
-XC wwl wbl wblb rwla rbla rblab 0 rblp rblpb vdd 0 rf_cell
+* rf_cell: WWL WBL WBLB RWLA RBLA RBLAB RWLB RBLB RBLBB VDD VSSA VSS (VSSA at VSS, awake)
+XC wwl wbl wblb rwla rbla rblab 0 rblp rblpb vdd 0 0 rf_cell
 
 * --- charge over swing ----------------------------------------------------------------------------
 * The receivers are gates, so every figure must come out positive. A pin that took no charge
