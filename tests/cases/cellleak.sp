@@ -267,6 +267,9 @@ if wrong gt 0
   let leak_pa_per_bit = 1e9
 end
 let retention_v = vsup - vssa_v
+if wrong gt 0
+  let retention_v = -1
+end
 echo "wrong_states = $&wrong"
 echo "q_high_min_v = $&qhi_min"
 echo "q_low_max_v = $&qlo_max"
