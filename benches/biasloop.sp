@@ -17,7 +17,7 @@ VREF vref 0 {vdd}
 * copy A: loop broken at G, AC test voltage on G, T = -v(vbpa)/v(ga)
 * 1 GH carries the DC point to G, and 1 F brings the test voltage. At 1 Hz they are 6.3 GOhm and
 * 0.16 Ohm against VBP's 0.18 MOhm, so the break injects nothing into VBP.
-XBIASA ibiasa vbpa ga 0 vdd 0 rf_bias_core
+XBIASA ibiasa vbpa ga 0 vdd vdd 0 rf_bias_core
 XSINKA ibiasa vref 0 ibias_sink
 XCLA vdd vbpa vdd vdd sg13_lv_pmos w=3u l=0.13u ad=0.84p as=0.84p pd=6.56u ps=6.56u m=64
 XCWA vbpa 0 cparasitic c=40f
@@ -26,7 +26,7 @@ CINJA inja ga 1
 VINJA inja 0 dc 0 ac 1
 
 * copy B: the same break with G at AC ground, AC test current into VBP, Zol = v(vbpb)
-XBIASB ibiasb vbpb gb 0 vdd 0 rf_bias_core
+XBIASB ibiasb vbpb gb 0 vdd vdd 0 rf_bias_core
 XSINKB ibiasb vref 0 ibias_sink
 XCLB vdd vbpb vdd vdd sg13_lv_pmos w=3u l=0.13u ad=0.84p as=0.84p pd=6.56u ps=6.56u m=64
 XCWB vbpb 0 cparasitic c=40f
@@ -37,7 +37,7 @@ ITB 0 vbpb dc 0 ac 1
 
 * copy C: rf_bias closed, as the macro uses it, the same test current, Zcl = v(vbpc)
 * Zol/Zcl - 1 is the loop gain again, because Zcl = Zol / (1 + T) while G draws no current.
-XBIASC ibiasc vbpc 0 vdd 0 rf_bias
+XBIASC ibiasc vbpc 0 vdd vdd 0 rf_bias
 XSINKC ibiasc vref 0 ibias_sink
 XCLC vdd vbpc vdd vdd sg13_lv_pmos w=3u l=0.13u ad=0.84p as=0.84p pd=6.56u ps=6.56u m=64
 XCWC vbpc 0 cparasitic c=40f

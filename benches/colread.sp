@@ -54,7 +54,7 @@ XSB rblb rblbb sacb vbp rdb 0 vdd vdd 0 0 rf_sense
 * write driver: D WEN WBL WBLB VDD VSS
 XWD d wen wbl wblb 0 vdd vdd 0 0 rf_wrdrv
 * clamp bias, IBIAS drawn by the mirror sink
-XBIAS ibias vbp 0 vdd 0 rf_bias
+XBIAS ibias vbp 0 vdd vdd 0 rf_bias
 * VISNK reads the sink's current
 VISNK ibias ibias_s 0
 XSINK ibias_s vref 0 ibias_sink

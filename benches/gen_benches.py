@@ -533,10 +533,10 @@ def power_deck():
 # standby timing, ns
 HOLD = 1000.0         # standby hold in the standby bench
 LEAK_HOLD = 4000.0    # standby before the leak bench's average, for VSSA to settle at ff_hot
-T_WAKE = 600.0        # SLP falling to the next rising CLK edge
+T_WAKE = 200.0        # SLP falling to the next rising CLK edge (the datasheet asks for 100)
 SLP_AFTER_PW = 1.7    # SLP rising after the rising edge: >= 0.2 ns after PW opens at every corner
 SLP_AFTER_RWL = 3.5   # SLP rising after the rising edge: >= 0.2 ns after RWL rises at every corner
-STANDBY_TMAX = "200p"
+STANDBY_TMAX = "200p"  # the leak bench's largest step; the standby bench keeps TMAX through its edges
 
 
 def leak_deck():
@@ -576,17 +576,17 @@ def leak_deck():
     d.add(".meas tran leak_bias_pa_per_bit param='(-ivddb-iibias)/256*1e12'")
     # the standby state: VSSA and its drift over the last 100 ns, the rails, the bitlines, the
     # highest wordline and RD
-    d.add(f".meas tran vssa_v find v({VSSA}) at={t2:.3f}n")
+    d.add(f".meas tran vssa_v find v({VSSA}) at={t2 - 1.0:.3f}n")
     d.add(f".meas tran vssa_t1 find v({VSSA}) at={t1:.3f}n")
-    d.add(".meas tran vssa_drift_mv_per_us param='(vssa_v-vssa_t1)*1e4'")
+    d.add(".meas tran vssa_drift_mv_per_us param='(vssa_v-vssa_t1)/(99e-9)*1e-3'")
     d.saves.add(f"v({VSSA})")
     for name, node in (("vsspp", "xs.vsspp"), ("vddvp", "xs.vddvp"), ("vsspc", "xs.vsspc"),
                        ("vddvc", "xs.vddvc"), ("vbp", "xs.vbp")):
-        d.add(f".meas tran {name}_v find v({node}) at={t2:.3f}n")
+        d.add(f".meas tran {name}_v find v({node}) at={t2 - 1.0:.3f}n")
         d.saves.add(f"v({node})")
     bls = [RBL["a"][0], RBL["a"][1], RBL["b"][0], RBL["b"][1], "xs.wbl", "xs.wblb"]
     for i, node in enumerate(bls):
-        d.add(f".meas tran bl{i} find v({node}) at={t2:.3f}n")
+        d.add(f".meas tran bl{i} find v({node}) at={t2 - 1.0:.3f}n")
         d.saves.add(f"v({node})")
     d.sum_param("bitline_min_v", [f"bl{i}" for i in range(len(bls))], fn="min")
     t_quiet = d.t(entry) + 20.0
@@ -604,8 +604,7 @@ def leak_deck():
 
 def standby_deck():
     ops, entries = standby_sequence()
-    d = Deck("standby: checkerboard, standby, every row read back on both ports, twice (S3 cases)",
-             ops, tmax=STANDBY_TMAX)
+    d = Deck("standby: checkerboard, standby, every row read back on both ports, twice (S3 cases)", ops)
     e1, e2 = entries
     # gap before the first cycle after each entry: the hold and the wake
     d.gaps[e1 + 1] = HOLD + T_WAKE - PERIOD

@@ -173,20 +173,20 @@ Bbldb bldb 0 V=abs(v(xs.rblb)-v(xs.rblbb))
 .meas tran leak_column_pa_per_bit param='(-ivddc-icells)/16*1e12'
 .meas tran leak_shared_pa_per_bit param='(-ivddp-ivddb-iibias)/256*1e12'
 .meas tran leak_bias_pa_per_bit param='(-ivddb-iibias)/256*1e12'
-.meas tran vssa_v find v(xs.xcore.vssa) at=4132.000n
+.meas tran vssa_v find v(xs.xcore.vssa) at=4131.000n
 .meas tran vssa_t1 find v(xs.xcore.vssa) at=4032.000n
-.meas tran vssa_drift_mv_per_us param='(vssa_v-vssa_t1)*1e4'
-.meas tran vsspp_v find v(xs.vsspp) at=4132.000n
-.meas tran vddvp_v find v(xs.vddvp) at=4132.000n
-.meas tran vsspc_v find v(xs.vsspc) at=4132.000n
-.meas tran vddvc_v find v(xs.vddvc) at=4132.000n
-.meas tran vbp_v find v(xs.vbp) at=4132.000n
-.meas tran bl0 find v(xs.xcore.rbla) at=4132.000n
-.meas tran bl1 find v(xs.xcore.rblab) at=4132.000n
-.meas tran bl2 find v(xs.rblb) at=4132.000n
-.meas tran bl3 find v(xs.rblbb) at=4132.000n
-.meas tran bl4 find v(xs.wbl) at=4132.000n
-.meas tran bl5 find v(xs.wblb) at=4132.000n
+.meas tran vssa_drift_mv_per_us param='(vssa_v-vssa_t1)/(99e-9)*1e-3'
+.meas tran vsspp_v find v(xs.vsspp) at=4131.000n
+.meas tran vddvp_v find v(xs.vddvp) at=4131.000n
+.meas tran vsspc_v find v(xs.vsspc) at=4131.000n
+.meas tran vddvc_v find v(xs.vddvc) at=4131.000n
+.meas tran vbp_v find v(xs.vbp) at=4131.000n
+.meas tran bl0 find v(xs.xcore.rbla) at=4131.000n
+.meas tran bl1 find v(xs.xcore.rblab) at=4131.000n
+.meas tran bl2 find v(xs.rblb) at=4131.000n
+.meas tran bl3 find v(xs.rblbb) at=4131.000n
+.meas tran bl4 find v(xs.wbl) at=4131.000n
+.meas tran bl5 find v(xs.wblb) at=4131.000n
 .meas tran bitline_min_v_p0 param='min(min(min(min(min(bl0,bl1),bl2),bl3),bl4),bl5)'
 .meas tran bitline_min_v param='bitline_min_v_p0'
 .meas tran mx_wwl0 max v(xs.wwl0) from=145.000n to=4132.000n

@@ -19,7 +19,7 @@ VDD vdd 0 PWL(0 0 0.3n {vdd})
 
 * --- bias -----------------------------------------------------------------------------------------
 .include $ROOT/benches/ibias_sink.inc
-XBIAS ibias vbp 0 vdd 0 rf_bias
+XBIAS ibias vbp 0 vdd vdd 0 rf_bias
 VMIB  ibias ibs 0
 XSINK ibs vdd 0 ibias_sink
 XCVBP vbp 0 cparasitic c={cvbp}

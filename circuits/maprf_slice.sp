@@ -9,10 +9,10 @@
 + RAB2 RAB3 IBIAS RDA RDB VDDC VDDP VDDB VDDL VSS
 
 * --- standby sequencer and switches ---------------------------------------------------------------
-* Always on. The shared periphery has one switch pair, VDDVP and VSSPP. Every column has its own
-* pair, VDDVC and VSSPC, on VDDC, so that the leak and power benches scale it with the column.
+* Always on. The shared periphery sits wholly on its header's rail VDDVP. Every column has its own
+* switch pair, VDDVC and VSSPC, on VDDC, so that the leak and power benches scale it with the column.
 XSEQ CLK SLP RST_N SLEEP WAKE PEN RSTI_N VDDP VSS rf_sleep
-XPSP SLEEP WAKE VDDVP VSSPP VDDP VSS rf_pswitch wfoot=160u whead=200u wdec=400u wdecp=200u
+XPSP SLEEP VDDVP VDDP VSS rf_phead
 XPSC SLEEP WAKE VDDVC VSSPC VDDC VSS rf_pswitch wfoot=16u whead=12u wdec=20u wdecp=40u
 * The other 15 columns' gates on WAKE and SLEEP, as real devices with their channels on one rail:
 * array footers (rf_foot, 96 um) and switch footers (16 um) on WAKE; switch headers (12 um) and the
@@ -52,7 +52,8 @@ XCTL CKR RSTI_N WE WA0 WA1 WA2 WA3 REA RAA0 RAA1 RAA2 RAA3 REB RAB0 RAB1 RAB2 RA
 XDAT CKR RSTI_N WD WD_Q VDDVC VSS rf_ctrl_data
 
 * --- timing chain ---------------------------------------------------------------------------------
-XTIM CLK WE_Q REA_Q REB_Q PEN PW PRA PRB SACA SACB VDDP VSSPP VSS rf_timing
+* on the header's rail alone: its VSSP pin on VSS
+XTIM CLK WE_Q REA_Q REB_Q PEN PW PRA PRB SACA SACB VDDVP VSS VSS rf_timing
 * pulse lines along 16 rows (~40 um of wire)
 XCPW PW   VSS cparasitic c=8f
 XCPA PRA  VSS cparasitic c=8f
@@ -66,7 +67,7 @@ XCSB SACB VSS cparasitic c=151f
 XROWS WA_Q0 WA_Q1 WA_Q2 WA_Q3 RAA_Q0 RAA_Q1 RAA_Q2 RAA_Q3 RAB_Q0 RAB_Q1 RAB_Q2 RAB_Q3 PW PRA PRB
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWLA0 RWLA1 RWLA2 RWLA3 RWLA4 RWLA5 RWLA6 RWLA7 RWLA8 RWLA9 RWLA10 RWLA11 RWLA12 RWLA13 RWLA14 RWLA15
-+ RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15 VDDP VDDVP VSSPP
++ RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15 VDDVP VDDVP VSS
 + VSS rf_rows
 
 * --- column ---------------------------------------------------------------------------------------
@@ -90,10 +91,11 @@ XWD WD_Q WE_Q WBL WBLB SLEEP VDDC VDDVC VSSPC VSS rf_wrdrv
 XCWE WE_Q VSS cparasitic c=36f
 
 * --- clamp bias -----------------------------------------------------------------------------------
-XBIAS IBIAS VBP SLEEP VDDB VSS rf_bias
-* VBP to 64 clamp gates, 60 more than here: 30 rf_sense VBP pins of 9.7 fF (two clamp gates each,
-* tests/cases/pincap_core.sp) and ~100 um of wire, 311 fF (F4)
-XCVB VBP VSS cparasitic c=311f
+XBIAS IBIAS VBP SLEEP PEN VDDB VSS rf_bias
+* VBP to 64 clamp gates, 60 more than here: real clamps, so that their gate current counts once (on
+* VDDB), their channels at VDD as the idle bitlines hold them, and ~100 um of wire (20 fF)
+XOCL VDDB VBP VDDB VDDB sg13_lv_pmos w=3u l=0.13u m=60 ad=0.84p as=0.84p pd=6.56u ps=6.56u
+XCVB VBP VSS cparasitic c=20f
 
 * --- other 15 columns as wordline loads -----------------------------------------------------------
 * rf_cell pins, charge over swing at tt (tests/cases/pincap_core.sp): WWL 0.88 fF, RWLA 0.41 fF.

@@ -3,11 +3,10 @@
 * Periphery power switch, footer and header
 * ==================================================================================================
 
-* Sizes, by instance (drop at ss_cold under the power bench's average current, 20 mV at most):
-*   shared periphery  wfoot=160u whead=200u wdec=400u wdecp=200u  (261 and 156 uA: 11 and 18 mV)
-*   one column        wfoot=16u  whead=12u  wdec=20u  wdecp=40u   (22.8 and 10 uA: 9 and 19 mV)
-* The defaults are the shared periphery's.
-.subckt rf_pswitch SLEEP WAKE VDDV VSSP VDD VSS wfoot=160u whead=200u wdec=400u wdecp=200u
+* One column's periphery, 16 in the macro: the footer under the sense amplifiers' and the write
+* driver's NMOS (22.8 uA at ss_cold, the power bench's average: 9 mV), the header over the RD and
+* EN stages and the data register (10 uA: 19 mV).
+.subckt rf_pswitch SLEEP WAKE VDDV VSSP VDD VSS wfoot=16u whead=12u wdec=20u wdecp=40u
 
 * --- footer ---------------------------------------------------------------------------------------
 * Thick oxide, because an lv footer of the same drop leaks about 15 times more (36 nA for the

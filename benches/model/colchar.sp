@@ -37,7 +37,7 @@ XCORE wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 
 VMB rblb vdd 0
 VMBB rblbb vdd 0
 XWD d wen wbl wblb 0 vdd vdd 0 0 rf_wrdrv
-XBIAS ibias vbp 0 vdd 0 rf_bias
+XBIAS ibias vbp 0 vdd vdd 0 rf_bias
 XSINK ibias vref 0 ibias_sink
 XCVBP vbp 0 cparasitic c={cvbp}
 * RDA's load: a flip-flop's D pin (clock held low) and 10 fF of wire

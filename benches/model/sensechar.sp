@@ -18,7 +18,7 @@ VREF vref 0 PWL(0 0 0.3n {vdd})
 * VBP from rf_bias and the mirror sink, RD into a flip-flop's D pin and 10 fF; rf_sense awake on
 * ideal rails (SLEEP low, VDDV on vdd, VSSP on 0), the model's parameters being those of the block
 XS rbl rblb sac vbp rd 0 vdd vdd 0 0 rf_sense
-XBIAS ibias vbp 0 vdd 0 rf_bias
+XBIAS ibias vbp 0 vdd vdd 0 rf_bias
 XSINK ibias vref 0 ibias_sink
 XFA qa qan 0 rd vdd vdd 0 sg13g2_dfrbp_1
 XCRD rd 0 cparasitic c=10f

@@ -10,7 +10,7 @@
 * VDD up in 100 ps
 VDD  vdd  0 PWL(0 0 0.1n {vdd})
 VREF vref 0 PWL(0 0 0.1n {vdd})
-XBIAS ibias vbp 0 vdd 0 rf_bias
+XBIAS ibias vbp 0 vdd vdd 0 rf_bias
 VISNK ibias ibs 0
 XSINK ibs vref 0 ibias_sink
 
