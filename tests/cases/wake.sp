@@ -57,13 +57,14 @@ let errors = 0
 
 * --- awake before standby, parked, and the bias's own draw in standby -----------------------------
 meas tran vbp_awake find v(vbp) at=1190n
-meas tran vbp_park max v(vbp) from=1300n to=1990n
+meas tran vbp_park min v(vbp) from=1300n to=1990n
 * rf_bias's supply current in standby less the reference's own iclamp, which flows through the
 * master to the sink, taken point by point so that the two ~20 uA currents cancel in full precision
 let ibnet = -i(vddb) - i(visnk)
 meas tran ibn avg ibnet from=1500n to=1990n
 let vbp_awake_v = vbp_awake
-let vbp_park_mv = vbp_park * 1e3
+* parked at VDD: the distance below it
+let vbp_park_mv = (vsup - vbp_park) * 1e3
 let bias_standby_pa = ibn * 1e12
 meas tran icl_sb avg i(vddc) from=1500n to=1990n
 meas tran icl_aw avg i(vddc) from=1000n to=1190n
@@ -93,7 +94,8 @@ else
   echo "* SLP's fall not seen"
   let errors = errors + 1
 end
-meas tran vbp_peak max v(vbp) from=2000n to=3400n
+* overshoot once the kick has ended (PEN is released within 60 ns of SLP's fall at every corner)
+meas tran vbp_peak max v(vbp) from=2100n to=3400n
 let vbp_overshoot_mv = (vbp_peak - vbpf) * 1e3
 let vbp_shift_mv = (vbpf - vbp_awake) * 1e3
 if abs(vbp_shift_mv) gt 5
