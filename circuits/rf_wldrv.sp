@@ -5,9 +5,9 @@
 
 .subckt rf_wldrv P SEL WL VDD VDDV VSSP VSS wnn=0.8u wpn=1.2u wni=2.2u wpi=3.6u
 
-* The whole driver sits on VDDV and VSS with its PMOS well on VDDV; its VDD and VSSP pins are
-* unused. In standby nb and the wordline then fall with VDDV, so no gate of the output stage holds
-* the supply. On VDD and VSSP, nb floated up with VSSP and the output NMOS's gate leaked 0.68 nA a
+* The whole driver sits on VDDV and VSS with its PMOS well on VDDV, and its VDD pin is unused. In
+* standby nb and the wordline then fall with VDDV, so no gate of the output stage holds the
+* supply. On VDD and VSSP, nb floated up with VSSP and the output NMOS's gate leaked 0.68 nA a
 * driver at ff_hot, and the output PMOS's well on VDD added 0.2 nA of junction leakage.
 
 * --- NAND2 ----------------------------------------------------------------------------------------
@@ -29,4 +29,9 @@ XMP2 nb SEL VDDV VDDV sg13_lv_pmos w={wpn} l=0.13u ad={wpn*0.28u} as={wpn*0.28u}
 * on the 5.8 um gate), as the wordline is the larger share of the read path.
 XMN3 WL nb VSS  VSS sg13_lv_nmos w={wni} l=0.13u ad={wni*0.28u} as={wni*0.28u} pd={2*(wni+0.28u)} ps={2*(wni+0.28u)}
 XMP3 WL nb VDDV VDDV sg13_lv_pmos w={wpi} l=0.13u ad={wpi*0.28u} as={wpi*0.28u} pd={2*(wpi+0.28u)} ps={2*(wpi+0.28u)}
+
+* --- standby keeper -------------------------------------------------------------------------------
+* Gate on VSSP, which rises towards VDD in standby and sits at VSS while awake. Without it the
+* wordline follows VDDV, which settles at 165 mV at ss_cold with its output PMOS just on.
+XMK  WL VSSP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.042p as=0.042p pd=0.86u ps=0.86u
 .ends rf_wldrv

@@ -11,11 +11,13 @@
 *
 * The rails are settled by the operating point: in standby VSSP and VDDV move only by leakage
 * (femtoamperes at ss_cold into picofarads of decoupling, seconds), far beyond any transient. The
-* operating point solves the balance of each rail's leakage in and out directly, and the figures
-* are read from it. gmin is lowered, as the default would add a picoampere a junction, the size of
-* the currents balanced here. The deck is meant for ff_hot, the leakage budget's corner: at
-* ss_cold the operating point does not converge (femtoampere currents, singular matrix), with
-* gmin at 1e-15, 1e-13 or the default, rshunt or a nodeset.
+* operating point solves the balance of each rail's leakage in and out directly. A cold operating
+* point does not converge from scratch (singular matrix at ss_cold, with gmin from 1e-15 to the
+* default, rshunt or a nodeset), so the deck sweeps the temperature from 100 C down to -20 C, each
+* point starting from the last, and prints every figure at both ends: _hot at 100 C and _cold at
+* -20 C, at the corner's process and supply. ff_hot is read from its _hot figures and ss_cold from
+* its _cold ones. gmin is lowered, as the default would add a picoampere a junction, the size of
+* the currents balanced here at the cold end.
 .option gmin=1e-15
 
 .param wfoot_s=160u whead_s=200u wdec_s=400u wdecp_s=200u
@@ -75,71 +77,81 @@ XFD qd qdn ckl 0 0 vv_d 0 sg13g2_dfrbp_1
 .csparam vsup={vdd}
 
 .control
-op
+dc temp 100 -20 -5
+let last = length(v(vssp_s)) - 1
+
+foreach e 0 1
+  let k = 0
+  set end = hot
+  if $e eq 1
+    let k = last
+    set end = cold
+  end
 
 * --- leakage by block (pA) ------------------------------------------------------------------------
 * VDD pin and VDDV pin together; the zero-volt sources read the current into the block
-let rows_pa = (i(vrd) + i(vrv)) * 1e12
-let timing_pa = i(vtd) * 1e12
-let regs_pa = i(vgv) * 1e12
-let wrdrv_pa = (i(vwd) + i(vwv)) * 1e12
-let sense_pa = (i(vsd) + i(vsv)) * 1e12 / 2
-let dreg_pa = i(vdv) * 1e12
-let shared_pa = rows_pa + timing_pa + regs_pa
-let column_pa = wrdrv_pa + 2 * sense_pa + dreg_pa
+  let rows_pa = (i(vrd)[k] + i(vrv)[k]) * 1e12
+  let timing_pa = i(vtd)[k] * 1e12
+  let regs_pa = i(vgv)[k] * 1e12
+  let wrdrv_pa = (i(vwd)[k] + i(vwv)[k]) * 1e12
+  let sense_pa = (i(vsd)[k] + i(vsv)[k]) * 1e12 / 2
+  let dreg_pa = i(vdv)[k] * 1e12
+  let shared_pa = rows_pa + timing_pa + regs_pa
+  let column_pa = wrdrv_pa + 2 * sense_pa + dreg_pa
 * the deck's supply current, the switches' rest (what the blocks' pins leave out), and the macro's
 * periphery with 15 more columns (nA)
-let deck_pa = -i(vdd) * 1e12
-let switch_rest_pa = deck_pa - shared_pa - column_pa
-let macro_periph_na = (deck_pa + 15 * column_pa) * 1e-3
+  let deck_pa = -i(vdd)[k] * 1e12
+  let switch_rest_pa = deck_pa - shared_pa - column_pa
+  let macro_periph_na = (deck_pa + 15 * column_pa) * 1e-3
 
 * --- rails and held levels (mV) -------------------------------------------------------------------
-let vssp_shared_mv = v(vssp_s) * 1e3
-let vddv_shared_mv = v(vddv_s) * 1e3
-let vssp_column_mv = v(vssp_c) * 1e3
-let vddv_column_mv = v(vddv_c) * 1e3
-let wl_max_mv = 0
-foreach n wwl0 wwl8 wwl15 rwla0 rwla8 rwla15 rwlb0 rwlb8 rwlb15
-  if v($n) * 1e3 gt wl_max_mv
-    let wl_max_mv = v($n) * 1e3
+  let vssp_shared_mv = v(vssp_s)[k] * 1e3
+  let vddv_shared_mv = v(vddv_s)[k] * 1e3
+  let vssp_column_mv = v(vssp_c)[k] * 1e3
+  let vddv_column_mv = v(vddv_c)[k] * 1e3
+  let wl_max_mv = 0
+  foreach n wwl0 wwl8 wwl15 rwla0 rwla8 rwla15 rwlb0 rwlb8 rwlb15
+    if v($n)[k] * 1e3 gt wl_max_mv
+      let wl_max_mv = v($n)[k] * 1e3
+    end
   end
-end
-let rd_max_mv = v(rda) * 1e3
-if v(rdb) * 1e3 gt rd_max_mv
-  let rd_max_mv = v(rdb) * 1e3
-end
-let en_mv = v(xwd.en) * 1e3
-let wbl_below_vdd_mv = (vsup - v(wbl)) * 1e3
-if (vsup - v(wblb)) * 1e3 gt wbl_below_vdd_mv
-  let wbl_below_vdd_mv = (vsup - v(wblb)) * 1e3
-end
-let rbl_below_vdd_mv = (vsup - v(rbla)) * 1e3
-if (vsup - v(rblab)) * 1e3 gt rbl_below_vdd_mv
-  let rbl_below_vdd_mv = (vsup - v(rblab)) * 1e3
-end
-* the wordline drivers' NAND output, the gate of their output NMOS on VSS
-let nb_mv = v(xrows.xdw0.nb) * 1e3
+  let rd_max_mv = v(rda)[k] * 1e3
+  if v(rdb)[k] * 1e3 gt rd_max_mv
+    let rd_max_mv = v(rdb)[k] * 1e3
+  end
+  let en_mv = v(xwd.en)[k] * 1e3
+  let wbl_below_vdd_mv = (vsup - v(wbl)[k]) * 1e3
+  if (vsup - v(wblb)[k]) * 1e3 gt wbl_below_vdd_mv
+    let wbl_below_vdd_mv = (vsup - v(wblb)[k]) * 1e3
+  end
+  let rbl_below_vdd_mv = (vsup - v(rbla)[k]) * 1e3
+  if (vsup - v(rblab)[k]) * 1e3 gt rbl_below_vdd_mv
+    let rbl_below_vdd_mv = (vsup - v(rblab)[k]) * 1e3
+  end
+* the wordline drivers' NAND output, the gate of their output NMOS
+  let nb_mv = v(xrows.xdw0.nb)[k] * 1e3
 
-echo "rows_pa = $&rows_pa"
-echo "timing_pa = $&timing_pa"
-echo "regs_pa = $&regs_pa"
-echo "wrdrv_pa = $&wrdrv_pa"
-echo "sense_pa = $&sense_pa"
-echo "dreg_pa = $&dreg_pa"
-echo "shared_pa = $&shared_pa"
-echo "column_pa = $&column_pa"
-echo "deck_pa = $&deck_pa"
-echo "switch_rest_pa = $&switch_rest_pa"
-echo "macro_periph_na = $&macro_periph_na"
-echo "vssp_shared_mv = $&vssp_shared_mv"
-echo "vddv_shared_mv = $&vddv_shared_mv"
-echo "vssp_column_mv = $&vssp_column_mv"
-echo "vddv_column_mv = $&vddv_column_mv"
-echo "wl_max_mv = $&wl_max_mv"
-echo "rd_max_mv = $&rd_max_mv"
-echo "en_mv = $&en_mv"
-echo "wbl_below_vdd_mv = $&wbl_below_vdd_mv"
-echo "rbl_below_vdd_mv = $&rbl_below_vdd_mv"
-echo "nb_mv = $&nb_mv"
+  echo "rows_pa_$end = $&rows_pa"
+  echo "timing_pa_$end = $&timing_pa"
+  echo "regs_pa_$end = $&regs_pa"
+  echo "wrdrv_pa_$end = $&wrdrv_pa"
+  echo "sense_pa_$end = $&sense_pa"
+  echo "dreg_pa_$end = $&dreg_pa"
+  echo "shared_pa_$end = $&shared_pa"
+  echo "column_pa_$end = $&column_pa"
+  echo "deck_pa_$end = $&deck_pa"
+  echo "switch_rest_pa_$end = $&switch_rest_pa"
+  echo "macro_periph_na_$end = $&macro_periph_na"
+  echo "vssp_shared_mv_$end = $&vssp_shared_mv"
+  echo "vddv_shared_mv_$end = $&vddv_shared_mv"
+  echo "vssp_column_mv_$end = $&vssp_column_mv"
+  echo "vddv_column_mv_$end = $&vddv_column_mv"
+  echo "wl_max_mv_$end = $&wl_max_mv"
+  echo "rd_max_mv_$end = $&rd_max_mv"
+  echo "en_mv_$end = $&en_mv"
+  echo "wbl_below_vdd_mv_$end = $&wbl_below_vdd_mv"
+  echo "rbl_below_vdd_mv_$end = $&rbl_below_vdd_mv"
+  echo "nb_mv_$end = $&nb_mv"
+end
 .endc
 .end
