@@ -270,7 +270,8 @@ XSW2 wblb wwl15 qb  0   sg13_lv_nmos w=0.3u  l=0.13u ad=0.084p as=0.084p pd=1.16
 .meas tran prb_pen max v(prb) from=25n to=29.9n
 .meas tran saca_pen max v(saca) from=25n to=29.9n
 .meas tran pen_block_mv param='max(max(pw_pen, pra_pen), max(prb_pen, saca_pen))*1e3'
-* WEB's lowest level in c5 (mV): PEN fell before WE_Q rose, so WEB never fell
+* WEB's lowest level in c5 (mV): it stays high where PEN falls before WE_Q rises, and a dip (ff_hot)
+* is harmless while DWB still holds PW shut
 .meas tran web_min min v(xt.web) from=25n to=29.9n
 .meas tran web_low_mv param='web_min*1e3'
 * the switch's drop: VDDV below vdd and VSSP above 0, averaged over c3, and their worst
