@@ -24,8 +24,6 @@
 *   rf_wrdrv, ground pin (uA)       5.63       339       5.02            203
 
 * --- loads and sizes ------------------------------------------------------------------------------
-* The wordline drivers' NAND now sits on VDDV, which moves its share (an estimated 10 uA) from the
-* footer's load to the header's; the loads below are the figures as measured.
 * column footer: two rf_sense and rf_wrdrv, 2 x 8.90 + 5.02 uA. Column header: the data register
 * and an estimate of 4.7 uA for two RD drivers and the EN driver (RD into 35 fF, a 1 every other
 * read at 200 MHz, about 2 uA each).
