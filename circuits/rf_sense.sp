@@ -9,7 +9,8 @@
 
 * Supplies: clamps and equalizer on VDD, always on. Every other NMOS source is on VSSP, the
 * periphery's switched ground, with its bulk on VSS. The RD stages sit on VDDV and VSS, their
-* well on VDDV, so that in standby RD is held low with no path from VDD.
+* well on VDD with the rest of the sense path's PMOS, so that in standby RD is held low with no
+* path from VDD.
 
 * --- clamps and equalizer -------------------------------------------------------------------------
 * clamp: 12x rf_bias's master W/L, deep triode near 1 kOhm (VSG ~0.9 V at tt). Wide, because the
@@ -76,10 +77,10 @@ XLB4 LB   QL   VSSP VSS sg13_lv_nmos w=1u   l=0.13u ad=0.28p as=0.28p pd=2.56u p
 * QL goes through a small inverter first, because in standby QL floats up with VSSP: only that
 * inverter's 0.3 um NMOS then holds the full supply on its gate (about 0.1 nA at ff_hot), where
 * the RD driver's 1.6 um NMOS on QLB held 0.5 nA. RX and so the RD driver's gates sit low.
-XRIP RX QL  VDDV VDDV sg13_lv_pmos w=0.6u l=0.13u ad=0.168p as=0.168p pd=1.76u ps=1.76u
+XRIP RX QL  VDDV VDD  sg13_lv_pmos w=0.6u l=0.13u ad=0.168p as=0.168p pd=1.76u ps=1.76u
 XRIN RX QL  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ad=0.084p as=0.084p pd=1.16u ps=1.16u
 * RD = QL into ~35 fF (flip-flop D pin, 10 fF of wire, ~20 fF of route): ~100 ps at ss_cold
-XRP  RD RX  VDDV VDDV sg13_lv_pmos w=2.4u l=0.13u ad=0.672p as=0.672p pd=5.36u ps=5.36u
+XRP  RD RX  VDDV VDD  sg13_lv_pmos w=2.4u l=0.13u ad=0.672p as=0.672p pd=5.36u ps=5.36u
 XRN  RD RX  VSS  VSS  sg13_lv_nmos w=1.6u l=0.13u ad=0.448p as=0.448p pd=3.76u ps=3.76u
 * standby keeper: RD floats once VDDV has collapsed, and this holds it low from entry on
 XRK  RD SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.042p as=0.042p pd=0.86u ps=0.86u
