@@ -11,9 +11,10 @@
 * tests/cases/pincap_periph.sp at tt.
 .param cwl=22f csac=160f cbl=14f cwen={15*1.51f} csel=3.9f cpl={14*4.0f+8f}
 
-* The periphery runs on its switched rails through the real switch (the shared periphery's
-* rf_pswitch, awake). The clock leaf and the registers sit on VDDV as in the macro; the bench's own
-* drivers, the write driver's stand-in cell and the loads stay on vdd and 0.
+* The shared periphery runs wholly on VDDV through the real header (rf_phead, awake), as in the
+* macro: registers, clock leaf, rf_timing, decoders and wordline drivers, their VSSP pins on 0. The
+* write driver's footer side is on 0 here. The bench's own drivers, the write driver's stand-in cell
+* and the loads stay on vdd and 0.
 .param tpen=0.5n
 
 * --- clock and reset ------------------------------------------------------------------------------
@@ -29,8 +30,8 @@ VRS rsts 0 pwl(0 0 2n 0 2.05n {vdd})
 XRSB rstn rsts vdd 0 sg13g2_buf_2
 
 * --- switch and pulse gate -----------------------------------------------------------------------
-* SLEEP low and WAKE high; PEN from a buf_2 as from the sequencer, falling tpen after the 25 ns edge
-XSW 0 vdd vddv vssp vdd 0 rf_pswitch wfoot=160u whead=200u wdec=400u wdecp=200u
+* SLEEP low; PEN from a buf_2 as from the sequencer, falling tpen after the 25 ns edge
+XSW 0 vddv vdd 0 rf_phead
 VPE pens 0 pwl(0 0 0.5n {vdd} {25n+tpen-60p} {vdd} {25n+tpen-10p} 0)
 XBPE pen pens vdd 0 sg13g2_buf_2
 
@@ -95,12 +96,12 @@ XFrab3 rab3q rab3qn rclk rab3d rstn vddv 0 sg13g2_dfrbp_1
 * --- blocks under test ----------------------------------------------------------------------------
 * Rows 0 and 15 of each port have their rf_wldrv; the other 14 rows are loads, csel on each
 * select line and cpl on each pulse line.
-XT clk weq reaq rebq pen pw pra prb saca sacb vdd vssp 0 rf_timing
-XDw wa0q  wa1q  wa2q  wa3q  ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 ws8 ws9 ws10 ws11 ws12 ws13 ws14 ws15 vdd vssp 0 rf_dec
-XDa raa0q raa1q raa2q raa3q as0 as1 as2 as3 as4 as5 as6 as7 as8 as9 as10 as11 as12 as13 as14 as15 vdd vssp 0 rf_dec
-XDb rab0q rab1q rab2q rab3q bs0 bs1 bs2 bs3 bs4 bs5 bs6 bs7 bs8 bs9 bs10 bs11 bs12 bs13 bs14 bs15 vdd vssp 0 rf_dec
+XT clk weq reaq rebq pen pw pra prb saca sacb vddv 0 0 rf_timing
+XDw wa0q  wa1q  wa2q  wa3q  ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 ws8 ws9 ws10 ws11 ws12 ws13 ws14 ws15 vddv 0 0 rf_dec
+XDa raa0q raa1q raa2q raa3q as0 as1 as2 as3 as4 as5 as6 as7 as8 as9 as10 as11 as12 as13 as14 as15 vddv 0 0 rf_dec
+XDb rab0q rab1q rab2q rab3q bs0 bs1 bs2 bs3 bs4 bs5 bs6 bs7 bs8 bs9 bs10 bs11 bs12 bs13 bs14 bs15 vddv 0 0 rf_dec
 * write port
-XLw0 pw ws0 wwl0 vdd vddv vssp 0 rf_wldrv
+XLw0 pw ws0 wwl0 vddv vddv 0 0 rf_wldrv
 XCLw0  wwl0 0 cparasitic c={cwl}
 XCSw1  ws1  0 cparasitic c={csel}
 XCSw2  ws2  0 cparasitic c={csel}
@@ -116,11 +117,11 @@ XCSw11 ws11 0 cparasitic c={csel}
 XCSw12 ws12 0 cparasitic c={csel}
 XCSw13 ws13 0 cparasitic c={csel}
 XCSw14 ws14 0 cparasitic c={csel}
-XLw15 pw ws15 wwl15 vdd vddv vssp 0 rf_wldrv
+XLw15 pw ws15 wwl15 vddv vddv 0 0 rf_wldrv
 XCLw15 wwl15 0 cparasitic c={cwl}
 XCPw   pw    0 cparasitic c={cpl}
 * port A
-XLa0 pra as0 awl0 vdd vddv vssp 0 rf_wldrv
+XLa0 pra as0 awl0 vddv vddv 0 0 rf_wldrv
 XCLa0  awl0 0 cparasitic c={cwl}
 XCSa1  as1  0 cparasitic c={csel}
 XCSa2  as2  0 cparasitic c={csel}
@@ -136,11 +137,11 @@ XCSa11 as11 0 cparasitic c={csel}
 XCSa12 as12 0 cparasitic c={csel}
 XCSa13 as13 0 cparasitic c={csel}
 XCSa14 as14 0 cparasitic c={csel}
-XLa15 pra as15 awl15 vdd vddv vssp 0 rf_wldrv
+XLa15 pra as15 awl15 vddv vddv 0 0 rf_wldrv
 XCLa15 awl15 0 cparasitic c={cwl}
 XCPa   pra   0 cparasitic c={cpl}
 * port B
-XLb0 prb bs0 bwl0 vdd vddv vssp 0 rf_wldrv
+XLb0 prb bs0 bwl0 vddv vddv 0 0 rf_wldrv
 XCLb0  bwl0 0 cparasitic c={cwl}
 XCSb1  bs1  0 cparasitic c={csel}
 XCSb2  bs2  0 cparasitic c={csel}
@@ -156,13 +157,13 @@ XCSb11 bs11 0 cparasitic c={csel}
 XCSb12 bs12 0 cparasitic c={csel}
 XCSb13 bs13 0 cparasitic c={csel}
 XCSb14 bs14 0 cparasitic c={csel}
-XLb15 prb bs15 bwl15 vdd vddv vssp 0 rf_wldrv
+XLb15 prb bs15 bwl15 vddv vddv 0 0 rf_wldrv
 XCLb15 bwl15 0 cparasitic c={cwl}
 XCPb   prb   0 cparasitic c={cpl}
 * SAC lines, write driver and its loads
 XCSA   saca  0 cparasitic c={csac}
 XCSB   sacb  0 cparasitic c={csac}
-XWD dq weq wbl wblb 0 vdd vddv vssp 0 rf_wrdrv
+XWD dq weq wbl wblb 0 vdd vddv 0 0 rf_wrdrv
 XCWEN weq  0 cparasitic c={cwen}
 XCBL  wbl  0 cparasitic c={cbl}
 XCBLB wblb 0 cparasitic c={cbl}
@@ -179,7 +180,7 @@ XSW2 wblb wwl15 qb  0   sg13_lv_nmos w=0.3u  l=0.13u ad=0.084p as=0.084p pd=1.16
 
 .save v(clk) v(weq) v(dq) v(wa0q) v(wa3q) v(raa3q) v(rab0q) v(ws0) v(ws15) v(as0) v(as15)
 + v(bs0) v(bs15) v(pw) v(pra) v(prb) v(saca) v(sacb) v(wwl15) v(awl15) v(bwl15) v(wbl) v(wblb)
-+ v(q) v(qb) v(pen) v(vddv) v(vssp)
++ v(q) v(qb) v(pen) v(vddv)
 
 .tran 10p 30n
 
@@ -274,14 +275,10 @@ XSW2 wblb wwl15 qb  0   sg13_lv_nmos w=0.3u  l=0.13u ad=0.084p as=0.084p pd=1.16
 * is harmless while DWB still holds PW shut
 .meas tran web_min min v(xt.web) from=25n to=29.9n
 .meas tran web_low_mv param='web_min*1e3'
-* the switch's drop: VDDV below vdd and VSSP above 0, averaged over c3, and their worst
+* the header's drop: VDDV below vdd, averaged over c3, and its worst
 .meas tran vddv_avg avg v(vddv) from=15n to=20n
-.meas tran vssp_avg avg v(vssp) from=15n to=20n
 .meas tran vddv_min min v(vddv) from=15n to=20n
-.meas tran vssp_max max v(vssp) from=15n to=20n
 .meas tran vdd_c3 avg v(vdd) from=15n to=20n
 .meas tran vddv_drop_mv param='(vdd_c3-vddv_avg)*1e3'
-.meas tran vssp_drop_mv param='vssp_avg*1e3'
 .meas tran vddv_droop_mv param='(vdd_c3-vddv_min)*1e3'
-.meas tran vssp_bounce_mv param='vssp_max*1e3'
 .end

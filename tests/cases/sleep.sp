@@ -148,7 +148,13 @@ while k < 3
   meas tran tck when v(clk)=$&vh rise=1 td=$&tedge
   let tpen0 = tedge - 2n
   let tpen1 = tedge + 4n
-  meas tran tpen when v(pen)=$&vh fall=last from=$&tpen0 to=$&tpen1
+  * PEN's last time above VDD/2 in the window, from the waveform: a crossing measure that finds
+  * none (PEN already low at the edge) would void the run
+  let penhi = time * (v(pen) gt vh) * (time gt tpen0) * (time lt tpen1)
+  let tpen = vecmax(penhi)
+  if tpen = 0
+    let tpen = -1
+  end
   meas tran tslp when v(sleep)=$&vh rise=1 td=$&tedge
   meas tran twk when v(wake)=$&vh fall=1 td=$&tedge
   if tck lt 0 | tslp lt 0 | twk lt 0
