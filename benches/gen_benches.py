@@ -532,11 +532,11 @@ def power_deck():
 
 # standby timing, ns
 HOLD = 1000.0         # standby hold in the standby bench
-LEAK_HOLD = 4000.0    # standby before the leak bench's average, for VSSA to settle at ff_hot
+LEAK_HOLD = 20000.0   # standby before the leak bench's average, for VSSA and VSSP to settle at ff_hot
 T_WAKE = 200.0        # SLP falling to the next rising CLK edge (the datasheet asks for 100)
 SLP_AFTER_PW = 1.7    # SLP rising after the rising edge: >= 0.2 ns after PW opens at every corner
 SLP_AFTER_RWL = 3.5   # SLP rising after the rising edge: >= 0.2 ns after RWL rises at every corner
-STANDBY_TMAX = "200p"  # the leak bench's largest step; the standby bench keeps TMAX through its edges
+STANDBY_TMAX = "2n"    # the leak bench's largest step; the standby bench keeps TMAX through its edges
 
 
 def leak_deck():
@@ -580,8 +580,8 @@ def leak_deck():
     d.add(f".meas tran vssa_t1 find v({VSSA}) at={t1:.3f}n")
     d.add(".meas tran vssa_drift_mv_per_us param='(vssa_v-vssa_t1)/(99e-9)*1e-3'")
     d.saves.add(f"v({VSSA})")
-    for name, node in (("vsspp", "xs.vsspp"), ("vddvp", "xs.vddvp"), ("vsspc", "xs.vsspc"),
-                       ("vddvc", "xs.vddvc"), ("vbp", "xs.vbp")):
+    for name, node in (("vddvp", "xs.vddvp"), ("vsspc", "xs.vsspc"), ("vddvc", "xs.vddvc"),
+                       ("vbp", "xs.vbp")):
         d.add(f".meas tran {name}_v find v({node}) at={t2 - 1.0:.3f}n")
         d.saves.add(f"v({node})")
     bls = [RBL["a"][0], RBL["a"][1], RBL["b"][0], RBL["b"][1], "xs.wbl", "xs.wblb"]
