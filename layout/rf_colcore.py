@@ -549,16 +549,19 @@ def draw_sense():
     # S and SAC on down, SETN and RSTN to the latch, QL and QLB across it
     t5 = {"S": yvn - 0.55, "SAC": yvn - 0.55, "SETN": yvn - 1.05, "RSTN": yvn - 1.05,
           "QL": yvn - 1.55, "QLB": yvn - 2.05}
-    # --- logic row 2, SR latch --------------------------------------------------------------------
-    # QLB NAND (2x) on the left, QL NAND on the right
+    # --- logic row 2, SR latch and the RD path's inverter -----------------------------------------
+    # QLB NAND (2x) on the left, QL NAND (2x) on the right, and between them the inverter from QL to
+    # RX (PMOS 0.6, NMOS 0.3): sources on lane 0, off this row's rails, RX on lane 2
     yv2 = t5["QLB"] - 0.55
     yg2 = yv2 - 0.36 - 1.0 - 0.49
     L2 = s.logic(yg2,
                  [(-8, ["VDD", "RSTN", "QLB", "QL", "VDD"], [1.0, 1.0]),
-                  (4, ["VDD", "QLB", "QL", "SETN", "VDD"], [0.5, 0.5])],
+                  (0, ["VDDV", "QL", "RX"], [0.6]),
+                  (4, ["VDD", "QLB", "QL", "SETN", "VDD"], [1.0, 1.0])],
                  [(-8, ["QLB", "RSTN", "LB", "QL", "VSS"], [1.0, 1.0]),
-                  (4, ["VSS", "QLB", "LA", "SETN", "QL"], [0.5, 0.5])],
-                 {-7: 0.13, -5: 0.13, 5: 0.13, 7: 0.13})
+                  (0, ["VSS", "QL", "RX"], [0.3]),
+                  (4, ["VSS", "QLB", "LA", "SETN", "QL"], [1.0, 1.0])],
+                 {-7: 0.13, -5: 0.13, 1: 0.13, 5: 0.13, 7: 0.13})
     yv2, yvs2 = logic_rails(yg2, 1.0, 1.0)
     for k in (-8, -4, 4, 8):
         s.strap(k, L2[("p", k)][2], yv2)
@@ -586,9 +589,22 @@ def draw_sense():
         s.v1(X(8 * sg), yn)
         s.m2(name, 8 * sg, yn, yn)
         s.net(name, t5[name], [(6 * sg, None), (gk, yg2)])
+    # the inverter: QL down lane 1 to its gate; RX strapped on lane 2, under S's Metal2, and across
+    # to lane 3 between the gate pads; its sources by Metal3 to the Metal4 straps, VDDV on lane 8
+    # and VSS on lane 4
+    s.net("QL", t5["QL"], [(1, yg2)])
+    s.strap(2, L2[("n", 2)][2], L2[("p", 2)][1])
+    box(c, "Metal1", X(2) - 0.105, yg2 - 0.1, X(3) + 0.105, yg2 + 0.1)
+    for name, side, kk in (("VDDV", "p", 8), ("VSS", "n", 4)):
+        yy = mid(L2, side, 0)
+        s.v1(X(0), yy)
+        s.m2(name, 0, yy, yy)
+        s.v2(X(0), yy)
+        s.m3(yy, X(0), X(kk))
+        box(c, "Via3", X(kk) - VIA / 2, yy - VIA / 2, X(kk) + VIA / 2, yy + VIA / 2)
     # --- channel 6 --------------------------------------------------------------------------------
-    # QLB to the RD driver, SAC to the NOR and the delay, SACD from the delay
-    t6 = {"QLB": yvs2 - 0.55, "SAC": yvs2 - 1.05, "SACD": yvs2 - 1.55}
+    # RX to the RD driver, SAC to the NOR and the delay, SACD from the delay
+    t6 = {"RX": yvs2 - 0.55, "SAC": yvs2 - 1.05, "SACD": yvs2 - 1.55}
     # --- logic row 3, SAC delay, NOR and RD driver ------------------------------------------------
     # delay inverters (long channel) on the left, NOR for S in the centre, RD driver on the right in
     # two fingers (PMOS 1.2 + 1.2, NMOS 0.8 + 0.8)
@@ -597,10 +613,10 @@ def draw_sense():
     L3 = s.logic(yg3,
                  [(-8, ["SACB1", "SAC", "VDD", "SACB1", "SACD"], [0.3, 0.3], 0.3),
                   (-2, ["VDD", "SAC", "SX", "SACD", "S"], [0.5, 0.5]),
-                  (4, ["VDD", "QLB", "RD", "QLB", "VDD"], [1.2, 1.2])],
+                  (4, ["VDDV", "RX", "RD", "RX", "VDDV"], [1.2, 1.2])],
                  [(-8, ["SACB1", "SAC", "VSS", "SACB1", "SACD"], [0.15, 0.15], 0.3),
                   (-2, ["VSS", "SAC", "S", "SACD", "VSS"], [0.8, 0.3]),
-                  (4, ["VSS", "QLB", "RD", "QLB", "VSS"], [0.8, 0.8])],
+                  (4, ["VSS", "RX", "RD", "RX", "VSS"], [0.8, 0.8])],
                  {-7: 0.3, -5: 0.3, -1: 0.13, 1: 0.13, 5: 0.13, 7: 0.13})
     yv3, yvs3 = logic_rails(yg3, 1.2, 0.8, split=X(3))
     for k in (-6, -2, 4, 8):
@@ -610,8 +626,7 @@ def draw_sense():
     for k in (-8, -4, 6):
         s.strap(k, L3[("n", k)][2], L3[("p", k)][1])
     # channel 6
-    s.m2("QLB", -8, mid(L2, "n", -8), t6["QLB"])
-    s.net("QLB", t6["QLB"], [(-8, None), (5, yg3), (7, yg3)])
+    s.net("RX", t6["RX"], [(3, yg2), (5, yg3), (7, yg3)])
     s.m2("SAC", -2, t5["SAC"], t6["SAC"])
     s.net("SAC", t6["SAC"], [(-2, None), (-7, yg3), (-1, yg3)])
     s.net("SACD", t6["SACD"], [(-4, mid(L3, "p", -4)), (1, yg3)])
@@ -643,15 +658,15 @@ def draw_sense():
     s.m2("SLEEP", 7, gk[7][1], ybot + 0.145)
     # --- supplies ---------------------------------------------------------------------------------
     # Metal4 straps: VDD on lane 0, VSS on lanes -4 and 4, VSSP on lanes -6 and 6 (both pairs
-    # mirror images, so that SO and SOB see the same), VDDV on lane 8 to the RD driver's rail
-    # alone. VDD and VSS go on up through the foot to the tie row.
+    # mirror images, so that SO and SOB see the same), VDDV on lane 8 to the RD driver's rail and
+    # the inverter alone. VDD and VSS go on up through the foot to the tie row.
     box(c, "Metal4", X(0) - 0.15, ybot, X(0) + 0.15, 0.0)
     for k in (-4, 4):
         box(c, "Metal4", X(k) - 0.15, ybot, X(k) + 0.15, 0.0)
         s.v3(X(k), t[1])
     for k in (-6, 6):
         box(c, "Metal4", X(k) - 0.15, ybot, X(k) + 0.15, yvp + 0.3)
-    box(c, "Metal4", X(8) - 0.15, ybot, X(8) + 0.15, yv3 + 0.3)
+    box(c, "Metal4", X(8) - 0.15, ybot, X(8) + 0.15, mid(L2, "p", 0) + 0.3)
     for name, k, ys in (("VDD", 0, (yr_top, yvn, yv2, yv3)), ("VSSP", -6, (yvp, yvs2, yvs3)),
                         ("VSSP", 6, (yvp, yvs2)), ("VSS", 4, (yvs3,))):
         for yy in ys:
