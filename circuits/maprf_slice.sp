@@ -91,7 +91,7 @@ XWD WD_Q WE_Q WBL WBLB SLEEP VDDC VDDVC VSSPC VSS rf_wrdrv
 XCWE WE_Q VSS cparasitic c=36f
 
 * --- clamp bias -----------------------------------------------------------------------------------
-XBIAS IBIAS VBP SLEEP PEN VDDB VSS rf_bias
+XBIAS IBIAS VBP SLEEP RSTI_N VDDB VSS rf_bias
 * VBP to 64 clamp gates, 60 more than here: real clamps, so that their gate current counts once (on
 * VDDB), their channels at VDD as the idle bitlines hold them, and ~100 um of wire (20 fF)
 XOCL VDDB VBP VDDB VDDB sg13_lv_pmos w=3u l=0.13u m=60 ad=0.84p as=0.84p pd=6.56u ps=6.56u

@@ -6,7 +6,7 @@
 * --- bias with its loop open at G -----------------------------------------------------------------
 * The master's gate has a pin of its own, G, so that benches/biasloop.sp can break the loop there
 * for AC alone. G is a MOS gate, so the break loads nothing.
-.subckt rf_bias_core IBIAS VBP G SLEEP PEN VDD VSS
+.subckt rf_bias_core IBIAS VBP G SLEEP RSTI_N VDD VSS
 * master: VSG ~0.9 V at 20 uA (VBP ~0.30 V at tt), 1/12 of a clamp's W/L, so that VBP is a strong,
 * corner-tracking clamp drive; long channel for a steadier ratio against the clamps' drain voltage
 XMD IBIAS G   VDD   VDD   sg13_lv_pmos w=0.5u l=0.26u ad=0.14p as=0.14p pd=1.56u ps=1.56u
@@ -35,16 +35,18 @@ XRC RB    WK    VSS VSS sg13_hv_nmos w=2u   l=0.45u ad=0.68p as=0.68p pd=4.68u p
 XSW LS    WK    VBP VSS sg13_hv_nmos w=2u   l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XWN WK    SLEEP VSS VSS sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XWP WK    SLEEP VDD VDD sg13_hv_pmos w=0.3u l=0.4u  ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* wake path: KICK = NOR(SLEEP, PEN) pulls VBP to VSS while the sequencer holds PEN low after the
-* rails are back, because the loop pulls VBP up hard but down only through XR2 (~0.5 us from VDD)
+* wake path: KICK = NOR(SLEEP, RSTI_N) pulls VBP to VSS while the sequencer holds the registers'
+* clear after the rails are back, and through a reset, because the loop pulls VBP up hard but down
+* only through XR2 (~0.5 us from VDD). The reset covers power-up, where SLEEP may glitch high
+* during the supply ramp and park VBP.
 XPK VBP   KICK  VSS VSS sg13_hv_nmos w=2u   l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XKP1 K1   SLEEP VDD VDD sg13_hv_pmos w=0.6u l=0.4u  ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XKP2 KICK PEN   K1  VDD sg13_hv_pmos w=0.6u l=0.4u  ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XKP2 KICK RSTI_N K1 VDD sg13_hv_pmos w=0.6u l=0.4u  ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XKN1 KICK SLEEP VSS VSS sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XKN2 KICK PEN   VSS VSS sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XKN2 KICK RSTI_N VSS VSS sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 .ends rf_bias_core
 
 * --- bias as the macro uses it --------------------------------------------------------------------
-.subckt rf_bias IBIAS VBP SLEEP PEN VDD VSS
-XCORE IBIAS VBP VBP SLEEP PEN VDD VSS rf_bias_core
+.subckt rf_bias IBIAS VBP SLEEP RSTI_N VDD VSS
+XCORE IBIAS VBP VBP SLEEP RSTI_N VDD VSS rf_bias_core
 .ends rf_bias

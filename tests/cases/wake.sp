@@ -22,7 +22,7 @@ VREF vref 0 PWL(0 0 0.1n {vdd})
 * --- bias, sink and clamp gates -------------------------------------------------------------------
 * as tests/cases/biasup.sp: the 64 clamp gates with their drains at VDD, VBP's wire; the clamps on
 * their own supply, whose current in standby is their gate current into the parked VBP
-XBIAS ibias vbp sleep pen vddb 0 rf_bias
+XBIAS ibias vbp sleep rsti_n vddb 0 rf_bias
 VISNK ibias ibs 0
 XSINK ibs vref 0 ibias_sink
 XCL vddc vbp vddc vddc sg13_lv_pmos w=3u l=0.13u ad=0.84p as=0.84p pd=6.56u ps=6.56u m=64
@@ -94,7 +94,7 @@ else
   echo "* SLP's fall not seen"
   let errors = errors + 1
 end
-* overshoot once the kick has ended (PEN is released within 60 ns of SLP's fall at every corner)
+* overshoot once the kick has ended (RSTI_N is released within 60 ns of SLP's fall at every corner)
 meas tran vbp_peak max v(vbp) from=2100n to=3400n
 let vbp_overshoot_mv = (vbp_peak - vbpf) * 1e3
 let vbp_shift_mv = (vbpf - vbp_awake) * 1e3
