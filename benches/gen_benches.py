@@ -533,10 +533,10 @@ def power_deck():
 # standby timing, ns
 HOLD = 1000.0         # standby hold in the standby bench
 LEAK_HOLD = 20000.0   # standby before the leak bench's average, for VSSA and VSSP to settle at ff_hot
-T_WAKE = 200.0        # SLP falling to the next rising CLK edge (the datasheet asks for 100)
+T_WAKE = 100.0        # SLP falling to the next rising CLK edge: the datasheet's t_wake
 SLP_AFTER_PW = 1.7    # SLP rising after the rising edge: >= 0.2 ns after PW opens at every corner
 SLP_AFTER_RWL = 3.5   # SLP rising after the rising edge: >= 0.2 ns after RWL rises at every corner
-STANDBY_TMAX = "2n"    # the leak bench's largest step; the standby bench keeps TMAX through its edges
+STANDBY_TMAX = "2n"    # largest step of the standby and leak benches, for their long quiet stretches
 
 
 def leak_deck():
@@ -604,7 +604,8 @@ def leak_deck():
 
 def standby_deck():
     ops, entries = standby_sequence()
-    d = Deck("standby: checkerboard, standby, every row read back on both ports, twice (S3 cases)", ops)
+    d = Deck("standby: checkerboard, standby, every row read back on both ports, twice (S3 cases)",
+             ops, tmax=STANDBY_TMAX)
     e1, e2 = entries
     # gap before the first cycle after each entry: the hold and the wake
     d.gaps[e1 + 1] = HOLD + T_WAKE - PERIOD

@@ -82,11 +82,11 @@ function real rd_hold_ns();
 endfunction
 
 // --- standby -------------------------------------------------------------------------------------
-// t_wake: SLP's fall to the first rising CLK edge that may carry an access. It is the larger of
-// VBP's settling after SLP falls (tests/cases/wake.sp, 39.3 to 45.3 ns over the five corners) and
-// rf_sleep's release of PEN and RSTI_N after the rails (tests/cases/sleep.sp, 13.6 to 51.6 ns),
-// rounded up; the model takes it at every corner.
-localparam real T_WAKE_NS = 60.0;
+// t_wake: SLP's fall to the first rising CLK edge that may carry an access, the datasheet's rule.
+// It covers VBP's settling after SLP falls, which includes rf_sleep's release of RSTI_N after the
+// rails (tests/cases/wake.sp, 56 to 80 ns over the five corners), and the slice's standby bench
+// reads every row right at it; the model takes it at every corner.
+localparam real T_WAKE_NS = 100.0;
 // the entry edge to SLEEP's rise, after which RD is held low (tests/cases/sleep.sp: 2.53 ns at
 // ff_hot to 7.35 ns at ss_cold)
 localparam real T_SLEEP_MIN_NS = 2.5;

@@ -40,6 +40,14 @@ SOURCE = {
     "row_select": "schematic (rf_rows alone)",
     "wordline_timing": "schematic (periphery block deck)",
     "sense_decision": "schematic (rf_sense alone, one rf_cell)",
+    "retention": "schematic (one rf_cell, VSSA as a rail)",
+    "standby_retention_rail": "schematic (one column's cells and rf_foot)",
+    "standby_cells": "schematic (one column's cells and rf_foot)",
+    "standby_sequence": "schematic (rf_sleep alone)",
+    "bias_wake": "schematic (rf_bias, rf_sleep, 64 clamp gates)",
+    "standby_function": "extracted column",
+    "standby_wake": "extracted column",
+    "standby_wordlines": "extracted column",
 }
 
 
@@ -181,12 +189,56 @@ def power_block(run):
             ["standby leakage, ff_hot, a bit", fmt(lk.get("leakage_pa_per_bit")), "pA"],
             ["  IBIAS reference current (taken out)", fmt(lk.get("iref_ua")), "uA"]]
     for k, what in (("leak_cells_pa_per_bit", "the cells"),
-                    ("leak_column_pa_per_bit", "the column periphery (two rf_sense, rf_wrdrv, data register)"),
-                    ("leak_shared_pa_per_bit", "the shared periphery and the bias"),
-                    ("leak_bias_pa_per_bit", "of which rf_bias's level shift")):
+                    ("leak_column_pa_per_bit", "the column periphery (two rf_sense, rf_wrdrv, data register, the column's switches)"),
+                    ("leak_shared_pa_per_bit", "the shared periphery, its header, the sequencer and the bias"),
+                    ("leak_bias_pa_per_bit", "of which rf_bias and the 60 other clamps' gates")):
         rows.append([f"  {what}", fmt(lk.get(k)), "pA a bit"])
-    return f"Run: `{run}`, benches power (tt) and leak (ff_hot), extracted column.\n\n" + table(
+    for k, what, unit in (("vssa_v", "VSSA at the end of the standby", "V"),
+                          ("vssa_drift_mv_per_us", "  VSSA's drift then", "mV/us"),
+                          ("vddvp_v", "shared header rail VDDV", "V"),
+                          ("vddvc_v", "column header rail VDDV", "V"),
+                          ("vsspc_v", "column footer rail VSSP", "V"),
+                          ("vbp_v", "VBP, parked", "V"),
+                          ("bitline_min_v", "lowest read or write bitline", "V"),
+                          ("wordline_max_v", "highest wordline", "V"),
+                          ("rd_max_v", "highest RD", "V")):
+        rows.append([what, fmt(lk.get(k)), unit])
+    return (f"Run: `{run}`, benches power (tt) and leak (ff_hot, after 20 us of standby), extracted "
+            "column.\n\n") + table(
         ["figure", "value", "unit"], rows)
+
+
+def standby_block(run):
+    rows = []
+    for c in CORNERS:
+        sb = bench(run, "standby", c)
+        cl = bench(run, "cellleak", c)
+        wk = bench(run, "wake", c)
+        rows.append([c, fmt(sb.get("errors")), fmt(sb.get("reads")), fmt(sb.get("t_wake_ns")),
+                     fmt(wk.get("wake_settle_ns")), fmt(sb.get("vssa_peak_mv")),
+                     fmt(sb.get("vssa_hold_v")), fmt(cl.get("vssa_v")), fmt(cl.get("retention_v")),
+                     fmt(cl.get("leak_pa_per_bit")), fmt(sb.get("wordline_max_v")),
+                     fmt(sb.get("rd_max_v")), fmt(sb.get("bitline_min_v")),
+                     fmt(sb.get("first_swing_mv")), fmt(sb.get("first_access_ns"))])
+    rt = run / "spec/retain"
+    errs, holds, n = 0, [], 0
+    for d in sorted(rt.glob("*_sample_*")) if rt.exists() else []:
+        f = figures(d / "run.log")
+        if "errors" in f:
+            n += 1
+            errs += f["errors"]
+            if "hold_mv" in f:
+                holds.append(f["hold_mv"])
+    ret = (f"Retention (bench retain, {n} mismatch samples at sf_cold, schematic): {int(errs)} wrong "
+           f"cells" + (f", smallest |Q - QB| held {min(holds):.1f} mV." if holds else ".")) if n else \
+        "Retention: the bench retain did not run."
+    return (f"Run: `{run}`: benches standby (the slice, extracted column; VSSA at the end of the "
+            "1 us hold, still rising at the cold corners), cellleak (one column's cells and rf_foot, "
+            "an operating point: the settled standby rail) and wake (rf_bias and rf_sleep).\n\n"
+            + table(["corner", "wrong reads", "reads", "t_wake ns", "bias alone ns",
+                     "VSSA peak at entry mV", "VSSA after 1 us V", "VSSA settled V", "VDD - VSSA V",
+                     "cells pA a bit", "wordlines max V", "RD max V", "bitlines min V",
+                     "first reads' swing mV", "first reads' access ns"], rows) + "\n\n" + ret)
 
 
 def mc_block(run):
@@ -274,6 +326,7 @@ def main():
     blocks = {"rows": rows_block(run, colrun, verdict(run), verdict(colrun)),
               "read": read_block(run), "model": model_block(run), "power": power_block(run),
               "mismatch": mc_block(run), "function": other_block(run, colrun),
+              "standby": standby_block(run),
               "logic": logic_block(run)}
     for sheet, names in ((SHEET, list(blocks)), (README, ["rows"])):
         text = sheet.read_text()

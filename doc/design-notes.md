@@ -503,17 +503,107 @@ signoff/rf_colcore.toml`, netlists/rf_colcore.spice): 6.305 and 6.211 fF before,
 - Fix: none in this step. The periphery's drawing replaces these estimates with floorplan
   figures and extraction (the plan's step 3), and the slice then runs on those.
 
-## 8. Earlier sizes of the blocks
+## 8. Standby with retention
+
+The standby mode puts the array's NMOS sources on a raised rail VSSA and cuts the periphery off by
+thick-oxide switches, under an always-on sequencer (rf_sleep). The figures of this section come from
+the block decks named with each, on schematics, at the tree of the commit that introduced them.
+
+### 8.1 A thin-oxide column footer could not hold VSSA (rf_foot)
+- What failed: a gate-grounded sg13_lv_nmos footer of 4 um left VSSA at 0.65 V at ss_cold and
+  0.93 V at sf_cold, where the cell's nodes stood 0.1 V apart; one wide enough for the read current
+  (about 9 um for 10 mV at 211 uA, both ports on one row at ff_hot) leaks about 15 nA at ff_hot,
+  more than the 16 cells put into VSSA (about 9 nA), so VSSA would never rise.
+- Cause: a thin-oxide footer's off current does not follow the cells' leakage over temperature.
+- Fix: a thick-oxide footer (sg13_hv_nmos 96 um, 1.7 nA off at ff_hot) and a clamp of three
+  diode-connected sg13_hv_nmos of 0.3 x 5.7 um in series, whose current falls with temperature as
+  the cells' does. `signoff sim signoff/maprf.toml cellleak --corner C` (an operating point with the
+  checkerboard set by .nodeset, every cell's state printed and checked): VSSA 0.463 V at tt, 0.480
+  at ss_cold, 0.534 at ff_hot, 0.506 at sf_cold, 0.469 at fs_hot; VDD - VSSA at least 0.574 V.
+
+### 8.2 A narrower pull-up broke the read SNM (rf_cell)
+- What failed: the pull-up at 0.15 x 0.5 um gave a read SNM of 99.6 mV at ff_hot and 115.6 mV at
+  fs_hot against the row's 120 mV.
+- Cause: the longer pull-up weakens the node that holds 1 against both read pass devices.
+- Fix: 0.3 x 0.5 um, with the clamp lengthened from two devices to three, which lifts VSSA at ff_hot
+  from 0.508 to 0.534 V and keeps the cells at 611 pA a bit. `rsnm` gives 128.3 mV at ff_hot and
+  136.3 mV at fs_hot (limit 120, plan 150, missed). 0.45 x 0.5 um gave 146 and 148 mV at 711 pA a
+  bit.
+
+### 8.3 Thin-oxide gates leaked in the sequencer (rf_sleep)
+- What failed: the first sequencer drew 1.15 nA at tt in standby.
+- Cause: gate current of thin-oxide devices that are on in standby, about 3 nA/um2 at ff_hot.
+- Fix: every device of rf_sleep is sg13_hv. Its own leakage at ff_hot is 2.23 nA (`sleep`).
+
+### 8.4 The pulse gate was too slow through the latch (rf_sleep)
+- What failed: PEN fell 1.07 ns after the entry edge at tt, after the write pulse could open.
+- Cause: thick-oxide devices are slow, and PEN waited for the latch's output. A CLK-and-M stack
+  on PEN loaded the master latch so much that it no longer set within the low phase at ss_cold.
+- Fix: a CLK-and-SLP stack pulls PEN low one stage after the edge; the latch holds it low after.
+
+### 8.5 The exit delay spread wider than the rails (rf_sleep)
+- What failed: PEN and the registers' clear came back before the rails at ff_hot.
+- Cause: a thick PMOS current spreads 4.4 times over the corners, against the rails' 2.5 times.
+- Fix: a thick NMOS current charges the delay's capacitor, 30% larger for margin at ff, 1.32 V,
+  -20 C.
+
+### 8.6 The periphery leaked at its domain boundaries (rf_wldrv, rf_sense, rf_wrdrv, maprf_slice)
+- What failed: with the hand-written periphery on a switched ground (VSSP) and its output stages
+  on a switched supply (VDDV), the periphery of the macro drew 94.7 nA at ff_hot in standby
+  (`periphleak`, an operating point), against 38 nA for every always-on part together.
+- Cause: nodes that float up with VSSP hold the full supply across the gates of the NMOS they drive
+  on VSS: 0.68 nA a wordline driver, 0.5 nA an RD driver. On the slice, the wordlines also rose to
+  0.33 V at ff_hot as VSSP lifted the decoders' selects and the pulse lines while VDDV decayed.
+- Fix: the shared periphery (registers, clock leaves, rf_timing, decoders, wordline drivers) sits
+  wholly on one header rail (rf_phead, 400 um of sg13_hv_pmos), so every node of it falls to VSS;
+  the footer rail VSSP is kept for the column's sense amplifiers and write driver stacks, whose
+  inputs then arrive low; the RD driver takes its gate from a small inverter on VDDV.
+  `signoff sim signoff/maprf.toml periph --corner ss_cold` with the header in the path: the far read
+  wordline at 616.6 ps (572.7 before standby, limit 750), VDDV 26 mV below VDD on average.
+
+### 8.7 The parked clamp bias drew the clamps' gate current (rf_bias)
+- What failed: VBP parked at VSS held 1.32 V across the 64 clamp gates: 20.7 nA at ff_hot (`wake`).
+- Cause: thin-oxide gate current, with the clamps' channels at VDD.
+- Fix: VBP parked at VDD, where the clamps carry no field, with the level shift's resistor cut at
+  its foot. The loop pulls VBP up hard but down only through that resistor, so a kick (NOR of SLEEP
+  and the registers' clear) pulls VBP to VSS while the sequencer holds the clear after the rails are
+  back, and the loop then settles from below: 56 to 80 ns after SLP falls (`wake`, five corners).
+  Gated by PEN alone, the kick missed power-up: SLEEP glitched high in the supply ramp, parked VBP,
+  and read at ss_cold saw VBP at 0.5 V decaying through the resistor (453 mV of swing). On the
+  registers' clear, a reset at power-up kicks VBP as a wake does.
+
+### 8.8 KLU stopped every slice bench at IBIAS (signoff/maprf.toml)
+- What failed: rw, read, leak and standby stopped with "timestep too small" at IBIAS within 10 ns of
+  the supply ramp (rw at tt at 9.3 ns), once rf_bias had its standby devices.
+- Cause: the KLU solver; the same run.sp without `klu` ran through (40 ns of leak at ff_hot in 22 s
+  against a stop at 2.8 ns).
+- Fix: `method=gear` alone. rw at tt took 399 s on one core (about 360 s with KLU before).
+
+### 8.9 The standby benches walked their holds in 50 ps steps (benches/gen_benches.py)
+- What failed: the standby bench at tt ran over 18 minutes on one core, most of it in its two holds
+  of 1 us, and the leak bench's average after 4 us of standby still moved with the rails (VSSA
+  0.42 V, rising 52 mV a microsecond at ff_hot).
+- Cause: the slice benches' largest step of 50 ps, and the footer rail's decoupling charged by
+  leakage alone.
+- Fix: a largest step of 2 ns in both decks; the leak bench holds standby for 20 us.
+
+### 8.10 The sequencer's bench voided its run on a missing crossing (tests/cases/sleep.sp)
+- What failed: `signoff sim signoff/maprf.toml sleep --corner ss_cold` printed "not measured".
+- Cause: PEN was already low at the entry edge there, so the crossing measure found nothing, and
+  signoff voids a run with a failed measure.
+- Fix: PEN's last time above VDD/2 is read from the waveform.
+
+## 9. Earlier sizes of the blocks
 
 The device comments of the circuits kept the sizes tried before the present ones, with their
 figures. They stand here, each with the run or corner as the comment gave it. The present sizes
 and their reasons stay beside the devices.
 
-### 8.1 rf_cell
+### 9.1 rf_cell
 - Pull-down: at 4x each read pass device (0.6 um) the read static noise margin was 140 mV at
   fs_hot. At 5x (0.75 um) it is 156 mV there, against a 150 mV target.
 
-### 8.2 rf_sense
+### 9.2 rf_sense
 - Clamps: the decision at ss_cold, with the equalizer rebalanced, took 616 ps at 1 um, 456 ps at
   2 um and 444 ps at 3 um, the width kept.
 - Cross-coupled PMOS pair: 2 um pairs added more capacitance than current, 616 ps against 456 ps
@@ -527,7 +617,7 @@ and their reasons stay beside the devices.
 - RD driver: 1.2/0.8 um took about 180 ps at ss_cold into its load of about 35 fF, and 2.4/1.6 um
   take about 100 ps.
 
-### 8.3 rf_bias
+### 9.3 rf_bias
 - Level shift: 4/0.5 um gave 45 mV less shift and a faster start, but VBP 15 mV higher at ff_hot,
   weaker clamps and more swing there. 2/1 um is kept.
 - Decoupling: in the first cut the MIM capacitor went from VBP to VDD. The supply ramp coupled VBP
@@ -535,17 +625,17 @@ and their reasons stay beside the devices.
   From VBP to VSS, VBP is within 15 mV of its value 30 ns after the ramp and within 3 mV after
   50 ns at fs_hot, the slowest corner.
 
-### 8.4 rf_wldrv
+### 9.4 rf_wldrv
 - NAND2 PMOS (wpn): 0.6 um, with 1.6 um of output inverter NMOS, left the written row's WWL falling
   68 ps after its RWL rose at tt. 1.2 um and 2.2 um are kept.
 
-### 8.5 rf_timing
+### 9.5 rf_timing
 - Clock buffer CK1: with 2/4 um the written row's WWL fell after its RWL rose. 3/6 um is kept.
 - SAC delay inverter: L = 0.32 um gave a SAC lag of 258 ps at ss_cold in the slice (read bench, SAC
   load about 160 fF). L = 0.26 um gives 223 ps there.
 - SAC pre-driver and driver: 2.5/5 and 9/20 um made the lag longer, 322 ps at ss_cold, as the
   pre-driver slowed the delay inverter more than the driver sped SAC. 1.5/3 and 5/12 um are kept.
 
-### 8.6 maprf_slice
+### 9.6 maprf_slice
 - Register clock: the first cut drove all 31 registers from one buf_8, a fanout the flow may not
   build. Four buf_8 leaves of at most 8 registers each replace it.
