@@ -116,6 +116,7 @@ plots: $(VENV)/bin/python rtl layout
 	$(VENV)/bin/python scripts/plot_access.py $(ACCESS_FROM)
 	$(VENV)/bin/python scripts/plot_butterfly.py tt fs_hot
 	$(VENV)/bin/python scripts/plot_read_wave.py tt ss_cold
+	$(VENV)/bin/python scripts/plot_standby.py tt
 
 $(VENV)/bin/python:
 	$(PYTHON) -m venv $(VENV)

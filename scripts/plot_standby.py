@@ -13,7 +13,7 @@ import numpy as np
 
 sys.dont_write_bytecode = True   # no __pycache__ beside the sources
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from plot_common import (ROOT, corner_line, corner_note, crossing, deck_param, netlist_kind,  # noqa: E402
+from plot_common import (ROOT, corner_line, corner_note, deck_param, netlist_kind,  # noqa: E402
                          read_meas, read_raw, run_dir, save_png, start_ngspice, start_signoff_sim,
                          wait_all)
 

@@ -8,6 +8,9 @@ cycle. Reads are current-mode. PMOS clamps hold each read bitline near VDD, an a
 equalizer sits between the two bitlines of a port, and a cross-coupled, phase-controlled sense
 amplifier (after Kristovski and Pogrebnoy, as used in the five-port current-mode register file of
 the references) decides from the cell's current, so the bitlines move by tens of millivolts only.
+A standby pin, SLP, keeps the data at a fraction of the leakage: the array's NMOS sources rise on a
+rail of their own (VSSA), thick-oxide switches cut the periphery off, and an always-on sequencer
+orders entry and exit.
 
 Every block is on transistors, as hand-written SPICE. The input registers are synthesised from
 SystemVerilog to kit cells. The core, one read column of 16 cells with port A's sense path, is
@@ -46,7 +49,9 @@ the kit's stock OpenROAD flow. doc/datasheet.md is the integrator's datasheet.
 
 Each block is one file in circuits/: rf_cell.sp (rf_half, rf_cell), rf_sense.sp, rf_bias.sp
 (rf_bias_core, rf_bias), rf_wrdrv.sp, rf_dec.sp, rf_wldrv.sp, rf_rows.sp (the three decoders and
-48 wordline drivers), rf_timing.sp, rf_colcore.sp (the drawn core) and the simulation top
+48 wordline drivers), rf_timing.sp, rf_foot.sp (a column's footer and VSSA clamp), rf_pswitch.sp
+(a column's switch pair), rf_phead.sp (the shared periphery's header), rf_sleep.sp (the standby
+sequencer), rf_colcore.sp (the drawn core) and the simulation top
 maprf_slice.sp (one full column, the last, and row 15 with 15 real load cells; the other columns
 as measured pin loads). The reason for each device's size stands beside it, and the ports and
 operation of each block are in the datasheet, section Circuit description. The registers are
@@ -63,7 +68,8 @@ The macro's pins are listed below; the datasheet, section Pins, gives their timi
 | RST_N | in | asynchronous reset of the input registers; while low no write or read is issued |
 | WE, WA[3:0], WD[15:0] | in | write enable, address, data |
 | REA, RAA[3:0] / REB, RAB[3:0] | in | read enable and address, ports A and B |
-| RDA[15:0], RDB[15:0] | out | read data, valid at most 2.2 ns after the falling CLK edge, held until the next read of that port |
+| SLP | in | standby: taken at a rising CLK edge, left at once when it falls; it may change only in a cycle whose rising edge sampled WE, REA and REB low, and the first access must come at least t_wake = 100 ns after it falls |
+| RDA[15:0], RDB[15:0] | out | read data, valid at most 2.2 ns after the falling CLK edge, held until the next read of that port; low in standby, unknown after a wake until the port's next read |
 | IBIAS | in | clamp reference: the chip's reference draws iclamp (20 uA, 18 at ss_cold, 22 at ff_hot) out of this pin through an NMOS sink |
 
 The IBIAS pin sits at 0.695 V at tt, 0.595 V at ss_cold, 0.802 V at ff_hot, 0.599 V at sf_cold
@@ -83,7 +89,9 @@ before the first read.
 rf_colcore is drawn by layout/rf_colcore.py (`make layout`, a few seconds), which writes
 build/layout/rf_colcore.gds (never committed); layout/plot.py draws the picture. The column holds
 the 16 cells of 7.20 x 1.60 um, mirrored in pairs so that neighbours share their contacts, a tie
-row above row 15 and below row 0, and port A's sense path below (24.85 um tall). The sense path's
+row above row 15 and below row 0, the foot with the column's thick-oxide footer (16 fingers of
+6 um) and VSSA clamp, and port A's sense path below. VSSA runs on tracks of its own, apart from the
+substrate ties on VSS. The sense path's
 clamps, input switches and both cross-coupled pairs are mirror images about the bitline pair's
 centre line. The sense amplifier's outputs SO and SOB are drawn short and alike: each is one
 Metal1 strap over its drains and one poly line through the gates it drives, with no SO or SOB
@@ -92,10 +100,11 @@ wordlines of each row across it on Metal3, edge to edge, so 16 columns abut. The
 supplies are strapped on Metal4. No PCell is used, so that rows can share their diffusion
 contacts.
 
-The column's area is given two ways. At its 7.20 um pitch it takes 7.20 x 52.45 um, 377.6 um2,
-the area a column adds when 16 are abutted (23.6 um2 a bit for the cells and port A's sense
-path). Its bounding box, as signoff reports it, is 7.90 x 52.45 um, 414.36 um2, because the NWell
-reaches 0.35 um past each side, where abutted columns share it.
+The column's area is given two ways. At its 7.20 um pitch it takes 7.20 x 73.03 um, 525.8 um2,
+the area a column adds when 16 are abutted (32.9 um2 a bit for the cells, the foot and port A's
+sense path; 23.6 before the standby foot). Its bounding box, as signoff reports it, is 7.90 x
+73.03 um, 576.94 um2, because the NWell reaches 0.35 um past each side, where abutted columns
+share it.
 
 The extraction (capacitance only, signoff's netlists/rf_colcore.spice of the release run) gives
 14.1 fF of wiring on each port A bitline, 14.4 fF on port B's, 11.0 fF on each write bitline and

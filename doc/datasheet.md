@@ -6,7 +6,9 @@ It writes while CLK is high and reads while CLK is low, so a read returns the wo
 in the same cycle, and both read ports may read any rows, the same row too. Its reads are
 current-mode: PMOS clamps hold each read bitline near VDD, an always-on PMOS equalizer sits between
 the two bitlines of a port, and a cross-coupled, phase-controlled sense amplifier decides from the
-cell's current, so the bitlines move by tens of millivolts only.
+cell's current, so the bitlines move by tens of millivolts only. A standby pin, SLP, keeps the data
+at a fraction of the leakage: the array's NMOS sources rise on their own rail, VSSA, and the
+periphery is cut off by thick-oxide switches under an always-on sequencer.
 
 Every figure below names the run that made it and says what it was simulated on: the **extracted
 column** (the slice of the macro with its drawn core rf_colcore extracted, capacitance only, and
@@ -27,8 +29,9 @@ build/ci/rf_colcore`, 2026-12-23, doc/runs.md, section Release). The rest is wri
 | WE, WA[3:0], WD[15:0] | in | write enable, address and data, sampled at the rising edge |
 | REA, RAA[3:0] | in | port A's read enable and address, sampled at the rising edge |
 | REB, RAB[3:0] | in | port B's read enable and address, sampled at the rising edge |
-| RDA[15:0], RDB[15:0] | out | read data: valid at most 2.2 ns after the falling CLK edge, held until that port's next read; unknown from power-up until the port's first read |
-| IBIAS | in | clamp reference: the chip draws iclamp (20 uA nominal; the corners take 18 uA at ss_cold and 22 uA at ff_hot, a reference that moves with its resistor) out of this pin |
+| SLP | in | standby, active high: taken at a rising CLK edge, left asynchronously (section Standby) |
+| RDA[15:0], RDB[15:0] | out | read data: valid at most 2.2 ns after the falling CLK edge, held until that port's next read; unknown from power-up until the port's first read; low in standby and unknown after a wake until the port's next read |
+| IBIAS | in | clamp reference: the chip draws iclamp (20 uA nominal; the corners take 18 uA at ss_cold and 22 uA at ff_hot, a reference that moves with its resistor) out of this pin; in standby the master is off and the pin sinks nothing |
 
 **IBIAS compliance.** The pin sits 0.34 to 0.43 V above the clamp gate line inside: 0.695 V at
 tt, 0.595 V at ss_cold, 0.802 V at ff_hot, 0.599 V at sf_cold and 0.498 V at fs_hot (the read
@@ -76,13 +79,56 @@ the bench's own measure. What it shows at ss_cold: the losing sense output climb
 before the winner takes over; the bitlines dip in common by about 80 mV when the amplifier's input
 switches open, and their difference stays within 21 mV; RD crosses VDD/2 once, with no glitch.
 
-## 3. Circuit description
+## 3. Standby
+
+SLP high puts the macro into standby, which keeps every word at a fraction of the awake leakage.
+In standby no write or read is issued, RD is held low, and the inputs but CLK and SLP are ignored.
+The array's NMOS sources sit on a rail of each column, VSSA, which a thick-oxide footer ties to VSS
+while the macro is awake. In standby the footer is off, and VSSA rises until a diode clamp carries
+the cells' own leakage. The cells then hold their data with about 0.5 V less across them and with
+every pass device reverse biased. The shared periphery (registers, clock leaves, rf_timing,
+decoders and wordline drivers) sits wholly on a header rail, VDDV, that a thick-oxide header cuts
+in standby. Each column's sense amplifiers and write driver stacks sit on a footer rail, VSSP, and
+their RD and enable stages on the column's own header rail. The read clamps, the write bitline
+pull-ups, the footers, the clamp and the sequencer stay on VDD, so every bitline stays at VDD.
+
+The sequencer rf_sleep takes SLP at a rising CLK edge. From that edge no pulse starts, and about
+2.5 to 7.5 ns later (ff_hot to ss_cold) the switches and footers turn off, after any wordline of the
+cycle before has fallen. VBP is parked at VDD. SLP falling leaves standby at once, with the clock
+stopped high or low: the switches and footers turn on first, and the registers' clear and the pulse
+gate are held for 14 to 52 ns until the rails are back. Meanwhile VBP is pulled to VSS, and the
+bias loop then brings it up to its value from below.
+
+The rules for the chip are listed below.
+
+| rule | value |
+|---|---|
+| SLP may change only in a cycle whose rising CLK edge sampled WE, REA and REB low | pin rule |
+| first rising CLK edge with an access after SLP falls, t_wake | at least 100 ns |
+| CLK in standby | may run or stop; held low it adds no gate current |
+| RD in standby, and after a wake | low; unknown until the port's next read |
+| IBIAS in standby | the chip's reference may stay on; the pin draws nothing |
+
+The standby bench writes a checkerboard, enters standby from a write cycle, holds it 1 us, leaves
+it with CLK high, RST_N high and WE high, and reads every row on both ports t_wake after SLP fell.
+It then enters standby again from a read cycle, leaves it with CLK low and reads every row again.
+SLP rises 0.2 ns or more after the write pulse opens in the first case and after the read
+wordlines rise in the second, so that a slip of the pin rule is covered too. The table below gives
+its figures with those of the column's standby rail (cellleak, an operating point, since VSSA
+settles in milliseconds at the cold corners) and of the bias's wake (wake).
+
+<!-- generated by scripts/datasheet.py: standby -->
+<!-- end standby -->
+
+![standby entry and exit](standby_wave.png)
+
+## 4. Circuit description
 
 Each block is a hand-written SPICE subcircuit in circuits/, one block a file, on sg13_lv devices.
 Each MOS carries the junction areas of 0.28 um of contacted diffusion on each side (ad = as =
 W x 0.28 um, pd = ps = 2 (W + 0.28 um)), and the cell's are shared in the layout.
 
-### 3.1 rf_cell
+### 4.1 rf_cell
 
 rf_cell is a ten-transistor cell made of two rf_half, cross-coupled. An rf_half holds one inverter
 (IN to OUT) and three NMOS pass devices on OUT: the write pass device to WBL (gate WWL) and the read
@@ -92,7 +138,9 @@ RBLA and RBLB sit on the Q side and RBLAB and RBLBB on the QB side.
 A write drives WBL to the data and WBLB to its inverse. The side driven to 0 flips the cell through
 one write pass device, so Q takes the data. In a read, the side that stores 0 sinks the cell
 current from its read bitline, which the clamps of rf_sense hold near VDD. Both read ports may read
-the same cell at once, so the pull-down is sized against both read pass devices together.
+the same cell at once, so the pull-down is sized against both read pass devices together. The
+pull-downs' sources are on VSSA, their bulks on VSS, and the pull-up is 0.3 x 0.5 um, long for its
+leakage in standby.
 
 The ports of rf_cell are listed below.
 
@@ -103,9 +151,11 @@ The ports of rf_cell are listed below.
 | RWLA, RWLB | in | read wordlines of ports A and B |
 | RBLA, RBLAB | inout | port A's read bitlines, Q side and QB side |
 | RBLB, RBLBB | inout | port B's read bitlines, Q side and QB side |
-| VDD, VSS | supply | |
+| VDD | supply | the pull-ups |
+| VSSA | supply | the pull-downs' sources, the column's standby rail |
+| VSS | supply | bulk |
 
-### 3.2 rf_sense
+### 4.2 rf_sense
 
 rf_sense is the sense path of one read port in one column: two clamps, the equalizer, the sense
 amplifier, an SR latch and the RD driver.
@@ -129,9 +179,14 @@ when Q is 1, so SO wins and RD is 1. After the decision the loser's PMOS is off,
 current flows.
 
 The latch takes set_n = NAND(SAC, SO) and reset_n = NAND(SAC, SOB) into a NAND SR latch, so it
-listens only while SAC is high and holds RD until the port's next read. An inverter on the latch
-drives RD into a kit flip-flop's D pin and about 30 fF of wire. Matched devices are separate
+listens only while SAC is high and holds RD until the port's next read. Two inverters on the latch
+drive RD into a kit flip-flop's D pin and about 30 fF of wire. Matched devices are separate
 instances, so that each takes its own mismatch draw.
+
+The clamps and the equalizer are on VDD. The amplifier, the phase control and the latch have their
+NMOS sources on VSSP, the column's footer rail, which rises towards VDD in standby, so their nodes
+float high and the input switches stay off. The two RD inverters are on VDDV, the column's header
+rail, and VSS, and a keeper on SLEEP holds RD low once VDDV has collapsed.
 
 The ports of rf_sense are listed below.
 
@@ -141,9 +196,13 @@ The ports of rf_sense are listed below.
 | SAC | in | sense enable from rf_timing, high while the amplifier senses and the latch listens |
 | VBP | in | clamp gate bias from rf_bias |
 | RD | out | read data |
-| VDD, VSS | supply | |
+| SLEEP | in | standby, from rf_sleep: the RD keeper |
+| VDD | supply | clamps, equalizer and the PMOS of the amplifier and latch |
+| VDDV | supply | the column's header rail: the RD inverters |
+| VSSP | supply | the column's footer rail: the NMOS of the amplifier and latch |
+| VSS | supply | bulk, the RD inverters' NMOS |
 
-### 3.3 rf_bias
+### 4.3 rf_bias
 
 rf_bias sets the clamp gate voltage VBP from the current iclamp that the chip's reference draws out
 of IBIAS. The current flows through a master PMOS from VDD, so VBP = VDD - VSG(iclamp), and VBP
@@ -163,6 +222,13 @@ the external current alone, with no start-up circuit. rf_bias_core is the same c
 master's gate on a pin of its own, G, where the loop is broken for AC by benches/biasloop.sp, and
 rf_bias ties G to VBP.
 
+In standby a thick-oxide PMOS parks VBP at VDD, so the 64 clamps are off with no field across their
+gates (parked at VSS, their gate current was 20.7 nA at ff_hot), and thick-oxide NMOS cut the level
+shift and the rhigh's foot. While SLEEP is low and RSTI_N is low (a wake, or a reset) a thick NMOS
+kicks VBP to VSS, and the loop then settles from below in 56 to 80 ns after SLP falls
+(tests/cases/wake.sp). The loop's phase margin and start-up are unchanged by these devices (section
+Stability and start-up).
+
 The ports of rf_bias and rf_bias_core are listed below.
 
 | port | direction | meaning |
@@ -170,15 +236,19 @@ The ports of rf_bias and rf_bias_core are listed below.
 | IBIAS | in | clamp reference, iclamp drawn out of this pin |
 | VBP | out | clamp gate bias to the 64 clamps |
 | G | in | the master's gate (rf_bias_core only) |
+| SLEEP | in | standby, from rf_sleep: park and cuts |
+| RSTI_N | in | the registers' clear, from rf_sleep: the kick while it is low and SLEEP is not |
 | VDD, VSS | supply | |
 
-### 3.4 rf_wrdrv
+### 4.4 rf_wrdrv
 
 rf_wrdrv drives the write bitlines of one column (16 in the macro). While WEN is high, WBL follows D
 and WBLB its inverse, and otherwise both are high. The write wordline pulse alone decides when a row
 is written, and the bitlines settle before it opens. Each bitline comes from a NAND2, WBL =
 NAND(EN, DB) and WBLB = NAND(EN, DT), so the low bitline is pulled down through two NMOS in series
-and the high one is held by a PMOS.
+and the high one is held by a PMOS. The data buffer and the NMOS stacks are on VSSP, the bitline
+pull-ups on VDD, and the enable's two inverters on VDDV with a keeper on SLEEP that holds EN low in
+standby, so the pull-ups hold both write bitlines at VDD there.
 
 The ports of rf_wrdrv are listed below.
 
@@ -187,9 +257,10 @@ The ports of rf_wrdrv are listed below.
 | D | in | the column's registered data bit, from a kit flip-flop's Q |
 | WEN | in | the registered write enable, a whole-cycle level shared by the 16 columns |
 | WBL, WBLB | out | write bitlines: 16 write pass drains and about 40 um of wire, about 14 fF each |
-| VDD, VSS | supply | |
+| SLEEP | in | standby, from rf_sleep: the EN keeper |
+| VDD, VDDV, VSSP, VSS | supply | pull-ups; enable stages; data buffer and stacks; bulk and the enable's NMOS |
 
-### 3.5 rf_dec
+### 4.5 rf_dec
 
 rf_dec is a static NAND-NOR four-to-sixteen row decoder, one for each port. Inverters make the
 address complements, NAND2 gates predecode (A1, A0) into the active-low lines L0 to L3 and (A3, A2)
@@ -203,9 +274,9 @@ The ports of rf_dec are listed below.
 |---|---|---|
 | A0 to A3 | in | the port's registered address, A0 the LSB |
 | SEL0 to SEL15 | out | SELk high for address k, each to one rf_wldrv SEL pin (about 2 fF) |
-| VDD, VSS | supply | |
+| VDD, VSSP, VSS | supply | the PMOS, the NMOS sources and the bulk; in the macro VDD is the shared header rail and VSSP is VSS |
 
-### 3.6 rf_wldrv
+### 4.6 rf_wldrv
 
 rf_wldrv drives one wordline (48 in the macro, 16 rows for each of 3 ports) with WL = P and SEL,
 a NAND2 followed by one inverter. It has two stages only, because the read path from the CLK pin
@@ -219,7 +290,7 @@ The ports of rf_wldrv are listed below.
 | P | in | the port's pulse (PW, PRA or PRB), active high |
 | SEL | in | row select from the port's rf_dec, active high, settled before P rises |
 | WL | out | wordline: 16 cells' pass gates (2 a cell) and about 65 um of wire, about 22 fF in all |
-| VDD, VSS | supply | |
+| VDD, VDDV, VSSP, VSS | supply | the NAND's PMOS, the output PMOS and its well, the NAND's NMOS, the output NMOS; in the macro VDD and VDDV are the shared header rail and VSSP is VSS |
 
 The size parameters and their defaults are listed below.
 
@@ -230,7 +301,7 @@ The size parameters and their defaults are listed below.
 | wni | 2.2 um | output inverter NMOS |
 | wpi | 3.6 um | output inverter PMOS |
 
-### 3.7 rf_timing
+### 4.7 rf_timing
 
 rf_timing makes the clock-derived pulses (one in the macro). It has a clock buffer of its own, apart
 from the registers' clock. CK1 (CLK inverted) starts a chain of seven long-channel inverters, D1 to
@@ -244,7 +315,9 @@ at the falling edge, lasts the chain's delay and is cut at the next rising edge 
 port's SAC comes from a replica of rf_wldrv's NAND2 (its select tied high) on the port's pulse, a
 long-channel delay inverter and a two-inverter driver. SAC rises 0.10 to 0.25 ns after the far
 column's read wordline crosses 50% at every corner, and falls with the pulse. Each read port's PR
-and SAC come from one rf_timing_read.
+and SAC come from one rf_timing_read. The enables enter through NAND gates with PEN, so no pulse
+starts while the sequencer holds PEN low; PEN falling 0.5 ns after the rising edge blocks the write
+pulse at every corner (it opens 1.05 to 1.59 ns after the edge).
 
 The ports of rf_timing are listed below.
 
@@ -252,12 +325,13 @@ The ports of rf_timing are listed below.
 |---|---|---|
 | CLK | in | the macro's clock pin |
 | WE, REA, REB | in | registered enables, whole-cycle levels |
+| PEN | in | pulse enable from rf_sleep, low in standby and while the macro wakes |
 | PW | out | write pulse to the 16 write wordline drivers' P pins and about 40 um of wire |
 | PRA, PRB | out | read pulses, each to 16 read wordline drivers' P pins and about 40 um of wire |
 | SACA, SACB | out | sense enables, each to 16 rf_sense SAC pins and about 60 um of wire (about 160 fF) |
-| VDD, VSS | supply | |
+| VDD, VSSP, VSS | supply | the PMOS, the NMOS sources and the bulk; in the macro VDD is the shared header rail and VSSP is VSS |
 
-### 3.8 rf_rows
+### 4.8 rf_rows
 
 rf_rows is the row periphery of the three ports: three rf_dec and 48 rf_wldrv. Each port's
 registered address feeds its decoder, whose select SELk goes with the port's pulse to row k's
@@ -273,15 +347,16 @@ The ports of rf_rows are listed below.
 | PW, PRA, PRB | in | the ports' pulses from rf_timing |
 | WWL0 to WWL15 | out | write wordlines |
 | RWLA0 to RWLA15, RWLB0 to RWLB15 | out | read wordlines of ports A and B |
-| VDD, VSS | supply | |
+| VDD, VDDV, VSSP, VSS | supply | as rf_wldrv's; in the macro all on the shared header rail and VSS |
 
-### 3.9 rf_colcore
+### 4.9 rf_colcore
 
 rf_colcore is the drawn core: one read column of 16 rf_cell on shared bitlines, with port A's
 rf_sense at the foot. Row 0 is nearest the sense amplifier and row 15 the farthest. Port A's
 bitlines RBLA (Q side) and RBLAB (QB side) stay inside, while port B's RBLB and RBLBB leave the core
 for port B's rf_sense outside it. The schematic carries no wire loads, because the benches simulate
-the column as extracted from its layout (layout/rf_colcore.py).
+the column as extracted from its layout (layout/rf_colcore.py). The cells' sources share the
+column's VSSA with rf_foot, the footer and clamp at the foot.
 
 The ports of rf_colcore are listed below.
 
@@ -294,9 +369,57 @@ The ports of rf_colcore are listed below.
 | SACA | in | port A's sense enable |
 | VBP | in | clamp gate bias |
 | RDA | out | port A's read data bit |
+| SLEEP, WAKE | in | from rf_sleep: the RD keeper; the footer |
+| VDD, VDDV, VSSP, VSS | supply | as rf_sense's; VSS also the substrate ties and the footer's source |
+
+### 4.10 rf_foot
+
+rf_foot is a column's footer and VSSA clamp (16 in the macro, one in each rf_colcore). The footer is
+a thick-oxide NMOS of 96 um from VSSA to VSS on WAKE, which holds VSSA within 10 mV of VSS with
+both ports reading one row (7.9 mV at ff_hot, colread). The clamp is three diode-connected
+thick-oxide NMOS of 0.3 x 5.7 um in series, whose current falls with temperature as the cells'
+leakage does, so VSSA settles between 0.46 and 0.54 V at every corner.
+
+| port | direction | meaning |
+|---|---|---|
+| VSSA | supply | the column's source rail |
+| WAKE | in | from rf_sleep, high while awake |
+| VSS | supply | |
+
+### 4.11 rf_pswitch and rf_phead
+
+rf_pswitch is one column's switch pair (16 in the macro): a thick-oxide NMOS footer of 16 um for
+VSSP (9 mV of drop at ss_cold under the power bench's average), a thick-oxide PMOS header of 12 um
+for VDDV (19 mV), and thin-oxide MOS capacitors on both rails, which lose their voltage in standby.
+rf_phead is the shared periphery's header, 400 um of thick-oxide PMOS (26 mV at ss_cold in the
+periphery deck) with 600 um x 2 um of MOS capacitance on VDDV. Thick oxide leaks 16 (NMOS) and
+29 pA/um (PMOS) at ff_hot, against about 3.6 nA/um for sg13_lv (tests/cases/switch.sp).
+
+| port | direction | meaning |
+|---|---|---|
+| SLEEP, WAKE | in | from rf_sleep (rf_phead takes SLEEP only) |
+| VDDV | out | header rail |
+| VSSP | out | footer rail (rf_pswitch only) |
 | VDD, VSS | supply | |
 
-### 3.10 maprf_slice
+### 4.12 rf_sleep
+
+rf_sleep is the always-on sequencer, 62 thick-oxide transistors and two MIM capacitors. A master and
+a slave latch take SLP at the rising CLK edge and SLP low clears both, so leaving standby needs no
+clock. PEN falls one stage after the entry edge through a CLK-and-SLP stack. An entry delay (a weak
+NMOS into a MIM capacitor) raises SLEEP 2.5 to 7.6 ns after the edge, and an exit delay holds PEN
+and RSTI_N 14 to 52 ns after SLP falls, past the rails' recovery at every corner. Its own leakage at
+ff_hot is 2.2 nA (tests/cases/sleep.sp).
+
+| port | direction | meaning |
+|---|---|---|
+| CLK, SLP, RST_N | in | the macro's pins |
+| SLEEP, WAKE | out | high in standby, and its complement: the switches, footers, park and keepers |
+| PEN | out | pulse enable to rf_timing |
+| RSTI_N | out | the input registers' clear: low with RST_N, in standby and until the rails are back |
+| VDD, VSS | supply | always on |
+
+### 4.13 maprf_slice
 
 maprf_slice is the simulation top that the benches include, not a block of the macro. It holds one
 full column (the last, column 15, farthest from the wordline drivers) and the critical row (row 15,
@@ -313,13 +436,13 @@ listed below, so that the power bench can scale one column to sixteen.
 
 | supply | feeds |
 |---|---|
-| VDDC | what repeats for each column: the core, port B's sense path, the write driver, the data register |
-| VDDP | the shared parts: register clock, control and address registers, timing, decoders and wordline drivers, and so the wordlines of all 16 columns |
-| VDDB | rf_bias |
+| VDDC | what repeats for each column: the core, port B's sense path, the write driver, the data register and the column's switches (rf_pswitch) |
+| VDDP | the shared parts: rf_sleep and the shared header (rf_phead), behind which sit the register clock, control and address registers, timing, decoders and wordline drivers, and so the wordlines of all 16 columns |
+| VDDB | rf_bias and the gates of the other 60 clamps |
 | VDDL | the 15 load cells of row 15, not counted in power since the column's own cells stand for them |
 | VSS | ground |
 
-## 4. Rows of the specification
+## 5. Rows of the specification
 
 <!-- generated by scripts/datasheet.py: rows -->
 Run: `build/ci/maprf` (signoff's verdict: PASS) and `build/ci/rf_colcore` (PASS).
@@ -361,7 +484,7 @@ standby mode (array source bias, gated periphery) is later work.
 Access over the five corners, transistors and model (scripts/plot_access.py, from the run named
 in the table above).
 
-## 5. Read path
+## 6. Read path
 
 <!-- generated by scripts/datasheet.py: read -->
 Run: `build/ci/maprf`, bench read (extracted column).
@@ -379,7 +502,7 @@ Run: `build/ci/maprf`, bench read (extracted column).
 wordline falling through VDD/2, after which the cell's current stops (design review R6); the plan
 asks 30% of the read pulse there at every corner.
 
-## 6. Function at every corner
+## 7. Function at every corner
 
 <!-- generated by scripts/datasheet.py: function -->
 Runs: `build/ci/maprf` (rw, extracted column in the slice; sense, rf_sense alone on its schematic) and `build/ci/rf_colcore` (colread, the extracted column alone).
@@ -393,7 +516,7 @@ Runs: `build/ci/maprf` (rw, extracted column in the slice; sense, rf_sense alone
 | fs_hot | 0 | 66 | 910.1 | 32.71 | 334.5 | 0 | 316 |
 <!-- end function -->
 
-## 7. Power and leakage
+## 8. Power and leakage
 
 <!-- generated by scripts/datasheet.py: power -->
 Run: `build/ci/maprf`, benches power (tt) and leak (ff_hot), extracted column.
@@ -413,10 +536,12 @@ Run: `build/ci/maprf`, benches power (tt) and leak (ff_hot), extracted column.
 
 Power is 16 times one column's supply plus the shared periphery and the bias (the simulated slice
 holds one full column; the other 15 are their measured pin loads). Leakage is (16 I(VDDC) +
-I(VDDP) + I(VDDB) - I(IBIAS)) / 256 in standby, with the reference current drawn out of IBIAS
-printed apart.
+I(VDDP) + I(VDDB) - I(IBIAS)) / 256 after 20 us of standby with the clock stopped low, with the
+reference current drawn out of IBIAS printed apart. The leak bench's figure at ff_hot is the
+standby row's; the column's rail settles in milliseconds at the cold corners, where the cells alone
+leak 0.45 to 8.5 pA a bit (section Standby, cellleak).
 
-## 8. Mismatch
+## 9. Mismatch
 
 <!-- generated by scripts/datasheet.py: mismatch -->
 Run: `build/ci/maprf`, bench mc, ss_cold (ss, 1.08 V, -20 C), 40 mismatch samples with fixed seeds, schematic: 0 wrong reads; decision (SAC at 50% to the split past VDD/2) 540 to 728 ps, mean 612 ps, sigma 53 ps; bitline swing 21.8 to 27.3 mV; least share of the wordline pulse left after the decision 45.2%.
@@ -427,7 +552,7 @@ Run: `build/ci/maprf`, bench mc, ss_cold (ss, 1.08 V, -20 C), 40 mismatch sample
 The read butterfly (scripts/plot_butterfly.py: the rsnm bench's two halves of a cell with both read
 ports on, schematic, at tt and fs_hot, the worst corner) with the largest square of each lobe.
 
-## 9. Sweep corners
+## 10. Sweep corners
 
 At 1.08 V the devices sit near their zero-temperature-coefficient point, so the slow corner is
 also run hot, and at 1.32 V cold is faster, so the fast corner is also run cold. doc/sweeps.md
@@ -440,7 +565,7 @@ cell current is largest and the clamps are strongest. It is within the 60 mV lim
 above the design plan's 40 mV. The drawn column alone gives 40.7 mV there (colread, commit
 ecb5a2e, doc/runs.md, section Crossings).
 
-## 10. Stability and start-up
+## 11. Stability and start-up
 
 The macro has no feedback amplifier and no self-biased block: the clamps' bias is set by the
 external IBIAS current alone, and rf_bias has no start-up circuit. So no stability or start-up row
@@ -448,7 +573,7 @@ applies. rf_bias does close a local two-transistor loop (its master's gate is ta
 level-shift PMOS from the pin, design review R1); it is not an amplifier, and its settling after a
 fast supply ramp is shown by tests/cases/biasup.sp (section Pins), not by a row.
 
-## 11. The model
+## 12. The model
 
 model/maprf.sv is a timed SystemVerilog model of the macro for the chip's own simulations. It
 holds the real input registers (rtl/rf_ctrl.sv), the 16 x 16 array written in the high phase, the
@@ -493,7 +618,7 @@ The model has no power, no analog failure mode (read disturb, write or sense mar
 and no timing check on the pins; the chip's static timing checks the inputs against rf_ctrl's
 registers.
 
-## 12. Logic
+## 13. Logic
 
 <!-- generated by scripts/datasheet.py: logic -->
 Run: `build/ci/maprf`, benches logic and flow.
@@ -514,19 +639,20 @@ on one row; the reset test runs in Icarus on the RTL and on the kit-cell netlist
 and the fast corner with a 5% derate, every output constrained to 0.65 ns after CLK with its real
 load.
 
-## 13. Layout
+## 14. Layout
 
 ![rf_colcore layout](rf_colcore_layout.png)
 
-rf_colcore, the read column drawn by layout/rf_colcore.py, holds the 16 cells of 7.20 x 1.60 um
-and port A's sense path at its foot. It is DRC clean and LVS matched (`signoff run
-signoff/rf_colcore.toml`, the run named in the rows table). Its area is given two ways, because
-they count different things:
+rf_colcore, the read column drawn by layout/rf_colcore.py, holds the 16 cells of 7.20 x 1.60 um,
+a tie row, the foot with the column's footer (16 fingers of 6 um) and VSSA clamp, and port A's sense
+path. VSSA runs on its own tracks, apart from the substrate ties on VSS. It is DRC clean and LVS
+matched (`signoff run signoff/rf_colcore.toml`, the run named in the rows table). Its area is given
+two ways, because they count different things:
 
 | figure | size | area | what it counts |
 |---|---|---|---|
-| pitch area | 7.20 x 52.45 um | 377.6 um2 | the column as placed at its 7.20 um pitch, 16 columns abutted; 23.6 um2 a bit for the cells and port A's sense path |
-| bounding box | 7.90 x 52.45 um | 414.36 um2 | every shape of the GDS, as signoff reports it; the NWell reaches 0.35 um past each side and is shared by abutted columns |
+| pitch area | 7.20 x 73.03 um | 525.8 um2 | the column as placed at its 7.20 um pitch, 16 columns abutted; 32.9 um2 a bit for the cells, the foot and port A's sense path (23.6 before the foot) |
+| bounding box | 7.90 x 73.03 um | 576.94 um2 | every shape of the GDS, as signoff reports it; the NWell reaches 0.35 um past each side and is shared by abutted columns |
 
 Two columns at the 7.20 um pitch, side by side and mirrored, pass the kit's DRC decks (run at
 the review of the budgets and the release; an 8.5 um pitch flags NW.b). Whether abutted edges
