@@ -379,7 +379,9 @@ class Deck:
             # waveforms; a .tran line as well would run it twice.
             i = next(i for i, line in enumerate(lines) if line.startswith(".tran "))
             tran = lines.pop(i)
-            tail = [".control", tran[1:]] + self.control + [".endc"]
+            # quit: in batch mode a deck with .meas cards runs its transient a second time after
+            # the control block
+            tail = [".control", tran[1:]] + self.control + ["quit", ".endc"]
         Path(path).write_text("\n".join(lines + ["", rule("saves and measures")] + saves + self.meas
                                         + tail + [".end", ""]))
 
@@ -532,16 +534,17 @@ def power_deck():
 
 # standby timing, ns
 HOLD = 1000.0         # standby hold in the standby bench
-LEAK_HOLD = 20000.0   # standby before the leak bench's average, for VSSA and VSSP to settle at ff_hot
+LEAK_HOLD = 100000.0  # standby before the leak bench's average, for VSSA and VSSP to settle at ff_hot
 T_WAKE = 100.0        # SLP falling to the next rising CLK edge: the datasheet's t_wake
 SLP_AFTER_PW = 1.7    # SLP rising after the rising edge: >= 0.2 ns after PW opens at every corner
 SLP_AFTER_RWL = 3.5   # SLP rising after the rising edge: >= 0.2 ns after RWL rises at every corner
-STANDBY_TMAX = "2n"    # largest step of the standby and leak benches, for their long quiet stretches
+STANDBY_TMAX = "500p"  # largest step of the standby bench: 2 ns stopped it at IBIAS after a wake
+LEAK_TMAX = "10n"      # largest step of the leak bench, for its 100 us of standby
 
 
 def leak_deck():
     d = Deck("leak: standby leakage after a checkerboard, SLP high, clock stopped low, by parts",
-             leak_sequence(), stop_clock=True, tail_ns=LEAK_HOLD, tmax=STANDBY_TMAX)
+             leak_sequence(), stop_clock=True, tail_ns=LEAK_HOLD, tmax=LEAK_TMAX)
     entry = len(d.ops) - 1
     d.slp.append((d.t(entry) - PERIOD + 1.0, d.t(entry) + LEAK_HOLD + 100.0))
     t_end = d.frame()
@@ -665,6 +668,7 @@ def standby_deck():
             else:
                 expr = f"(time<{tf2:.3f}n)*{{vdd}}+(time>={tf2:.3f}n)*(time<{te2:.3f}n)*v(rd{p})"
             d.lines.append(f"Bfacc{p}{n} facc{p}{n} 0 V={expr}")
+            d.saves.update({f"v(facc{p}{n})", "v(clk)", f"v(rd{p})"})
             edge = "rise" if exp else "fall"
             d.add(f".meas tran fa{p}{n} trig v(clk) val={{vdd/2}} fall=1 td={tf2 - 1.0:.3f}n "
                   f"targ v(facc{p}{n}) val={{vdd/2}} {edge}=1 td={tf2 - 1.0:.3f}n")

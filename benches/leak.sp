@@ -27,7 +27,7 @@ VCLK clk_in 0 PWL(0 0 35.000n 0 35.050n {vdd} 37.500n {vdd} 37.550n 0 40.000n 0 
 XBCLK clk clk_in vio 0 sg13g2_buf_8
 VRST rst_in 0 PWL(0 0 7.5n 0 7.55n {vdd})
 XBRST rst_n rst_in vio 0 sg13g2_buf_2
-VSLP slp_in 0 PWL(0 0 121.000n 0 121.050n {vdd} 20225.000n {vdd} 20225.050n 0)
+VSLP slp_in 0 PWL(0 0 121.000n 0 121.050n {vdd} 100225.000n {vdd} 100225.050n 0)
 XBSLP slp slp_in vio 0 sg13g2_buf_2
 Vwe we_in 0 PWL(0.000n 0 37.500n 0 37.550n {vdd} 117.500n {vdd} 117.550n 0)
 XBwe we we_in vio 0 sg13g2_buf_2
@@ -82,7 +82,7 @@ Basdb asdb 0 V=abs(v(xs.xsb.so)-v(xs.xsb.sob))
 Bbldb bldb 0 V=abs(v(xs.rblb)-v(xs.rblbb))
 
 * --- transient ------------------------------------------------------------------------------------
-.tran 10p 20132.000n 0 2n
+.tran 10p 100132.000n 0 10n
 
 * --- saves and measures ---------------------------------------------------------------------------
 .save i(vmib)
@@ -154,93 +154,93 @@ Bbldb bldb 0 V=abs(v(xs.rblb)-v(xs.rblbb))
 .save v(xs.xcore.rbla)
 .save v(xs.xcore.rblab)
 .save v(xs.xcore.vssa)
-.meas tran ivddc avg i(vvddc) from=20032.000n to=20132.000n
-.meas tran ivddp avg i(vvddp) from=20032.000n to=20132.000n
-.meas tran ivddb avg i(vvddb) from=20032.000n to=20132.000n
-.meas tran vibias avg v(ibias) from=20032.000n to=20132.000n
-.meas tran iibias avg i(vmib) from=20032.000n to=20132.000n
+.meas tran ivddc avg i(vvddc) from=100032.000n to=100132.000n
+.meas tran ivddp avg i(vvddp) from=100032.000n to=100132.000n
+.meas tran ivddb avg i(vvddb) from=100032.000n to=100132.000n
+.meas tran vibias avg v(ibias) from=100032.000n to=100132.000n
+.meas tran iibias avg i(vmib) from=100032.000n to=100132.000n
 .meas tran iref_ua param='iibias*1e6'
 .meas tran leakage_pa_per_bit param='(-(16*ivddc+ivddp+ivddb)-iibias)/256*1e12'
-.meas tran icore avg i(v.xs.vmcore) from=20032.000n to=20132.000n
-.meas tran isb avg i(v.xs.vmsb) from=20032.000n to=20132.000n
-.meas tran iblb avg i(v.xs.vmrblb) from=20032.000n to=20132.000n
-.meas tran iblbb avg i(v.xs.vmrblbb) from=20032.000n to=20132.000n
-.meas tran iwbl avg i(v.xs.vmwbl) from=20032.000n to=20132.000n
-.meas tran iwblb avg i(v.xs.vmwblb) from=20032.000n to=20132.000n
+.meas tran icore avg i(v.xs.vmcore) from=100032.000n to=100132.000n
+.meas tran isb avg i(v.xs.vmsb) from=100032.000n to=100132.000n
+.meas tran iblb avg i(v.xs.vmrblb) from=100032.000n to=100132.000n
+.meas tran iblbb avg i(v.xs.vmrblbb) from=100032.000n to=100132.000n
+.meas tran iwbl avg i(v.xs.vmwbl) from=100032.000n to=100132.000n
+.meas tran iwblb avg i(v.xs.vmwblb) from=100032.000n to=100132.000n
 .meas tran icells param='icore-isb+2*(iblb+iblbb)+max(iwbl,0)+max(iwblb,0)'
 .meas tran leak_cells_pa_per_bit param='icells/16*1e12'
 .meas tran leak_column_pa_per_bit param='(-ivddc-icells)/16*1e12'
 .meas tran leak_shared_pa_per_bit param='(-ivddp-ivddb-iibias)/256*1e12'
 .meas tran leak_bias_pa_per_bit param='(-ivddb-iibias)/256*1e12'
-.meas tran vssa_v find v(xs.xcore.vssa) at=20131.000n
-.meas tran vssa_t1 find v(xs.xcore.vssa) at=20032.000n
+.meas tran vssa_v find v(xs.xcore.vssa) at=100131.000n
+.meas tran vssa_t1 find v(xs.xcore.vssa) at=100032.000n
 .meas tran vssa_drift_mv_per_us param='(vssa_v-vssa_t1)/(99e-9)*1e-3'
-.meas tran vddvp_v find v(xs.vddvp) at=20131.000n
-.meas tran vsspc_v find v(xs.vsspc) at=20131.000n
-.meas tran vddvc_v find v(xs.vddvc) at=20131.000n
-.meas tran vbp_v find v(xs.vbp) at=20131.000n
-.meas tran bl0 find v(xs.xcore.rbla) at=20131.000n
-.meas tran bl1 find v(xs.xcore.rblab) at=20131.000n
-.meas tran bl2 find v(xs.rblb) at=20131.000n
-.meas tran bl3 find v(xs.rblbb) at=20131.000n
-.meas tran bl4 find v(xs.wbl) at=20131.000n
-.meas tran bl5 find v(xs.wblb) at=20131.000n
+.meas tran vddvp_v find v(xs.vddvp) at=100131.000n
+.meas tran vsspc_v find v(xs.vsspc) at=100131.000n
+.meas tran vddvc_v find v(xs.vddvc) at=100131.000n
+.meas tran vbp_v find v(xs.vbp) at=100131.000n
+.meas tran bl0 find v(xs.xcore.rbla) at=100131.000n
+.meas tran bl1 find v(xs.xcore.rblab) at=100131.000n
+.meas tran bl2 find v(xs.rblb) at=100131.000n
+.meas tran bl3 find v(xs.rblbb) at=100131.000n
+.meas tran bl4 find v(xs.wbl) at=100131.000n
+.meas tran bl5 find v(xs.wblb) at=100131.000n
 .meas tran bitline_min_v_p0 param='min(min(min(min(min(bl0,bl1),bl2),bl3),bl4),bl5)'
 .meas tran bitline_min_v param='bitline_min_v_p0'
-.meas tran mx_wwl0 max v(xs.wwl0) from=145.000n to=20132.000n
-.meas tran mx_wwl1 max v(xs.wwl1) from=145.000n to=20132.000n
-.meas tran mx_wwl2 max v(xs.wwl2) from=145.000n to=20132.000n
-.meas tran mx_wwl3 max v(xs.wwl3) from=145.000n to=20132.000n
-.meas tran mx_wwl4 max v(xs.wwl4) from=145.000n to=20132.000n
-.meas tran mx_wwl5 max v(xs.wwl5) from=145.000n to=20132.000n
-.meas tran mx_wwl6 max v(xs.wwl6) from=145.000n to=20132.000n
-.meas tran mx_wwl7 max v(xs.wwl7) from=145.000n to=20132.000n
-.meas tran mx_wwl8 max v(xs.wwl8) from=145.000n to=20132.000n
-.meas tran mx_wwl9 max v(xs.wwl9) from=145.000n to=20132.000n
-.meas tran mx_wwl10 max v(xs.wwl10) from=145.000n to=20132.000n
-.meas tran mx_wwl11 max v(xs.wwl11) from=145.000n to=20132.000n
-.meas tran mx_wwl12 max v(xs.wwl12) from=145.000n to=20132.000n
-.meas tran mx_wwl13 max v(xs.wwl13) from=145.000n to=20132.000n
-.meas tran mx_wwl14 max v(xs.wwl14) from=145.000n to=20132.000n
-.meas tran mx_wwl15 max v(xs.wwl15) from=145.000n to=20132.000n
-.meas tran mx_rwla0 max v(xs.rwla0) from=145.000n to=20132.000n
-.meas tran mx_rwla1 max v(xs.rwla1) from=145.000n to=20132.000n
-.meas tran mx_rwla2 max v(xs.rwla2) from=145.000n to=20132.000n
-.meas tran mx_rwla3 max v(xs.rwla3) from=145.000n to=20132.000n
-.meas tran mx_rwla4 max v(xs.rwla4) from=145.000n to=20132.000n
-.meas tran mx_rwla5 max v(xs.rwla5) from=145.000n to=20132.000n
-.meas tran mx_rwla6 max v(xs.rwla6) from=145.000n to=20132.000n
-.meas tran mx_rwla7 max v(xs.rwla7) from=145.000n to=20132.000n
-.meas tran mx_rwla8 max v(xs.rwla8) from=145.000n to=20132.000n
-.meas tran mx_rwla9 max v(xs.rwla9) from=145.000n to=20132.000n
-.meas tran mx_rwla10 max v(xs.rwla10) from=145.000n to=20132.000n
-.meas tran mx_rwla11 max v(xs.rwla11) from=145.000n to=20132.000n
-.meas tran mx_rwla12 max v(xs.rwla12) from=145.000n to=20132.000n
-.meas tran mx_rwla13 max v(xs.rwla13) from=145.000n to=20132.000n
-.meas tran mx_rwla14 max v(xs.rwla14) from=145.000n to=20132.000n
-.meas tran mx_rwla15 max v(xs.rwla15) from=145.000n to=20132.000n
-.meas tran mx_rwlb0 max v(xs.rwlb0) from=145.000n to=20132.000n
-.meas tran mx_rwlb1 max v(xs.rwlb1) from=145.000n to=20132.000n
-.meas tran mx_rwlb2 max v(xs.rwlb2) from=145.000n to=20132.000n
-.meas tran mx_rwlb3 max v(xs.rwlb3) from=145.000n to=20132.000n
-.meas tran mx_rwlb4 max v(xs.rwlb4) from=145.000n to=20132.000n
-.meas tran mx_rwlb5 max v(xs.rwlb5) from=145.000n to=20132.000n
-.meas tran mx_rwlb6 max v(xs.rwlb6) from=145.000n to=20132.000n
-.meas tran mx_rwlb7 max v(xs.rwlb7) from=145.000n to=20132.000n
-.meas tran mx_rwlb8 max v(xs.rwlb8) from=145.000n to=20132.000n
-.meas tran mx_rwlb9 max v(xs.rwlb9) from=145.000n to=20132.000n
-.meas tran mx_rwlb10 max v(xs.rwlb10) from=145.000n to=20132.000n
-.meas tran mx_rwlb11 max v(xs.rwlb11) from=145.000n to=20132.000n
-.meas tran mx_rwlb12 max v(xs.rwlb12) from=145.000n to=20132.000n
-.meas tran mx_rwlb13 max v(xs.rwlb13) from=145.000n to=20132.000n
-.meas tran mx_rwlb14 max v(xs.rwlb14) from=145.000n to=20132.000n
-.meas tran mx_rwlb15 max v(xs.rwlb15) from=145.000n to=20132.000n
+.meas tran mx_wwl0 max v(xs.wwl0) from=145.000n to=100132.000n
+.meas tran mx_wwl1 max v(xs.wwl1) from=145.000n to=100132.000n
+.meas tran mx_wwl2 max v(xs.wwl2) from=145.000n to=100132.000n
+.meas tran mx_wwl3 max v(xs.wwl3) from=145.000n to=100132.000n
+.meas tran mx_wwl4 max v(xs.wwl4) from=145.000n to=100132.000n
+.meas tran mx_wwl5 max v(xs.wwl5) from=145.000n to=100132.000n
+.meas tran mx_wwl6 max v(xs.wwl6) from=145.000n to=100132.000n
+.meas tran mx_wwl7 max v(xs.wwl7) from=145.000n to=100132.000n
+.meas tran mx_wwl8 max v(xs.wwl8) from=145.000n to=100132.000n
+.meas tran mx_wwl9 max v(xs.wwl9) from=145.000n to=100132.000n
+.meas tran mx_wwl10 max v(xs.wwl10) from=145.000n to=100132.000n
+.meas tran mx_wwl11 max v(xs.wwl11) from=145.000n to=100132.000n
+.meas tran mx_wwl12 max v(xs.wwl12) from=145.000n to=100132.000n
+.meas tran mx_wwl13 max v(xs.wwl13) from=145.000n to=100132.000n
+.meas tran mx_wwl14 max v(xs.wwl14) from=145.000n to=100132.000n
+.meas tran mx_wwl15 max v(xs.wwl15) from=145.000n to=100132.000n
+.meas tran mx_rwla0 max v(xs.rwla0) from=145.000n to=100132.000n
+.meas tran mx_rwla1 max v(xs.rwla1) from=145.000n to=100132.000n
+.meas tran mx_rwla2 max v(xs.rwla2) from=145.000n to=100132.000n
+.meas tran mx_rwla3 max v(xs.rwla3) from=145.000n to=100132.000n
+.meas tran mx_rwla4 max v(xs.rwla4) from=145.000n to=100132.000n
+.meas tran mx_rwla5 max v(xs.rwla5) from=145.000n to=100132.000n
+.meas tran mx_rwla6 max v(xs.rwla6) from=145.000n to=100132.000n
+.meas tran mx_rwla7 max v(xs.rwla7) from=145.000n to=100132.000n
+.meas tran mx_rwla8 max v(xs.rwla8) from=145.000n to=100132.000n
+.meas tran mx_rwla9 max v(xs.rwla9) from=145.000n to=100132.000n
+.meas tran mx_rwla10 max v(xs.rwla10) from=145.000n to=100132.000n
+.meas tran mx_rwla11 max v(xs.rwla11) from=145.000n to=100132.000n
+.meas tran mx_rwla12 max v(xs.rwla12) from=145.000n to=100132.000n
+.meas tran mx_rwla13 max v(xs.rwla13) from=145.000n to=100132.000n
+.meas tran mx_rwla14 max v(xs.rwla14) from=145.000n to=100132.000n
+.meas tran mx_rwla15 max v(xs.rwla15) from=145.000n to=100132.000n
+.meas tran mx_rwlb0 max v(xs.rwlb0) from=145.000n to=100132.000n
+.meas tran mx_rwlb1 max v(xs.rwlb1) from=145.000n to=100132.000n
+.meas tran mx_rwlb2 max v(xs.rwlb2) from=145.000n to=100132.000n
+.meas tran mx_rwlb3 max v(xs.rwlb3) from=145.000n to=100132.000n
+.meas tran mx_rwlb4 max v(xs.rwlb4) from=145.000n to=100132.000n
+.meas tran mx_rwlb5 max v(xs.rwlb5) from=145.000n to=100132.000n
+.meas tran mx_rwlb6 max v(xs.rwlb6) from=145.000n to=100132.000n
+.meas tran mx_rwlb7 max v(xs.rwlb7) from=145.000n to=100132.000n
+.meas tran mx_rwlb8 max v(xs.rwlb8) from=145.000n to=100132.000n
+.meas tran mx_rwlb9 max v(xs.rwlb9) from=145.000n to=100132.000n
+.meas tran mx_rwlb10 max v(xs.rwlb10) from=145.000n to=100132.000n
+.meas tran mx_rwlb11 max v(xs.rwlb11) from=145.000n to=100132.000n
+.meas tran mx_rwlb12 max v(xs.rwlb12) from=145.000n to=100132.000n
+.meas tran mx_rwlb13 max v(xs.rwlb13) from=145.000n to=100132.000n
+.meas tran mx_rwlb14 max v(xs.rwlb14) from=145.000n to=100132.000n
+.meas tran mx_rwlb15 max v(xs.rwlb15) from=145.000n to=100132.000n
 .meas tran wordline_max_v_p0 param='max(max(max(max(max(max(max(max(max(max(max(mx_wwl0,mx_wwl1),mx_wwl2),mx_wwl3),mx_wwl4),mx_wwl5),mx_wwl6),mx_wwl7),mx_wwl8),mx_wwl9),mx_wwl10),mx_wwl11)'
 .meas tran wordline_max_v_p1 param='max(max(max(max(max(max(max(max(max(max(max(mx_wwl12,mx_wwl13),mx_wwl14),mx_wwl15),mx_rwla0),mx_rwla1),mx_rwla2),mx_rwla3),mx_rwla4),mx_rwla5),mx_rwla6),mx_rwla7)'
 .meas tran wordline_max_v_p2 param='max(max(max(max(max(max(max(max(max(max(max(mx_rwla8,mx_rwla9),mx_rwla10),mx_rwla11),mx_rwla12),mx_rwla13),mx_rwla14),mx_rwla15),mx_rwlb0),mx_rwlb1),mx_rwlb2),mx_rwlb3)'
 .meas tran wordline_max_v_p3 param='max(max(max(max(max(max(max(max(max(max(max(mx_rwlb4,mx_rwlb5),mx_rwlb6),mx_rwlb7),mx_rwlb8),mx_rwlb9),mx_rwlb10),mx_rwlb11),mx_rwlb12),mx_rwlb13),mx_rwlb14),mx_rwlb15)'
 .meas tran wordline_max_v param='max(max(max(wordline_max_v_p0,wordline_max_v_p1),wordline_max_v_p2),wordline_max_v_p3)'
-.meas tran rda_max max v(rda) from=145.000n to=20132.000n
-.meas tran rdb_max max v(rdb) from=145.000n to=20132.000n
+.meas tran rda_max max v(rda) from=145.000n to=100132.000n
+.meas tran rdb_max max v(rdb) from=145.000n to=100132.000n
 .meas tran rd_max_v param='max(rda_max,rdb_max)'
 .end

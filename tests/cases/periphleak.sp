@@ -4,9 +4,9 @@
 * Periphery standby leakage and held levels
 * ==================================================================================================
 
-* The shared periphery (rf_rows, rf_timing, a clock leaf and 15 control registers) sits behind the
-* shared rf_pswitch; one column's periphery (rf_wrdrv, the two rf_sense, the data register) behind
-* a column rf_pswitch. Each block takes VDD and VDDV through zero-volt sources of its own, so its
+* The shared periphery (rf_rows, rf_timing, a clock leaf and 15 control registers) sits wholly on
+* the header rail of rf_phead, their VSSP pins on VSS, as in the macro; one column's periphery
+* (rf_wrdrv, the two rf_sense, the data register) behind a column rf_pswitch. Each block takes VDD and VDDV through zero-volt sources of its own, so its
 * leakage is the sum of the two. The macro figure adds 15 more columns.
 *
 * The rails are settled by the operating point: in standby VSSP and VDDV move only by leakage
@@ -20,25 +20,25 @@
 * the currents balanced here at the cold end.
 .option gmin=1e-15
 
-.param wfoot_s=160u whead_s=200u wdec_s=400u wdecp_s=200u
+.param whead_s=400u wdec_s=600u
 .param wfoot_c=16u whead_c=12u wdec_c=20u wdecp_c=40u
 
 * --- supply and standby controls ------------------------------------------------------------------
 * SLEEP high, WAKE and PEN low, as rf_sleep holds them; the macro's pins low, CLK stopped low
 VDD vdd 0 {vdd}
-XSWS vdd 0 vddv_s vssp_s vdd 0 rf_pswitch wfoot={wfoot_s} whead={whead_s} wdec={wdec_s} wdecp={wdecp_s}
+XSWS vdd vddv_s vdd 0 rf_phead whead={whead_s} wdec={wdec_s}
 XSWC vdd 0 vddv_c vssp_c vdd 0 rf_pswitch wfoot={wfoot_c} whead={whead_c} wdec={wdec_c} wdecp={wdecp_c}
 
 * --- shared periphery -----------------------------------------------------------------------------
-VRD vdd  vd_r  0
+VRD vddv_s vd_r 0
 VRV vddv_s vv_r 0
 XROWS q1 q2 q3 q4 q6 q7 q8 q9 q11 q12 q13 q14 pw pra prb
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwla0 rwla1 rwla2 rwla3 rwla4 rwla5 rwla6 rwla7 rwla8 rwla9 rwla10 rwla11 rwla12 rwla13 rwla14 rwla15
 + rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
-+ vd_r vv_r vssp_s 0 rf_rows
-VTD vdd  vd_t  0
-XT ckl q0 q5 q10 0 pw pra prb saca sacb vd_t vssp_s 0 rf_timing
++ vd_r vv_r 0 0 rf_rows
+VTD vddv_s vd_t 0
+XT ckl q0 q5 q10 0 pw pra prb saca sacb vd_t 0 0 rf_timing
 * clock leaf and control registers on VDDV in reset: WE, WA, REA, RAA, REB, RAB (q0 to q14)
 VGV vddv_s vv_g 0
 XCK ckl 0 vv_g 0 sg13g2_buf_4
@@ -59,7 +59,7 @@ XF13 q13 qn13 ckl 0 0 vv_g 0 sg13g2_dfrbp_1
 XF14 q14 qn14 ckl 0 0 vv_g 0 sg13g2_dfrbp_1
 
 * --- one column's periphery -----------------------------------------------------------------------
-* VBP parked at VSS by rf_bias's standby device, so the clamps hold the read bitlines at VDD
+* VBP parked at VDD by rf_bias's standby device, the clamps off with no field across their gates
 VWD vdd    vd_w 0
 VWV vddv_c vv_w 0
 XWD qd q0 wbl wblb vdd vd_w vv_w vssp_c 0 rf_wrdrv
@@ -67,8 +67,8 @@ XCB1 wbl  0 cparasitic c=14f
 XCB2 wblb 0 cparasitic c=14f
 VSD vdd    vd_s 0
 VSV vddv_c vv_s 0
-XSA rbla rblab saca 0 rda vdd vd_s vv_s vssp_c 0 rf_sense
-XSB rblb rblbb sacb 0 rdb vdd vd_s vv_s vssp_c 0 rf_sense
+XSA rbla rblab saca vdd rda vdd vd_s vv_s vssp_c 0 rf_sense
+XSB rblb rblbb sacb vdd rdb vdd vd_s vv_s vssp_c 0 rf_sense
 XCRA rda 0 cparasitic c=30f
 XCRB rdb 0 cparasitic c=30f
 VDV vddv_c vv_d 0
@@ -78,7 +78,7 @@ XFD qd qdn ckl 0 0 vv_d 0 sg13g2_dfrbp_1
 
 .control
 dc temp 100 -20 -5
-let last = length(v(vssp_s)) - 1
+let last = length(v(vddv_s)) - 1
 
 foreach e 0 1
   let k = 0
@@ -105,7 +105,6 @@ foreach e 0 1
   let macro_periph_na = (deck_pa + 15 * column_pa) * 1e-3
 
 * --- rails and held levels (mV) -------------------------------------------------------------------
-  let vssp_shared_mv = v(vssp_s)[k] * 1e3
   let vddv_shared_mv = v(vddv_s)[k] * 1e3
   let vssp_column_mv = v(vssp_c)[k] * 1e3
   let vddv_column_mv = v(vddv_c)[k] * 1e3
@@ -142,7 +141,6 @@ foreach e 0 1
   echo "deck_pa_$end = $&deck_pa"
   echo "switch_rest_pa_$end = $&switch_rest_pa"
   echo "macro_periph_na_$end = $&macro_periph_na"
-  echo "vssp_shared_mv_$end = $&vssp_shared_mv"
   echo "vddv_shared_mv_$end = $&vddv_shared_mv"
   echo "vssp_column_mv_$end = $&vssp_column_mv"
   echo "vddv_column_mv_$end = $&vddv_column_mv"
