@@ -538,7 +538,7 @@ LEAK_HOLD = 100000.0  # standby before the leak bench's average, for VSSA and VS
 T_WAKE = 100.0        # SLP falling to the next rising CLK edge: the datasheet's t_wake
 SLP_AFTER_PW = 1.7    # SLP rising after the rising edge: >= 0.2 ns after PW opens at every corner
 SLP_AFTER_RWL = 3.5   # SLP rising after the rising edge: >= 0.2 ns after RWL rises at every corner
-STANDBY_TMAX = "500p"  # largest step of the standby bench: 2 ns stopped it at IBIAS after a wake
+STANDBY_TMAX = "200p"  # largest step of the standby bench: 500 ps and 2 ns stopped it at IBIAS
 LEAK_TMAX = "10n"      # largest step of the leak bench, for its 100 us of standby
 
 

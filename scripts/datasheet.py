@@ -203,7 +203,7 @@ def power_block(run):
                           ("wordline_max_v", "highest wordline", "V"),
                           ("rd_max_v", "highest RD", "V")):
         rows.append([what, fmt(lk.get(k)), unit])
-    return (f"Run: `{run}`, benches power (tt) and leak (ff_hot, after 20 us of standby), extracted "
+    return (f"Run: `{run}`, benches power (tt) and leak (ff_hot, after 100 us of standby), extracted "
             "column.\n\n") + table(
         ["figure", "value", "unit"], rows)
 

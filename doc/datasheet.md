@@ -536,7 +536,7 @@ Run: `build/ci/maprf`, benches power (tt) and leak (ff_hot), extracted column.
 
 Power is 16 times one column's supply plus the shared periphery and the bias (the simulated slice
 holds one full column; the other 15 are their measured pin loads). Leakage is (16 I(VDDC) +
-I(VDDP) + I(VDDB) - I(IBIAS)) / 256 after 20 us of standby with the clock stopped low, with the
+I(VDDP) + I(VDDB) - I(IBIAS)) / 256 after 100 us of standby with the clock stopped low, with the
 reference current drawn out of IBIAS printed apart. The leak bench's figure at ff_hot is the
 standby row's; the column's rail settles in milliseconds at the cold corners, where the cells alone
 leak 0.45 to 8.5 pA a bit (section Standby, cellleak).

@@ -581,17 +581,50 @@ the block decks named with each, on schematics, at the tree of the commit that i
 
 ### 8.9 The standby benches walked their holds in 50 ps steps (benches/gen_benches.py)
 - What failed: the standby bench at tt ran over 18 minutes on one core, most of it in its two holds
-  of 1 us, and the leak bench's average after 4 us of standby still moved with the rails (VSSA
-  0.42 V, rising 52 mV a microsecond at ff_hot).
-- Cause: the slice benches' largest step of 50 ps, and the footer rail's decoupling charged by
-  leakage alone.
-- Fix: a largest step of 2 ns in both decks; the leak bench holds standby for 20 us.
+  of 1 us at the slice benches' largest step of 50 ps. With 2 ns it stopped with "timestep too
+  small" at IBIAS as the bias loop came out of a wake, and with 500 ps at the power-up kick at
+  ss_cold (15.9 ns); 200 ps ran through (60 ns of the ss_cold deck by hand, then the whole bench).
+  The leak bench's figure after 4 us and 20 us of standby still moved with the column's footer
+  rail (VSSP at 1.06 V after 20 us, 1.28 V in the operating point of periphleak), which its
+  decoupling charges by leakage alone: 1,241 and 1,054 pA a bit.
+- Cause: the largest step, and a rail that settles in tens of microseconds at ff_hot.
+- Fix: the standby bench at a largest step of 200 ps (606 s at tt with 500 ps, about twice that
+  now); the leak bench holds standby for 100 us at 10 ns, 444 s at ff_hot for 20 us before.
+- A deck with .meas cards and its transient in a control block ran the transient twice in batch
+  mode (the second time with every measure failed); the control block now ends with quit.
 
 ### 8.10 The sequencer's bench voided its run on a missing crossing (tests/cases/sleep.sp)
 - What failed: `signoff sim signoff/maprf.toml sleep --corner ss_cold` printed "not measured".
 - Cause: PEN was already low at the entry edge there, so the crossing measure found nothing, and
   signoff voids a run with a failed measure.
 - Fix: PEN's last time above VDD/2 is read from the waveform.
+
+### 8.11 The stretch row of standby leakage, three attempts
+The leak bench (`signoff sim signoff/maprf.toml leak --corner ff_hot`, extracted column in the
+slice) was run on each arrangement:
+
+| attempt | arrangement | leakage pA a bit | cells | column periphery | shared |
+|---|---|---|---|---|---|
+| 1 | periphery on a footer rail with header-fed output stages, VBP parked at VSS, 4 us of standby | 1,784 | 572 | 727 | 484 |
+| 2 | shared periphery wholly on its header rail, VBP parked at VDD, other clamps' gates real, 4 us | 1,241 | 485 | 643 | 113 |
+| 3 | as 2, 100 us of standby (rails settled) | 789.3 | 601.8 | 131.8 | 55.7 |
+
+Attempt 3 meets the row (850). In attempts 1 and 2 the footer rails were still charging, so part
+of their column figure is that charge, not leakage; attempt 1's shared figure also held the
+footer-side domain boundaries of section 8.6.
+
+### 8.12 The awake cost
+- What failed: the plan's awake cost (access moved at most 3%, the switch's drop at most 20 mV).
+  `signoff sim signoff/maprf.toml read --corner ss_cold` gave access 1.935 ns against 1.674 ns
+  before standby (+15.6%; limit 2.2, plan 1.7): the far read wordline at 579 ps (536), SAC at 820
+  (758), the decision at 1,378 (1,253), RD 557 ps after it (421).
+- Cause, from reruns of that run.sp with one thing changed: the column's rails ideal gave 1.832 ns
+  (the RD path's added inverter about 76 ps, the shared header about 60 ps on the wordline and SAC);
+  the column header at 24 um with 80 um of decoupling and the shared header at 600 um with 800 um
+  gave 1.882 ns for about 11 nA more at ff_hot (45 pA a bit); the column footer's decoupling cut
+  from 40 to 8 um added 40 ps.
+- Kept: the sizes as they are, since the leakage row has 61 pA a bit of margin and access 265 ps.
+  The plan's 1.7 ns is missed at ss_cold and stays open (design review table).
 
 ## 9. Earlier sizes of the blocks
 
