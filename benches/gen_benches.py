@@ -583,6 +583,10 @@ def leak_deck():
     d.add(f".meas tran vssa_t1 find v({VSSA}) at={t1:.3f}n")
     d.add(".meas tran vssa_drift_mv_per_us param='(vssa_v-vssa_t1)/(99e-9)*1e-3'")
     d.saves.add(f"v({VSSA})")
+    # the column's footer rail settles last (tens of us at ff_hot), so its drift is printed too
+    d.add(f".meas tran vsspc_t1 find v(xs.vsspc) at={t1:.3f}n")
+    d.add(f".meas tran vsspc_t2 find v(xs.vsspc) at={t2 - 1.0:.3f}n")
+    d.add(".meas tran vssp_drift_mv_per_us param='(vsspc_t2-vsspc_t1)/(99e-9)*1e-3'")
     for name, node in (("vddvp", "xs.vddvp"), ("vsspc", "xs.vsspc"), ("vddvc", "xs.vddvc"),
                        ("vbp", "xs.vbp")):
         d.add(f".meas tran {name}_v find v({node}) at={t2 - 1.0:.3f}n")
@@ -636,7 +640,8 @@ def standby_deck():
     peaks, holds, wlmax, rdmax, blmin, first_sw, first_acc = [], [], [], [], [], [], []
     for k, (e, tf) in enumerate(((e1, t_fall1), (e2, t_fall2)), 1):
         te = d.t(e)
-        tq = te + 20.0
+        tq = te + 1.0
+        tw = d.t(e + 1)
         d.add(f".meas tran vpk{k} max v({VSSA}) from={te - PERIOD:.3f}n to={te + 20.0:.3f}n")
         d.add(f".meas tran vssa_peak{k}_mv param='vpk{k}*1e3'")
         peaks.append(f"vssa_peak{k}_mv")
@@ -644,13 +649,13 @@ def standby_deck():
         holds.append(f"vssa_hold{k}_v")
         for w in wls:
             n = f"w{k}_{w.split('.')[1]}"
-            d.add(f".meas tran {n} max v({w}) from={tq:.3f}n to={tf:.3f}n")
+            d.add(f".meas tran {n} max v({w}) from={tq:.3f}n to={tw:.3f}n")
             wlmax.append(n)
         for p in ("a", "b"):
-            d.add(f".meas tran r{k}{p} max v(rd{p}) from={tq:.3f}n to={tf:.3f}n")
+            d.add(f".meas tran r{k}{p} max v(rd{p}) from={te + 20.0:.3f}n to={tf:.3f}n")
             rdmax.append(f"r{k}{p}")
         for i, b in enumerate(bls):
-            d.add(f".meas tran b{k}_{i} min v({b}) from={tq:.3f}n to={tf:.3f}n")
+            d.add(f".meas tran b{k}_{i} min v({b}) from={tq:.3f}n to={tw:.3f}n")
             blmin.append(f"b{k}_{i}")
         # the first two read cycles after the wake: swing of each, access of the scored one
         for n in (e + 1, e + 2):
@@ -683,7 +688,7 @@ def standby_deck():
     d.sum_param("first_access_ns", first_acc, fn="max")
     # t_wake: VBP back within 5 mV of its awake value (taken just before each entry, in cycles
     # with no read) after SLP falls; a VBP still outside the band at the next rising edge prints
-    # the whole wait, which the row fails
+    # 2000 ns, which the row fails
     d.control = []
     for k, (e, tf) in enumerate(((e1, t_fall1), (e2, t_fall2)), 1):
         tn = d.t(e + 1)
@@ -697,7 +702,7 @@ def standby_deck():
             "end",
             f"meas tran vend{k} find v(xs.vbp) at={tn:.3f}n",
             f"if abs(vend{k} - vref{k}) gt 0.005",
-            f"  let tw{k} = {tn - tf:.3f} * 2",
+            f"  let tw{k} = 2000",
             "end",
         ]
     d.control += ["let t_wake_ns = max(tw1, tw2)", 'echo "t_wake_ns = $&t_wake_ns"']

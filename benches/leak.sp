@@ -175,6 +175,9 @@ Bbldb bldb 0 V=abs(v(xs.rblb)-v(xs.rblbb))
 .meas tran vssa_v find v(xs.xcore.vssa) at=100131.000n
 .meas tran vssa_t1 find v(xs.xcore.vssa) at=100032.000n
 .meas tran vssa_drift_mv_per_us param='(vssa_v-vssa_t1)/(99e-9)*1e-3'
+.meas tran vsspc_t1 find v(xs.vsspc) at=100032.000n
+.meas tran vsspc_t2 find v(xs.vsspc) at=100131.000n
+.meas tran vssp_drift_mv_per_us param='(vsspc_t2-vsspc_t1)/(99e-9)*1e-3'
 .meas tran vddvp_v find v(xs.vddvp) at=100131.000n
 .meas tran vsspc_v find v(xs.vsspc) at=100131.000n
 .meas tran vddvc_v find v(xs.vddvc) at=100131.000n

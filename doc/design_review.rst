@@ -10,7 +10,8 @@ cases through the design. The table below keeps one row for each finding: the fa
 severity, the fix (or the reason for none) and the test or run that covers it. F1 to F12 come from
 the review of the plan, cases 1 and 2 from its second round, R1 to R6 from the review of the first
 cut, R7 to R11 from the review of the drawn column and the model, S1 to S5 from the review of the
-standby and layout plan, and R12 to R18 from the review of the budgets and the release.
+standby and layout plan, R12 to R18 from the review of the budgets and the release, and S6 to S13
+from the review of the standby mode as built.
 
 Severity is high where the case breaks a read, a write or a binding row, medium where a row or the
 project's own checks could pass on a wrong design or CI could not land, and low where only the
@@ -195,9 +196,11 @@ The status column says whether the fix is built and shown (closed) or waits for 
      - The bias takes 254 to 552 ns to recover after a supply ramp, and standby will lean on it.
      - medium
      - Standby keeps VBP or gives the bias a wake path within the wake budget.
-     - biasup (row bias_startup) now; the standby bench's first reads after wake once standby is
-       built.
-     - open until standby
+     - VBP parked at VDD in standby and kicked to VSS while the registers' clear is held after
+       the rails come back; the loop then settles from below in 56 to 80 ns (tests/cases/wake.sp,
+       row bias_wake). The standby bench reads every row right at t_wake = 100 ns (rows
+       standby_function, standby_wake).
+     - closed
    * - R12
      - The sense fault reran mc's 40 samples one at a time, about 25 minutes of CI's time.
      - medium
@@ -247,27 +250,37 @@ The status column says whether the fix is built and shown (closed) or waits for 
    * - S1
      - No sg13_lv switch serves the periphery within the leakage budget.
      - high
-     - A thick-oxide switch sized by a two-point deck.
-     - The switch study deck, once standby is built.
-     - open until standby
+     - Thick-oxide switches sized by tests/cases/switch.sp (16 and 29 pA/um off at ff_hot against
+       3.6 nA/um for sg13_lv): 400 um of sg13_hv_pmos over the shared periphery, 16 and 12 um
+       over each column's; the shared periphery wholly on its header, so no node of it holds the
+       supply on a gate in standby.
+     - switch.sp; leak's parts (row leakage met, design notes, section 8.11); access and power on
+       the slice.
+     - closed
    * - S2
      - With the periphery cut the bitlines fall and each cell leaks 2,751 pA.
      - high
-     - Bitlines held at VDD in standby; VSSA raised to at least 0.47 V at ff_hot.
-     - leak in standby; the retention bench.
-     - open until standby
+     - Bitlines held at VDD in standby (write pull-ups on with EN kept low, read bitlines on the
+       clamps' off current with nothing pulling down); VSSA 0.46 to 0.54 V by a thick footer and
+       a diode clamp (cellleak, rows standby_retention_rail and standby_cells).
+     - leak prints the bitlines and VSSA; retain, 40 samples at sf_cold (row retention).
+     - closed
    * - S3
      - SLP switched footer, pulses and registers at once: VSSA past 0.7 V, stale writes on exit.
      - high
-     - An always-on sequencer and the pin rule that SLP changes only in an idle cycle.
-     - The standby bench at five corners with SLP against PW and RWL.
-     - open until standby
+     - rf_sleep: SLP taken at a rising edge, PEN low one stage after it, the switches off 2.5 to
+       7.6 ns later; exit at SLP's fall with the rails first and PEN and the clear held 14 to
+       52 ns; the pin rule.
+     - The standby bench at five corners, SLP 0.2 ns or more after PW opens and after the read
+       wordlines rise, exits with CLK high (WE high) and low (rows standby_function,
+       standby_wordlines); sleep (row standby_sequence).
+     - closed
    * - S4
      - A 100 ns wake ignored the bias's recovery.
      - medium
-     - t_wake measured at every corner, at most 1 us, with a wake path for VBP.
-     - The standby bench's first reads after wake.
-     - open until standby
+     - The kick of R11; t_wake = 100 ns in the datasheet and the model.
+     - The standby bench's first reads at t_wake and its VBP settling (row standby_wake).
+     - closed
    * - S5
      - The whole extracted macro cannot run its write-read in CI.
      - medium
@@ -275,3 +288,62 @@ The status column says whether the fix is built and shown (closed) or waits for 
        CI; its extracted write-read a make target.
      - CI's time after the periphery is drawn.
      - open until the macro is drawn
+   * - S6
+     - The standby bench stopped with "timestep too small" at IBIAS about each wake (tt, ss_cold,
+       ff_hot), so its three rows had no value.
+     - high
+     - Largest step 200 ps (2 ns and 500 ps stopped it); one transient a run (quit after the
+       control block).
+     - The standby bench at five corners in CI's run (rows standby_function, standby_wake,
+       standby_wordlines).
+     - closed
+   * - S7
+     - leak averaged while the column's footer rail still rose (1.06 V after 20 us, 1.295 V
+       settled): 1,033 pA a bit, on either side of 850 once settled.
+     - medium
+     - 100 us of standby at a 10 ns step; the footer rail's drift printed beside VSSA's.
+     - leak at ff_hot: VSSP 1.281 V, VSSA 0.531 V, 789 pA a bit (design notes, section 8.11).
+     - closed
+   * - S8
+     - The standby bench's VSSA only reaches 0.18 V in its 1 us hold at ff_hot (0.53 V settled),
+       so the wake is not simulated from the settled array; its windows skipped the entry and the
+       wake.
+     - medium
+     - The wordline and bitline windows now run from 1 ns after the entry edge to the first edge
+       after the wake. The settled rail is shown by cellleak and retain (VSSA as a rail at
+       0.52 V); a wake from it on the slice is not run.
+     - The standby bench; cellleak; retain.
+     - open: the wake from a settled VSSA
+   * - S9
+     - standby_wake could not fail: an unsettled VBP at the first edge printed 200 ns.
+     - medium
+     - It prints 2,000 ns, which the row fails.
+     - Reading benches/gen_benches.py; the standby bench.
+     - closed
+   * - S10
+     - A clock running in standby draws 4.2 to 5.5 uA in the sequencer, 25 times the budget, and
+       the datasheet allowed it.
+     - medium
+     - The datasheet asks for CLK stopped low in standby. Gating CLK inside rf_sleep once it has
+       taken SLP is not built.
+     - tests/cases/sleep.sp with averages of its supply (review run).
+     - open: the clock gate
+   * - S11
+     - periphleak simulated a superseded periphery (a shared footer, VBP at VSS).
+     - low
+     - Rebuilt on rf_phead with VBP parked at VDD.
+     - periphleak at ff_hot: 45.3 nA for the macro's periphery.
+     - closed
+   * - S12
+     - CI would reach its 30 minutes with no margin or pass it (an estimate of 30.4 minutes).
+     - medium
+     - None beyond the standby bench's 200 ps step; its two read-backs are what the pin rule's
+       cases need.
+     - CI's time in the run records.
+     - see the run records
+   * - S13
+     - The datasheet gave SLEEP 2.5 to 7.6 ns after the entry edge; 1.97 ns at ff, 1.32 V, -20 C.
+     - low
+     - The range over the crossings, 2.0 to 7.6 ns.
+     - sleep at ff_hot, temp -20.
+     - closed

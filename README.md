@@ -68,7 +68,7 @@ The macro's pins are listed below; the datasheet, section Pins, gives their timi
 | RST_N | in | asynchronous reset of the input registers; while low no write or read is issued |
 | WE, WA[3:0], WD[15:0] | in | write enable, address, data |
 | REA, RAA[3:0] / REB, RAB[3:0] | in | read enable and address, ports A and B |
-| SLP | in | standby: taken at a rising CLK edge, left at once when it falls; it may change only in a cycle whose rising edge sampled WE, REA and REB low, and the first access must come at least t_wake = 100 ns after it falls |
+| SLP | in | standby: taken at a rising CLK edge, left at once when it falls; it may change only in a cycle whose rising edge sampled WE, REA and REB low, CLK must stop low while it is high, and the first access must come at least t_wake = 100 ns after it falls |
 | RDA[15:0], RDB[15:0] | out | read data, valid at most 2.2 ns after the falling CLK edge, held until the next read of that port; low in standby, unknown after a wake until the port's next read |
 | IBIAS | in | clamp reference: the chip's reference draws iclamp (20 uA, 18 at ss_cold, 22 at ff_hot) out of this pin through an NMOS sink |
 

@@ -93,7 +93,7 @@ their RD and enable stages on the column's own header rail. The read clamps, the
 pull-ups, the footers, the clamp and the sequencer stay on VDD, so every bitline stays at VDD.
 
 The sequencer rf_sleep takes SLP at a rising CLK edge. From that edge no pulse starts, and about
-2.5 to 7.5 ns later (ff_hot to ss_cold) the switches and footers turn off, after any wordline of the
+2.0 to 7.6 ns later (ff at -20 C to ss_cold) the switches and footers turn off, after any wordline of the
 cycle before has fallen. VBP is parked at VDD. SLP falling leaves standby at once, with the clock
 stopped high or low: the switches and footers turn on first, and the registers' clear and the pulse
 gate are held for 14 to 52 ns until the rails are back. Meanwhile VBP is pulled to VSS, and the
@@ -105,7 +105,7 @@ The rules for the chip are listed below.
 |---|---|
 | SLP may change only in a cycle whose rising CLK edge sampled WE, REA and REB low | pin rule |
 | first rising CLK edge with an access after SLP falls, t_wake | at least 100 ns |
-| CLK in standby | may run or stop; held low it adds no gate current |
+| CLK in standby | stopped, low; a 200 MHz clock draws 4.2 to 5.5 uA in the sequencer's clocked nodes, and CLK held high about 4 nA at ff_hot in the collapsed periphery |
 | RD in standby, and after a wake | low; unknown until the port's next read |
 | IBIAS in standby | the chip's reference may stay on; the pin draws nothing |
 
@@ -407,7 +407,7 @@ periphery deck) with 600 um x 2 um of MOS capacitance on VDDV. Thick oxide leaks
 rf_sleep is the always-on sequencer, 62 thick-oxide transistors and two MIM capacitors. A master and
 a slave latch take SLP at the rising CLK edge and SLP low clears both, so leaving standby needs no
 clock. PEN falls one stage after the entry edge through a CLK-and-SLP stack. An entry delay (a weak
-NMOS into a MIM capacitor) raises SLEEP 2.5 to 7.6 ns after the edge, and an exit delay holds PEN
+NMOS into a MIM capacitor) raises SLEEP 2.0 to 7.6 ns after the edge, and an exit delay holds PEN
 and RSTI_N 14 to 52 ns after SLP falls, past the rails' recovery at every corner. Its own leakage at
 ff_hot is 2.2 nA (tests/cases/sleep.sp).
 
