@@ -101,7 +101,7 @@ tools-layout:
 
 layout: build/layout/rf_colcore.gds
 
-build/layout/rf_colcore.gds: layout/rf_colcore.py | tools-layout
+build/layout/rf_colcore.gds: layout/rf_colcore.py layout/draw.py | tools-layout
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/rf_colcore.py
 	@test -s $@ || { echo "make: layout/rf_colcore.py wrote no $@" >&2; exit 1; }

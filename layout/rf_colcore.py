@@ -4,45 +4,19 @@
 # ==================================================================================================
 
 import os
-import klayout.db as db
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import CNT, VIA, box, label, new_layout, place  # noqa: E402
 
 # written by make layout, run from the project root; never committed
 OUT = "build/layout/rf_colcore.gds"
 
-# --- layers and drawing helpers -------------------------------------------------------------------
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "TGO": (44, 0),
-    "Metal1.pin": (8, 2), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2), "Metal4.pin": (50, 2),
-    "Metal1.text": (8, 25), "Metal2.text": (10, 25), "Metal3.text": (30, 25), "Metal4.text": (50, 25),
-    "prBoundary": (189, 4),
-}
+ly = new_layout()
 
-ly = db.Layout()
-ly.dbu = 0.001
-
-
-def layer(name):
-    return ly.layer(*LAYERS[name])
-
-
-def box(cell, name, x1, y1, x2, y2):
-    cell.shapes(layer(name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def label(cell, metal, text, x, y):
-    """A port or probed net: its name on the metal's text layer and a small pin shape under it."""
-    cell.shapes(layer(metal + ".text")).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
-    box(cell, metal + ".pin", x - 0.05, y - 0.05, x + 0.05, y + 0.05)
-
-
-# --- rule values from the kit's DRC deck ----------------------------------------------------------
 # No PCell is used: every device is drawn from its layers with the kit's rule values, so that rows
 # share their diffusion contacts and the sense path's devices share theirs. Units are um, the origin
 # at the column's lower left corner.
-CNT = 0.16      # Cnt.a contact size
-VIA = 0.19      # V1.a / V2.a / V3.a via size
 
 # --- rf_cell --------------------------------------------------------------------------------------
 # Pitch 7.20 across: per half five Metal2 tracks at 0.41 um, the read wordline stacks, the 0.75 um
@@ -797,11 +771,6 @@ def draw_foot():
 
 
 # --- column ---------------------------------------------------------------------------------------
-def place(parent, child, x, y, mirror=False):
-    """An instance of child at (x, y), mirrored about its own x axis if asked."""
-    parent.insert(db.DCellInstArray(child.cell_index(), db.DCplxTrans(1.0, 0.0, mirror, db.DVector(x, y))))
-
-
 def row_y(r, name):
     """The y of row r's Metal3 wordline name (odd rows are mirrored)."""
     return r * CH + TRK[name] if r % 2 == 0 else (r + 1) * CH - TRK[name]
