@@ -109,16 +109,17 @@ def leak_sequence():
 
 
 def standby_sequence():
-    # the checkerboard, standby, every row read back on both ports, standby again from a read
-    # cycle, every row read back again. Each read-back opens with an unscored read on each port,
-    # because RD is held low in standby and the latch wakes in no set state.
+    # the checkerboard, standby, every row read back on both ports; standby again from a read
+    # cycle, then rows 0 and 15 (the rows read as it was entered) read back on both ports. Each
+    # read-back opens with an unscored read on each port, because RD is held low in standby and
+    # the latch wakes in no set state.
     ops = [Op(write=(r, checker(r))) for r in range(ROWS)]
     entries = []
-    for _ in range(2):
+    for rows in (range(ROWS), (0, ROWS - 1)):
         ops.append(Op())                                    # entry edge, SLP sampled high
         entries.append(len(ops) - 1)
         ops.append(Op(a=(ROWS - 1, False), b=(0, False)))   # first cycle after the wake
-        for r in range(ROWS):
+        for r in rows:
             ops.append(Op(a=(r, True), b=(ROWS - 1 - r, True)))
     return ops, entries
 
@@ -534,6 +535,7 @@ def power_deck():
 
 # standby timing, ns
 HOLD = 1000.0         # standby hold in the standby bench
+HOLD_READ = 200.0     # the second standby, entered from a read: its hazard is at the entry edge
 LEAK_HOLD = 100000.0  # standby before the leak bench's average, for VSSA and VSSP to settle at ff_hot
 T_WAKE = 100.0        # SLP falling to the next rising CLK edge: the datasheet's t_wake
 SLP_AFTER_PW = 1.7    # SLP rising after the rising edge: >= 0.2 ns after PW opens at every corner
@@ -611,12 +613,12 @@ def leak_deck():
 
 def standby_deck():
     ops, entries = standby_sequence()
-    d = Deck("standby: checkerboard, standby, every row read back on both ports, twice (S3 cases)",
+    d = Deck("standby: checkerboard, standby, every row read back on both ports; standby from a read (S3 cases)",
              ops, tmax=STANDBY_TMAX)
     e1, e2 = entries
     # gap before the first cycle after each entry: the hold and the wake
     d.gaps[e1 + 1] = HOLD + T_WAKE - PERIOD
-    d.gaps[e2 + 1] = HOLD + T_WAKE - PERIOD
+    d.gaps[e2 + 1] = HOLD_READ + T_WAKE - PERIOD
     # first entry: SLP rises 0.2 ns or more after PW opens in the last write. The exit comes with
     # CLK high, RST_N high and WE high, so a register waking at 1 would write a row.
     t_fall1 = d.t(e1) + HOLD
@@ -624,7 +626,7 @@ def standby_deck():
     d.clock_high.append((t_fall1 - 5.0, t_fall1 + 20.0))
     d.pulses["we"] = [(t_fall1 - 10.0, t_fall1 + 20.0)]
     # second entry: SLP rises 0.2 ns or more after the read wordlines rise; the exit with CLK low
-    t_fall2 = d.t(e2) + HOLD
+    t_fall2 = d.t(e2) + HOLD_READ
     d.slp.append((d.t(e2 - 1) + SLP_AFTER_RWL, t_fall2))
     d.rd_low.update({e1 + 1, e2 + 1})
     t_end = d.frame()

@@ -1,4 +1,4 @@
-* maprf bench standby: checkerboard, standby, every row read back on both ports, twice (S3 cases)
+* maprf bench standby: checkerboard, standby, every row read back on both ports; standby from a read (S3 cases)
 * ==================================================================================================
 * standby.sp
 * Standby entry, retention and wake on the slice
@@ -23,19 +23,19 @@ XSINK ibs vio 0 ibias_sink
 
 * --- clock, reset and inputs ----------------------------------------------------------------------
 * CLK at 200 MHz, 50 ps edges
-VCLK clk_in 0 PWL(0 0 35.000n 0 35.050n {vdd} 37.500n {vdd} 37.550n 0 40.000n 0 40.050n {vdd} 42.500n {vdd} 42.550n 0 45.000n 0 45.050n {vdd} 47.500n {vdd} 47.550n 0 50.000n 0 50.050n {vdd} 52.500n {vdd} 52.550n 0 55.000n 0 55.050n {vdd} 57.500n {vdd} 57.550n 0 60.000n 0 60.050n {vdd} 62.500n {vdd} 62.550n 0 65.000n 0 65.050n {vdd} 67.500n {vdd} 67.550n 0 70.000n 0 70.050n {vdd} 72.500n {vdd} 72.550n 0 75.000n 0 75.050n {vdd} 77.500n {vdd} 77.550n 0 80.000n 0 80.050n {vdd} 82.500n {vdd} 82.550n 0 85.000n 0 85.050n {vdd} 87.500n {vdd} 87.550n 0 90.000n 0 90.050n {vdd} 92.500n {vdd} 92.550n 0 95.000n 0 95.050n {vdd} 97.500n {vdd} 97.550n 0 100.000n 0 100.050n {vdd} 102.500n {vdd} 102.550n 0 105.000n 0 105.050n {vdd} 107.500n {vdd} 107.550n 0 110.000n 0 110.050n {vdd} 112.500n {vdd} 112.550n 0 115.000n 0 115.050n {vdd} 117.500n {vdd} 117.550n 0 120.000n 0 120.050n {vdd} 122.500n {vdd} 122.550n 0 1115.000n 0 1115.050n {vdd} 1140.000n {vdd} 1140.050n 0 1220.000n 0 1220.050n {vdd} 1222.500n {vdd} 1222.550n 0 1225.000n 0 1225.050n {vdd} 1227.500n {vdd} 1227.550n 0 1230.000n 0 1230.050n {vdd} 1232.500n {vdd} 1232.550n 0 1235.000n 0 1235.050n {vdd} 1237.500n {vdd} 1237.550n 0 1240.000n 0 1240.050n {vdd} 1242.500n {vdd} 1242.550n 0 1245.000n 0 1245.050n {vdd} 1247.500n {vdd} 1247.550n 0 1250.000n 0 1250.050n {vdd} 1252.500n {vdd} 1252.550n 0 1255.000n 0 1255.050n {vdd} 1257.500n {vdd} 1257.550n 0 1260.000n 0 1260.050n {vdd} 1262.500n {vdd} 1262.550n 0 1265.000n 0 1265.050n {vdd} 1267.500n {vdd} 1267.550n 0 1270.000n 0 1270.050n {vdd} 1272.500n {vdd} 1272.550n 0 1275.000n 0 1275.050n {vdd} 1277.500n {vdd} 1277.550n 0 1280.000n 0 1280.050n {vdd} 1282.500n {vdd} 1282.550n 0 1285.000n 0 1285.050n {vdd} 1287.500n {vdd} 1287.550n 0 1290.000n 0 1290.050n {vdd} 1292.500n {vdd} 1292.550n 0 1295.000n 0 1295.050n {vdd} 1297.500n {vdd} 1297.550n 0 1300.000n 0 1300.050n {vdd} 1302.500n {vdd} 1302.550n 0 1305.000n 0 1305.050n {vdd} 1307.500n {vdd} 1307.550n 0 2405.000n 0 2405.050n {vdd} 2407.500n {vdd} 2407.550n 0 2410.000n 0 2410.050n {vdd} 2412.500n {vdd} 2412.550n 0 2415.000n 0 2415.050n {vdd} 2417.500n {vdd} 2417.550n 0 2420.000n 0 2420.050n {vdd} 2422.500n {vdd} 2422.550n 0 2425.000n 0 2425.050n {vdd} 2427.500n {vdd} 2427.550n 0 2430.000n 0 2430.050n {vdd} 2432.500n {vdd} 2432.550n 0 2435.000n 0 2435.050n {vdd} 2437.500n {vdd} 2437.550n 0 2440.000n 0 2440.050n {vdd} 2442.500n {vdd} 2442.550n 0 2445.000n 0 2445.050n {vdd} 2447.500n {vdd} 2447.550n 0 2450.000n 0 2450.050n {vdd} 2452.500n {vdd} 2452.550n 0 2455.000n 0 2455.050n {vdd} 2457.500n {vdd} 2457.550n 0 2460.000n 0 2460.050n {vdd} 2462.500n {vdd} 2462.550n 0 2465.000n 0 2465.050n {vdd} 2467.500n {vdd} 2467.550n 0 2470.000n 0 2470.050n {vdd} 2472.500n {vdd} 2472.550n 0 2475.000n 0 2475.050n {vdd} 2477.500n {vdd} 2477.550n 0 2480.000n 0 2480.050n {vdd} 2482.500n {vdd} 2482.550n 0 2485.000n 0 2485.050n {vdd} 2487.500n {vdd} 2487.550n 0 2490.000n 0 2490.050n {vdd} 2492.500n {vdd} 2492.550n 0)
+VCLK clk_in 0 PWL(0 0 35.000n 0 35.050n {vdd} 37.500n {vdd} 37.550n 0 40.000n 0 40.050n {vdd} 42.500n {vdd} 42.550n 0 45.000n 0 45.050n {vdd} 47.500n {vdd} 47.550n 0 50.000n 0 50.050n {vdd} 52.500n {vdd} 52.550n 0 55.000n 0 55.050n {vdd} 57.500n {vdd} 57.550n 0 60.000n 0 60.050n {vdd} 62.500n {vdd} 62.550n 0 65.000n 0 65.050n {vdd} 67.500n {vdd} 67.550n 0 70.000n 0 70.050n {vdd} 72.500n {vdd} 72.550n 0 75.000n 0 75.050n {vdd} 77.500n {vdd} 77.550n 0 80.000n 0 80.050n {vdd} 82.500n {vdd} 82.550n 0 85.000n 0 85.050n {vdd} 87.500n {vdd} 87.550n 0 90.000n 0 90.050n {vdd} 92.500n {vdd} 92.550n 0 95.000n 0 95.050n {vdd} 97.500n {vdd} 97.550n 0 100.000n 0 100.050n {vdd} 102.500n {vdd} 102.550n 0 105.000n 0 105.050n {vdd} 107.500n {vdd} 107.550n 0 110.000n 0 110.050n {vdd} 112.500n {vdd} 112.550n 0 115.000n 0 115.050n {vdd} 117.500n {vdd} 117.550n 0 120.000n 0 120.050n {vdd} 122.500n {vdd} 122.550n 0 1115.000n 0 1115.050n {vdd} 1140.000n {vdd} 1140.050n 0 1220.000n 0 1220.050n {vdd} 1222.500n {vdd} 1222.550n 0 1225.000n 0 1225.050n {vdd} 1227.500n {vdd} 1227.550n 0 1230.000n 0 1230.050n {vdd} 1232.500n {vdd} 1232.550n 0 1235.000n 0 1235.050n {vdd} 1237.500n {vdd} 1237.550n 0 1240.000n 0 1240.050n {vdd} 1242.500n {vdd} 1242.550n 0 1245.000n 0 1245.050n {vdd} 1247.500n {vdd} 1247.550n 0 1250.000n 0 1250.050n {vdd} 1252.500n {vdd} 1252.550n 0 1255.000n 0 1255.050n {vdd} 1257.500n {vdd} 1257.550n 0 1260.000n 0 1260.050n {vdd} 1262.500n {vdd} 1262.550n 0 1265.000n 0 1265.050n {vdd} 1267.500n {vdd} 1267.550n 0 1270.000n 0 1270.050n {vdd} 1272.500n {vdd} 1272.550n 0 1275.000n 0 1275.050n {vdd} 1277.500n {vdd} 1277.550n 0 1280.000n 0 1280.050n {vdd} 1282.500n {vdd} 1282.550n 0 1285.000n 0 1285.050n {vdd} 1287.500n {vdd} 1287.550n 0 1290.000n 0 1290.050n {vdd} 1292.500n {vdd} 1292.550n 0 1295.000n 0 1295.050n {vdd} 1297.500n {vdd} 1297.550n 0 1300.000n 0 1300.050n {vdd} 1302.500n {vdd} 1302.550n 0 1305.000n 0 1305.050n {vdd} 1307.500n {vdd} 1307.550n 0 1605.000n 0 1605.050n {vdd} 1607.500n {vdd} 1607.550n 0 1610.000n 0 1610.050n {vdd} 1612.500n {vdd} 1612.550n 0 1615.000n 0 1615.050n {vdd} 1617.500n {vdd} 1617.550n 0 1620.000n 0 1620.050n {vdd} 1622.500n {vdd} 1622.550n 0)
 XBCLK clk clk_in vio 0 sg13g2_buf_8
 VRST rst_in 0 PWL(0 0 7.5n 0 7.55n {vdd})
 XBRST rst_n rst_in vio 0 sg13g2_buf_2
-VSLP slp_in 0 PWL(0 0 116.700n 0 116.750n {vdd} 1120.000n {vdd} 1120.050n 0 1303.500n 0 1303.550n {vdd} 2305.000n {vdd} 2305.050n 0)
+VSLP slp_in 0 PWL(0 0 116.700n 0 116.750n {vdd} 1120.000n {vdd} 1120.050n 0 1303.500n 0 1303.550n {vdd} 1505.000n {vdd} 1505.050n 0)
 XBSLP slp slp_in vio 0 sg13g2_buf_2
 Vwe we_in 0 PWL(0.000n 0 37.500n 0 37.550n {vdd} 117.500n {vdd} 117.550n 0 1110.000n 0 1110.050n {vdd} 1140.000n {vdd} 1140.050n 0)
 XBwe we we_in vio 0 sg13g2_buf_2
 Vwd wd_in 0 PWL(0.000n 0 37.500n 0 37.550n {vdd} 42.500n {vdd} 42.550n 0 47.500n 0 47.550n {vdd} 52.500n {vdd} 52.550n 0 57.500n 0 57.550n {vdd} 62.500n {vdd} 62.550n 0 67.500n 0 67.550n {vdd} 72.500n {vdd} 72.550n 0 77.500n 0 77.550n {vdd} 82.500n {vdd} 82.550n 0 87.500n 0 87.550n {vdd} 92.500n {vdd} 92.550n 0 97.500n 0 97.550n {vdd} 102.500n {vdd} 102.550n 0 107.500n 0 107.550n {vdd} 112.500n {vdd} 112.550n 0)
 XBwd wd wd_in vio 0 sg13g2_buf_2
-Vrea rea_in 0 PWL(0.000n 0 1217.500n 0 1217.550n {vdd} 1302.500n {vdd} 1302.550n 0 2402.500n 0 2402.550n {vdd} 2487.500n {vdd} 2487.550n 0)
+Vrea rea_in 0 PWL(0.000n 0 1217.500n 0 1217.550n {vdd} 1302.500n {vdd} 1302.550n 0 1602.500n 0 1602.550n {vdd} 1617.500n {vdd} 1617.550n 0)
 XBrea rea rea_in vio 0 sg13g2_buf_2
-Vreb reb_in 0 PWL(0.000n 0 1217.500n 0 1217.550n {vdd} 1302.500n {vdd} 1302.550n 0 2402.500n 0 2402.550n {vdd} 2487.500n {vdd} 2487.550n 0)
+Vreb reb_in 0 PWL(0.000n 0 1217.500n 0 1217.550n {vdd} 1302.500n {vdd} 1302.550n 0 1602.500n 0 1602.550n {vdd} 1617.500n {vdd} 1617.550n 0)
 XBreb reb reb_in vio 0 sg13g2_buf_2
 Vwa0 wa0_in 0 PWL(0.000n 0 42.500n 0 42.550n {vdd} 47.500n {vdd} 47.550n 0 52.500n 0 52.550n {vdd} 57.500n {vdd} 57.550n 0 62.500n 0 62.550n {vdd} 67.500n {vdd} 67.550n 0 72.500n 0 72.550n {vdd} 77.500n {vdd} 77.550n 0 82.500n 0 82.550n {vdd} 87.500n {vdd} 87.550n 0 92.500n 0 92.550n {vdd} 97.500n {vdd} 97.550n 0 102.500n 0 102.550n {vdd} 107.500n {vdd} 107.550n 0 112.500n 0 112.550n {vdd})
 XBwa0 wa0 wa0_in vio 0 sg13g2_buf_2
@@ -45,21 +45,21 @@ Vwa2 wa2_in 0 PWL(0.000n 0 57.500n 0 57.550n {vdd} 77.500n {vdd} 77.550n 0 97.50
 XBwa2 wa2 wa2_in vio 0 sg13g2_buf_2
 Vwa3 wa3_in 0 PWL(0.000n 0 77.500n 0 77.550n {vdd})
 XBwa3 wa3 wa3_in vio 0 sg13g2_buf_2
-Vraa0 raa0_in 0 PWL(0.000n 0 1217.500n 0 1217.550n {vdd} 1222.500n {vdd} 1222.550n 0 1227.500n 0 1227.550n {vdd} 1232.500n {vdd} 1232.550n 0 1237.500n 0 1237.550n {vdd} 1242.500n {vdd} 1242.550n 0 1247.500n 0 1247.550n {vdd} 1252.500n {vdd} 1252.550n 0 1257.500n 0 1257.550n {vdd} 1262.500n {vdd} 1262.550n 0 1267.500n 0 1267.550n {vdd} 1272.500n {vdd} 1272.550n 0 1277.500n 0 1277.550n {vdd} 1282.500n {vdd} 1282.550n 0 1287.500n 0 1287.550n {vdd} 1292.500n {vdd} 1292.550n 0 1297.500n 0 1297.550n {vdd} 2407.500n {vdd} 2407.550n 0 2412.500n 0 2412.550n {vdd} 2417.500n {vdd} 2417.550n 0 2422.500n 0 2422.550n {vdd} 2427.500n {vdd} 2427.550n 0 2432.500n 0 2432.550n {vdd} 2437.500n {vdd} 2437.550n 0 2442.500n 0 2442.550n {vdd} 2447.500n {vdd} 2447.550n 0 2452.500n 0 2452.550n {vdd} 2457.500n {vdd} 2457.550n 0 2462.500n 0 2462.550n {vdd} 2467.500n {vdd} 2467.550n 0 2472.500n 0 2472.550n {vdd} 2477.500n {vdd} 2477.550n 0 2482.500n 0 2482.550n {vdd})
+Vraa0 raa0_in 0 PWL(0.000n 0 1217.500n 0 1217.550n {vdd} 1222.500n {vdd} 1222.550n 0 1227.500n 0 1227.550n {vdd} 1232.500n {vdd} 1232.550n 0 1237.500n 0 1237.550n {vdd} 1242.500n {vdd} 1242.550n 0 1247.500n 0 1247.550n {vdd} 1252.500n {vdd} 1252.550n 0 1257.500n 0 1257.550n {vdd} 1262.500n {vdd} 1262.550n 0 1267.500n 0 1267.550n {vdd} 1272.500n {vdd} 1272.550n 0 1277.500n 0 1277.550n {vdd} 1282.500n {vdd} 1282.550n 0 1287.500n 0 1287.550n {vdd} 1292.500n {vdd} 1292.550n 0 1297.500n 0 1297.550n {vdd} 1607.500n {vdd} 1607.550n 0 1612.500n 0 1612.550n {vdd})
 XBraa0 raa0 raa0_in vio 0 sg13g2_buf_2
-Vraa1 raa1_in 0 PWL(0.000n 0 1217.500n 0 1217.550n {vdd} 1222.500n {vdd} 1222.550n 0 1232.500n 0 1232.550n {vdd} 1242.500n {vdd} 1242.550n 0 1252.500n 0 1252.550n {vdd} 1262.500n {vdd} 1262.550n 0 1272.500n 0 1272.550n {vdd} 1282.500n {vdd} 1282.550n 0 1292.500n 0 1292.550n {vdd} 2407.500n {vdd} 2407.550n 0 2417.500n 0 2417.550n {vdd} 2427.500n {vdd} 2427.550n 0 2437.500n 0 2437.550n {vdd} 2447.500n {vdd} 2447.550n 0 2457.500n 0 2457.550n {vdd} 2467.500n {vdd} 2467.550n 0 2477.500n 0 2477.550n {vdd})
+Vraa1 raa1_in 0 PWL(0.000n 0 1217.500n 0 1217.550n {vdd} 1222.500n {vdd} 1222.550n 0 1232.500n 0 1232.550n {vdd} 1242.500n {vdd} 1242.550n 0 1252.500n 0 1252.550n {vdd} 1262.500n {vdd} 1262.550n 0 1272.500n 0 1272.550n {vdd} 1282.500n {vdd} 1282.550n 0 1292.500n 0 1292.550n {vdd} 1607.500n {vdd} 1607.550n 0 1612.500n 0 1612.550n {vdd})
 XBraa1 raa1 raa1_in vio 0 sg13g2_buf_2
-Vraa2 raa2_in 0 PWL(0.000n 0 1217.500n 0 1217.550n {vdd} 1222.500n {vdd} 1222.550n 0 1242.500n 0 1242.550n {vdd} 1262.500n {vdd} 1262.550n 0 1282.500n 0 1282.550n {vdd} 2407.500n {vdd} 2407.550n 0 2427.500n 0 2427.550n {vdd} 2447.500n {vdd} 2447.550n 0 2467.500n 0 2467.550n {vdd})
+Vraa2 raa2_in 0 PWL(0.000n 0 1217.500n 0 1217.550n {vdd} 1222.500n {vdd} 1222.550n 0 1242.500n 0 1242.550n {vdd} 1262.500n {vdd} 1262.550n 0 1282.500n 0 1282.550n {vdd} 1607.500n {vdd} 1607.550n 0 1612.500n 0 1612.550n {vdd})
 XBraa2 raa2 raa2_in vio 0 sg13g2_buf_2
-Vraa3 raa3_in 0 PWL(0.000n 0 1217.500n 0 1217.550n {vdd} 1222.500n {vdd} 1222.550n 0 1262.500n 0 1262.550n {vdd} 2407.500n {vdd} 2407.550n 0 2447.500n 0 2447.550n {vdd})
+Vraa3 raa3_in 0 PWL(0.000n 0 1217.500n 0 1217.550n {vdd} 1222.500n {vdd} 1222.550n 0 1262.500n 0 1262.550n {vdd} 1607.500n {vdd} 1607.550n 0 1612.500n 0 1612.550n {vdd})
 XBraa3 raa3 raa3_in vio 0 sg13g2_buf_2
-Vrab0 rab0_in 0 PWL(0.000n 0 1222.500n 0 1222.550n {vdd} 1227.500n {vdd} 1227.550n 0 1232.500n 0 1232.550n {vdd} 1237.500n {vdd} 1237.550n 0 1242.500n 0 1242.550n {vdd} 1247.500n {vdd} 1247.550n 0 1252.500n 0 1252.550n {vdd} 1257.500n {vdd} 1257.550n 0 1262.500n 0 1262.550n {vdd} 1267.500n {vdd} 1267.550n 0 1272.500n 0 1272.550n {vdd} 1277.500n {vdd} 1277.550n 0 1282.500n 0 1282.550n {vdd} 1287.500n {vdd} 1287.550n 0 1292.500n 0 1292.550n {vdd} 1297.500n {vdd} 1297.550n 0 2407.500n 0 2407.550n {vdd} 2412.500n {vdd} 2412.550n 0 2417.500n 0 2417.550n {vdd} 2422.500n {vdd} 2422.550n 0 2427.500n 0 2427.550n {vdd} 2432.500n {vdd} 2432.550n 0 2437.500n 0 2437.550n {vdd} 2442.500n {vdd} 2442.550n 0 2447.500n 0 2447.550n {vdd} 2452.500n {vdd} 2452.550n 0 2457.500n 0 2457.550n {vdd} 2462.500n {vdd} 2462.550n 0 2467.500n 0 2467.550n {vdd} 2472.500n {vdd} 2472.550n 0 2477.500n 0 2477.550n {vdd} 2482.500n {vdd} 2482.550n 0)
+Vrab0 rab0_in 0 PWL(0.000n 0 1222.500n 0 1222.550n {vdd} 1227.500n {vdd} 1227.550n 0 1232.500n 0 1232.550n {vdd} 1237.500n {vdd} 1237.550n 0 1242.500n 0 1242.550n {vdd} 1247.500n {vdd} 1247.550n 0 1252.500n 0 1252.550n {vdd} 1257.500n {vdd} 1257.550n 0 1262.500n 0 1262.550n {vdd} 1267.500n {vdd} 1267.550n 0 1272.500n 0 1272.550n {vdd} 1277.500n {vdd} 1277.550n 0 1282.500n 0 1282.550n {vdd} 1287.500n {vdd} 1287.550n 0 1292.500n 0 1292.550n {vdd} 1297.500n {vdd} 1297.550n 0 1607.500n 0 1607.550n {vdd} 1612.500n {vdd} 1612.550n 0)
 XBrab0 rab0 rab0_in vio 0 sg13g2_buf_2
-Vrab1 rab1_in 0 PWL(0.000n 0 1222.500n 0 1222.550n {vdd} 1232.500n {vdd} 1232.550n 0 1242.500n 0 1242.550n {vdd} 1252.500n {vdd} 1252.550n 0 1262.500n 0 1262.550n {vdd} 1272.500n {vdd} 1272.550n 0 1282.500n 0 1282.550n {vdd} 1292.500n {vdd} 1292.550n 0 2407.500n 0 2407.550n {vdd} 2417.500n {vdd} 2417.550n 0 2427.500n 0 2427.550n {vdd} 2437.500n {vdd} 2437.550n 0 2447.500n 0 2447.550n {vdd} 2457.500n {vdd} 2457.550n 0 2467.500n 0 2467.550n {vdd} 2477.500n {vdd} 2477.550n 0)
+Vrab1 rab1_in 0 PWL(0.000n 0 1222.500n 0 1222.550n {vdd} 1232.500n {vdd} 1232.550n 0 1242.500n 0 1242.550n {vdd} 1252.500n {vdd} 1252.550n 0 1262.500n 0 1262.550n {vdd} 1272.500n {vdd} 1272.550n 0 1282.500n 0 1282.550n {vdd} 1292.500n {vdd} 1292.550n 0 1607.500n 0 1607.550n {vdd} 1612.500n {vdd} 1612.550n 0)
 XBrab1 rab1 rab1_in vio 0 sg13g2_buf_2
-Vrab2 rab2_in 0 PWL(0.000n 0 1222.500n 0 1222.550n {vdd} 1242.500n {vdd} 1242.550n 0 1262.500n 0 1262.550n {vdd} 1282.500n {vdd} 1282.550n 0 2407.500n 0 2407.550n {vdd} 2427.500n {vdd} 2427.550n 0 2447.500n 0 2447.550n {vdd} 2467.500n {vdd} 2467.550n 0)
+Vrab2 rab2_in 0 PWL(0.000n 0 1222.500n 0 1222.550n {vdd} 1242.500n {vdd} 1242.550n 0 1262.500n 0 1262.550n {vdd} 1282.500n {vdd} 1282.550n 0 1607.500n 0 1607.550n {vdd} 1612.500n {vdd} 1612.550n 0)
 XBrab2 rab2 rab2_in vio 0 sg13g2_buf_2
-Vrab3 rab3_in 0 PWL(0.000n 0 1222.500n 0 1222.550n {vdd} 1262.500n {vdd} 1262.550n 0 2407.500n 0 2407.550n {vdd} 2447.500n {vdd} 2447.550n 0)
+Vrab3 rab3_in 0 PWL(0.000n 0 1222.500n 0 1222.550n {vdd} 1262.500n {vdd} 1262.550n 0 1607.500n 0 1607.550n {vdd} 1612.500n {vdd} 1612.550n 0)
 XBrab3 rab3 rab3_in vio 0 sg13g2_buf_2
 
 * --- slice and its loads --------------------------------------------------------------------------
@@ -84,8 +84,8 @@ Bbldb bldb 0 V=abs(v(xs.rblb)-v(xs.rblbb))
 * --- transient ------------------------------------------------------------------------------------
 Bfacca18 facca18 0 V=(time>=1227.500n)*((time<1230.000n)*v(rda)+(time>=1230.000n)*{vdd})
 Bfaccb18 faccb18 0 V=(time<1227.500n)*{vdd}+(time>=1227.500n)*(time<1230.000n)*v(rdb)
-Bfacca36 facca36 0 V=(time>=2412.500n)*((time<2415.000n)*v(rda)+(time>=2415.000n)*{vdd})
-Bfaccb36 faccb36 0 V=(time<2412.500n)*{vdd}+(time>=2412.500n)*(time<2415.000n)*v(rdb)
+Bfacca36 facca36 0 V=(time>=1612.500n)*((time<1615.000n)*v(rda)+(time>=1615.000n)*{vdd})
+Bfaccb36 faccb36 0 V=(time<1612.500n)*{vdd}+(time>=1612.500n)*(time<1615.000n)*v(rdb)
 
 * --- saves and measures ---------------------------------------------------------------------------
 .save v(asda)
@@ -388,238 +388,39 @@ Bfaccb36 faccb36 0 V=(time<2412.500n)*{vdd}+(time>=2412.500n)*(time<2415.000n)*v
 .meas tran kwrb33 when v(xs.rwlb0)={vdd/2} rise=1 td=1302.500n
 .meas tran kwfb33 when v(xs.rwlb0)={vdd/2} fall=1 td=1302.500n
 .meas tran kpcb33 param='(kwfb33-kdcb33)/(kwfb33-kwrb33)*100'
-.meas tran da36 find v(sda) when v(xs.rwla0)={vdd/2} fall=1 td=2412.500n
-.meas tran qa36 find v(qa) at=2416.000n
+.meas tran da36 find v(sda) when v(xs.rwla0)={vdd/2} fall=1 td=1612.500n
+.meas tran qa36 find v(qa) at=1616.000n
 .meas tran ea36 param='max((1*da36 < vdd/2), (qa36 < vdd/2))'
-.meas tran kdca36 when v(asda)={vdd/2} rise=1 td=2412.500n
-.meas tran kwra36 when v(xs.rwla0)={vdd/2} rise=1 td=2412.500n
-.meas tran kwfa36 when v(xs.rwla0)={vdd/2} fall=1 td=2412.500n
+.meas tran kdca36 when v(asda)={vdd/2} rise=1 td=1612.500n
+.meas tran kwra36 when v(xs.rwla0)={vdd/2} rise=1 td=1612.500n
+.meas tran kwfa36 when v(xs.rwla0)={vdd/2} fall=1 td=1612.500n
 .meas tran kpca36 param='(kwfa36-kdca36)/(kwfa36-kwra36)*100'
-.meas tran db36 find v(sdb) when v(xs.rwlb15)={vdd/2} fall=1 td=2412.500n
-.meas tran qb36 find v(qb) at=2416.000n
+.meas tran db36 find v(sdb) when v(xs.rwlb15)={vdd/2} fall=1 td=1612.500n
+.meas tran qb36 find v(qb) at=1616.000n
 .meas tran eb36 param='max((-1*db36 < vdd/2), (qb36 > vdd/2))'
-.meas tran kdcb36 when v(asdb)={vdd/2} rise=1 td=2412.500n
-.meas tran kwrb36 when v(xs.rwlb15)={vdd/2} rise=1 td=2412.500n
-.meas tran kwfb36 when v(xs.rwlb15)={vdd/2} fall=1 td=2412.500n
+.meas tran kdcb36 when v(asdb)={vdd/2} rise=1 td=1612.500n
+.meas tran kwrb36 when v(xs.rwlb15)={vdd/2} rise=1 td=1612.500n
+.meas tran kwfb36 when v(xs.rwlb15)={vdd/2} fall=1 td=1612.500n
 .meas tran kpcb36 param='(kwfb36-kdcb36)/(kwfb36-kwrb36)*100'
-.meas tran da37 find v(sda) when v(xs.rwla1)={vdd/2} fall=1 td=2417.500n
-.meas tran qa37 find v(qa) at=2421.000n
+.meas tran da37 find v(sda) when v(xs.rwla15)={vdd/2} fall=1 td=1617.500n
+.meas tran qa37 find v(qa) at=1621.000n
 .meas tran ea37 param='max((-1*da37 < vdd/2), (qa37 > vdd/2))'
-.meas tran kdca37 when v(asda)={vdd/2} rise=1 td=2417.500n
-.meas tran kwra37 when v(xs.rwla1)={vdd/2} rise=1 td=2417.500n
-.meas tran kwfa37 when v(xs.rwla1)={vdd/2} fall=1 td=2417.500n
+.meas tran kdca37 when v(asda)={vdd/2} rise=1 td=1617.500n
+.meas tran kwra37 when v(xs.rwla15)={vdd/2} rise=1 td=1617.500n
+.meas tran kwfa37 when v(xs.rwla15)={vdd/2} fall=1 td=1617.500n
 .meas tran kpca37 param='(kwfa37-kdca37)/(kwfa37-kwra37)*100'
-.meas tran db37 find v(sdb) when v(xs.rwlb14)={vdd/2} fall=1 td=2417.500n
-.meas tran qb37 find v(qb) at=2421.000n
+.meas tran db37 find v(sdb) when v(xs.rwlb0)={vdd/2} fall=1 td=1617.500n
+.meas tran qb37 find v(qb) at=1621.000n
 .meas tran eb37 param='max((1*db37 < vdd/2), (qb37 < vdd/2))'
-.meas tran kdcb37 when v(asdb)={vdd/2} rise=1 td=2417.500n
-.meas tran kwrb37 when v(xs.rwlb14)={vdd/2} rise=1 td=2417.500n
-.meas tran kwfb37 when v(xs.rwlb14)={vdd/2} fall=1 td=2417.500n
+.meas tran kdcb37 when v(asdb)={vdd/2} rise=1 td=1617.500n
+.meas tran kwrb37 when v(xs.rwlb0)={vdd/2} rise=1 td=1617.500n
+.meas tran kwfb37 when v(xs.rwlb0)={vdd/2} fall=1 td=1617.500n
 .meas tran kpcb37 param='(kwfb37-kdcb37)/(kwfb37-kwrb37)*100'
-.meas tran da38 find v(sda) when v(xs.rwla2)={vdd/2} fall=1 td=2422.500n
-.meas tran qa38 find v(qa) at=2426.000n
-.meas tran ea38 param='max((1*da38 < vdd/2), (qa38 < vdd/2))'
-.meas tran kdca38 when v(asda)={vdd/2} rise=1 td=2422.500n
-.meas tran kwra38 when v(xs.rwla2)={vdd/2} rise=1 td=2422.500n
-.meas tran kwfa38 when v(xs.rwla2)={vdd/2} fall=1 td=2422.500n
-.meas tran kpca38 param='(kwfa38-kdca38)/(kwfa38-kwra38)*100'
-.meas tran db38 find v(sdb) when v(xs.rwlb13)={vdd/2} fall=1 td=2422.500n
-.meas tran qb38 find v(qb) at=2426.000n
-.meas tran eb38 param='max((-1*db38 < vdd/2), (qb38 > vdd/2))'
-.meas tran kdcb38 when v(asdb)={vdd/2} rise=1 td=2422.500n
-.meas tran kwrb38 when v(xs.rwlb13)={vdd/2} rise=1 td=2422.500n
-.meas tran kwfb38 when v(xs.rwlb13)={vdd/2} fall=1 td=2422.500n
-.meas tran kpcb38 param='(kwfb38-kdcb38)/(kwfb38-kwrb38)*100'
-.meas tran da39 find v(sda) when v(xs.rwla3)={vdd/2} fall=1 td=2427.500n
-.meas tran qa39 find v(qa) at=2431.000n
-.meas tran ea39 param='max((-1*da39 < vdd/2), (qa39 > vdd/2))'
-.meas tran kdca39 when v(asda)={vdd/2} rise=1 td=2427.500n
-.meas tran kwra39 when v(xs.rwla3)={vdd/2} rise=1 td=2427.500n
-.meas tran kwfa39 when v(xs.rwla3)={vdd/2} fall=1 td=2427.500n
-.meas tran kpca39 param='(kwfa39-kdca39)/(kwfa39-kwra39)*100'
-.meas tran db39 find v(sdb) when v(xs.rwlb12)={vdd/2} fall=1 td=2427.500n
-.meas tran qb39 find v(qb) at=2431.000n
-.meas tran eb39 param='max((1*db39 < vdd/2), (qb39 < vdd/2))'
-.meas tran kdcb39 when v(asdb)={vdd/2} rise=1 td=2427.500n
-.meas tran kwrb39 when v(xs.rwlb12)={vdd/2} rise=1 td=2427.500n
-.meas tran kwfb39 when v(xs.rwlb12)={vdd/2} fall=1 td=2427.500n
-.meas tran kpcb39 param='(kwfb39-kdcb39)/(kwfb39-kwrb39)*100'
-.meas tran da40 find v(sda) when v(xs.rwla4)={vdd/2} fall=1 td=2432.500n
-.meas tran qa40 find v(qa) at=2436.000n
-.meas tran ea40 param='max((1*da40 < vdd/2), (qa40 < vdd/2))'
-.meas tran kdca40 when v(asda)={vdd/2} rise=1 td=2432.500n
-.meas tran kwra40 when v(xs.rwla4)={vdd/2} rise=1 td=2432.500n
-.meas tran kwfa40 when v(xs.rwla4)={vdd/2} fall=1 td=2432.500n
-.meas tran kpca40 param='(kwfa40-kdca40)/(kwfa40-kwra40)*100'
-.meas tran db40 find v(sdb) when v(xs.rwlb11)={vdd/2} fall=1 td=2432.500n
-.meas tran qb40 find v(qb) at=2436.000n
-.meas tran eb40 param='max((-1*db40 < vdd/2), (qb40 > vdd/2))'
-.meas tran kdcb40 when v(asdb)={vdd/2} rise=1 td=2432.500n
-.meas tran kwrb40 when v(xs.rwlb11)={vdd/2} rise=1 td=2432.500n
-.meas tran kwfb40 when v(xs.rwlb11)={vdd/2} fall=1 td=2432.500n
-.meas tran kpcb40 param='(kwfb40-kdcb40)/(kwfb40-kwrb40)*100'
-.meas tran da41 find v(sda) when v(xs.rwla5)={vdd/2} fall=1 td=2437.500n
-.meas tran qa41 find v(qa) at=2441.000n
-.meas tran ea41 param='max((-1*da41 < vdd/2), (qa41 > vdd/2))'
-.meas tran kdca41 when v(asda)={vdd/2} rise=1 td=2437.500n
-.meas tran kwra41 when v(xs.rwla5)={vdd/2} rise=1 td=2437.500n
-.meas tran kwfa41 when v(xs.rwla5)={vdd/2} fall=1 td=2437.500n
-.meas tran kpca41 param='(kwfa41-kdca41)/(kwfa41-kwra41)*100'
-.meas tran db41 find v(sdb) when v(xs.rwlb10)={vdd/2} fall=1 td=2437.500n
-.meas tran qb41 find v(qb) at=2441.000n
-.meas tran eb41 param='max((1*db41 < vdd/2), (qb41 < vdd/2))'
-.meas tran kdcb41 when v(asdb)={vdd/2} rise=1 td=2437.500n
-.meas tran kwrb41 when v(xs.rwlb10)={vdd/2} rise=1 td=2437.500n
-.meas tran kwfb41 when v(xs.rwlb10)={vdd/2} fall=1 td=2437.500n
-.meas tran kpcb41 param='(kwfb41-kdcb41)/(kwfb41-kwrb41)*100'
-.meas tran da42 find v(sda) when v(xs.rwla6)={vdd/2} fall=1 td=2442.500n
-.meas tran qa42 find v(qa) at=2446.000n
-.meas tran ea42 param='max((1*da42 < vdd/2), (qa42 < vdd/2))'
-.meas tran kdca42 when v(asda)={vdd/2} rise=1 td=2442.500n
-.meas tran kwra42 when v(xs.rwla6)={vdd/2} rise=1 td=2442.500n
-.meas tran kwfa42 when v(xs.rwla6)={vdd/2} fall=1 td=2442.500n
-.meas tran kpca42 param='(kwfa42-kdca42)/(kwfa42-kwra42)*100'
-.meas tran db42 find v(sdb) when v(xs.rwlb9)={vdd/2} fall=1 td=2442.500n
-.meas tran qb42 find v(qb) at=2446.000n
-.meas tran eb42 param='max((-1*db42 < vdd/2), (qb42 > vdd/2))'
-.meas tran kdcb42 when v(asdb)={vdd/2} rise=1 td=2442.500n
-.meas tran kwrb42 when v(xs.rwlb9)={vdd/2} rise=1 td=2442.500n
-.meas tran kwfb42 when v(xs.rwlb9)={vdd/2} fall=1 td=2442.500n
-.meas tran kpcb42 param='(kwfb42-kdcb42)/(kwfb42-kwrb42)*100'
-.meas tran da43 find v(sda) when v(xs.rwla7)={vdd/2} fall=1 td=2447.500n
-.meas tran qa43 find v(qa) at=2451.000n
-.meas tran ea43 param='max((-1*da43 < vdd/2), (qa43 > vdd/2))'
-.meas tran kdca43 when v(asda)={vdd/2} rise=1 td=2447.500n
-.meas tran kwra43 when v(xs.rwla7)={vdd/2} rise=1 td=2447.500n
-.meas tran kwfa43 when v(xs.rwla7)={vdd/2} fall=1 td=2447.500n
-.meas tran kpca43 param='(kwfa43-kdca43)/(kwfa43-kwra43)*100'
-.meas tran db43 find v(sdb) when v(xs.rwlb8)={vdd/2} fall=1 td=2447.500n
-.meas tran qb43 find v(qb) at=2451.000n
-.meas tran eb43 param='max((1*db43 < vdd/2), (qb43 < vdd/2))'
-.meas tran kdcb43 when v(asdb)={vdd/2} rise=1 td=2447.500n
-.meas tran kwrb43 when v(xs.rwlb8)={vdd/2} rise=1 td=2447.500n
-.meas tran kwfb43 when v(xs.rwlb8)={vdd/2} fall=1 td=2447.500n
-.meas tran kpcb43 param='(kwfb43-kdcb43)/(kwfb43-kwrb43)*100'
-.meas tran da44 find v(sda) when v(xs.rwla8)={vdd/2} fall=1 td=2452.500n
-.meas tran qa44 find v(qa) at=2456.000n
-.meas tran ea44 param='max((1*da44 < vdd/2), (qa44 < vdd/2))'
-.meas tran kdca44 when v(asda)={vdd/2} rise=1 td=2452.500n
-.meas tran kwra44 when v(xs.rwla8)={vdd/2} rise=1 td=2452.500n
-.meas tran kwfa44 when v(xs.rwla8)={vdd/2} fall=1 td=2452.500n
-.meas tran kpca44 param='(kwfa44-kdca44)/(kwfa44-kwra44)*100'
-.meas tran db44 find v(sdb) when v(xs.rwlb7)={vdd/2} fall=1 td=2452.500n
-.meas tran qb44 find v(qb) at=2456.000n
-.meas tran eb44 param='max((-1*db44 < vdd/2), (qb44 > vdd/2))'
-.meas tran kdcb44 when v(asdb)={vdd/2} rise=1 td=2452.500n
-.meas tran kwrb44 when v(xs.rwlb7)={vdd/2} rise=1 td=2452.500n
-.meas tran kwfb44 when v(xs.rwlb7)={vdd/2} fall=1 td=2452.500n
-.meas tran kpcb44 param='(kwfb44-kdcb44)/(kwfb44-kwrb44)*100'
-.meas tran da45 find v(sda) when v(xs.rwla9)={vdd/2} fall=1 td=2457.500n
-.meas tran qa45 find v(qa) at=2461.000n
-.meas tran ea45 param='max((-1*da45 < vdd/2), (qa45 > vdd/2))'
-.meas tran kdca45 when v(asda)={vdd/2} rise=1 td=2457.500n
-.meas tran kwra45 when v(xs.rwla9)={vdd/2} rise=1 td=2457.500n
-.meas tran kwfa45 when v(xs.rwla9)={vdd/2} fall=1 td=2457.500n
-.meas tran kpca45 param='(kwfa45-kdca45)/(kwfa45-kwra45)*100'
-.meas tran db45 find v(sdb) when v(xs.rwlb6)={vdd/2} fall=1 td=2457.500n
-.meas tran qb45 find v(qb) at=2461.000n
-.meas tran eb45 param='max((1*db45 < vdd/2), (qb45 < vdd/2))'
-.meas tran kdcb45 when v(asdb)={vdd/2} rise=1 td=2457.500n
-.meas tran kwrb45 when v(xs.rwlb6)={vdd/2} rise=1 td=2457.500n
-.meas tran kwfb45 when v(xs.rwlb6)={vdd/2} fall=1 td=2457.500n
-.meas tran kpcb45 param='(kwfb45-kdcb45)/(kwfb45-kwrb45)*100'
-.meas tran da46 find v(sda) when v(xs.rwla10)={vdd/2} fall=1 td=2462.500n
-.meas tran qa46 find v(qa) at=2466.000n
-.meas tran ea46 param='max((1*da46 < vdd/2), (qa46 < vdd/2))'
-.meas tran kdca46 when v(asda)={vdd/2} rise=1 td=2462.500n
-.meas tran kwra46 when v(xs.rwla10)={vdd/2} rise=1 td=2462.500n
-.meas tran kwfa46 when v(xs.rwla10)={vdd/2} fall=1 td=2462.500n
-.meas tran kpca46 param='(kwfa46-kdca46)/(kwfa46-kwra46)*100'
-.meas tran db46 find v(sdb) when v(xs.rwlb5)={vdd/2} fall=1 td=2462.500n
-.meas tran qb46 find v(qb) at=2466.000n
-.meas tran eb46 param='max((-1*db46 < vdd/2), (qb46 > vdd/2))'
-.meas tran kdcb46 when v(asdb)={vdd/2} rise=1 td=2462.500n
-.meas tran kwrb46 when v(xs.rwlb5)={vdd/2} rise=1 td=2462.500n
-.meas tran kwfb46 when v(xs.rwlb5)={vdd/2} fall=1 td=2462.500n
-.meas tran kpcb46 param='(kwfb46-kdcb46)/(kwfb46-kwrb46)*100'
-.meas tran da47 find v(sda) when v(xs.rwla11)={vdd/2} fall=1 td=2467.500n
-.meas tran qa47 find v(qa) at=2471.000n
-.meas tran ea47 param='max((-1*da47 < vdd/2), (qa47 > vdd/2))'
-.meas tran kdca47 when v(asda)={vdd/2} rise=1 td=2467.500n
-.meas tran kwra47 when v(xs.rwla11)={vdd/2} rise=1 td=2467.500n
-.meas tran kwfa47 when v(xs.rwla11)={vdd/2} fall=1 td=2467.500n
-.meas tran kpca47 param='(kwfa47-kdca47)/(kwfa47-kwra47)*100'
-.meas tran db47 find v(sdb) when v(xs.rwlb4)={vdd/2} fall=1 td=2467.500n
-.meas tran qb47 find v(qb) at=2471.000n
-.meas tran eb47 param='max((1*db47 < vdd/2), (qb47 < vdd/2))'
-.meas tran kdcb47 when v(asdb)={vdd/2} rise=1 td=2467.500n
-.meas tran kwrb47 when v(xs.rwlb4)={vdd/2} rise=1 td=2467.500n
-.meas tran kwfb47 when v(xs.rwlb4)={vdd/2} fall=1 td=2467.500n
-.meas tran kpcb47 param='(kwfb47-kdcb47)/(kwfb47-kwrb47)*100'
-.meas tran da48 find v(sda) when v(xs.rwla12)={vdd/2} fall=1 td=2472.500n
-.meas tran qa48 find v(qa) at=2476.000n
-.meas tran ea48 param='max((1*da48 < vdd/2), (qa48 < vdd/2))'
-.meas tran kdca48 when v(asda)={vdd/2} rise=1 td=2472.500n
-.meas tran kwra48 when v(xs.rwla12)={vdd/2} rise=1 td=2472.500n
-.meas tran kwfa48 when v(xs.rwla12)={vdd/2} fall=1 td=2472.500n
-.meas tran kpca48 param='(kwfa48-kdca48)/(kwfa48-kwra48)*100'
-.meas tran db48 find v(sdb) when v(xs.rwlb3)={vdd/2} fall=1 td=2472.500n
-.meas tran qb48 find v(qb) at=2476.000n
-.meas tran eb48 param='max((-1*db48 < vdd/2), (qb48 > vdd/2))'
-.meas tran kdcb48 when v(asdb)={vdd/2} rise=1 td=2472.500n
-.meas tran kwrb48 when v(xs.rwlb3)={vdd/2} rise=1 td=2472.500n
-.meas tran kwfb48 when v(xs.rwlb3)={vdd/2} fall=1 td=2472.500n
-.meas tran kpcb48 param='(kwfb48-kdcb48)/(kwfb48-kwrb48)*100'
-.meas tran da49 find v(sda) when v(xs.rwla13)={vdd/2} fall=1 td=2477.500n
-.meas tran qa49 find v(qa) at=2481.000n
-.meas tran ea49 param='max((-1*da49 < vdd/2), (qa49 > vdd/2))'
-.meas tran kdca49 when v(asda)={vdd/2} rise=1 td=2477.500n
-.meas tran kwra49 when v(xs.rwla13)={vdd/2} rise=1 td=2477.500n
-.meas tran kwfa49 when v(xs.rwla13)={vdd/2} fall=1 td=2477.500n
-.meas tran kpca49 param='(kwfa49-kdca49)/(kwfa49-kwra49)*100'
-.meas tran db49 find v(sdb) when v(xs.rwlb2)={vdd/2} fall=1 td=2477.500n
-.meas tran qb49 find v(qb) at=2481.000n
-.meas tran eb49 param='max((1*db49 < vdd/2), (qb49 < vdd/2))'
-.meas tran kdcb49 when v(asdb)={vdd/2} rise=1 td=2477.500n
-.meas tran kwrb49 when v(xs.rwlb2)={vdd/2} rise=1 td=2477.500n
-.meas tran kwfb49 when v(xs.rwlb2)={vdd/2} fall=1 td=2477.500n
-.meas tran kpcb49 param='(kwfb49-kdcb49)/(kwfb49-kwrb49)*100'
-.meas tran da50 find v(sda) when v(xs.rwla14)={vdd/2} fall=1 td=2482.500n
-.meas tran qa50 find v(qa) at=2486.000n
-.meas tran ea50 param='max((1*da50 < vdd/2), (qa50 < vdd/2))'
-.meas tran kdca50 when v(asda)={vdd/2} rise=1 td=2482.500n
-.meas tran kwra50 when v(xs.rwla14)={vdd/2} rise=1 td=2482.500n
-.meas tran kwfa50 when v(xs.rwla14)={vdd/2} fall=1 td=2482.500n
-.meas tran kpca50 param='(kwfa50-kdca50)/(kwfa50-kwra50)*100'
-.meas tran db50 find v(sdb) when v(xs.rwlb1)={vdd/2} fall=1 td=2482.500n
-.meas tran qb50 find v(qb) at=2486.000n
-.meas tran eb50 param='max((-1*db50 < vdd/2), (qb50 > vdd/2))'
-.meas tran kdcb50 when v(asdb)={vdd/2} rise=1 td=2482.500n
-.meas tran kwrb50 when v(xs.rwlb1)={vdd/2} rise=1 td=2482.500n
-.meas tran kwfb50 when v(xs.rwlb1)={vdd/2} fall=1 td=2482.500n
-.meas tran kpcb50 param='(kwfb50-kdcb50)/(kwfb50-kwrb50)*100'
-.meas tran da51 find v(sda) when v(xs.rwla15)={vdd/2} fall=1 td=2487.500n
-.meas tran qa51 find v(qa) at=2491.000n
-.meas tran ea51 param='max((-1*da51 < vdd/2), (qa51 > vdd/2))'
-.meas tran kdca51 when v(asda)={vdd/2} rise=1 td=2487.500n
-.meas tran kwra51 when v(xs.rwla15)={vdd/2} rise=1 td=2487.500n
-.meas tran kwfa51 when v(xs.rwla15)={vdd/2} fall=1 td=2487.500n
-.meas tran kpca51 param='(kwfa51-kdca51)/(kwfa51-kwra51)*100'
-.meas tran db51 find v(sdb) when v(xs.rwlb0)={vdd/2} fall=1 td=2487.500n
-.meas tran qb51 find v(qb) at=2491.000n
-.meas tran eb51 param='max((1*db51 < vdd/2), (qb51 < vdd/2))'
-.meas tran kdcb51 when v(asdb)={vdd/2} rise=1 td=2487.500n
-.meas tran kwrb51 when v(xs.rwlb0)={vdd/2} rise=1 td=2487.500n
-.meas tran kwfb51 when v(xs.rwlb0)={vdd/2} fall=1 td=2487.500n
-.meas tran kpcb51 param='(kwfb51-kdcb51)/(kwfb51-kwrb51)*100'
 .meas tran errors_p0 param='ea18+eb18+ea19+eb19+ea20+eb20+ea21+eb21+ea22+eb22+ea23+eb23'
 .meas tran errors_p1 param='ea24+eb24+ea25+eb25+ea26+eb26+ea27+eb27+ea28+eb28+ea29+eb29'
 .meas tran errors_p2 param='ea30+eb30+ea31+eb31+ea32+eb32+ea33+eb33+ea36+eb36+ea37+eb37'
-.meas tran errors_p3 param='ea38+eb38+ea39+eb39+ea40+eb40+ea41+eb41+ea42+eb42+ea43+eb43'
-.meas tran errors_p4 param='ea44+eb44+ea45+eb45+ea46+eb46+ea47+eb47+ea48+eb48+ea49+eb49'
-.meas tran errors_p5 param='ea50+eb50+ea51+eb51'
-.meas tran errors param='errors_p0+errors_p1+errors_p2+errors_p3+errors_p4+errors_p5'
-.meas tran reads param='64'
+.meas tran errors param='errors_p0+errors_p1+errors_p2'
+.meas tran reads param='36'
 .meas tran vpk1 max v(xs.xcore.vssa) from=115.000n to=140.000n
 .meas tran vssa_peak1_mv param='vpk1*1e3'
 .meas tran vssa_hold1_v find v(xs.xcore.vssa) at=1120.000n
@@ -693,74 +494,74 @@ Bfaccb36 faccb36 0 V=(time<2412.500n)*{vdd}+(time>=2412.500n)*(time<2415.000n)*v
 .meas tran fanb18 param='fab18*1e9'
 .meas tran vpk2 max v(xs.xcore.vssa) from=1300.000n to=1325.000n
 .meas tran vssa_peak2_mv param='vpk2*1e3'
-.meas tran vssa_hold2_v find v(xs.xcore.vssa) at=2305.000n
-.meas tran w2_wwl0 max v(xs.wwl0) from=1306.000n to=2405.000n
-.meas tran w2_wwl1 max v(xs.wwl1) from=1306.000n to=2405.000n
-.meas tran w2_wwl2 max v(xs.wwl2) from=1306.000n to=2405.000n
-.meas tran w2_wwl3 max v(xs.wwl3) from=1306.000n to=2405.000n
-.meas tran w2_wwl4 max v(xs.wwl4) from=1306.000n to=2405.000n
-.meas tran w2_wwl5 max v(xs.wwl5) from=1306.000n to=2405.000n
-.meas tran w2_wwl6 max v(xs.wwl6) from=1306.000n to=2405.000n
-.meas tran w2_wwl7 max v(xs.wwl7) from=1306.000n to=2405.000n
-.meas tran w2_wwl8 max v(xs.wwl8) from=1306.000n to=2405.000n
-.meas tran w2_wwl9 max v(xs.wwl9) from=1306.000n to=2405.000n
-.meas tran w2_wwl10 max v(xs.wwl10) from=1306.000n to=2405.000n
-.meas tran w2_wwl11 max v(xs.wwl11) from=1306.000n to=2405.000n
-.meas tran w2_wwl12 max v(xs.wwl12) from=1306.000n to=2405.000n
-.meas tran w2_wwl13 max v(xs.wwl13) from=1306.000n to=2405.000n
-.meas tran w2_wwl14 max v(xs.wwl14) from=1306.000n to=2405.000n
-.meas tran w2_wwl15 max v(xs.wwl15) from=1306.000n to=2405.000n
-.meas tran w2_rwla0 max v(xs.rwla0) from=1306.000n to=2405.000n
-.meas tran w2_rwla1 max v(xs.rwla1) from=1306.000n to=2405.000n
-.meas tran w2_rwla2 max v(xs.rwla2) from=1306.000n to=2405.000n
-.meas tran w2_rwla3 max v(xs.rwla3) from=1306.000n to=2405.000n
-.meas tran w2_rwla4 max v(xs.rwla4) from=1306.000n to=2405.000n
-.meas tran w2_rwla5 max v(xs.rwla5) from=1306.000n to=2405.000n
-.meas tran w2_rwla6 max v(xs.rwla6) from=1306.000n to=2405.000n
-.meas tran w2_rwla7 max v(xs.rwla7) from=1306.000n to=2405.000n
-.meas tran w2_rwla8 max v(xs.rwla8) from=1306.000n to=2405.000n
-.meas tran w2_rwla9 max v(xs.rwla9) from=1306.000n to=2405.000n
-.meas tran w2_rwla10 max v(xs.rwla10) from=1306.000n to=2405.000n
-.meas tran w2_rwla11 max v(xs.rwla11) from=1306.000n to=2405.000n
-.meas tran w2_rwla12 max v(xs.rwla12) from=1306.000n to=2405.000n
-.meas tran w2_rwla13 max v(xs.rwla13) from=1306.000n to=2405.000n
-.meas tran w2_rwla14 max v(xs.rwla14) from=1306.000n to=2405.000n
-.meas tran w2_rwla15 max v(xs.rwla15) from=1306.000n to=2405.000n
-.meas tran w2_rwlb0 max v(xs.rwlb0) from=1306.000n to=2405.000n
-.meas tran w2_rwlb1 max v(xs.rwlb1) from=1306.000n to=2405.000n
-.meas tran w2_rwlb2 max v(xs.rwlb2) from=1306.000n to=2405.000n
-.meas tran w2_rwlb3 max v(xs.rwlb3) from=1306.000n to=2405.000n
-.meas tran w2_rwlb4 max v(xs.rwlb4) from=1306.000n to=2405.000n
-.meas tran w2_rwlb5 max v(xs.rwlb5) from=1306.000n to=2405.000n
-.meas tran w2_rwlb6 max v(xs.rwlb6) from=1306.000n to=2405.000n
-.meas tran w2_rwlb7 max v(xs.rwlb7) from=1306.000n to=2405.000n
-.meas tran w2_rwlb8 max v(xs.rwlb8) from=1306.000n to=2405.000n
-.meas tran w2_rwlb9 max v(xs.rwlb9) from=1306.000n to=2405.000n
-.meas tran w2_rwlb10 max v(xs.rwlb10) from=1306.000n to=2405.000n
-.meas tran w2_rwlb11 max v(xs.rwlb11) from=1306.000n to=2405.000n
-.meas tran w2_rwlb12 max v(xs.rwlb12) from=1306.000n to=2405.000n
-.meas tran w2_rwlb13 max v(xs.rwlb13) from=1306.000n to=2405.000n
-.meas tran w2_rwlb14 max v(xs.rwlb14) from=1306.000n to=2405.000n
-.meas tran w2_rwlb15 max v(xs.rwlb15) from=1306.000n to=2405.000n
-.meas tran r2a max v(rda) from=1325.000n to=2305.000n
-.meas tran r2b max v(rdb) from=1325.000n to=2305.000n
-.meas tran b2_0 min v(xs.xcore.rbla) from=1306.000n to=2405.000n
-.meas tran b2_1 min v(xs.xcore.rblab) from=1306.000n to=2405.000n
-.meas tran b2_2 min v(xs.rblb) from=1306.000n to=2405.000n
-.meas tran b2_3 min v(xs.rblbb) from=1306.000n to=2405.000n
-.meas tran b2_4 min v(xs.wbl) from=1306.000n to=2405.000n
-.meas tran b2_5 min v(xs.wblb) from=1306.000n to=2405.000n
-.meas tran fsa35 max v(blda) from=2407.500n to=2410.000n
+.meas tran vssa_hold2_v find v(xs.xcore.vssa) at=1505.000n
+.meas tran w2_wwl0 max v(xs.wwl0) from=1306.000n to=1605.000n
+.meas tran w2_wwl1 max v(xs.wwl1) from=1306.000n to=1605.000n
+.meas tran w2_wwl2 max v(xs.wwl2) from=1306.000n to=1605.000n
+.meas tran w2_wwl3 max v(xs.wwl3) from=1306.000n to=1605.000n
+.meas tran w2_wwl4 max v(xs.wwl4) from=1306.000n to=1605.000n
+.meas tran w2_wwl5 max v(xs.wwl5) from=1306.000n to=1605.000n
+.meas tran w2_wwl6 max v(xs.wwl6) from=1306.000n to=1605.000n
+.meas tran w2_wwl7 max v(xs.wwl7) from=1306.000n to=1605.000n
+.meas tran w2_wwl8 max v(xs.wwl8) from=1306.000n to=1605.000n
+.meas tran w2_wwl9 max v(xs.wwl9) from=1306.000n to=1605.000n
+.meas tran w2_wwl10 max v(xs.wwl10) from=1306.000n to=1605.000n
+.meas tran w2_wwl11 max v(xs.wwl11) from=1306.000n to=1605.000n
+.meas tran w2_wwl12 max v(xs.wwl12) from=1306.000n to=1605.000n
+.meas tran w2_wwl13 max v(xs.wwl13) from=1306.000n to=1605.000n
+.meas tran w2_wwl14 max v(xs.wwl14) from=1306.000n to=1605.000n
+.meas tran w2_wwl15 max v(xs.wwl15) from=1306.000n to=1605.000n
+.meas tran w2_rwla0 max v(xs.rwla0) from=1306.000n to=1605.000n
+.meas tran w2_rwla1 max v(xs.rwla1) from=1306.000n to=1605.000n
+.meas tran w2_rwla2 max v(xs.rwla2) from=1306.000n to=1605.000n
+.meas tran w2_rwla3 max v(xs.rwla3) from=1306.000n to=1605.000n
+.meas tran w2_rwla4 max v(xs.rwla4) from=1306.000n to=1605.000n
+.meas tran w2_rwla5 max v(xs.rwla5) from=1306.000n to=1605.000n
+.meas tran w2_rwla6 max v(xs.rwla6) from=1306.000n to=1605.000n
+.meas tran w2_rwla7 max v(xs.rwla7) from=1306.000n to=1605.000n
+.meas tran w2_rwla8 max v(xs.rwla8) from=1306.000n to=1605.000n
+.meas tran w2_rwla9 max v(xs.rwla9) from=1306.000n to=1605.000n
+.meas tran w2_rwla10 max v(xs.rwla10) from=1306.000n to=1605.000n
+.meas tran w2_rwla11 max v(xs.rwla11) from=1306.000n to=1605.000n
+.meas tran w2_rwla12 max v(xs.rwla12) from=1306.000n to=1605.000n
+.meas tran w2_rwla13 max v(xs.rwla13) from=1306.000n to=1605.000n
+.meas tran w2_rwla14 max v(xs.rwla14) from=1306.000n to=1605.000n
+.meas tran w2_rwla15 max v(xs.rwla15) from=1306.000n to=1605.000n
+.meas tran w2_rwlb0 max v(xs.rwlb0) from=1306.000n to=1605.000n
+.meas tran w2_rwlb1 max v(xs.rwlb1) from=1306.000n to=1605.000n
+.meas tran w2_rwlb2 max v(xs.rwlb2) from=1306.000n to=1605.000n
+.meas tran w2_rwlb3 max v(xs.rwlb3) from=1306.000n to=1605.000n
+.meas tran w2_rwlb4 max v(xs.rwlb4) from=1306.000n to=1605.000n
+.meas tran w2_rwlb5 max v(xs.rwlb5) from=1306.000n to=1605.000n
+.meas tran w2_rwlb6 max v(xs.rwlb6) from=1306.000n to=1605.000n
+.meas tran w2_rwlb7 max v(xs.rwlb7) from=1306.000n to=1605.000n
+.meas tran w2_rwlb8 max v(xs.rwlb8) from=1306.000n to=1605.000n
+.meas tran w2_rwlb9 max v(xs.rwlb9) from=1306.000n to=1605.000n
+.meas tran w2_rwlb10 max v(xs.rwlb10) from=1306.000n to=1605.000n
+.meas tran w2_rwlb11 max v(xs.rwlb11) from=1306.000n to=1605.000n
+.meas tran w2_rwlb12 max v(xs.rwlb12) from=1306.000n to=1605.000n
+.meas tran w2_rwlb13 max v(xs.rwlb13) from=1306.000n to=1605.000n
+.meas tran w2_rwlb14 max v(xs.rwlb14) from=1306.000n to=1605.000n
+.meas tran w2_rwlb15 max v(xs.rwlb15) from=1306.000n to=1605.000n
+.meas tran r2a max v(rda) from=1325.000n to=1505.000n
+.meas tran r2b max v(rdb) from=1325.000n to=1505.000n
+.meas tran b2_0 min v(xs.xcore.rbla) from=1306.000n to=1605.000n
+.meas tran b2_1 min v(xs.xcore.rblab) from=1306.000n to=1605.000n
+.meas tran b2_2 min v(xs.rblb) from=1306.000n to=1605.000n
+.meas tran b2_3 min v(xs.rblbb) from=1306.000n to=1605.000n
+.meas tran b2_4 min v(xs.wbl) from=1306.000n to=1605.000n
+.meas tran b2_5 min v(xs.wblb) from=1306.000n to=1605.000n
+.meas tran fsa35 max v(blda) from=1607.500n to=1610.000n
 .meas tran fsma35 param='fsa35*1e3'
-.meas tran fsb35 max v(bldb) from=2407.500n to=2410.000n
+.meas tran fsb35 max v(bldb) from=1607.500n to=1610.000n
 .meas tran fsmb35 param='fsb35*1e3'
-.meas tran fsa36 max v(blda) from=2412.500n to=2415.000n
+.meas tran fsa36 max v(blda) from=1612.500n to=1615.000n
 .meas tran fsma36 param='fsa36*1e3'
-.meas tran fsb36 max v(bldb) from=2412.500n to=2415.000n
+.meas tran fsb36 max v(bldb) from=1612.500n to=1615.000n
 .meas tran fsmb36 param='fsb36*1e3'
-.meas tran faa36 trig v(clk) val={vdd/2} fall=1 td=2411.500n targ v(facca36) val={vdd/2} rise=1 td=2411.500n
+.meas tran faa36 trig v(clk) val={vdd/2} fall=1 td=1611.500n targ v(facca36) val={vdd/2} rise=1 td=1611.500n
 .meas tran fana36 param='faa36*1e9'
-.meas tran fab36 trig v(clk) val={vdd/2} fall=1 td=2411.500n targ v(faccb36) val={vdd/2} fall=1 td=2411.500n
+.meas tran fab36 trig v(clk) val={vdd/2} fall=1 td=1611.500n targ v(faccb36) val={vdd/2} fall=1 td=1611.500n
 .meas tran fanb36 param='fab36*1e9'
 .meas tran vssa_peak_mv_p0 param='max(vssa_peak1_mv,vssa_peak2_mv)'
 .meas tran vssa_peak_mv param='vssa_peak_mv_p0'
@@ -784,7 +585,7 @@ Bfaccb36 faccb36 0 V=(time<2412.500n)*{vdd}+(time>=2412.500n)*(time<2415.000n)*v
 .meas tran first_access_ns_p0 param='max(max(max(fana18,fanb18),fana36),fanb36)'
 .meas tran first_access_ns param='first_access_ns_p0'
 .control
-tran 10p 2492.000n 0 200p
+tran 10p 1622.000n 0 200p
 meas tran vref1 find v(xs.vbp) at=119.500n
 let dv1 = abs(v(xs.vbp) - vref1)
 let out1 = time * (dv1 gt 0.005) * (time gt 1120.000e-9) * (time lt 1220.000e-9)
@@ -798,12 +599,12 @@ if abs(vend1 - vref1) gt 0.005
 end
 meas tran vref2 find v(xs.vbp) at=1304.500n
 let dv2 = abs(v(xs.vbp) - vref2)
-let out2 = time * (dv2 gt 0.005) * (time gt 2305.000e-9) * (time lt 2405.000e-9)
-let tw2 = (vecmax(out2) - 2305.000e-9) * 1e9
+let out2 = time * (dv2 gt 0.005) * (time gt 1505.000e-9) * (time lt 1605.000e-9)
+let tw2 = (vecmax(out2) - 1505.000e-9) * 1e9
 if tw2 lt 0
   let tw2 = 0
 end
-meas tran vend2 find v(xs.vbp) at=2405.000n
+meas tran vend2 find v(xs.vbp) at=1605.000n
 if abs(vend2 - vref2) gt 0.005
   let tw2 = 2000
 end
