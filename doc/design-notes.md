@@ -626,6 +626,22 @@ footer-side domain boundaries of section 8.6.
 - Kept: the sizes as they are, since the leakage row has 61 pA a bit of margin and access 265 ps.
   The plan's 1.7 ns is missed at ss_cold and stays open (design review table).
 
+### 8.13 The standby and leak benches ran out of time in CI (benches/gen_benches.py)
+- What failed: `RELEASE=1 bash .ci/run` on a clean clone of commit 9bf6377 (2026-12-24, with
+  three other jobs of one or two simulations each on the machine) ended SIGNOFF FAIL after 104 min
+  38 s. The standby bench at all five corners and leak at ff_hot had not finished after their 30
+  minutes, so standby_function, standby_wake, standby_wordlines and the leakage row were not
+  measured.
+- Cause: the standby bench took 1,247 s at tt (`signoff sim signoff/maprf.toml standby --corner
+  tt`, one other simulation beside it), and leak 727 s at ff_hot; both about doubled on the loaded
+  machine. The standby rows stood last in signoff/maprf.toml, and signoff starts runs in the order
+  of the rows, so the five standby runs began after 56 minutes.
+- Fix: the second standby, entered from a read, holds 200 ns in place of 1 us and reads back the
+  two rows read at its entry (rows 0 and 15, on both ports), as its hazard is at the entry edge;
+  the first standby still holds 1 us and reads every row back on both ports. The bench took 876 s
+  at tt on the same machine, with the same figures (0 wrong reads, t_wake 61.7 ns, highest wordline
+  0.4 mV). Its rows now stand first among the project's rows.
+
 ## 9. Earlier sizes of the blocks
 
 The device comments of the circuits kept the sizes tried before the present ones, with their
