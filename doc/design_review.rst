@@ -271,8 +271,9 @@ The status column says whether the fix is built and shown (closed) or waits for 
      - rf_sleep: SLP taken at a rising edge, PEN low one stage after it, the switches off 2.5 to
        7.6 ns later; exit at SLP's fall with the rails first and PEN and the clear held 14 to
        52 ns; the pin rule.
-     - The standby bench at five corners, SLP 0.2 ns or more after PW opens and after the read
-       wordlines rise, exits with CLK high (WE high) and low (rows standby_function,
+     - The standby bench at five corners, SLP 0.2 ns or more after PW opens (every row read back
+       after a 1 us hold) and after the read wordlines rise (the rows read then read back after
+       200 ns), exits with CLK high (WE high) and low (rows standby_function,
        standby_wordlines); sleep (row standby_sequence).
      - closed
    * - S4
@@ -337,10 +338,11 @@ The status column says whether the fix is built and shown (closed) or waits for 
    * - S12
      - CI would reach its 30 minutes with no margin or pass it (an estimate of 30.4 minutes).
      - medium
-     - None beyond the standby bench's 200 ps step; its two read-backs are what the pin rule's
-       cases need.
-     - CI's time in the run records.
-     - see the run records
+     - The standby bench ran past signoff's 30 minutes in a loaded CI run; its second standby now
+       holds 200 ns and reads back the rows read at its entry (876 s at tt against 1,247), and
+       its rows stand first among the project's. CI is still over its aim.
+     - CI's time in the run records: the release of f70c30d took 59 min 35 s beside other runs.
+     - open: CI over 30 minutes
    * - S13
      - The datasheet gave SLEEP 2.5 to 7.6 ns after the entry edge; 1.97 ns at ff, 1.32 V, -20 C.
      - low

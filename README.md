@@ -129,33 +129,43 @@ Run: `build/ci/maprf` (signoff's verdict: PASS) and `build/ci/rf_colcore` (PASS)
 |---|---|---|---|---|---|---|---|---|---|
 | function_tt | <= 0 | 0 |  |  |  |  | 0 | met | extracted column |
 | function_corners | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | met | extracted column |
-| access | <= 2.2 ns | 0.971 | 1.674 | 0.679 | 1.238 | 1.261 | 0.526 ns | met | extracted column |
-| swing | <= 60 mV | 34.47 | 25.43 | 37.26 | 22.21 | 32.7 | 22.74 mV | met | extracted column |
+| access | <= 2.2 ns | 1.093 | 1.935 | 0.753 | 1.422 | 1.42 | 0.265 ns | met | extracted column |
+| swing | <= 60 mV | 33.38 | 24.45 | 36.29 | 21.35 | 31.43 | 23.71 mV | met | extracted column |
 | mismatch_read (40 samples, worst) | <= 0 |  | 0 |  |  |  | 0 | met | schematic |
-| rsnm | >= 120 mV | 224.4 | 240.1 | 179.5 | 244.2 | 156.4 | 36.37 mV | met | schematic |
-| power | <= 3.5 mW | 1.843 |  |  |  |  | 1.657 mW | met | extracted column |
-| access_typ | <= 1.6 ns | 0.971 |  |  |  |  | 0.629 ns | met (stretch) | extracted column |
-| leakage | <= 850 pA |  |  | 31,900 |  |  | -31,050 pA | missed (stretch) | extracted column |
-| model_access | <= 15 % | 4.246 | 4.276 | 7.189 | 1.541 | 4.507 | 7.811 % | met | model against the extracted column |
+| rsnm | >= 120 mV | 203.6 | 244.1 | 128.3 | 232.6 | 136.3 | 8.317 mV | met | schematic |
+| power | <= 3.5 mW | 1.857 |  |  |  |  | 1.643 mW | met | extracted column |
+| access_typ | <= 1.6 ns | 1.093 |  |  |  |  | 0.507 ns | met (stretch) | extracted column |
+| leakage | <= 850 pA |  |  | 789.3 |  |  | 60.71 pA | met (stretch) | extracted column |
+| model_access | <= 15 % | 11.32 | 4.951 | 13.29 | 7.781 | 11.65 | 1.712 % | met | model against the extracted column |
 | logic_bench | <= 0 | 0 |  |  |  |  | 0 | met | RTL and model (Icarus) |
 | logic_reset | <= 0 | 0 |  |  |  |  | 0 | met | RTL and kit-cell netlist (Icarus) |
 | flow_setup | >= 0 ns | 0.0943 |  |  |  |  | 0.0943 ns | met | routed rf_ctrl (OpenROAD, OpenSTA) |
 | flow_hold | >= 0 ns | 0.202 |  |  |  |  | 0.202 ns | met | routed rf_ctrl (OpenROAD, OpenSTA) |
 | flow_routing | <= 0 | 0 |  |  |  |  | 0 | met | routed rf_ctrl (OpenROAD) |
-| bias_startup | <= 1000 ns | 254.3 | 551.7 | 101 | 357.5 | 358.7 | 448.3 ns | met | schematic (rf_bias, 64 clamp gates) |
-| bias_stability | >= 45 deg | 94.59 | 93.19 | 98.24 | 93.62 | 94.06 | 48.19 deg | met | schematic (rf_bias, 64 clamp gates) |
+| bias_startup | <= 1000 ns | 259.9 | 561.1 | 109.3 | 362.7 | 368.2 | 438.9 ns | met | schematic (rf_bias, 64 clamp gates) |
+| bias_stability | >= 45 deg | 94.74 | 93.21 | 98.91 | 93.73 | 94.15 | 48.21 deg | met | schematic (rf_bias, 64 clamp gates) |
+| standby_function | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | met | extracted column |
+| standby_wake | <= 1000 ns | 61.72 | 81.58 | 56.99 | 66.8 | 67.8 | 918.4 ns | met | extracted column |
+| standby_wordlines | <= 0.1 V | 0.000435 | 0.000547 | 0.000484 | 0.000342 | 0.00029 | 0.0995 V | met | extracted column |
+| retention (40 samples, worst) | <= 0 |  |  |  | 0 |  | 0 | met | schematic (one rf_cell, VSSA as a rail) |
+| standby_retention_rail | >= 0.5 V | 0.737 | 0.6 | 0.786 | 0.574 | 0.611 | 0.0739 V | met | schematic (one column's cells and rf_foot) |
+| standby_cells | <= 650 pA |  |  | 610.5 |  |  | 39.46 pA | met | schematic (one column's cells and rf_foot) |
 | row_select | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | met | schematic (rf_rows alone) |
 | sense_decision | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | met | schematic (rf_sense alone, one rf_cell) |
-| wordline_timing | <= 750 ps | 344.5 | 572.7 | 235.7 | 419.2 | 449.4 | 177.3 ps | met | schematic (periphery block deck) |
-| column_swing | <= 60 mV | 34.47 | 25.23 | 37.18 | 22.23 | 32.71 | 22.82 mV | met | extracted column alone |
+| wordline_timing | <= 750 ps | 358 | 616.6 | 242.2 | 440.7 | 472.8 | 133.4 ps | met | schematic (periphery block deck) |
+| standby_sequence | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | met | schematic (rf_sleep alone) |
+| bias_wake | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | met | schematic (rf_bias, rf_sleep, 64 clamp gates) |
+| column_swing | <= 60 mV | 34.14 | 24.93 | 36.93 | 21.99 | 32.3 | 23.07 mV | met | extracted column alone |
 <!-- end rows -->
 
-The run named above is the release, `RELEASE=1 bash .ci/run` on a clean clone of commit 300a9f5
-(2026-12-23), and its verdict is SIGNOFF PASS on both configurations (doc/runs.md, section
-Release). Every binding row is met at every corner. Of the stretch rows, access_typ is met and
-leakage is missed by far, since the cells alone leak several times the 850 pA a bit at ff_hot; it
-waits for the standby mode. row_select, sense_decision and wordline_timing are rows of the
-project's own, on short block benches that the planted faults aim at.
+The run named above is the release, `RELEASE=1 bash .ci/run` on a clean clone of commit f70c30d
+(2026-12-24), and its verdict is SIGNOFF PASS on both configurations (doc/runs.md, section
+Release). Every row is met at every corner, the two stretch rows too: access_typ at 1.093 ns and
+leakage at 789.3 pA a bit in standby at ff_hot. The standby mode costs access 11 to 16% at every
+corner (1.935 ns at ss_cold, where the plan asked 1.7) and read SNM at the hot corners (128.3 mV
+at ff_hot), both within their limits (doc/runs.md, section Every row before and after).
+row_select, sense_decision, wordline_timing and the standby rows other than leakage are rows of
+the project's own, on short block benches or the slice.
 
 The crossings of the specification's ranges were run on the two blocks that the sense path's
 redraw touched, and `make sweeps` reran read and rw on the slice at ss, 1.08 V, 100 C and ff,
@@ -172,7 +182,7 @@ make          # synthesises the input registers to kit cells (build/rtl/) and dr
               # (build/layout/rf_colcore.gds): a few seconds
 make demo     # builds both, then the write-read bench and the read bench at tt: 10 minutes
 make test     # the project's own tests: a few seconds
-make check    # the whole CI (.ci/run): 22 minutes on 8 cores
+make check    # the whole CI (.ci/run): about an hour on 8 cores (doc/runs.md, section 2)
 ```
 
 `make demo` prints each bench's rows and keeps its logs in build/demo; it fails when a run fails,

@@ -7,35 +7,38 @@ model. The design review's findings and the runs that cover them are in doc/desi
 
 ## 1. Release
 
-The release is `RELEASE=1 bash .ci/run` on a clean clone of commit 300a9f5 (2026-12-23, started
-23:29 UTC, 8 cores, CI=true, an empty HOME, no standard input, a read-only copy of shared/ beside
-the clone, nothing else running on the machine). It ran `signoff run signoff/maprf.toml --release
---out build/ci/maprf -j 8` beside `signoff run signoff/rf_colcore.toml --release --out
-build/ci/rf_colcore -j 2`, printed signoff/pending, ran `make test` (4 passed, 0 failed) and
-exited 0 after 22 min 15 s. The verdicts and checks are listed below.
+The release is `RELEASE=1 bash .ci/run` on a clean clone of commit f70c30d (2026-12-24, started
+06:28 UTC, 8 cores, CI=true, an empty HOME, no standard input, a read-only copy of shared/ beside
+the clone). Up to four other ngspice runs of one thread each shared the machine for most of it. It
+ran `signoff run signoff/maprf.toml --release --out build/ci/maprf -j 8` beside `signoff run
+signoff/rf_colcore.toml --release --out build/ci/rf_colcore -j 2`, printed signoff/pending (no
+open row), ran `make test` (4 passed, 0 failed) and exited 0 after 59 min 35 s. The verdicts and
+checks are listed below.
 
 | configuration | verdict | checks | time |
 |---|---|---|---|
-| maprf | SIGNOFF PASS | lock; spec 18 of 18 items in 1,076 s; faults 5 of 5 caught in 252 s | 22 min 09 s |
-| rf_colcore | SIGNOFF PASS | lock; drc (127 s), lvs, pex; spec 2 of 2 items in 293 s; faults 1 of 1 caught in 7 s; area 414.36 um2 | 5 min 01 s |
+| maprf | SIGNOFF PASS | lock; spec 26 of 26 items in 3,013 s; faults 6 of 6 caught in 554 s | 59 min 29 s |
+| rf_colcore | SIGNOFF PASS | lock; drc (21 s), lvs, pex; spec 2 of 2 items in 629 s; faults 1 of 1 caught in 13 s; area 576.94 um2 | 10 min 44 s |
 
-Every binding row is met at every corner and none is pending. The stretch row access_typ is met
-(0.971 ns at tt) and the stretch row leakage is missed (31,900 pA a bit at ff_hot against 850),
-extracted column. The planted faults were caught as follows.
+Every row is met at every corner and none is pending, the two stretch rows too: access_typ 1.093
+ns at tt and leakage 789.3 pA a bit at ff_hot (limit 850), extracted column. The planted faults
+were caught as follows.
 
 | fault | slip | caught by |
 |---|---|---|
-| read_pass_as_pulldown | read pass devices as wide as the pull-down | rsnm: 21.2 mV at ff_hot (limit 120), below the limit at 3 corners |
+| read_pass_as_pulldown | read pass devices as wide as the pull-down | rsnm: below 120 mV at 3 corners |
 | write_row8_on_row0_select | row 8's write wordline driver on row 0's select | row_select: 2 wrong wordlines at every corner |
 | sense_switch_on_sac | the sense amplifier's input switches gated by SAC instead of S | sense_decision: 3 wrong reads at every corner |
-| port_b_address_from_port_a | port B's address register fed from RAA | logic_bench: 5,777 failures |
-| wordline_driver_pmos_decimal | the wordline driver's PMOS 0.36 um for 3.6 um | wordline_timing: 868 ps at ss_cold (limit 750) |
-| layout_switch_gate_open | a Metal2 stub to an input switch's gate left out | rf_colcore's lvs: 108 nets in the layout against 107 |
+| port_b_address_from_port_a | port B's address register fed from RAA | logic_bench: 5,954 failures |
+| wordline_driver_pmos_decimal | the wordline driver's PMOS 0.36 um for 3.6 um | wordline_timing: 957 ps at ss_cold (limit 750) |
+| foot_clamp_left_out | the column's VSSA clamp left out of rf_foot | standby_retention_rail: below 0.5 V at every corner (0.26 V at best) |
+| layout_switch_gate_open | a Metal2 stub to an input switch's gate left out | rf_colcore's lvs |
 
 README's and the datasheet's tables were written from this run by `python3 scripts/datasheet.py
-build/ci/maprf`. An earlier release run of commit 9c42798 (the same sources but for how .ci/run
-prints each configuration's time) also ended SIGNOFF PASS on both configurations, with the same
-figures, in 21 min 57 s.
+build/ci/maprf`. The run before it, of commit 9bf6377 (the same design with the standby bench's
+two 1 us holds and full read-backs, and the standby rows last), ended SIGNOFF FAIL after 104 min 38
+s beside three other jobs: the standby bench at every corner and leak at ff_hot ran past their 30
+minutes (doc/design-notes.md, section 8.13).
 
 ## 2. CI's time
 
@@ -50,6 +53,8 @@ minutes on 8 cores. The table below lists the whole runs recorded so far, the ol
 | 6f00524 | `.ci/run`, clean clone, empty HOME (recorded by the review of the budgets and the release) | 54 min | | 1,819 s | as above |
 | 9c42798 | `RELEASE=1 bash .ci/run`, clean clone, empty HOME | 21 min 57 s | 1,038 s | 274 s | rw at one corner, then the faults |
 | 300a9f5 | `RELEASE=1 bash .ci/run`, clean clone, empty HOME (the release) | 22 min 15 s | 1,076 s | 252 s | as above |
+| 9bf6377 | `RELEASE=1 bash .ci/run`, clean clone, empty HOME, beside three other jobs | 104 min 38 s (failed) | 5,607 s | 664 s | the standby bench and leak past their 30 minutes |
+| f70c30d | `RELEASE=1 bash .ci/run`, clean clone, empty HOME, beside up to four ngspice runs (the release) | 59 min 35 s | 3,013 s | 554 s | the standby bench, started after the locked rows' runs |
 
 Two changes brought CI inside its aim without easing a row, dropping a sample or a corner, or
 shortening a pattern. The sense fault now reruns a deck of rf_sense alone (about 26 s a corner)
@@ -62,44 +67,62 @@ core-seconds (from the run folders' file times): rw 2,660 s over its five corner
 that is 1,056 s, against the check's 1,076 s. The longest single run is rw at one corner, about
 600 s, so a shorter CI needs less work in rw, mc or read, not a better order.
 
+The standby mode added its benches, and CI is over its aim again. In the release of commit
+f70c30d the spec check's runs took about 20,350 core-seconds on a machine that also carried up to
+four other simulations: the standby bench 5,320 s over its five corners (1,171 s the longest), rw
+4,950 s, mc 4,140 s, read 2,910 s, leak 900 s, and the rest under 650 s each. The locked rows'
+runs start first, so the five standby runs began 30 minutes in. The time on a quiet machine is
+the next record's.
+
 ## 3. Every row before and after
 
-Before is the release run of commit 7d67f75 (README's table at commit 6f00524), after is the
-release above. The table is written by `python3 scripts/compare_rows.py 6f00524` from the two
-README tables, and "not run" marks a row that the earlier run did not have. Every figure is the
-same, because the circuits, the layout and the benches' non-comment content did not change; the
-row sense_decision is new.
+Before is the release of commit 300a9f5 (README's table at commit c4e5b6f), after is the release
+above. The table is written by `python3 scripts/compare_rows.py c4e5b6f` from the two README
+tables, and "not run" marks a row that the earlier run did not have. The standby mode changed the
+figures: the cell's NMOS sources on VSSA behind the column's footer, the periphery behind its
+switches and the RD path's added inverter slowed access by 11 to 16% (1.674 to 1.935 ns at ss_cold, doc/design-notes.md, section
+8.12), the narrower pull-up lowered rsnm at the hot corners (128.3 mV at ff_hot), and the model's
+error grew with the slower read path (13.3% at ff_hot). The leakage stretch row went from 31,900
+to 789.3 pA a bit.
 
 | row | limit | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after | sf_cold before | sf_cold after | fs_hot before | fs_hot after |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | function_tt | <= 0 | 0 | 0 |  |  |  |  |  |  |  |  |
 | function_corners | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| access | <= 2.2 ns | 0.971 | 0.971 | 1.674 | 1.674 | 0.679 | 0.679 | 1.238 | 1.238 | 1.261 | 1.261 |
-| swing | <= 60 mV | 34.47 | 34.47 | 25.43 | 25.43 | 37.26 | 37.26 | 22.21 | 22.21 | 32.7 | 32.7 |
+| access | <= 2.2 ns | 0.971 | 1.093 | 1.674 | 1.935 | 0.679 | 0.753 | 1.238 | 1.422 | 1.261 | 1.42 |
+| swing | <= 60 mV | 34.47 | 33.38 | 25.43 | 24.45 | 37.26 | 36.29 | 22.21 | 21.35 | 32.7 | 31.43 |
 | mismatch_read (40 samples, worst) | <= 0 |  |  | 0 | 0 |  |  |  |  |  |  |
-| rsnm | >= 120 mV | 224.4 | 224.4 | 240.1 | 240.1 | 179.5 | 179.5 | 244.2 | 244.2 | 156.4 | 156.4 |
-| power | <= 3.5 mW | 1.843 | 1.843 |  |  |  |  |  |  |  |  |
-| access_typ | <= 1.6 ns | 0.971 | 0.971 |  |  |  |  |  |  |  |  |
-| leakage | <= 850 pA |  |  |  |  | 31,900 | 31,900 |  |  |  |  |
-| model_access | <= 15 % | 4.246 | 4.246 | 4.276 | 4.276 | 7.189 | 7.189 | 1.541 | 1.541 | 4.507 | 4.507 |
+| rsnm | >= 120 mV | 224.4 | 203.6 | 240.1 | 244.1 | 179.5 | 128.3 | 244.2 | 232.6 | 156.4 | 136.3 |
+| power | <= 3.5 mW | 1.843 | 1.857 |  |  |  |  |  |  |  |  |
+| access_typ | <= 1.6 ns | 0.971 | 1.093 |  |  |  |  |  |  |  |  |
+| leakage | <= 850 pA |  |  |  |  | 31,900 | 789.3 |  |  |  |  |
+| model_access | <= 15 % | 4.246 | 11.32 | 4.276 | 4.951 | 7.189 | 13.29 | 1.541 | 7.781 | 4.507 | 11.65 |
 | logic_bench | <= 0 | 0 | 0 |  |  |  |  |  |  |  |  |
 | logic_reset | <= 0 | 0 | 0 |  |  |  |  |  |  |  |  |
 | flow_setup | >= 0 ns | 0.0943 | 0.0943 |  |  |  |  |  |  |  |  |
 | flow_hold | >= 0 ns | 0.202 | 0.202 |  |  |  |  |  |  |  |  |
 | flow_routing | <= 0 | 0 | 0 |  |  |  |  |  |  |  |  |
-| bias_startup | <= 1000 ns | 254.3 | 254.3 | 551.7 | 551.7 | 101 | 101 | 357.5 | 357.5 | 358.7 | 358.7 |
-| bias_stability | >= 45 deg | 94.59 | 94.59 | 93.19 | 93.19 | 98.24 | 98.24 | 93.62 | 93.62 | 94.06 | 94.06 |
+| bias_startup | <= 1000 ns | 254.3 | 259.9 | 551.7 | 561.1 | 101 | 109.3 | 357.5 | 362.7 | 358.7 | 368.2 |
+| bias_stability | >= 45 deg | 94.59 | 94.74 | 93.19 | 93.21 | 98.24 | 98.91 | 93.62 | 93.73 | 94.06 | 94.15 |
+| standby_function | <= 0 | not run | 0 | not run | 0 | not run | 0 | not run | 0 | not run | 0 |
+| standby_wake | <= 1000 ns | not run | 61.72 | not run | 81.58 | not run | 56.99 | not run | 66.8 | not run | 67.8 |
+| standby_wordlines | <= 0.1 V | not run | 0.000435 | not run | 0.000547 | not run | 0.000484 | not run | 0.000342 | not run | 0.00029 |
+| retention (40 samples, worst) | <= 0 | not run |  | not run |  | not run |  | not run | 0 | not run |  |
+| standby_retention_rail | >= 0.5 V | not run | 0.737 | not run | 0.6 | not run | 0.786 | not run | 0.574 | not run | 0.611 |
+| standby_cells | <= 650 pA | not run |  | not run |  | not run | 610.5 | not run |  | not run |  |
 | row_select | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| sense_decision | <= 0 | not run | 0 | not run | 0 | not run | 0 | not run | 0 | not run | 0 |
-| wordline_timing | <= 750 ps | 344.5 | 344.5 | 572.7 | 572.7 | 235.7 | 235.7 | 419.2 | 419.2 | 449.4 | 449.4 |
-| column_swing | <= 60 mV | 34.47 | 34.47 | 25.23 | 25.23 | 37.18 | 37.18 | 22.23 | 22.23 | 32.71 | 32.71 |
+| sense_decision | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| wordline_timing | <= 750 ps | 344.5 | 358 | 572.7 | 616.6 | 235.7 | 242.2 | 419.2 | 440.7 | 449.4 | 472.8 |
+| standby_sequence | <= 0 | not run | 0 | not run | 0 | not run | 0 | not run | 0 | not run | 0 |
+| bias_wake | <= 0 | not run | 0 | not run | 0 | not run | 0 | not run | 0 | not run | 0 |
+| column_swing | <= 60 mV | 34.47 | 34.14 | 25.23 | 24.93 | 37.18 | 36.93 | 22.23 | 21.99 | 32.71 | 32.3 |
 
 ## 4. Read path
 
-The read path's stages come from the release run's read bench (extracted column). Each is the
-slowest over the bench's reads, in ps from the falling CLK edge at the macro pin through VDD/2:
-the far-column read wordline at 50%, SAC at 50%, the decision (SO - SOB past VDD/2) and RD at its
-load through VDD/2 (access).
+The read path's stages below come from the release of commit 300a9f5's read bench (extracted
+column). Each is the slowest over the bench's reads, in ps from the falling CLK edge at the macro
+pin through VDD/2: the far-column read wordline at 50%, SAC at 50%, the decision (SO - SOB past
+VDD/2) and RD at its load through VDD/2 (access).
 
 | corner | far RWL at 50% | SAC at 50% | decision | access |
 |---|---|---|---|---|
@@ -109,7 +132,11 @@ load through VDD/2 (access).
 | sf_cold | 408 | 593 | 913 | 1,238 |
 | fs_hot | 433 | 641 | 933 | 1,261 |
 
-The far wordline is within the plan's 750 ps and access within its 1.7 ns at every corner.
+With the standby mode, at ss_cold the far wordline is at 579 ps, SAC at 820, the decision at 1,378
+and access at 1,935 ps (`signoff sim signoff/maprf.toml read --corner ss_cold`, commit ab0b7d3,
+doc/design-notes.md, section 8.12): within the cycle's 750 ps for the wordline and the 2.2 ns
+limit, and past the plan's 1.7 ns for access. The release's read figures at each corner are in
+the datasheet, section Read path.
 
 ## 5. Style pass
 
@@ -164,6 +191,6 @@ the target.
 
 ## 8. Device count
 
-`make test` counts the slice's devices (tests/devcount.py, schematic count): 1,598 sg13_lv devices
-and 16 registers, against a plan of at most 1,700. The extracted core has 202 devices, since its
-3 um clamps and its RD driver are drawn as two fingers each.
+`make test` counts the slice's devices (tests/devcount.py, schematic count): 1,698 devices, the
+standby mode's thick-oxide switches among them, and 16 registers, against a plan of at most
+1,700.
