@@ -28,7 +28,7 @@ SCRIPT = "scripts/plot_standby.py"
 WORK = ROOT / "build" / "work" / "P"
 NODES = {
     "clk": "v(clk)", "slp": "v(slp)", "pen": "v(xs.pen)", "sleep": "v(xs.sleep)",
-    "rsti": "v(xs.rsti_n)", "vssa": "v(xs.xcore.vssa)", "vssp": "v(xs.vsspp)",
+    "rsti": "v(xs.rsti_n)", "vssa": "v(xs.xcore.vssa)", "vssp": "v(xs.vsspc)",
     "vddv": "v(xs.vddvp)", "vbp": "v(xs.vbp)", "rbl": "v(xs.xcore.rbla)", "wbl": "v(xs.wbl)",
     "rda": "v(rda)", "rwl": "v(xs.rwla0)",
 }
@@ -117,7 +117,7 @@ def main():
         for k, lab, c in (("clk", "CLK", "0.4"), ("slp", "SLP", "k"), ("pen", "PEN", "tab:orange"),
                           ("sleep", "SLEEP", "tab:red"), ("rsti", "RSTI_N", "tab:purple")):
             a0.plot(x, v[k][sel], color=c, lw=1.1, label=lab)
-        for k, lab, c in (("vssp", "VSSP (periphery ground)", "tab:brown"),
+        for k, lab, c in (("vssp", "VSSPC (column periphery ground)", "tab:brown"),
                           ("vddv", "VDDV (periphery header)", "tab:cyan"),
                           ("vbp", "VBP (clamp bias)", "tab:green")):
             a1.plot(x, v[k][sel], color=c, lw=1.1, label=lab)
