@@ -131,7 +131,7 @@ Run: `build/ci/maprf`: benches standby (the slice, extracted column; VSSA at the
 Retention (bench retain, 40 mismatch samples at sf_cold, schematic): 0 wrong cells, smallest |Q - QB| held 558.2 mV.
 <!-- end standby -->
 
-![standby entry and exit](standby_wave.png)
+The standby waveform (scripts/plot_standby.py, `make plots`) is not drawn yet: its first run stopped on a node name that the script had wrong, since fixed.
 
 ## 4. Circuit description
 
