@@ -494,9 +494,7 @@ Run: `build/ci/maprf` (signoff's verdict: PASS) and `build/ci/rf_colcore` (PASS)
 The run's verdict is SIGNOFF PASS on both configurations: every binding row is met at every
 corner, and the six planted faults are caught (doc/runs.md, section Release).
 
-Stretch rows gate nothing. Leakage misses its stretch limit by far: the 16 cells of a column alone
-leak several times the 850 pA a bit at ff_hot (design review R2), so no resizing reaches it; a
-standby mode (array source bias, gated periphery) is later work.
+Stretch rows gate nothing.
 
 ![access over the five corners](access_corners.png)
 
@@ -595,11 +593,8 @@ ecb5a2e, doc/runs.md, section Crossings).
 
 ## 11. Stability and start-up
 
-The macro has no feedback amplifier and no self-biased block: the clamps' bias is set by the
-external IBIAS current alone, and rf_bias has no start-up circuit. So no stability or start-up row
-applies. rf_bias does close a local two-transistor loop (its master's gate is taken through a
-level-shift PMOS from the pin, design review R1); it is not an amplifier, and its settling after a
-fast supply ramp is shown by tests/cases/biasup.sp (section Pins), not by a row.
+The clamp bias loop's stability and its start-up after the supply are the rows bias_stability and
+bias_startup of section 5.
 
 ## 12. The model
 
