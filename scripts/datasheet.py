@@ -29,6 +29,8 @@ SOURCE = {
     "access_typ": "extracted column",
     "leakage": "extracted column",
     "model_access": "model against the extracted column",
+    "model_shipped": "shipped model against the extracted column",
+    "model_params_shipped": "shipped model's table against the model bench's block runs",
     "logic_bench": "RTL and model (Icarus)",
     "logic_reset": "RTL and kit-cell netlist (Icarus)",
     "flow_setup": "routed rf_ctrl (OpenROAD, OpenSTA)",

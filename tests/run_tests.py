@@ -4,6 +4,9 @@
 # The project's own tests, run by make test
 # ==================================================================================================
 
+import contextlib
+import importlib.util
+import io
 import subprocess
 import sys
 import tempfile
@@ -17,6 +20,10 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import datasheet  # noqa: E402
 import devcount  # noqa: E402
 import gen_benches  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("model_run", ROOT / "benches/model/run.py")
+model_run = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(model_run)
 
 MAX_SLICE_DEVICES = 1700  # design review F9
 
@@ -95,10 +102,57 @@ def test_datasheet_needs_verdict():
     return None
 
 
+# a call that must stop with the model bench's error
+def stops(call, *args):
+    try:
+        with contextlib.redirect_stderr(io.StringIO()):
+            call(*args)
+    except SystemExit:
+        return True
+    return False
+
+
+# the model bench's check of the shipped table against its own run
+def test_model_stale_params():
+    p = {n: 1.0 + i / 7 for i, n in enumerate(model_run.NAMES)}
+    with tempfile.TemporaryDirectory() as tmp:
+        path = Path(tmp) / "params.svh"
+
+        def table(values, corner="tt"):
+            model_run.write_params(path, [model_run.table_entry(corner, values)], ["test table"])
+
+        table(p)
+        if model_run.stale_params(path, "tt", p):
+            return "stale_params flagged a table written from the same values"
+        table({**p, "t_out_ns": p["t_out_ns"] * 1.0002})
+        if model_run.stale_params(path, "tt", p):
+            return "stale_params flagged a value 0.02% off (the table keeps six digits)"
+        table({**p, "t_out_ns": p["t_out_ns"] * 1.01})
+        if model_run.stale_params(path, "tt", p) != ["t_out_ns"]:
+            return "stale_params missed t_out_ns 1% off"
+        table({**p, "t_wl_ns": p["t_wl_ns"] / 2})
+        if model_run.stale_params(path, "tt", p) != ["t_wl_ns"]:
+            return "stale_params missed t_wl_ns halved"
+        table(p, corner="ss_cold")
+        if not stops(model_run.stale_params, path, "tt", p):
+            return "stale_params accepted a table with no entry for the corner"
+        table(p)
+        path.write_text(path.read_text().replace("t_s_ns = ", "t_s_ns = x"))
+        if not stops(model_run.stale_params, path, "tt", p):
+            return "stale_params accepted a value that is not a number"
+        table(p)
+        path.write_text(path.read_text().replace("      t_out_ns", "      // t_out_ns"))
+        if model_run.stale_params(path, "tt", p) != ["t_out_ns"]:
+            return "stale_params did not flag a parameter that the entry lacks"
+        if not stops(model_run.stale_params, Path(tmp) / "none.svh", "tt", p):
+            return "stale_params accepted a missing table"
+    return None
+
+
 # each test returns None, or its reason for failing
 def main():
     tests = [test_benches_current, test_slice_devices, test_fault_patches_apply,
-             test_datasheet_needs_verdict]
+             test_datasheet_needs_verdict, test_model_stale_params]
     passed = failed = 0
     for t in tests:
         try:

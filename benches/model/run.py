@@ -116,6 +116,51 @@ def write_params(path, rows, note):
     path.write_text("\n".join(lines))
 
 
+def run_model(work, corner, name, params):
+    # model_tb on the parameters given, or on the shipped table where params is None
+    vvp = work / f"{name}.vvp"
+    defines = [f'-DMAPRF_PARAMS="{params}"'] if params else []
+    r = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-I", str(ROOT / "model"), *defines,
+                        f'-DMODEL_CORNER="{corner}"',
+                        str(ROOT / "benches/model/model_tb.sv"), str(ROOT / "model/maprf.sv"),
+                        str(ROOT / "rtl/rf_ctrl.sv")], capture_output=True, text=True)
+    (work / f"{name}.compile.log").write_text(r.stdout + r.stderr)
+    if r.returncode:
+        fail(f"iverilog failed on the {name} model: {r.stderr.strip()[-400:]}")
+    r = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=work)
+    (work / f"{name}.log").write_text(r.stdout + r.stderr)
+    mod = figures(r.stdout)
+    if r.returncode or "model_access_ns" not in mod:
+        fail(f"the {name} model's run failed: {r.stdout[-400:]} {r.stderr[-400:]}")
+    if mod.get("model_wrong", 1) != 0 or mod.get("model_reads", 0) < 10 or mod["model_access_ns"] <= 0:
+        fail(f"the {name} model read wrong or not at all ({mod})")
+    return mod
+
+
+def corner_entry(text, corner):
+    # one corner's entry of a parameter table, from its "corner": begin to its end
+    m = re.search(r'^\s*"' + re.escape(corner) + r'": begin\n.*?^\s*end$', text, re.M | re.S)
+    return m.group(0) if m else None
+
+
+def stale_params(path, corner, p):
+    # names whose shipped value differs from this run's by more than 0.1% (the table keeps six
+    # digits), or that the shipped entry lacks
+    if not path.exists():
+        fail(f"{path} is missing")
+    entry = corner_entry(path.read_text(), corner)
+    if entry is None:
+        fail(f"{path} has no entry for {corner}")
+    shipped = {}
+    for m in re.finditer(r"^\s*(\w+)\s*=\s*([^;\s]+)\s*;", entry, re.M):
+        try:
+            shipped[m.group(1)] = float(m.group(2))
+        except ValueError:
+            fail(f"{path}: {corner}: {m.group(1)} = {m.group(2)} is not a number")
+    return [n for n in NAMES
+            if n not in shipped or abs(shipped[n] - p[n]) > 1e-3 * max(abs(p[n]), 1e-12)]
+
+
 def main():
     for v in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
         if not os.environ.get(v):
@@ -166,22 +211,11 @@ def main():
                  [f"maprf model parameters at {corner}: written by benches/model/run.py from its "
                   "block runs in this folder"])
 
-    # 3. the model in Icarus, its worst access on RDA and RDB
-    vvp = work / "model.vvp"
-    r = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-I", str(ROOT / "model"),
-                        f'-DMAPRF_PARAMS="{params}"', f'-DMODEL_CORNER="{corner}"',
-                        str(ROOT / "benches/model/model_tb.sv"), str(ROOT / "model/maprf.sv"),
-                        str(ROOT / "rtl/rf_ctrl.sv")], capture_output=True, text=True)
-    (work / "model.compile.log").write_text(r.stdout + r.stderr)
-    if r.returncode:
-        fail(f"iverilog failed: {r.stderr.strip()[-400:]}")
-    r = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=work)
-    (work / "model.log").write_text(r.stdout + r.stderr)
-    mod = figures(r.stdout)
-    if r.returncode or "model_access_ns" not in mod:
-        fail(f"the model's run failed: {r.stdout[-400:]} {r.stderr[-400:]}")
-    if mod.get("model_wrong", 1) != 0 or mod.get("model_reads", 0) < 10 or mod["model_access_ns"] <= 0:
-        fail(f"the model read wrong or not at all ({mod})")
+    # 3. the model in Icarus, its worst access on RDA and RDB: on this run's parameters, and as
+    # shipped (model/maprf_params.svh), whose entry for the corner must be this run's
+    mod = run_model(work, corner, "model", params)
+    shipped = run_model(work, corner, "shipped", None)
+    stale = stale_params(ROOT / "model/maprf_params.svh", corner, p)
 
     # 4. the read deck's access case on transistors, extracted column
     rd = spice("access", ROOT / "benches/model/access.sp", work, need=("access_ns",))
@@ -191,6 +225,7 @@ def main():
 
     # 5. figures, access_error_pct = 100 |model - transistors| / transistors
     t_mod = mod["model_access_ns"]
+    t_shipped = shipped["model_access_ns"]
     for k in NAMES:
         print(f"{k} = {p[k]:.6g}")
     for k in ("t_dec_ns", "di_ua", "model_swing_mv", "eq_access_ns"):
@@ -216,6 +251,11 @@ def main():
     print(f"model_access_ns = {t_mod:.4f}")
     print(f"transistor_access_ns = {t_tr:.4f}")
     print(f"access_error_pct = {100 * abs(t_mod - t_tr) / t_tr:.3f}")
+    for name in stale:
+        print(f"model: shipped {name} is not this run's {p[name]:.6g}")
+    print(f"shipped_access_ns = {t_shipped:.4f}")
+    print(f"shipped_error_pct = {100 * abs(t_shipped - t_tr) / t_tr:.3f}")
+    print(f"params_stale = {len(stale)}")
 
 
 def table():
@@ -228,10 +268,10 @@ def table():
         if not hits:
             fail(f"no params.svh for {corner} in {', '.join(map(str, runs))}: run the model bench there")
         f = hits[0] / "spec/model" / corner / "params.svh"
-        m = re.search(r'^\s*"' + corner + r'": begin\n.*?^\s*end$', f.read_text(), re.M | re.S)
-        if not m:
+        entry = corner_entry(f.read_text(), corner)
+        if entry is None:
             fail(f"{f} has no entry for {corner}")
-        rows.append(m.group(0))
+        rows.append(entry)
         found.append(f"{corner}: {hits[0]}")
     write_params(ROOT / "model/maprf_params.svh", rows, [
         "=" * 97,
