@@ -16,20 +16,8 @@
 * SAC drivers' input offsets after the wordline drivers', set by the trim run
 .param tsaca=0.10n tsacb=0.10n
 
-* --- loads of the other 15 columns ----------------------------------------------------------------
-* pin capacitances at tt (tests/cases/pincap_core.sp, pincap_periph.sp), wire at 0.2 fF/um
-* read wordline: 15 RWL pins and 65 um
-.param cwlr='15*0.41f + 13f'
-* write wordline: 15 WWL pins and 65 um
-.param cwlw='15*0.88f + 13f'
-* SAC: 15 rf_sense pins and 64 um
-.param csac='15*9.2f + 13f'
-* VBP: 30 more rf_sense pins (60 clamp gates) and 100 um
-.param cvbp='30*9.7f + 20f'
-* WEN: 15 more rf_wrdrv pins and 60 um
-.param cwen='15*1.58f + 12f'
-
 .include $ROOT/benches/ibias_sink.inc
+.include $ROOT/benches/colrows.inc
 * rf_bias, rf_wrdrv and port B's rf_sense are not cells of signoff/rf_colcore.toml, and the
 * extracted column is flat. Their schematics are included here.
 .include $ROOT/circuits/rf_bias.sp
@@ -68,98 +56,10 @@ XCRA rda 0 cparasitic c=10f
 XCRB rdb 0 cparasitic c=10f
 
 * --- other 15 rows --------------------------------------------------------------------------------
-* wordlines held low by kit inverters, with their loads
+XROWS wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 rwla0 rwla1
++ rwla2 rwla3 rwla4 rwla5 rwla6 rwla7 rwla8 rwla9 rwla10 rwla11 rwla12 rwla13 rwla14 rwlb0 rwlb1
++ rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 vdd 0 colrows
 
-XLW0 wwl0 vdd vdd 0 sg13g2_inv_2
-XLW1 wwl1 vdd vdd 0 sg13g2_inv_2
-XLW2 wwl2 vdd vdd 0 sg13g2_inv_2
-XLW3 wwl3 vdd vdd 0 sg13g2_inv_2
-XLW4 wwl4 vdd vdd 0 sg13g2_inv_2
-XLW5 wwl5 vdd vdd 0 sg13g2_inv_2
-XLW6 wwl6 vdd vdd 0 sg13g2_inv_2
-XLW7 wwl7 vdd vdd 0 sg13g2_inv_2
-XLW8 wwl8 vdd vdd 0 sg13g2_inv_2
-XLW9 wwl9 vdd vdd 0 sg13g2_inv_2
-XLW10 wwl10 vdd vdd 0 sg13g2_inv_2
-XLW11 wwl11 vdd vdd 0 sg13g2_inv_2
-XLW12 wwl12 vdd vdd 0 sg13g2_inv_2
-XLW13 wwl13 vdd vdd 0 sg13g2_inv_2
-XLW14 wwl14 vdd vdd 0 sg13g2_inv_2
-XLA0 rwla0 vdd vdd 0 sg13g2_inv_2
-XLA1 rwla1 vdd vdd 0 sg13g2_inv_2
-XLA2 rwla2 vdd vdd 0 sg13g2_inv_2
-XLA3 rwla3 vdd vdd 0 sg13g2_inv_2
-XLA4 rwla4 vdd vdd 0 sg13g2_inv_2
-XLA5 rwla5 vdd vdd 0 sg13g2_inv_2
-XLA6 rwla6 vdd vdd 0 sg13g2_inv_2
-XLA7 rwla7 vdd vdd 0 sg13g2_inv_2
-XLA8 rwla8 vdd vdd 0 sg13g2_inv_2
-XLA9 rwla9 vdd vdd 0 sg13g2_inv_2
-XLA10 rwla10 vdd vdd 0 sg13g2_inv_2
-XLA11 rwla11 vdd vdd 0 sg13g2_inv_2
-XLA12 rwla12 vdd vdd 0 sg13g2_inv_2
-XLA13 rwla13 vdd vdd 0 sg13g2_inv_2
-XLA14 rwla14 vdd vdd 0 sg13g2_inv_2
-XLB0 rwlb0 vdd vdd 0 sg13g2_inv_2
-XLB1 rwlb1 vdd vdd 0 sg13g2_inv_2
-XLB2 rwlb2 vdd vdd 0 sg13g2_inv_2
-XLB3 rwlb3 vdd vdd 0 sg13g2_inv_2
-XLB4 rwlb4 vdd vdd 0 sg13g2_inv_2
-XLB5 rwlb5 vdd vdd 0 sg13g2_inv_2
-XLB6 rwlb6 vdd vdd 0 sg13g2_inv_2
-XLB7 rwlb7 vdd vdd 0 sg13g2_inv_2
-XLB8 rwlb8 vdd vdd 0 sg13g2_inv_2
-XLB9 rwlb9 vdd vdd 0 sg13g2_inv_2
-XLB10 rwlb10 vdd vdd 0 sg13g2_inv_2
-XLB11 rwlb11 vdd vdd 0 sg13g2_inv_2
-XLB12 rwlb12 vdd vdd 0 sg13g2_inv_2
-XLB13 rwlb13 vdd vdd 0 sg13g2_inv_2
-XLB14 rwlb14 vdd vdd 0 sg13g2_inv_2
-XCW0 wwl0 0 cparasitic c={cwlw}
-XCW1 wwl1 0 cparasitic c={cwlw}
-XCW2 wwl2 0 cparasitic c={cwlw}
-XCW3 wwl3 0 cparasitic c={cwlw}
-XCW4 wwl4 0 cparasitic c={cwlw}
-XCW5 wwl5 0 cparasitic c={cwlw}
-XCW6 wwl6 0 cparasitic c={cwlw}
-XCW7 wwl7 0 cparasitic c={cwlw}
-XCW8 wwl8 0 cparasitic c={cwlw}
-XCW9 wwl9 0 cparasitic c={cwlw}
-XCW10 wwl10 0 cparasitic c={cwlw}
-XCW11 wwl11 0 cparasitic c={cwlw}
-XCW12 wwl12 0 cparasitic c={cwlw}
-XCW13 wwl13 0 cparasitic c={cwlw}
-XCW14 wwl14 0 cparasitic c={cwlw}
-XCA0 rwla0 0 cparasitic c={cwlr}
-XCA1 rwla1 0 cparasitic c={cwlr}
-XCA2 rwla2 0 cparasitic c={cwlr}
-XCA3 rwla3 0 cparasitic c={cwlr}
-XCA4 rwla4 0 cparasitic c={cwlr}
-XCA5 rwla5 0 cparasitic c={cwlr}
-XCA6 rwla6 0 cparasitic c={cwlr}
-XCA7 rwla7 0 cparasitic c={cwlr}
-XCA8 rwla8 0 cparasitic c={cwlr}
-XCA9 rwla9 0 cparasitic c={cwlr}
-XCA10 rwla10 0 cparasitic c={cwlr}
-XCA11 rwla11 0 cparasitic c={cwlr}
-XCA12 rwla12 0 cparasitic c={cwlr}
-XCA13 rwla13 0 cparasitic c={cwlr}
-XCA14 rwla14 0 cparasitic c={cwlr}
-XCB0 rwlb0 0 cparasitic c={cwlr}
-XCB1 rwlb1 0 cparasitic c={cwlr}
-XCB2 rwlb2 0 cparasitic c={cwlr}
-XCB3 rwlb3 0 cparasitic c={cwlr}
-XCB4 rwlb4 0 cparasitic c={cwlr}
-XCB5 rwlb5 0 cparasitic c={cwlr}
-XCB6 rwlb6 0 cparasitic c={cwlr}
-XCB7 rwlb7 0 cparasitic c={cwlr}
-XCB8 rwlb8 0 cparasitic c={cwlr}
-XCB9 rwlb9 0 cparasitic c={cwlr}
-XCB10 rwlb10 0 cparasitic c={cwlr}
-XCB11 rwlb11 0 cparasitic c={cwlr}
-XCB12 rwlb12 0 cparasitic c={cwlr}
-XCB13 rwlb13 0 cparasitic c={cwlr}
-XCB14 rwlb14 0 cparasitic c={cwlr}
 * --- row 15, write data and SAC -------------------------------------------------------------------
 * PWL sources with 50 ps edges through kit buffers
 * write enable, high from the first cycle on (the registered WE)

@@ -23,7 +23,7 @@ real g_in_ms;     // amplifier's differential input conductance, mS (sensechar.s
 real c_so_ff;     // SO and SOB in the amplifier itself, fF (sensechar.sp)
 real c_so_w_ff;   // drawn column's wiring on SO and SOB, fF (extracted rf_colcore)
 real tau_r_ns;    // regeneration, c_so / g_m, ns (sensechar.sp, decision equation)
-real t_out_ns;    // |SO - SOB| = VDD/2 to RD, latch and driver, ns (sensechar.sp)
+real t_out_ns;    // |SO - SOB| = VDD/2 to RD, slower port and direction, ns (outchar.sp)
 
 `include `MAPRF_PARAMS
 

@@ -160,7 +160,8 @@ def model_block(run):
     for c in CORNERS:
         f = bench(run, "model", c)
         rows.append([c, fmt(f.get("model_access_ns")), fmt(f.get("transistor_access_ns")),
-                     fmt(f.get("access_error_pct")),
+                     fmt(f.get("access_error_pct")), fmt(f.get("shipped_access_ns")),
+                     fmt(f.get("shipped_error_pct")),
                      f"{fmt(f.get('t_wl_ns'))} / {fmt(f.get('tr_t_wl_ns'))}",
                      f"{fmt(f.get('t_sac_ns'))} / {fmt(f.get('tr_t_sac_ns'))}",
                      f"{fmt(f.get('model_t_sense_ns'))} / {fmt(f.get('tr_t_sense_ns'))}",
@@ -175,6 +176,7 @@ def model_block(run):
     return (f"Run: `{run}`, bench model (the model in Icarus; the transistors: the read deck on "
             "the extracted column).\n\n" + table(
                 ["corner", "model access ns", "transistor access ns", "error %",
+                 "shipped model ns", "shipped error %",
                  "wordline ns (model / transistors)", "SAC lag ns", "SAC to decision ns",
                  "decision to RD ns", "model swing at SAC mV"], rows)
             + "\n\nParameters from the block runs:\n\n" + table(

@@ -112,6 +112,23 @@ def stops(call, *args):
     return False
 
 
+# the model bench's RD stage: the slowest of four reads, RD turned over each way
+def test_model_out_stage():
+    levels = {"lva0": 0.0, "lva1": 1.2, "lva2": 0.0, "lvb0": 0.0, "lvb1": 1.2, "lvb2": 0.0}
+    times = [250.0, 315.0, 190.0, 230.0]
+    for order in (times, times[::-1]):
+        got = model_run.read_out({**levels, **dict(zip(model_run.OUT_FIGURES, order))}, 1.2)
+        if got != 315.0:
+            return f"read_out gave {got} ps for the slowest of {order}, not 315"
+    good = {**levels, **dict(zip(model_run.OUT_FIGURES, times))}
+    for what, bad in (("RDA not turned over in cycle 1", {**good, "lva1": 0.1}),
+                      ("RDB stuck high", {**good, "lvb0": 1.2, "lvb2": 1.2}),
+                      ("RD crossing before the decision", {**good, "out_b_fall_ps": -5.0})):
+        if not stops(model_run.read_out, bad, 1.2):
+            return f"read_out accepted {what}"
+    return None
+
+
 # the model bench's check of the shipped table against its own run
 def test_model_stale_params():
     p = {n: 1.0 + i / 7 for i, n in enumerate(model_run.NAMES)}
@@ -152,7 +169,7 @@ def test_model_stale_params():
 # each test returns None, or its reason for failing
 def main():
     tests = [test_benches_current, test_slice_devices, test_fault_patches_apply,
-             test_datasheet_needs_verdict, test_model_stale_params]
+             test_datasheet_needs_verdict, test_model_out_stage, test_model_stale_params]
     passed = failed = 0
     for t in tests:
         try:

@@ -97,6 +97,24 @@ def solve_tau(t_dec, c_ff, vdd, di_ua):
     return (lo + hi) / 2
 
 
+# outchar's reads: decision to RD at VDD/2 on each port and direction, and RD's level at the end
+# of cycles 0 (reads 0), 1 (reads 1) and 2 (reads 0)
+OUT_FIGURES = ("out_a_rise_ps", "out_a_fall_ps", "out_b_rise_ps", "out_b_fall_ps")
+RD_LEVELS = ("lva0", "lva1", "lva2", "lvb0", "lvb1", "lvb2")
+
+
+def read_out(out, vdd):
+    # the slowest of outchar's four decision-to-RD times, ps, once RD has turned over each way
+    for port in "ab":
+        high = [out[f"lv{port}{k}"] > vdd / 2 for k in range(3)]
+        if high != [False, True, False]:
+            fail(f"outchar: RD{port.upper()} did not turn over each way (high at the cycles' ends: {high})")
+    times = {k: out[k] for k in OUT_FIGURES}
+    if min(times.values()) <= 0:
+        fail(f"outchar: RD crossed VDD/2 before the decision ({times})")
+    return max(times.values())
+
+
 NAMES = ["vdd_v", "t_wl_ns", "t_sac_ns", "i_cell_ua", "i_cell1_ua", "g_c_ms", "g_eq_ms",
          "c_bl_ff", "t_s_ns", "g_in_ms", "c_so_ff", "c_so_w_ff", "tau_r_ns", "t_out_ns"]
 
@@ -114,6 +132,16 @@ def write_params(path, rows, note):
         "  endcase",
         "endtask", ""]
     path.write_text("\n".join(lines))
+
+
+def tree_commit():
+    # the commit the bench runs on, marked where the work tree differs from it
+    r = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if r.returncode:
+        return "unknown (not a git checkout)"
+    dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True).stdout.strip()
+    return r.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
 def run_model(work, corner, name, params):
@@ -182,9 +210,11 @@ def main():
         fail("colchar: the cell did not act")
     sen = spice("sensechar", ROOT / "benches/model/sensechar.sp", work,
                 params={"vbl": f"{col['vbl_ab_v']:.5f}"},
-                need=("t_s_ps", "t_dec_ps", "t_dec2_ps", "t_out_ps", "isa_ua", "disa_ua", "dvso_vns"))
+                need=("t_s_ps", "t_dec_ps", "t_dec2_ps", "isa_ua", "disa_ua", "dvso_vns"))
     if sen["t_dec_ps"] <= 0 or sen["disa_ua"] <= 0 or sen["dvso_vns"] <= 0:
         fail("sensechar: the amplifier did not decide")
+    out = spice("outchar", ROOT / "benches/model/outchar.sp", work, need=OUT_FIGURES + RD_LEVELS)
+    t_out_ps = read_out(out, vdd)
 
     # 2. the corner's parameters, tau_r solved at sensechar's operating point
     p = {"vdd_v": vdd,
@@ -202,14 +232,14 @@ def main():
     p["c_so_ff"] = sen["isa_ua"] / sen["dvso_vns"]                    # uA / (V/ns) = fF
     p["c_so_w_ff"] = so_wiring_ff(netlist)
     p["tau_r_ns"] = solve_tau(sen["t_dec_ps"] / 1e3, p["c_so_ff"], vdd, sen["disa_ua"])
-    p["t_out_ns"] = sen["t_out_ps"] / 1e3
+    p["t_out_ns"] = t_out_ps / 1e3
     # decision equation at sensechar's second point (twice the differential), as a check
     q = p["c_so_ff"] * vdd / 2
     t2 = p["tau_r_ns"] * math.log(1 + q / (p["tau_r_ns"] * 2 * sen["disa_ua"])) * 1e3
     params = work / "params.svh"
     write_params(params, [table_entry(corner, p)],
                  [f"maprf model parameters at {corner}: written by benches/model/run.py from its "
-                  "block runs in this folder"])
+                  f"block runs in this folder, on commit {tree_commit()}"])
 
     # 3. the model in Icarus, its worst access on RDA and RDB: on this run's parameters, and as
     # shipped (model/maprf_params.svh), whose entry for the corner must be this run's
@@ -271,15 +301,18 @@ def table():
         entry = corner_entry(f.read_text(), corner)
         if entry is None:
             fail(f"{f} has no entry for {corner}")
+        m = re.search(r"on commit (.+)$", f.read_text().splitlines()[0])
+        if not m:
+            fail(f"{f} does not name the commit it ran on")
         rows.append(entry)
-        found.append(f"{corner}: {hits[0]}")
+        found.append(f"{corner}: commit {m.group(1)}")
     write_params(ROOT / "model/maprf_params.svh", rows, [
         "=" * 97,
         "maprf_params.svh",
         "Model stage parameters, one entry a corner",
         "=" * 97,
         "Written by python3 benches/model/run.py --table RUN... from the model bench's runs. Do not",
-        "edit by hand. Runs (signoff sim signoff/maprf.toml model --corner C):"]
+        "edit by hand. Runs (signoff sim signoff/maprf.toml model --corner C, or signoff run):"]
         + [f"  {x}" for x in found])
 
 

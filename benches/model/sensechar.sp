@@ -1,4 +1,4 @@
-* maprf model parameters, sense amplifier: phase delay, input conductance, node capacitance, delays
+* maprf model parameters, sense amplifier: phase delay, input conductance, node capacitance, decision
 * ==================================================================================================
 * sensechar.sp
 * Sense amplifier parameters of the model
@@ -116,12 +116,12 @@ let so2 = mean(v(xs.so) * (time gt tp + tq + tsw - 0.1e-9) * (time lt tp + tq + 
 if (tdv[1] gt tq) or (tov[1] gt tq) or (tov[1] lt -tq) or (tdv[3] gt tq) or (so2 lt vh)
   let ok = 0
 end
-* t_s: SAC to S, t_dec: S to |SO - SOB| = VDD/2, t_out: then to RD at VDD/2
+* t_s: SAC to S, t_dec: S to |SO - SOB| = VDD/2 (RD's crossing after it only shows that the path
+* acted: the model's t_out comes from outchar.sp, on the column's own rails)
 * isa: mean current from each bitline, disa: RBL side less RBLB side, dvso: V/ns
 let t_s_ps = tsv[1] * 1e12
 let t_dec_ps = tdv[1] * 1e12
 let t_dec2_ps = tdv[3] * 1e12
-let t_out_ps = tov[1] * 1e12
 let isa_ua = (iav[1] + ibv[1]) / 2
 let disa_ua = iav[1] - ibv[1]
 let dvso_vns = slv[1]
@@ -132,7 +132,6 @@ end
 echo "t_s_ps = $&t_s_ps"
 echo "t_dec_ps = $&t_dec_ps"
 echo "t_dec2_ps = $&t_dec2_ps"
-echo "t_out_ps = $&t_out_ps"
 echo "isa_ua = $&isa_ua"
 echo "disa_ua = $&disa_ua"
 echo "dvso_vns = $&dvso_vns"
