@@ -116,7 +116,8 @@ The slice benches (rw, read, power, leak) simulate the **extracted** core rf_col
 other block as its **schematic** (hand-written SPICE with junction areas and estimated wire loads
 on the decoder, wordline and shared nets). mc, rsnm and sense run on the **schematic**, as the
 specification asks; colread is the extracted column alone; model_access compares the **model**
-with the read deck on the extracted column. The corners are those of signoff/corners.toml: tt
+on the model bench's own block runs, and model_shipped the model as shipped, with the read deck on
+the extracted column. The corners are those of signoff/corners.toml: tt
 (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ff_hot (1.32 V, 100 C), sf_cold (1.08 V, -20 C) and
 fs_hot (1.08 V, 100 C). The table is written by scripts/datasheet.py from the whole run it names,
 and the datasheet has the same run's read path, model stages, power and leakage parts, mismatch
@@ -197,7 +198,8 @@ through the stock OpenROAD flow and prints its slack and routing violations (abo
 cores). `make plots` draws the datasheet's plots (matplotlib in a venv under build/; about 30
 minutes for the read waveforms). `bash benches/logic/run.sh` runs the logic's bench and reset test
 in seconds. `signoff sim signoff/maprf.toml model --corner C` runs the model bench at one corner
-in a few minutes. `python3 scripts/datasheet.py RUN` rewrites the datasheet's and this file's
+in a few minutes, and `python3 benches/model/run.py --table RUN...` then rewrites
+model/maprf_params.svh from its runs at the five corners. `python3 scripts/datasheet.py RUN` rewrites the datasheet's and this file's
 tables from a finished whole run. `RELEASE=1 bash .ci/run` cuts a release: the same CI with
 `signoff run --release` on each configuration (doc/runs.md, section Release).
 
