@@ -10,8 +10,9 @@ cases through the design. The table below keeps one row for each finding: the fa
 severity, the fix (or the reason for none) and the test or run that covers it. F1 to F12 come from
 the review of the plan, cases 1 and 2 from its second round, R1 to R6 from the review of the first
 cut, R7 to R11 from the review of the drawn column and the model, S1 to S5 from the review of the
-standby and layout plan, R12 to R18 from the review of the budgets and the release, and S6 to S13
-from the review of the standby mode as built.
+standby and layout plan, R12 to R18 from the review of the budgets and the release, S6 to S13
+from the review of the standby mode as built, and S14 and S15 from checks of the model against
+the macro.
 
 Severity is high where the case breaks a read, a write or a binding row, medium where a row or the
 project's own checks could pass on a wrong design or CI could not land, and low where only the
@@ -348,4 +349,11 @@ The status column says whether the fix is built and shown (closed) or waits for 
      - low
      - The range over the crossings, 2.0 to 7.6 ns.
      - sleep at ff_hot, temp -20.
+     - closed
+   * - S15
+     - Shipped model 16.3% fast at ff_hot, 15.4% at fs_hot: table never run, t_out from rf_sense
+       on ideal rails, RD rising only.
+     - medium
+     - t_out from the extracted column, both directions; shipped table checked.
+     - Model bench; rows model_shipped, model_params_shipped.
      - closed

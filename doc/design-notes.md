@@ -331,6 +331,25 @@ C`, 2026-12-22, unless named otherwise).
   runs cannot fit signoff's hour; its first aim, rw at tt (design review R3), is one run of about
   27 minutes.
 
+### 3.15 The shipped model read up to 16% faster than the transistors (model/maprf_params.svh, benches/model/)
+- What failed: the model as shipped, compiled as the datasheet says, read 14.9% fast at tt, 9.8%
+  at ss_cold, 16.3% at ff_hot, 11.6% at sf_cold and 15.4% at fs_hot against the read deck's access
+  on the extracted column (model bench at commit 4c12100, `signoff sim signoff/maprf.toml model
+  --corner C`, rows model_shipped and model_params_shipped). The bench's own fresh table agreed
+  within 4.9 to 13.3%.
+- Cause: the bench compared only a model built on its fresh parameters, so the shipped table, copied
+  from an earlier local run, was never checked (9 to 11 of its 14 parameters differed). Both
+  tables also took t_out from sensechar.sp, rf_sense alone on ideal rails with RD rising only: 180 ps
+  at tt against 325 ps on the slice. In the macro the RD stages sit on the column's 12 um header,
+  whose rail droops 59 to 70 mV while both ports turn RD over, the latch's NMOS on the footer rail,
+  and RD falling is 60 to 100 ps slower than RD rising.
+- Fix: t_out is the slowest of four reads of benches/model/outchar.sp, the extracted column behind
+  its own rf_pswitch with port B's rf_sense on the same rails, RD rising and falling on both ports
+  into a flip-flop and 10 fF (315 ps at tt, 540 at ss_cold). The bench also runs the shipped model,
+  and model/maprf_params.svh was rewritten from its runs at commit 80b761d. The shipped model now
+  agrees within 0.8 to 7.2% (7.2% at ss_cold, where the equation's decision is 0.12 ns slower than
+  the transistors').
+
 ## 4. The clamp bias loop's stability
 
 ### 4.1 The loop bench measured nothing for its row (benches/biasloop.sp)
