@@ -5,6 +5,7 @@
 # ==================================================================================================
 
 import random
+import re
 import sys
 from pathlib import Path
 
@@ -127,12 +128,13 @@ def standby_sequence():
 # --- the slice deck -------------------------------------------------------------------------------
 
 class Deck:
-    def __init__(self, title, ops, stop_clock=False, tail_ns=0.0, tmax=TMAX):
+    def __init__(self, title, ops, stop_clock=False, tail_ns=0.0, tmax=TMAX, rd_wire_ff=10):
         self.title = title
         self.ops = ops
         self.stop_clock = stop_clock
         self.tail_ns = tail_ns
         self.tmax = tmax
+        self.rd_wire_ff = rd_wire_ff  # wire on each RD beside its flip-flop's D pin
         self.gaps = {}         # cycle: clock stopped low for this long (ns) before its rising edge
         self.clock_high = []   # (from, to) ns: CLK held high inside a gap
         self.slp = []          # (rise, fall) ns of the SLP pin
@@ -348,11 +350,11 @@ class Deck:
         L.append(rule("slice and its loads"))
         L.append("XS clk rst_n slp we wa0 wa1 wa2 wa3 wd rea raa0 raa1 raa2 raa3 reb rab0 rab1 rab2 rab3")
         L.append("+ ibias rda rdb vddc vddp vddb vddl 0 maprf_slice")
-        L.append("* RD loads: a flip-flop's D pin and 10 fF of wire")
+        L.append(f"* RD loads: a flip-flop's D pin and {self.rd_wire_ff:g} fF of wire")
         L.append("XLA qa qan clk rda vio vio 0 sg13g2_dfrbp_1")
         L.append("XLB qb qbn clk rdb vio vio 0 sg13g2_dfrbp_1")
-        L.append("XCWA rda 0 cparasitic c=10f")
-        L.append("XCWB rdb 0 cparasitic c=10f")
+        L.append(f"XCWA rda 0 cparasitic c={self.rd_wire_ff:g}f")
+        L.append(f"XCWB rdb 0 cparasitic c={self.rd_wire_ff:g}f")
         L.append("")
         L.append(rule("measuring nodes"))
         L.append("* The differences are B sources on nodes of their own, which load nothing. They keep the")
@@ -540,8 +542,19 @@ LEAK_HOLD = 100000.0  # standby before the leak bench's average, for VSSA and VS
 T_WAKE = 100.0        # SLP falling to the next rising CLK edge: the datasheet's t_wake
 SLP_AFTER_PW = 1.7    # SLP rising after the rising edge: >= 0.2 ns after PW opens at every corner
 SLP_AFTER_RWL = 3.5   # SLP rising after the rising edge: >= 0.2 ns after RWL rises at every corner
-STANDBY_TMAX = "200p"  # largest step of the standby bench: 500 ps and 2 ns stopped it at IBIAS
+STANDBY_TMAX = "100p"  # largest step of the standby bench: 200 ps, 500 ps and 2 ns stopped it at IBIAS
 LEAK_TMAX = "10n"      # largest step of the leak bench, for its 100 us of standby
+STANDBY_RD_WIRE = 30  # fF on each RD in the standby bench, the heaviest load the datasheet names
+ENTRY_WINDOW = 40.0   # ns after the entry edge within which SLEEP must rise and a high RD fall
+MODEL_TIMING = Path(__file__).resolve().parent.parent / "model/maprf_timing.svh"
+
+
+def model_constant(name):
+    # a localparam of the model's timing, read so that the bench holds the macro to the model
+    m = re.search(rf"localparam\s+real\s+{name}\s*=\s*([-+0-9.eE]+)\s*;", MODEL_TIMING.read_text())
+    if m is None:
+        sys.exit(f"{MODEL_TIMING}: no localparam real {name}")
+    return float(m.group(1))
 
 
 def leak_deck():
@@ -614,7 +627,7 @@ def leak_deck():
 def standby_deck():
     ops, entries = standby_sequence()
     d = Deck("standby: checkerboard, standby, every row read back on both ports; standby from a read (S3 cases)",
-             ops, tmax=STANDBY_TMAX)
+             ops, tmax=STANDBY_TMAX, rd_wire_ff=STANDBY_RD_WIRE)
     e1, e2 = entries
     # gap before the first cycle after each entry: the hold and the wake
     d.gaps[e1 + 1] = HOLD + T_WAKE - PERIOD
@@ -688,6 +701,7 @@ def standby_deck():
     d.sum_param("bitline_min_v", blmin, fn="min")
     d.sum_param("first_swing_mv", first_sw, fn="max")
     d.sum_param("first_access_ns", first_acc, fn="max")
+    entry_timing(d, entries)
     # t_wake: VBP back within 5 mV of its awake value (taken just before each entry, in cycles
     # with no read) after SLP falls; a VBP still outside the band at the next rising edge prints
     # 2000 ns, which the row fails
@@ -709,6 +723,60 @@ def standby_deck():
         ]
     d.control += ["let t_wake_ns = max(tw1, tw2)", 'echo "t_wake_ns = $&t_wake_ns"']
     return d
+
+
+def rd_levels(d, entries, k):
+    # each port's RD at entry k: the value of its last read since the previous entry, else None
+    start = entries[k - 1] if k > 0 else -1
+    level = {"a": None, "b": None}
+    for n, port, row, exp, scored in d.scored_reads():
+        if start < n < entries[k]:
+            level[port] = exp
+    return level
+
+
+def entry_timing(d, entries):
+    # The entry edge (CLK at VDD/2) to SLEEP rising through VDD/2, and to a high RD falling through
+    # VDD/2 and leaving 90% of VDD. Each target is seen through a window that forces its edge
+    # ENTRY_WINDOW after the entry edge, so a SLEEP that never rises or an RD that never falls
+    # prints a late time, which the margins fail. An RD that is not high at the entry edge crosses
+    # at once and fails the hold margin.
+    d.lines += ["", rule("standby entry timing"),
+                "* the model's delays from the entry edge: RD unknown from the first, low from the second",
+                f".param t_sleep_min_ns={model_constant('T_SLEEP_MIN_NS'):g} "
+                f"t_sleep_max_ns={model_constant('T_SLEEP_MAX_NS'):g}"]
+    sleeps, falls, leaves = [], [], []
+    for k, e in enumerate(entries, 1):
+        te = d.t(e)
+        tw = te + ENTRY_WINDOW
+        td = f"td={te - 1.0:.3f}n"
+        trig = f"trig v(clk) val={{vdd/2}} rise=1 {td}"
+        d.lines.append(f"Bslw{k} slw{k} 0 V=(time>={te:.3f}n)*((time<{tw:.3f}n)*v(xs.sleep)+(time>={tw:.3f}n)*{{vdd}})")
+        d.add(f".meas tran tsl{k} {trig} targ v(slw{k}) val={{vdd/2}} rise=1 {td}")
+        d.add(f".meas tran sleep{k}_ns param='tsl{k}*1e9'")
+        sleeps.append(f"sleep{k}_ns")
+        d.saves.update({f"v(slw{k})", "v(xs.sleep)", "v(clk)"})
+        for p, level in rd_levels(d, entries, k - 1).items():
+            if level != 1:
+                continue
+            d.lines.append(f"Brdw{k}{p} rdw{k}{p} 0 V=(time<{te:.3f}n)*{{vdd}}+(time>={te:.3f}n)*(time<{tw:.3f}n)*v(rd{p})")
+            d.add(f".meas tran trf{k}{p} {trig} targ v(rdw{k}{p}) val={{vdd/2}} fall=1 {td}")
+            d.add(f".meas tran trl{k}{p} {trig} targ v(rdw{k}{p}) val={{0.9*vdd}} fall=1 {td}")
+            d.add(f".meas tran rd_fall{k}{p}_ns param='trf{k}{p}*1e9'")
+            d.add(f".meas tran rd_leave{k}{p}_ns param='trl{k}{p}*1e9'")
+            falls.append(f"rd_fall{k}{p}_ns")
+            leaves.append(f"rd_leave{k}{p}_ns")
+            d.saves.update({f"v(rdw{k}{p})", f"v(rd{p})"})
+    if not falls:
+        sys.exit(f"{d.title}: no standby is entered with an RD high")
+    d.sum_param("sleep_ns", sleeps, fn="max")
+    d.sum_param("sleep_min_ns", sleeps, fn="min")
+    d.sum_param("rd_fall_ns", falls, fn="max")
+    d.sum_param("rd_leave_ns", leaves, fn="min")
+    # RD must be low by the model's second delay and must hold its level until the first. SLEEP
+    # rises before RD falls, so its late edge fails the first margin too.
+    d.add(".meas tran rd_low_margin_ns param='t_sleep_max_ns-max(rd_fall_ns,sleep_ns)'")
+    d.add(".meas tran rd_hold_margin_ns param='rd_leave_ns-t_sleep_min_ns'")
 
 
 def rowsel_deck():

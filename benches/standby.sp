@@ -65,11 +65,11 @@ XBrab3 rab3 rab3_in vio 0 sg13g2_buf_2
 * --- slice and its loads --------------------------------------------------------------------------
 XS clk rst_n slp we wa0 wa1 wa2 wa3 wd rea raa0 raa1 raa2 raa3 reb rab0 rab1 rab2 rab3
 + ibias rda rdb vddc vddp vddb vddl 0 maprf_slice
-* RD loads: a flip-flop's D pin and 10 fF of wire
+* RD loads: a flip-flop's D pin and 30 fF of wire
 XLA qa qan clk rda vio vio 0 sg13g2_dfrbp_1
 XLB qb qbn clk rdb vio vio 0 sg13g2_dfrbp_1
-XCWA rda 0 cparasitic c=10f
-XCWB rdb 0 cparasitic c=10f
+XCWA rda 0 cparasitic c=30f
+XCWB rdb 0 cparasitic c=30f
 
 * --- measuring nodes ------------------------------------------------------------------------------
 * The differences are B sources on nodes of their own, which load nothing. They keep the
@@ -87,6 +87,13 @@ Bfaccb18 faccb18 0 V=(time<1227.500n)*{vdd}+(time>=1227.500n)*(time<1230.000n)*v
 Bfacca36 facca36 0 V=(time>=1612.500n)*((time<1615.000n)*v(rda)+(time>=1615.000n)*{vdd})
 Bfaccb36 faccb36 0 V=(time<1612.500n)*{vdd}+(time>=1612.500n)*(time<1615.000n)*v(rdb)
 
+* --- standby entry timing -------------------------------------------------------------------------
+* the model's delays from the entry edge: RD unknown from the first, low from the second
+.param t_sleep_min_ns=2.5 t_sleep_max_ns=7.4
+Bslw1 slw1 0 V=(time>=120.000n)*((time<160.000n)*v(xs.sleep)+(time>=160.000n)*{vdd})
+Bslw2 slw2 0 V=(time>=1305.000n)*((time<1345.000n)*v(xs.sleep)+(time>=1345.000n)*{vdd})
+Brdw2b rdw2b 0 V=(time<1305.000n)*{vdd}+(time>=1305.000n)*(time<1345.000n)*v(rdb)
+
 * --- saves and measures ---------------------------------------------------------------------------
 .save v(asda)
 .save v(asdb)
@@ -101,9 +108,12 @@ Bfaccb36 faccb36 0 V=(time<1612.500n)*{vdd}+(time>=1612.500n)*(time<1615.000n)*v
 .save v(qb)
 .save v(rda)
 .save v(rdb)
+.save v(rdw2b)
 .save v(sda)
 .save v(sdb)
 .save v(slp)
+.save v(slw1)
+.save v(slw2)
 .save v(xs.rblb)
 .save v(xs.rblbb)
 .save v(xs.rwla0)
@@ -138,6 +148,7 @@ Bfaccb36 faccb36 0 V=(time<1612.500n)*{vdd}+(time>=1612.500n)*(time<1615.000n)*v
 .save v(xs.rwlb7)
 .save v(xs.rwlb8)
 .save v(xs.rwlb9)
+.save v(xs.sleep)
 .save v(xs.vbp)
 .save v(xs.wbl)
 .save v(xs.wblb)
@@ -584,8 +595,26 @@ Bfaccb36 faccb36 0 V=(time<1612.500n)*{vdd}+(time>=1612.500n)*(time<1615.000n)*v
 .meas tran first_swing_mv param='first_swing_mv_p0'
 .meas tran first_access_ns_p0 param='max(max(max(fana18,fanb18),fana36),fanb36)'
 .meas tran first_access_ns param='first_access_ns_p0'
+.meas tran tsl1 trig v(clk) val={vdd/2} rise=1 td=119.000n targ v(slw1) val={vdd/2} rise=1 td=119.000n
+.meas tran sleep1_ns param='tsl1*1e9'
+.meas tran tsl2 trig v(clk) val={vdd/2} rise=1 td=1304.000n targ v(slw2) val={vdd/2} rise=1 td=1304.000n
+.meas tran sleep2_ns param='tsl2*1e9'
+.meas tran trf2b trig v(clk) val={vdd/2} rise=1 td=1304.000n targ v(rdw2b) val={vdd/2} fall=1 td=1304.000n
+.meas tran trl2b trig v(clk) val={vdd/2} rise=1 td=1304.000n targ v(rdw2b) val={0.9*vdd} fall=1 td=1304.000n
+.meas tran rd_fall2b_ns param='trf2b*1e9'
+.meas tran rd_leave2b_ns param='trl2b*1e9'
+.meas tran sleep_ns_p0 param='max(sleep1_ns,sleep2_ns)'
+.meas tran sleep_ns param='sleep_ns_p0'
+.meas tran sleep_min_ns_p0 param='min(sleep1_ns,sleep2_ns)'
+.meas tran sleep_min_ns param='sleep_min_ns_p0'
+.meas tran rd_fall_ns_p0 param='rd_fall2b_ns'
+.meas tran rd_fall_ns param='rd_fall_ns_p0'
+.meas tran rd_leave_ns_p0 param='rd_leave2b_ns'
+.meas tran rd_leave_ns param='rd_leave_ns_p0'
+.meas tran rd_low_margin_ns param='t_sleep_max_ns-max(rd_fall_ns,sleep_ns)'
+.meas tran rd_hold_margin_ns param='rd_leave_ns-t_sleep_min_ns'
 .control
-tran 10p 1622.000n 0 200p
+tran 10p 1622.000n 0 100p
 meas tran vref1 find v(xs.vbp) at=119.500n
 let dv1 = abs(v(xs.vbp) - vref1)
 let out1 = time * (dv1 gt 0.005) * (time gt 1120.000e-9) * (time lt 1220.000e-9)

@@ -48,6 +48,8 @@ SOURCE = {
     "standby_function": "extracted column",
     "standby_wake": "extracted column",
     "standby_wordlines": "extracted column",
+    "standby_rd_low": "extracted column",
+    "standby_rd_hold": "extracted column",
 }
 
 
