@@ -89,7 +89,7 @@ Bfaccb36 faccb36 0 V=(time<1612.500n)*{vdd}+(time>=1612.500n)*(time<1615.000n)*v
 
 * --- standby entry timing -------------------------------------------------------------------------
 * the model's delays from the entry edge: RD unknown from the first, low from the second
-.param t_sleep_min_ns=2.5 t_sleep_max_ns=7.4
+.param t_sleep_min_ns=3.5 t_sleep_max_ns=17
 Bslw1 slw1 0 V=(time>=120.000n)*((time<160.000n)*v(xs.sleep)+(time>=160.000n)*{vdd})
 Bslw2 slw2 0 V=(time>=1305.000n)*((time<1345.000n)*v(xs.sleep)+(time>=1345.000n)*{vdd})
 Brdw2b rdw2b 0 V=(time<1305.000n)*{vdd}+(time>=1305.000n)*(time<1345.000n)*v(rdb)

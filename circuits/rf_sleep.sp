@@ -74,8 +74,8 @@ XR5  RSTI_N RB    VSS VSS sg13_hv_nmos w=10u   l=0.45u ad=3.4p   as=3.4p   pd=20
 XR6  RSTI_N RB    VDD VDD sg13_hv_pmos w=20u   l=0.4u  ad=6.8p   as=6.8p   pd=40.68u ps=40.68u
 
 * --- entry delay ----------------------------------------------------------------------------------
-* EN discharges through a weak NMOS once Q rises, so that SLEEP rises ~2 ns after the entry edge,
-* after the last read wordline has fallen; EN charges at once when Q falls
+* EN discharges through a weak NMOS once Q rises, so that SLEEP rises after the last read wordline
+* has fallen (3.2 to 9.9 ns after the entry edge in the macro); EN charges at once when Q falls
 XE1  EN     Q     VSS VSS sg13_hv_nmos w=0.45u l=0.45u ad=0.153p as=0.153p pd=1.58u  ps=1.58u
 XE2  EN     Q     VDD VDD sg13_hv_pmos w=0.6u  l=0.4u  ad=0.204p as=0.204p pd=1.88u  ps=1.88u
 XCE  EN     VSS   cap_cmim w=3u l=3u

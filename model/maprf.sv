@@ -141,9 +141,9 @@ module maprf #(
     end
   end
 
-  // In standby RD is pulled low once SLEEP has risen, and is unknown from the entry edge until
-  // then. From SLP's fall it is unknown again, since the sense latch wakes in any state, until
-  // the port's next read.
+  // In standby RD is pulled low once SLEEP has risen, and is unknown from T_SLEEP_MIN_NS after
+  // the entry edge until then. From SLP's fall it is unknown again, since the sense latch wakes in
+  // any state, until the port's next read.
   always @(posedge standby) begin
     RDA <= #(T_SLEEP_MIN_NS) 'x;
     RDB <= #(T_SLEEP_MIN_NS) 'x;

@@ -87,7 +87,9 @@ endfunction
 // rails (tests/cases/wake.sp, 56 to 80 ns over the five corners), and the slice's standby bench
 // reads every row right at it; the model takes it at every corner.
 localparam real T_WAKE_NS = 100.0;
-// the entry edge to SLEEP's rise, after which RD is held low (tests/cases/sleep.sp: 2.53 ns at
-// ff_hot to 7.35 ns at ss_cold)
-localparam real T_SLEEP_MIN_NS = 2.5;
-localparam real T_SLEEP_MAX_NS = 7.4;
+// The entry edge to RD leaving its word (RD through 90% of VDD) and to RD low (through VDD/2), as
+// SLEEP's keeper pulls it down into a flip-flop's D pin and 30 fF. The standby bench on the
+// extracted column (signoff sim signoff/maprf.toml standby --corner C, commit c5766ac): 3.93 ns
+// at ff, 1.32 V, -20 C and 15.69 ns at ss_cold. Rows standby_rd_hold and standby_rd_low.
+localparam real T_SLEEP_MIN_NS = 3.5;
+localparam real T_SLEEP_MAX_NS = 17.0;

@@ -145,8 +145,9 @@ module logic_tb;
     if (sb_waking && $realtime > t_exit + dut.T_WAKE_NS) sb_waking = 0;
 
     if (SLP === 1'b1 || sb_standby) begin
-      // Standby: no write and no read, whatever the pins ask. RD goes unknown, then low once SLEEP
-      // has risen (dut.T_SLEEP_MAX_NS, within the next cycle but one).
+      // Standby: no write and no read, whatever the pins ask. RD keeps its word until
+      // dut.T_SLEEP_MIN_NS after the entry edge, is unknown until dut.T_SLEEP_MAX_NS and low from
+      // then. The next edge, where RD is checked, comes standby_edges periods after the entry edge.
       if (!sb_standby) begin
         sb_standby = 1;
         standby_edges = 0;
@@ -156,9 +157,14 @@ module logic_tb;
       if ((WE === 1'b1 && WD !== sb[WA]) || REA === 1'b1 || REB === 1'b1) n_standby_blocked++;
       read_a = 0;
       read_b = 0;
-      exp_a = standby_edges == 1 ? 'x : '0;
-      exp_b = standby_edges == 1 ? 'x : '0;
-      rd_free = standby_edges <= 2;
+      if (standby_edges * T_CLK > dut.T_SLEEP_MAX_NS) begin
+        exp_a = '0;
+        exp_b = '0;
+      end else if (standby_edges * T_CLK > dut.T_SLEEP_MIN_NS) begin
+        exp_a = 'x;
+        exp_b = 'x;
+      end
+      rd_free = (standby_edges - 1) * T_CLK < dut.T_SLEEP_MAX_NS;
       last_access = 0;
     end else if (sb_waking) begin
       // an access sooner than t_wake after SLP fell may land anywhere
@@ -279,9 +285,19 @@ module logic_tb;
 
   localparam logic [15:0] ONES = 16'hffff, ZEROS = 16'h0000, A5 = 16'ha5a5, C3 = 16'hc3c3;
 
+  // a model delay from a rising edge that lands on a later edge
+  function automatic bit on_edge(input real t);
+    real r;
+    r = t - T_CLK * $floor(t / T_CLK);
+    on_edge = r < EPS || r > T_CLK - EPS;
+  endfunction
+
   // --- cases -------------------------------------------------------------------------------------
   initial begin
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    // RD in standby is checked at the edges, and a change on an edge would race the check
+    if (on_edge(dut.T_SLEEP_MIN_NS) || on_edge(dut.T_SLEEP_MAX_NS))
+      $fatal(1, "logic_tb: T_SLEEP_MIN_NS or T_SLEEP_MAX_NS falls on a clock edge");
     {WE, WA, WD, REA, RAA, REB, RAB} = '0;
     RST_N = 1'bx;
     #0.5 RST_N = 1'b0;

@@ -41,9 +41,10 @@ The clamp bias starts slowly after a fast supply ramp: wait 1 us after the suppl
 first read (tests/cases/biasup.sp, schematic: within 5 mV of its value after 254 ns at tt, 359 ns
 at fs_hot and 552 ns at ss_cold).
 
-**Loads.** Each RD drives a kit flip-flop's D pin and about 10 fF of wire in the benches; the
-macro's inputs are the D pins of kit sg13g2_dfrbpq_1/_2 registers (rf_ctrl), and CLK drives four
-kit sg13g2_buf_8 clock leaves of the registers and the timing chain's own buffer.
+**Loads.** Each RD drives a kit flip-flop's D pin and about 10 fF of wire in the benches (30 fF in
+the standby bench); the macro's inputs are the D pins of kit sg13g2_dfrbpq_1/_2 registers
+(rf_ctrl), and CLK drives four kit sg13g2_buf_8 clock leaves of the registers and the timing
+chain's own buffer.
 
 ## 2. The cycle
 
@@ -92,12 +93,28 @@ in standby. Each column's sense amplifiers and write driver stacks sit on a foot
 their RD and enable stages on the column's own header rail. The read clamps, the write bitline
 pull-ups, the footers, the clamp and the sequencer stay on VDD, so every bitline stays at VDD.
 
-The sequencer rf_sleep takes SLP at a rising CLK edge. From that edge no pulse starts, and about
-2.0 to 7.6 ns later (ff at -20 C to ss_cold) the switches and footers turn off, after any wordline of the
-cycle before has fallen. VBP is parked at VDD. SLP falling leaves standby at once, with the clock
-stopped high or low: the switches and footers turn on first, and the registers' clear and the pulse
-gate are held for 14 to 52 ns until the rails are back. Meanwhile VBP is pulled to VSS, and the
-bias loop then brings it up to its value from below.
+The sequencer rf_sleep takes SLP at a rising CLK edge. From that edge no pulse starts, and SLEEP
+rises 3.2 to 9.9 ns later (ff at -20 C to ss_cold), after any wordline of the cycle before has
+fallen, and turns the switches and footers off. VBP is parked at VDD. A keeper on SLEEP then pulls
+RD low, so RD keeps the word last read for at least 3.5 ns after the entry edge and is low at most
+17 ns after it (the model's T_SLEEP_MIN_NS and T_SLEEP_MAX_NS). SLP falling leaves standby at once,
+with the clock stopped high or low: the switches and footers turn on first, and the registers'
+clear and the pulse gate are held for 14 to 52 ns until the rails are back. Meanwhile VBP is pulled
+to VSS, and the bias loop then brings it up to its value from below.
+
+The entry times below are taken from CLK at VDD/2 at the entry edge of the standby bench's second
+standby, where port B's RD is high and drives a flip-flop's D pin and 30 fF (`signoff sim
+signoff/maprf.toml standby --corner C` at commit c5766ac, and `--corner ff_hot --at temp=-20` for
+ff at -20 C; extracted column). RD is held to them by the rows standby_rd_hold and standby_rd_low.
+
+| corner | SLEEP at VDD/2 ns | RD below 90% of VDD ns | RD at VDD/2 ns |
+|---|---|---|---|
+| tt | 5.45 | 6.62 | 9.26 |
+| ss_cold | 9.93 | 12.35 | 15.69 |
+| ff_hot | 3.87 | 4.69 | 7.13 |
+| sf_cold | 7.20 | 8.93 | 12.31 |
+| fs_hot | 7.56 | 8.91 | 11.66 |
+| ff, 1.32 V, -20 C | 3.24 | 3.93 | 5.97 |
 
 The rules for the chip are listed below.
 
@@ -106,14 +123,15 @@ The rules for the chip are listed below.
 | SLP may change only in a cycle whose rising CLK edge sampled WE, REA and REB low | pin rule |
 | first rising CLK edge with an access after SLP falls, t_wake | at least 100 ns |
 | CLK in standby | stopped, low; a 200 MHz clock draws 4.2 to 5.5 uA in the sequencer's clocked nodes, and CLK held high about 4 nA at ff_hot in the collapsed periphery |
-| RD in standby, and after a wake | low; unknown until the port's next read |
+| RD in standby, and after a wake | the word last read until 3.5 ns after the entry edge, low from 17 ns after it at the latest; unknown after a wake until the port's next read |
 | IBIAS in standby | the chip's reference may stay on; the pin draws nothing |
 
 The standby bench writes a checkerboard, enters standby from a write cycle, holds it 1 us, leaves
 it with CLK high, RST_N high and WE high, and reads every row on both ports t_wake after SLP fell.
-It then enters standby again from a read cycle, leaves it with CLK low and reads every row again.
-SLP rises 0.2 ns or more after the write pulse opens in the first case and after the read
-wordlines rise in the second, so that a slip of the pin rule is covered too. The table below gives
+It then enters standby again from a read cycle, holds it 200 ns, leaves it with CLK low and reads
+back on both ports the two rows read at the entry (rows 0 and 15). SLP rises 0.2 ns or more after
+the write pulse opens in the first case and after the read wordlines rise in the second, so that a
+slip of the pin rule is covered too. The table below gives
 its figures with those of the column's standby rail (cellleak, an operating point, since VSSA
 settles in milliseconds at the cold corners) and of the bias's wake (wake).
 
@@ -418,9 +436,9 @@ periphery deck) with 600 um x 2 um of MOS capacitance on VDDV. Thick oxide leaks
 rf_sleep is the always-on sequencer, 62 thick-oxide transistors and two MIM capacitors. A master and
 a slave latch take SLP at the rising CLK edge and SLP low clears both, so leaving standby needs no
 clock. PEN falls one stage after the entry edge through a CLK-and-SLP stack. An entry delay (a weak
-NMOS into a MIM capacitor) raises SLEEP 2.0 to 7.6 ns after the edge, and an exit delay holds PEN
-and RSTI_N 14 to 52 ns after SLP falls, past the rails' recovery at every corner. Its own leakage at
-ff_hot is 2.2 nA (tests/cases/sleep.sp).
+NMOS into a MIM capacitor) raises SLEEP 3.2 to 9.9 ns after the edge in the macro (section
+Standby), and an exit delay holds PEN and RSTI_N 14 to 52 ns after SLP falls, past the rails'
+recovery at every corner. Its own leakage at ff_hot is 2.2 nA (tests/cases/sleep.sp).
 
 | port | direction | meaning |
 |---|---|---|
