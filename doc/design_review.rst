@@ -349,3 +349,10 @@ The status column says whether the fix is built and shown (closed) or waits for 
      - The range over the crossings, 2.0 to 7.6 ns.
      - sleep at ff_hot, temp -20.
      - closed
+   * - S14
+     - The model showed RD low 7.4 ns after the standby entry edge; the macro's RD crossed VDD/2
+       up to 15.7 ns after it (ss_cold).
+     - medium
+     - T_SLEEP_MIN_NS 3.5, T_SLEEP_MAX_NS 17.0 ns.
+     - Rows standby_rd_low and standby_rd_hold, five corners.
+     - closed

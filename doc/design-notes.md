@@ -642,6 +642,30 @@ footer-side domain boundaries of section 8.6.
   at tt on the same machine, with the same figures (0 wrong reads, t_wake 61.7 ns, highest wordline
   0.4 mV). Its rows now stand first among the project's rows.
 
+### 8.14 The model's standby delays came from the sequencer alone (model/maprf_timing.svh)
+- What failed: the model made RD unknown 2.5 ns and low 7.4 ns after the standby entry edge at
+  every corner. On the slice (extracted column), with RD driving a flip-flop's D pin and 30 fF,
+  the RD that was high at the entry fell through VDD/2 9.26 ns after the edge at tt and 15.69 ns at
+  ss_cold, so the model showed RD low up to 8.3 ns before the macro did. The row standby_rd_low
+  (`signoff sim signoff/maprf.toml standby --corner C`, commit c5766ac) gave -1.86 ns at tt,
+  -8.29 at ss_cold, -4.91 at sf_cold, -4.26 at fs_hot and 0.27 at ff_hot.
+- Cause: both constants, and the datasheet's 2.0 to 7.6 ns, were SLEEP's rise in
+  tests/cases/sleep.sp, rf_sleep alone. Its SLEEP lacked the 16 column headers, and its WAKE had
+  lighter footers than the macro's. In the macro SLEEP rises 3.2 to 9.9 ns after the edge, and RD's
+  keeper on SLEEP takes 2.7 to 5.8 ns more to bring RD through VDD/2. No row compared the model's
+  standby timing with the transistors.
+- Fix: T_SLEEP_MIN_NS = 3.5 ns and T_SLEEP_MAX_NS = 17.0 ns. They bound RD leaving its word
+  (through 90% of VDD, 3.93 ns at ff, 1.32 V, -20 C) and RD's fall through VDD/2 (15.69 ns at
+  ss_cold). The standby bench reads both from the model for its rows standby_rd_low and
+  standby_rd_hold, and the logic bench takes RD's expected value in standby from them. With them
+  (commit 62b9619) the least margins are 1.31 ns for standby_rd_low at ss_cold and 1.19 ns for
+  standby_rd_hold at ff_hot, and 0.43 ns for standby_rd_hold at ff at -20 C, outside CI.
+- The 30 fF on RD stopped the standby bench at its largest step of 200 ps, with "timestep too
+  small" at ibias at tt (1,311.4 ns, as SLEEP parked VBP and the master cut off) and at sf_cold
+  (1,537.6 ns, in the second wake). The same deck without the bench's new measuring sources
+  stopped at the same time, and at 100 ps it ran through. The bench now takes 100 ps, 1,157 to
+  1,388 s a corner with two to four runs at once (ss_cold 1,200 s against 1,056 s at 200 ps).
+
 ## 9. Earlier sizes of the blocks
 
 The device comments of the circuits kept the sizes tried before the present ones, with their
