@@ -342,7 +342,8 @@ The status column says whether the fix is built and shown (closed) or waits for 
      - The standby bench ran past signoff's 30 minutes in a loaded CI run; its second standby now
        holds 200 ns and reads back the rows read at its entry (876 s at tt against 1,247), and
        its rows stand first among the project's. CI is still over its aim.
-     - CI's time in the run records: the release of f70c30d took 59 min 35 s beside other runs.
+     - CI's time in the run records: the release of 29140c3 took 65 min 07 s, its standby bench
+       now at a 100 ps step.
      - open: CI over 30 minutes
    * - S13
      - The datasheet gave SLEEP 2.5 to 7.6 ns after the entry edge; 1.97 ns at ff, 1.32 V, -20 C.

@@ -4,11 +4,11 @@
 // =================================================================================================
 // Written by python3 benches/model/run.py --table RUN... from the model bench's runs. Do not
 // edit by hand. Runs (signoff sim signoff/maprf.toml model --corner C, or signoff run):
-//   tt: commit 80b761d with uncommitted changes
-//   ss_cold: commit 80b761d with uncommitted changes
-//   ff_hot: commit 80b761d with uncommitted changes
-//   sf_cold: commit 80b761d with uncommitted changes
-//   fs_hot: commit 80b761d with uncommitted changes
+//   tt: commit 29140c3
+//   ss_cold: commit 29140c3
+//   ff_hot: commit 29140c3
+//   sf_cold: commit 29140c3
+//   fs_hot: commit 29140c3
 task load_params();
   case (CORNER)
     "tt": begin

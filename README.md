@@ -137,7 +137,7 @@ Run: `build/ci/maprf` (signoff's verdict: PASS) and `build/ci/rf_colcore` (PASS)
 | power | <= 3.5 mW | 1.857 |  |  |  |  | 1.643 mW | met | extracted column |
 | access_typ | <= 1.6 ns | 1.093 |  |  |  |  | 0.507 ns | met (stretch) | extracted column |
 | leakage | <= 850 pA |  |  | 789.3 |  |  | 60.71 pA | met (stretch) | extracted column |
-| model_access | <= 15 % | 11.32 | 4.951 | 13.29 | 7.781 | 11.65 | 1.712 % | met | model against the extracted column |
+| model_access | <= 15 % | 1.031 | 7.195 | 1.337 | 4.459 | 0.813 | 7.805 % | met | model against the extracted column |
 | logic_bench | <= 0 | 0 |  |  |  |  | 0 | met | RTL and model (Icarus) |
 | logic_reset | <= 0 | 0 |  |  |  |  | 0 | met | RTL and kit-cell netlist (Icarus) |
 | flow_setup | >= 0 ns | 0.0943 |  |  |  |  | 0.0943 ns | met | routed rf_ctrl (OpenROAD, OpenSTA) |
@@ -146,8 +146,10 @@ Run: `build/ci/maprf` (signoff's verdict: PASS) and `build/ci/rf_colcore` (PASS)
 | bias_startup | <= 1000 ns | 259.9 | 561.1 | 109.3 | 362.7 | 368.2 | 438.9 ns | met | schematic (rf_bias, 64 clamp gates) |
 | bias_stability | >= 45 deg | 94.74 | 93.21 | 98.91 | 93.73 | 94.15 | 48.21 deg | met | schematic (rf_bias, 64 clamp gates) |
 | standby_function | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | met | extracted column |
-| standby_wake | <= 1000 ns | 61.72 | 81.58 | 56.99 | 66.8 | 67.8 | 918.4 ns | met | extracted column |
-| standby_wordlines | <= 0.1 V | 0.000435 | 0.000547 | 0.000484 | 0.000342 | 0.00029 | 0.0995 V | met | extracted column |
+| standby_wake | <= 1000 ns | 61.85 | 81.72 | 57.01 | 66.93 | 67.86 | 918.3 ns | met | extracted column |
+| standby_wordlines | <= 0.1 V | 0.00044 | 0.000545 | 0.000503 | 0.000339 | 0.000311 | 0.0995 V | met | extracted column |
+| standby_rd_low | >= 0 ns | 7.736 | 1.311 | 9.868 | 4.687 | 5.342 | 1.311 ns | met | extracted column |
+| standby_rd_hold | >= 0 ns | 3.12 | 8.846 | 1.192 | 5.434 | 5.414 | 1.192 ns | met | extracted column |
 | retention (40 samples, worst) | <= 0 |  |  |  | 0 |  | 0 | met | schematic (one rf_cell, VSSA as a rail) |
 | standby_retention_rail | >= 0.5 V | 0.737 | 0.6 | 0.786 | 0.574 | 0.611 | 0.0739 V | met | schematic (one column's cells and rf_foot) |
 | standby_cells | <= 650 pA |  |  | 610.5 |  |  | 39.46 pA | met | schematic (one column's cells and rf_foot) |
@@ -156,17 +158,20 @@ Run: `build/ci/maprf` (signoff's verdict: PASS) and `build/ci/rf_colcore` (PASS)
 | wordline_timing | <= 750 ps | 358 | 616.6 | 242.2 | 440.7 | 472.8 | 133.4 ps | met | schematic (periphery block deck) |
 | standby_sequence | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | met | schematic (rf_sleep alone) |
 | bias_wake | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | met | schematic (rf_bias, rf_sleep, 64 clamp gates) |
+| model_shipped | <= 15 % | 1.031 | 7.195 | 1.337 | 4.459 | 0.813 | 7.805 % | met | shipped model against the extracted column |
+| model_params_shipped | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | met | shipped model's table against the model bench's block runs |
 | column_swing | <= 60 mV | 34.14 | 24.93 | 36.93 | 21.99 | 32.3 | 23.07 mV | met | extracted column alone |
 <!-- end rows -->
 
-The run named above is the release, `RELEASE=1 bash .ci/run` on a clean clone of commit f70c30d
+The run named above is the release, `RELEASE=1 bash .ci/run` on a clean clone of commit 29140c3
 (2026-12-24), and its verdict is SIGNOFF PASS on both configurations (doc/runs.md, section
 Release). Every row is met at every corner, the two stretch rows too: access_typ at 1.093 ns and
 leakage at 789.3 pA a bit in standby at ff_hot. The standby mode costs access 11 to 16% at every
 corner (1.935 ns at ss_cold, where the plan asked 1.7) and read SNM at the hot corners (128.3 mV
 at ff_hot), both within their limits (doc/runs.md, section Every row before and after).
-row_select, sense_decision, wordline_timing and the standby rows other than leakage are rows of
-the project's own, on short block benches or the slice.
+row_select, sense_decision, wordline_timing, model_shipped, model_params_shipped and the standby
+rows other than leakage are rows of the project's own, on short block benches, the model bench or
+the slice.
 
 The crossings of the specification's ranges were run on the two blocks that the sense path's
 redraw touched, and `make sweeps` reran read and rw on the slice at ss, 1.08 V, 100 C and ff,
@@ -183,7 +188,7 @@ make          # synthesises the input registers to kit cells (build/rtl/) and dr
               # (build/layout/rf_colcore.gds): a few seconds
 make demo     # builds both, then the write-read bench and the read bench at tt: 10 minutes
 make test     # the project's own tests: a few seconds
-make check    # the whole CI (.ci/run): about an hour on 8 cores (doc/runs.md, section 2)
+make check    # the whole CI (.ci/run): about 65 minutes on 8 cores (doc/runs.md, section 2)
 ```
 
 `make demo` prints each bench's rows and keeps its logs in build/demo; it fails when a run fails,

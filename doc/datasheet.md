@@ -15,7 +15,7 @@ column** (the slice of the macro with its drawn core rf_colcore extracted, capac
 every other block as its hand-written schematic with junction areas and estimated wire loads), the
 **schematic**, or the **model**. The tables between the "generated" markers are written by
 `python3 scripts/datasheet.py RUN` from a finished whole `signoff run`, here the release run:
-`RELEASE=1 bash .ci/run` on a clean clone of commit f70c30d (`signoff run signoff/maprf.toml
+`RELEASE=1 bash .ci/run` on a clean clone of commit 29140c3 (`signoff run signoff/maprf.toml
 --release --out build/ci/maprf` and `signoff run signoff/rf_colcore.toml --release --out
 build/ci/rf_colcore`, 2026-12-24, doc/runs.md, section Release). The rest is written by hand.
 
@@ -140,11 +140,11 @@ Run: `build/ci/maprf`: benches standby (the slice, extracted column; VSSA at the
 
 | corner | wrong reads | reads | t_wake ns | bias alone ns | VSSA peak at entry mV | VSSA after 1 us V | VSSA settled V | VDD - VSSA V | cells pA a bit | wordlines max V | RD max V | bitlines min V | first reads' swing mV | first reads' access ns |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 36 | 61.72 | 61.62 | 6.565 | -0.0664 | 0.463 | 0.737 | 8.538 | 0.000435 | 0.00745 | 1.19 | 32.77 | 1.007 |
-| ss_cold | 0 | 36 | 81.58 | 80.39 | 5.243 | -0.0863 | 0.48 | 0.6 | 0.449 | 0.000547 | 0.0239 | 0.527 | 23.63 | 1.749 |
-| ff_hot | 0 | 36 | 56.99 | 56.97 | 8.59 | 0.176 | 0.534 | 0.786 | 610.5 | 0.000484 | 0.00794 | 1.26 | 36.87 | 0.703 |
-| sf_cold | 0 | 36 | 66.8 | 66.16 | 5.328 | -0.0842 | 0.506 | 0.574 | 1.61 | 0.000342 | 0.0113 | 1.078 | 20.95 | 1.292 |
-| fs_hot | 0 | 36 | 67.8 | 67.43 | 7.372 | 0.0713 | 0.469 | 0.611 | 168.9 | 0.00029 | 0.0157 | 1.009 | 30.97 | 1.313 |
+| tt | 0 | 36 | 61.85 | 61.62 | 6.558 | -0.0667 | 0.463 | 0.737 | 8.538 | 0.00044 | 0.00783 | 1.189 | 32.78 | 1.049 |
+| ss_cold | 0 | 36 | 81.72 | 80.39 | 5.161 | -0.0864 | 0.48 | 0.6 | 0.449 | 0.000545 | 0.028 | 0.594 | 23.57 | 1.82 |
+| ff_hot | 0 | 36 | 57.01 | 56.97 | 8.589 | 0.176 | 0.534 | 0.786 | 610.5 | 0.000503 | 0.00814 | 1.259 | 36.87 | 0.727 |
+| sf_cold | 0 | 36 | 66.93 | 66.16 | 5.342 | -0.0843 | 0.506 | 0.574 | 1.61 | 0.000339 | 0.0123 | 1.078 | 20.96 | 1.334 |
+| fs_hot | 0 | 36 | 67.86 | 67.43 | 7.427 | 0.0713 | 0.469 | 0.611 | 168.9 | 0.000311 | 0.0164 | 1.009 | 30.88 | 1.366 |
 
 Retention (bench retain, 40 mismatch samples at sf_cold, schematic): 0 wrong cells, smallest |Q - QB| held 558.2 mV.
 <!-- end standby -->
@@ -487,7 +487,7 @@ Run: `build/ci/maprf` (signoff's verdict: PASS) and `build/ci/rf_colcore` (PASS)
 | power | <= 3.5 mW | 1.857 |  |  |  |  | 1.643 mW | met | extracted column |
 | access_typ | <= 1.6 ns | 1.093 |  |  |  |  | 0.507 ns | met (stretch) | extracted column |
 | leakage | <= 850 pA |  |  | 789.3 |  |  | 60.71 pA | met (stretch) | extracted column |
-| model_access | <= 15 % | 11.32 | 4.951 | 13.29 | 7.781 | 11.65 | 1.712 % | met | model against the extracted column |
+| model_access | <= 15 % | 1.031 | 7.195 | 1.337 | 4.459 | 0.813 | 7.805 % | met | model against the extracted column |
 | logic_bench | <= 0 | 0 |  |  |  |  | 0 | met | RTL and model (Icarus) |
 | logic_reset | <= 0 | 0 |  |  |  |  | 0 | met | RTL and kit-cell netlist (Icarus) |
 | flow_setup | >= 0 ns | 0.0943 |  |  |  |  | 0.0943 ns | met | routed rf_ctrl (OpenROAD, OpenSTA) |
@@ -496,8 +496,10 @@ Run: `build/ci/maprf` (signoff's verdict: PASS) and `build/ci/rf_colcore` (PASS)
 | bias_startup | <= 1000 ns | 259.9 | 561.1 | 109.3 | 362.7 | 368.2 | 438.9 ns | met | schematic (rf_bias, 64 clamp gates) |
 | bias_stability | >= 45 deg | 94.74 | 93.21 | 98.91 | 93.73 | 94.15 | 48.21 deg | met | schematic (rf_bias, 64 clamp gates) |
 | standby_function | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | met | extracted column |
-| standby_wake | <= 1000 ns | 61.72 | 81.58 | 56.99 | 66.8 | 67.8 | 918.4 ns | met | extracted column |
-| standby_wordlines | <= 0.1 V | 0.000435 | 0.000547 | 0.000484 | 0.000342 | 0.00029 | 0.0995 V | met | extracted column |
+| standby_wake | <= 1000 ns | 61.85 | 81.72 | 57.01 | 66.93 | 67.86 | 918.3 ns | met | extracted column |
+| standby_wordlines | <= 0.1 V | 0.00044 | 0.000545 | 0.000503 | 0.000339 | 0.000311 | 0.0995 V | met | extracted column |
+| standby_rd_low | >= 0 ns | 7.736 | 1.311 | 9.868 | 4.687 | 5.342 | 1.311 ns | met | extracted column |
+| standby_rd_hold | >= 0 ns | 3.12 | 8.846 | 1.192 | 5.434 | 5.414 | 1.192 ns | met | extracted column |
 | retention (40 samples, worst) | <= 0 |  |  |  | 0 |  | 0 | met | schematic (one rf_cell, VSSA as a rail) |
 | standby_retention_rail | >= 0.5 V | 0.737 | 0.6 | 0.786 | 0.574 | 0.611 | 0.0739 V | met | schematic (one column's cells and rf_foot) |
 | standby_cells | <= 650 pA |  |  | 610.5 |  |  | 39.46 pA | met | schematic (one column's cells and rf_foot) |
@@ -506,6 +508,8 @@ Run: `build/ci/maprf` (signoff's verdict: PASS) and `build/ci/rf_colcore` (PASS)
 | wordline_timing | <= 750 ps | 358 | 616.6 | 242.2 | 440.7 | 472.8 | 133.4 ps | met | schematic (periphery block deck) |
 | standby_sequence | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | met | schematic (rf_sleep alone) |
 | bias_wake | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | met | schematic (rf_bias, rf_sleep, 64 clamp gates) |
+| model_shipped | <= 15 % | 1.031 | 7.195 | 1.337 | 4.459 | 0.813 | 7.805 % | met | shipped model against the extracted column |
+| model_params_shipped | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | met | shipped model's table against the model bench's block runs |
 | column_swing | <= 60 mV | 34.14 | 24.93 | 36.93 | 21.99 | 32.3 | 23.07 mV | met | extracted column alone |
 <!-- end rows -->
 
@@ -642,13 +646,13 @@ fails where a shipped parameter differs from the bench's block run by more than 
 <!-- generated by scripts/datasheet.py: model -->
 Run: `build/ci/maprf`, bench model (the model in Icarus; the transistors: the read deck on the extracted column).
 
-| corner | model access ns | transistor access ns | error % | wordline ns (model / transistors) | SAC lag ns | SAC to decision ns | decision to RD ns | model swing at SAC mV |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.969 | 1.093 | 11.32 | 0.358 / 0.35 | 0.166 / 0.169 | 0.265 / 0.249 | 0.18 / 0.325 | 31.04 |
-| ss_cold | 1.839 | 1.935 | 4.951 | 0.617 / 0.577 | 0.237 / 0.243 | 0.681 / 0.559 | 0.305 / 0.557 | 21.57 |
-| ff_hot | 0.653 | 0.753 | 13.29 | 0.242 / 0.245 | 0.131 / 0.133 | 0.154 / 0.154 | 0.125 / 0.221 | 35.11 |
-| sf_cold | 1.311 | 1.422 | 7.781 | 0.441 / 0.434 | 0.193 / 0.198 | 0.442 / 0.364 | 0.235 / 0.426 | 19.8 |
-| fs_hot | 1.255 | 1.42 | 11.65 | 0.473 / 0.46 | 0.217 / 0.221 | 0.335 / 0.32 | 0.23 / 0.419 | 29.85 |
+| corner | model access ns | transistor access ns | error % | shipped model ns | shipped error % | wordline ns (model / transistors) | SAC lag ns | SAC to decision ns | decision to RD ns | model swing at SAC mV |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.104 | 1.093 | 1.031 | 1.104 | 1.031 | 0.358 / 0.35 | 0.166 / 0.169 | 0.265 / 0.249 | 0.315 / 0.325 | 31.04 |
+| ss_cold | 2.074 | 1.935 | 7.195 | 2.074 | 7.195 | 0.617 / 0.577 | 0.237 / 0.243 | 0.681 / 0.559 | 0.54 / 0.557 | 21.57 |
+| ff_hot | 0.743 | 0.753 | 1.337 | 0.743 | 1.337 | 0.242 / 0.245 | 0.131 / 0.133 | 0.154 / 0.154 | 0.215 / 0.221 | 35.11 |
+| sf_cold | 1.485 | 1.422 | 4.459 | 1.485 | 4.459 | 0.441 / 0.434 | 0.193 / 0.198 | 0.442 / 0.364 | 0.41 / 0.426 | 19.8 |
+| fs_hot | 1.432 | 1.42 | 0.813 | 1.432 | 0.813 | 0.473 / 0.46 | 0.217 / 0.221 | 0.335 / 0.32 | 0.407 / 0.419 | 29.85 |
 
 Parameters from the block runs:
 

@@ -7,22 +7,25 @@ model. The design review's findings and the runs that cover them are in doc/desi
 
 ## 1. Release
 
-The release is `RELEASE=1 bash .ci/run` on a clean clone of commit f70c30d (2026-12-24, started
-06:28 UTC, 8 cores, CI=true, an empty HOME, no standard input, a read-only copy of shared/ beside
-the clone). Up to four other ngspice runs of one thread each shared the machine for most of it. It
-ran `signoff run signoff/maprf.toml --release --out build/ci/maprf -j 8` beside `signoff run
+The release is `RELEASE=1 bash .ci/run` on a clean clone of commit 29140c3 (2026-12-24, started
+21:59 UTC, 8 cores, CI=true, an empty HOME, no standard input, a read-only copy of shared/ beside
+the clone). Two other ngspice runs of one thread each shared the machine for its first 15 minutes.
+It ran `signoff run signoff/maprf.toml --release --out build/ci/maprf -j 8` beside `signoff run
 signoff/rf_colcore.toml --release --out build/ci/rf_colcore -j 2`, printed signoff/pending (no
-open row), ran `make test` (4 passed, 0 failed) and exited 0 after 59 min 35 s. The verdicts and
+open row), ran `make test` (6 passed, 0 failed) and exited 0 after 65 min 07 s. The verdicts and
 checks are listed below.
 
 | configuration | verdict | checks | time |
 |---|---|---|---|
-| maprf | SIGNOFF PASS | lock; spec 26 of 26 items in 3,013 s; faults 6 of 6 caught in 554 s | 59 min 29 s |
-| rf_colcore | SIGNOFF PASS | lock; drc (21 s), lvs, pex; spec 2 of 2 items in 629 s; faults 1 of 1 caught in 13 s; area 576.94 um2 | 10 min 44 s |
+| maprf | SIGNOFF PASS | lock; spec 30 of 30 items in 3,440 s; faults 6 of 6 caught in 461 s | 65 min 01 s |
+| rf_colcore | SIGNOFF PASS | lock; drc (277 s), lvs, pex; spec 2 of 2 items in 686 s; faults 1 of 1 caught in 12 s; area 576.94 um2 | 11 min 39 s |
 
 Every row is met at every corner and none is pending, the two stretch rows too: access_typ 1.093
-ns at tt and leakage 789.3 pA a bit at ff_hot (limit 850), extracted column. The planted faults
-were caught as follows.
+ns at tt and leakage 789.3 pA a bit at ff_hot (limit 850), extracted column. The model agrees with
+the transistors' read access within 0.8 to 7.2% as shipped (model_shipped), and every shipped
+parameter is the run's own (model_params_shipped). The model's standby delays bound RD's fall with
+at least 1.31 ns to spare (standby_rd_low, ss_cold) and RD's departure with 1.19 ns
+(standby_rd_hold, ff_hot). The planted faults were caught as follows.
 
 | fault | slip | caught by |
 |---|---|---|
@@ -35,10 +38,10 @@ were caught as follows.
 | layout_switch_gate_open | a Metal2 stub to an input switch's gate left out | rf_colcore's lvs |
 
 README's and the datasheet's tables were written from this run by `python3 scripts/datasheet.py
-build/ci/maprf`. The run before it, of commit 9bf6377 (the same design with the standby bench's
-two 1 us holds and full read-backs, and the standby rows last), ended SIGNOFF FAIL after 104 min 38
-s beside three other jobs: the standby bench at every corner and leak at ff_hot ran past their 30
-minutes (doc/design-notes.md, section 8.13).
+build/ci/maprf build/ci/rf_colcore`, and model/maprf_params.svh by `python3 benches/model/run.py
+--table build/ci/maprf` (the same values as the table it replaced, which the run had checked; its
+header now names the commit). The release before it was `RELEASE=1 bash .ci/run` on a clean clone
+of commit f70c30d, SIGNOFF PASS after 59 min 35 s beside up to four other ngspice runs.
 
 ## 2. CI's time
 
@@ -54,7 +57,8 @@ minutes on 8 cores. The table below lists the whole runs recorded so far, the ol
 | 9c42798 | `RELEASE=1 bash .ci/run`, clean clone, empty HOME | 21 min 57 s | 1,038 s | 274 s | rw at one corner, then the faults |
 | 300a9f5 | `RELEASE=1 bash .ci/run`, clean clone, empty HOME (the release) | 22 min 15 s | 1,076 s | 252 s | as above |
 | 9bf6377 | `RELEASE=1 bash .ci/run`, clean clone, empty HOME, beside three other jobs | 104 min 38 s (failed) | 5,607 s | 664 s | the standby bench and leak past their 30 minutes |
-| f70c30d | `RELEASE=1 bash .ci/run`, clean clone, empty HOME, beside up to four ngspice runs (the release) | 59 min 35 s | 3,013 s | 554 s | the standby bench, started after the locked rows' runs |
+| f70c30d | `RELEASE=1 bash .ci/run`, clean clone, empty HOME, beside up to four ngspice runs | 59 min 35 s | 3,013 s | 554 s | the standby bench, started after the locked rows' runs |
+| 29140c3 | `RELEASE=1 bash .ci/run`, clean clone, empty HOME, beside two ngspice runs for 15 minutes (the release) | 65 min 07 s | 3,440 s | 461 s | the standby bench at a 100 ps step, started after the locked rows' runs |
 
 Two changes brought CI inside its aim without easing a row, dropping a sample or a corner, or
 shortening a pattern. The sense fault now reruns a deck of rf_sense alone (about 26 s a corner)
@@ -74,48 +78,55 @@ four other simulations: the standby bench 5,320 s over its five corners (1,171 s
 runs start first, so the five standby runs began 30 minutes in. The time on a quiet machine is
 the next record's.
 
+In the release of commit 29140c3 the standby bench drives each RD into 30 fF and needs a 100 ps
+largest step (doc/design-notes.md, section 8.14). Its five runs began 27 to 33 minutes in and took
+23 to 25 minutes each beside the other runs, so the spec check took 3,440 s and CI 65 minutes. The
+model bench's added block run (outchar) costs 1.5 to 3 minutes a corner.
+
 ## 3. Every row before and after
 
-Before is the release of commit 300a9f5 (README's table at commit c4e5b6f), after is the release
-above. The table is written by `python3 scripts/compare_rows.py c4e5b6f` from the two README
-tables, and "not run" marks a row that the earlier run did not have. The standby mode changed the
-figures: the cell's NMOS sources on VSSA behind the column's footer, the periphery behind its
-switches and the RD path's added inverter slowed access by 11 to 16% (1.674 to 1.935 ns at ss_cold, doc/design-notes.md, section
-8.12), the narrower pull-up lowered rsnm at the hot corners (128.3 mV at ff_hot), and the model's
-error grew with the slower read path (13.3% at ff_hot). The leakage stretch row went from 31,900
-to 789.3 pA a bit.
+Before is the release of commit f70c30d (README's table at commit c15d095), after is the release
+above. The table is written by `python3 scripts/compare_rows.py c15d095` from the two README
+tables, and "not run" marks a row that the earlier run did not have. The model's t_out now comes
+from the extracted column on its own rails, so model_access fell from 4.9 to 13.3% to 0.8 to 7.2%
+(doc/design-notes.md, section 3.15). The standby bench's RD load of 30 fF moved standby_wake by
+under 0.2 ns. The other rows are unchanged.
 
 | row | limit | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after | sf_cold before | sf_cold after | fs_hot before | fs_hot after |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | function_tt | <= 0 | 0 | 0 |  |  |  |  |  |  |  |  |
 | function_corners | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| access | <= 2.2 ns | 0.971 | 1.093 | 1.674 | 1.935 | 0.679 | 0.753 | 1.238 | 1.422 | 1.261 | 1.42 |
-| swing | <= 60 mV | 34.47 | 33.38 | 25.43 | 24.45 | 37.26 | 36.29 | 22.21 | 21.35 | 32.7 | 31.43 |
+| access | <= 2.2 ns | 1.093 | 1.093 | 1.935 | 1.935 | 0.753 | 0.753 | 1.422 | 1.422 | 1.42 | 1.42 |
+| swing | <= 60 mV | 33.38 | 33.38 | 24.45 | 24.45 | 36.29 | 36.29 | 21.35 | 21.35 | 31.43 | 31.43 |
 | mismatch_read (40 samples, worst) | <= 0 |  |  | 0 | 0 |  |  |  |  |  |  |
-| rsnm | >= 120 mV | 224.4 | 203.6 | 240.1 | 244.1 | 179.5 | 128.3 | 244.2 | 232.6 | 156.4 | 136.3 |
-| power | <= 3.5 mW | 1.843 | 1.857 |  |  |  |  |  |  |  |  |
-| access_typ | <= 1.6 ns | 0.971 | 1.093 |  |  |  |  |  |  |  |  |
-| leakage | <= 850 pA |  |  |  |  | 31,900 | 789.3 |  |  |  |  |
-| model_access | <= 15 % | 4.246 | 11.32 | 4.276 | 4.951 | 7.189 | 13.29 | 1.541 | 7.781 | 4.507 | 11.65 |
+| rsnm | >= 120 mV | 203.6 | 203.6 | 244.1 | 244.1 | 128.3 | 128.3 | 232.6 | 232.6 | 136.3 | 136.3 |
+| power | <= 3.5 mW | 1.857 | 1.857 |  |  |  |  |  |  |  |  |
+| access_typ | <= 1.6 ns | 1.093 | 1.093 |  |  |  |  |  |  |  |  |
+| leakage | <= 850 pA |  |  |  |  | 789.3 | 789.3 |  |  |  |  |
+| model_access | <= 15 % | 11.32 | 1.031 | 4.951 | 7.195 | 13.29 | 1.337 | 7.781 | 4.459 | 11.65 | 0.813 |
 | logic_bench | <= 0 | 0 | 0 |  |  |  |  |  |  |  |  |
 | logic_reset | <= 0 | 0 | 0 |  |  |  |  |  |  |  |  |
 | flow_setup | >= 0 ns | 0.0943 | 0.0943 |  |  |  |  |  |  |  |  |
 | flow_hold | >= 0 ns | 0.202 | 0.202 |  |  |  |  |  |  |  |  |
 | flow_routing | <= 0 | 0 | 0 |  |  |  |  |  |  |  |  |
-| bias_startup | <= 1000 ns | 254.3 | 259.9 | 551.7 | 561.1 | 101 | 109.3 | 357.5 | 362.7 | 358.7 | 368.2 |
-| bias_stability | >= 45 deg | 94.59 | 94.74 | 93.19 | 93.21 | 98.24 | 98.91 | 93.62 | 93.73 | 94.06 | 94.15 |
-| standby_function | <= 0 | not run | 0 | not run | 0 | not run | 0 | not run | 0 | not run | 0 |
-| standby_wake | <= 1000 ns | not run | 61.72 | not run | 81.58 | not run | 56.99 | not run | 66.8 | not run | 67.8 |
-| standby_wordlines | <= 0.1 V | not run | 0.000435 | not run | 0.000547 | not run | 0.000484 | not run | 0.000342 | not run | 0.00029 |
-| retention (40 samples, worst) | <= 0 | not run |  | not run |  | not run |  | not run | 0 | not run |  |
-| standby_retention_rail | >= 0.5 V | not run | 0.737 | not run | 0.6 | not run | 0.786 | not run | 0.574 | not run | 0.611 |
-| standby_cells | <= 650 pA | not run |  | not run |  | not run | 610.5 | not run |  | not run |  |
+| bias_startup | <= 1000 ns | 259.9 | 259.9 | 561.1 | 561.1 | 109.3 | 109.3 | 362.7 | 362.7 | 368.2 | 368.2 |
+| bias_stability | >= 45 deg | 94.74 | 94.74 | 93.21 | 93.21 | 98.91 | 98.91 | 93.73 | 93.73 | 94.15 | 94.15 |
+| standby_function | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| standby_wake | <= 1000 ns | 61.72 | 61.85 | 81.58 | 81.72 | 56.99 | 57.01 | 66.8 | 66.93 | 67.8 | 67.86 |
+| standby_wordlines | <= 0.1 V | 0.000435 | 0.00044 | 0.000547 | 0.000545 | 0.000484 | 0.000503 | 0.000342 | 0.000339 | 0.00029 | 0.000311 |
+| standby_rd_low | >= 0 ns | not run | 7.736 | not run | 1.311 | not run | 9.868 | not run | 4.687 | not run | 5.342 |
+| standby_rd_hold | >= 0 ns | not run | 3.12 | not run | 8.846 | not run | 1.192 | not run | 5.434 | not run | 5.414 |
+| retention (40 samples, worst) | <= 0 |  |  |  |  |  |  | 0 | 0 |  |  |
+| standby_retention_rail | >= 0.5 V | 0.737 | 0.737 | 0.6 | 0.6 | 0.786 | 0.786 | 0.574 | 0.574 | 0.611 | 0.611 |
+| standby_cells | <= 650 pA |  |  |  |  | 610.5 | 610.5 |  |  |  |  |
 | row_select | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | sense_decision | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| wordline_timing | <= 750 ps | 344.5 | 358 | 572.7 | 616.6 | 235.7 | 242.2 | 419.2 | 440.7 | 449.4 | 472.8 |
-| standby_sequence | <= 0 | not run | 0 | not run | 0 | not run | 0 | not run | 0 | not run | 0 |
-| bias_wake | <= 0 | not run | 0 | not run | 0 | not run | 0 | not run | 0 | not run | 0 |
-| column_swing | <= 60 mV | 34.47 | 34.14 | 25.23 | 24.93 | 37.18 | 36.93 | 22.23 | 21.99 | 32.71 | 32.3 |
+| wordline_timing | <= 750 ps | 358 | 358 | 616.6 | 616.6 | 242.2 | 242.2 | 440.7 | 440.7 | 472.8 | 472.8 |
+| standby_sequence | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| bias_wake | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| model_shipped | <= 15 % | not run | 1.031 | not run | 7.195 | not run | 1.337 | not run | 4.459 | not run | 0.813 |
+| model_params_shipped | <= 0 | not run | 0 | not run | 0 | not run | 0 | not run | 0 | not run | 0 |
+| column_swing | <= 60 mV | 34.14 | 34.14 | 24.93 | 24.93 | 36.93 | 36.93 | 21.99 | 21.99 | 32.3 | 32.3 |
 
 ## 4. Read path
 
