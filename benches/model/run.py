@@ -298,10 +298,11 @@ def table():
         if not hits:
             fail(f"no params.svh for {corner} in {', '.join(map(str, runs))}: run the model bench there")
         f = hits[0] / "spec/model" / corner / "params.svh"
-        entry = corner_entry(f.read_text(), corner)
+        text = f.read_text()
+        entry = corner_entry(text, corner)
         if entry is None:
             fail(f"{f} has no entry for {corner}")
-        m = re.search(r"on commit (.+)$", f.read_text().splitlines()[0])
+        m = re.search(r"on commit (.+)$", text.splitlines()[0])
         if not m:
             fail(f"{f} does not name the commit it ran on")
         rows.append(entry)
